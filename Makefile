@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# Makefile      Build and test targets of the PLL project
+# ----------------------------------------------------------------------------
+
+CXX      = g++
+CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
+BUILD    = build
+
+.PHONY: all meas test-meas clean
+
+all: meas
+
+# ----------------------------------------------------------------------------
+# Measurement tool
+# ----------------------------------------------------------------------------
+MEAS_SOURCES = meas/wave.cpp meas/measure.cpp
+MEAS_HEADERS = meas/wave.hpp meas/measure.hpp
+MEAS_OBJECTS = $(MEAS_SOURCES:meas/%.cpp=$(BUILD)/meas/%.o)
+
+meas: $(BUILD)/bin/meas
+
+$(BUILD)/meas/%.o: meas/%.cpp $(MEAS_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/bin/meas: $(MEAS_OBJECTS) $(BUILD)/meas/main.o
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/bin/test_meas: meas/tests/test_meas.cpp $(MEAS_OBJECTS) $(MEAS_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imeas meas/tests/test_meas.cpp $(MEAS_OBJECTS) -o $@
+
+test-meas: $(BUILD)/bin/meas $(BUILD)/bin/test_meas
+	$(BUILD)/bin/test_meas $(BUILD)/bin/meas $(BUILD)/test-meas
+
+# ----------------------------------------------------------------------------
+# Housekeeping
+# ----------------------------------------------------------------------------
+clean:
+	rm -rf $(BUILD)/bin $(BUILD)/meas $(BUILD)/test-meas

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# lib.sh      Shared set-up for command benches
+# ----------------------------------------------------------------------------
+# Sourced by bench/*.sh. signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_DIR and the corner variables; a bench writes only in SIGNOFF_DIR.
+
+set -euo pipefail
+
+ROOT=$(pwd)
+MEAS=$ROOT/build/bin/meas
+
+: "${SIGNOFF_HEADER:?not set, run this bench through signoff}"
+: "${SIGNOFF_NETLIST:?not set, run this bench through signoff}"
+: "${SIGNOFF_DIR:?not set, run this bench through signoff}"
+: "${PDK_ROOT:?not set}"
+
+cd "$SIGNOFF_DIR"
+
+# ngspice start-up file
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  echo "set numdgt=10"
+  for lib in psp103 psp103_nqs r3_cmc mosvar; do
+    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$lib.osdi"
+  done
+} > .spiceinit
+
+# Run one deck in batch mode. Fails on any ngspice error or on a
+# measurement that did not resolve, because ngspice keeps a failed
+# measure's old value.
+spice() {
+  local deck=$1 log=${1%.sp}.log
+  if ! ngspice -b "$deck" > "$log" 2>&1; then
+    echo "error: ngspice failed on $deck" >&2
+    tail -n 20 "$log" >&2
+    return 1
+  fi
+  if grep -Eqi '^error|fatal|failed!|no such vector|simulation interrupted|timestep too small' "$log"; then
+    echo "error: $deck reported a failure" >&2
+    grep -Ei '^error|fatal|failed!|no such vector|simulation interrupted|timestep too small' "$log" | head -n 10 >&2
+    return 1
+  fi
+}
+
+# Corner as ngspice lines: models, seed, temperature and supply
+header() {
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+}

@@ -1,0 +1,172 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst      Design review findings and their tests
+.. ----------------------------------------------------------------------------
+
+==================
+Amidrift design review
+==================
+
+1. Findings
+===========
+
+The plan was reviewed before circuit design by reading and arithmetic, with no
+simulation. Every finding below was fixed in the plan, and no limit was eased.
+The table gives the failing case, its severity, the fix and the run that covers
+it. A run marked *pending* belongs to a part that is not built yet and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A zero at 1.07 MHz and a pole at 14.9 MHz give at most 60° of lead, and
+       2 pF of common-mode capacitance a line across VD leaves 40 to 42°. A
+       4 MHz crossover puts the closed-loop -3 dB point at 5.7 to 6.6 MHz.
+     - Breaks phase margin and bandwidth
+     - Bandwidth is the closed-loop -3 dB frequency, 4.0 MHz. Icp 75 µA,
+       Rz 20 kΩ, C1 18 pF, C2 0.2 pF in total, Ccm on the inner nodes, two
+       extra poles at 150 MHz.
+     - ``loop_filter`` against its hand-worked impedance (``.ac``); model
+       bench margins in both modes (pending with the model)
+   * - DR-2
+     - The -3 dB point follows Icp·Kvco, so the 2.8 to 5.2 MHz window allows
+       about ±20%, with nothing budgeted for Kvco over the tuning window.
+     - Breaks bandwidth
+     - Icp·Rz held within ±8% (both from rppd), Kvco within ±15% over the
+       window and the corners.
+     - ``vco`` bench prints Kvco at VD = -0.35, 0 and +0.35 V for each code
+   * - DR-3
+     - Timing skew between the two PFD paths is common to both lines, so
+       differential mode doubles it at fref. Kit flip-flops give about 2 ps
+       a clock-to-Q edge, which reverses the mode gain at 1σ.
+     - Breaks spur gain
+     - Own flip-flops for the PFDs, ``div``, ``divb`` and ``fb_clk``, sized
+       for 0.3 ps; equal loads on every mux input; two extra poles.
+     - ``clk`` bench (skew over mismatch samples), ``spur`` bench over
+       8 samples and 3 corners
+   * - DR-4
+     - Ideal ``div`` and ``divb`` sources and coarse default tolerances hide
+       the skew and the femtocoulomb charges being measured.
+     - Spur rows not measured as claimed
+     - ``ref_buf`` and ``static_div`` on transistors in the spur bench,
+       tight tolerances, spur from the pump charge and the filter transfer.
+     - ``spur`` bench and its known-answer case (``divb`` delayed by 2.0 ps)
+   * - DR-5
+     - A 1% reference duty error is 50 ps of common skew, about -98 dBc in
+       differential mode, and turns the mode gain negative.
+     - Product risk
+     - Benches drive 50.0% duty. The sensitivity is stated in the
+       datasheet. A duty-cycle corrector is later work.
+     - A make target for 49% and 51% duty (pending with the spur bench's
+       duty runs)
+   * - DR-6
+     - A single-polarity common-mode sensor is linear to about ±0.1 V a line,
+       so at VD = +0.4 V the common mode settles 0.16 V low.
+     - Breaks function at the window edge
+     - Common mode sensed linearly over the whole line range, error at most
+       20 mV for \|VD\| ≤ 0.35 V.
+     - ``cp`` bench, row ``cp_cm_error``
+   * - DR-7
+     - At 1.14 V and VD = +0.4 V a line leaves 0.37 V for three stacked
+       devices that need 0.45 V.
+     - Costs margin, can break gain
+     - Window \|VD\| ≤ 0.35 V, Kvco 400 MHz/V.
+     - ``cp`` bench, row ``cp_current_shift``
+   * - DR-8
+     - Only one varactor of the pair felt the body effect, a common-mode
+       ratio of 0.049 before mismatch.
+     - Eats the common-mode ratio
+     - Two identical varactors, each body tied to its own source and drain,
+       at one gate-to-body bias.
+     - ``vcocm`` bench at 3 corners and 8 samples, with each varactor's
+       shift alone
+   * - DR-9
+     - At ss, -40 °C and 1.14 V a core sized at typical keeps a start-up
+       margin of 1.0 to 2.1, and VDD/2 + Vx lies above the supply.
+     - Breaks function at a legal point
+     - Core sized for a margin of 2.5 there. Vx from a replica less a fixed
+       offset.
+     - Start-up and bias runs at the slow and cold crossing (hand runs,
+       recorded in the datasheet)
+   * - DR-10
+     - 256-period counting leaves the code residual at up to 0.41 V, and the
+       oscillator's temperature drift had no figure.
+     - Breaks drift hold
+     - Kvco 400 MHz/V, 95 MHz step, 2048-period counting, Vth-tracking
+       varactor bias.
+     - Model temperature ramps with the residual forced to half a step plus
+       one count (pending with the model)
+   * - DR-11
+     - The oscillator was simulated only at each corner's own temperature,
+       so a ramp could pass with no drift.
+     - Row ``drift_hold`` not computable
+     - The model bench simulates both temperature ends and fails when one
+       is missing.
+     - Model bench (pending)
+   * - DR-12
+     - 256-period windows miss a 20 MHz error, loss of lock sits at 100 MHz,
+       and a target just past the last band is not flagged.
+     - Breaks function
+     - 2048-period search, running count difference, lock within ±1 and
+       dropped at ±2, ``cal_fail`` for an unreachable target.
+     - Logic bench cases (pending with the logic)
+   * - DR-13
+     - The CI sum left out the drawn pump and the faults, about 74 minutes on
+       8 cores, and the full transistor settling run cannot fit 30 minutes.
+     - Costs margin
+     - Two stand-in loop runs in CI, the full run as a make target, faults
+       on short benches.
+     - CPU time a bench, recorded in the datasheet
+
+2. Second review
+================
+
+A second reading of the plan gave four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - With free-running PFDs in differential mode the two detectors can
+       settle one cycle apart, at -π and +π. Their effects on VD cancel, the
+       count is right and lock is reported with a 2.5 ns phase error.
+     - Breaks function, rarely
+     - Each PFD has a reset input, held by a shared reset. The sequencer
+       releases it at loop closure in in-phase mode and switches to
+       differential mode after lock, again after any loss of lock.
+     - PFD reset in the ``clk`` bench; the sequence is pending with the
+       logic bench
+   * - DR-15
+     - The temperature ramps use only the code residual that each corner
+       happens to leave, so a die whose residual is half a step can miss the
+       drift row while every corner passes.
+     - Breaks drift hold
+     - The model shifts the oscillator so that calibration ends at plus and
+       minus half a step plus one count, and both ramps run from each.
+     - Model bench (pending)
+   * - DR-16
+     - RMS model error after a phase step over a long window passes a model
+       with a half or a third of the loop's bandwidth.
+     - Model agreement proves little
+     - Agreement is the larger of the RMS error over the first 150 ns and
+       the error in the time to fall to 37% of the step.
+     - Loop bench comparison (pending with the model)
+   * - DR-17
+     - A common step in one direction lets curvature cancel a linear
+       imbalance, so a ratio of 0.173 can read 0.087.
+     - Can hide a miss of the common-mode row
+     - Common steps of +50 mV and -50 mV, the larger shift over the
+       differential shift.
+     - ``vcocm`` bench
