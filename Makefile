@@ -6,9 +6,11 @@ CXX      = g++
 CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 BUILD    = build
 
-.PHONY: all meas test-meas clean
+.PHONY: all meas loop test-meas check signoff loop-full plots clean
 
-all: meas
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: meas loop
 
 # ----------------------------------------------------------------------------
 # Measurement tool
@@ -33,6 +35,24 @@ $(BUILD)/bin/test_meas: meas/tests/test_meas.cpp $(MEAS_OBJECTS) $(MEAS_HEADERS)
 
 test-meas: $(BUILD)/bin/meas $(BUILD)/bin/test_meas
 	$(BUILD)/bin/test_meas $(BUILD)/bin/meas $(BUILD)/test-meas
+
+# ----------------------------------------------------------------------------
+# Closed loop at the typical corner
+# ----------------------------------------------------------------------------
+loop: meas
+	signoff sim signoff/amidrift.toml loop --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+check: test-meas signoff
+
+signoff: meas
+	@for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
 # Housekeeping

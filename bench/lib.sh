@@ -20,6 +20,7 @@ cd "$SIGNOFF_DIR"
 {
   echo "set num_threads=1"
   echo "set ng_nomodcheck"
+  echo "set norefvalue"
   echo "set numdgt=10"
   for lib in psp103 psp103_nqs r3_cmc mosvar; do
     echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$lib.osdi"
