@@ -67,7 +67,7 @@ Cwtn    tn     vss 10f
 
 * divider chain
 xdiv1 vdd vss tp tn d1p d1n ib_div1 cml_div2 scale=1
-xdiv2 vdd vss d1p d1n d2p d2n ib_div2 cml_div2 scale=0.6
+xdiv2 vdd vss d1p d1n d2p d2n ib_div2 cml_div2 scale=0.8
 xbuf1 vdd vss d1p d1n clkout ib_buf1 cml2cmos scale=1
 xbuf2 vdd vss d2p d2n c16 ib_buf2 cml2cmos scale=0.25
 xtspc vdd vss c16 c08 tspc_div2

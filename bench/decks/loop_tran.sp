@@ -1,0 +1,71 @@
+* ----------------------------------------------------------------------------
+* loop_tran.sp      Whole transistor loop, started in lock
+* ----------------------------------------------------------------------------
+* The wrapper deck sets the held band bits, the preset lines (vcp0, vcn0), the
+* reference delay tref, the phase detector release trel and tstop.
+
+
+* supply
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference, 50 ohm source with 30 ps edges at 50.0% duty
+vrefin refsrc 0 pulse(0 {vdd} {tref} 30p 30p {2.5n-30p} 5n)
+rrefin refsrc refin 50
+
+* held register values, as logic outputs
+vb0   b0src   0 {b0v}
+vb1   b1src   0 {b1v}
+vb2   b2src   0 {b2v}
+ven   ensrc   0 {vdd}
+vstb  stbsrc  0 0
+vinph inphsrc 0 {inph}
+vcpen cpensrc 0 {vdd}
+vpre  presrc  0 0
+vprst prstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
+vdrst drstsrc 0 pwl(0 0 200p 0 300p {vdd})
+rb0   b0src   b0      1k
+rb1   b1src   b1      1k
+rb2   b2src   b2      1k
+ren   ensrc   en      1k
+rstb  stbsrc  strobe  1k
+rinph inphsrc inphase 1k
+rcpen cpensrc cp_en   1k
+rpre  presrc  preset  1k
+rprst prstsrc pfd_rst 1k
+rdrst drstsrc div_rst_n 1k
+
+* core
+xcore vdd vss refin clkout clk100 fb_clk b0 b1 b2 inphase en cp_en preset
++ pfd_rst div_rst_n strobe cmp_hi cmp_lo vcp vcn vcpo vcno pll_core
+
+* spine: 500 um of route and four clock buffers, on their own supply so that
+* the core's power is measured alone
+vload vddl 0 {vdd}
+cwsp  clkout vss 100f
+xsb1  sb1 clkout vddl vss sg13g2_buf_8
+xsb2  sb2 clkout vddl vss sg13g2_buf_8
+xsb3  sb3 clkout vddl vss sg13g2_buf_8
+xsb4  sb4 clkout vddl vss sg13g2_buf_8
+csb1  sb1 vss 20f
+csb2  sb2 vss 20f
+csb3  sb3 vss 20f
+csb4  sb4 vss 20f
+
+* logic inputs
+xfb   fbl fb_clk vddl vss sg13g2_buf_1
+xc100 c100l clk100 vddl vss sg13g2_buf_1
+
+* lines preset in lock, tank kicked to start
+.ic v(vcp)={vcp0} v(vcn)={vcn0} v(vcpo)={vcp0} v(vcno)={vcn0}
++ v(xcore.xclock.tp)={vdd/2+0.05} v(xcore.xclock.tn)={vdd/2-0.05}
+
+.options klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16
+.tran 2p {tstop} 0 3p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat v(xcore.xloop.r1) v(xcore.xloop.d1) v(xcore.xloop.r2)
++ v(xcore.xloop.d2) v(vcpo) v(vcno) v(vcp) v(vcn) i(vdd) v(clkout)
+.endc
