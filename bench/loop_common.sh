@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# loop_common.sh      Settings, helpers, band choice and oscillator fit
+# ----------------------------------------------------------------------------
+# Sourced by loop.sh and loop_full.sh after bench/lib.sh.
+
+VDD=$SIGNOFF_VDD
+STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+TREF=5e-9
+SEGMENT=4e-9
+SETTLE=1.5e-9
+FIT_VD=0.2
+PHASE0=50e-12
+SETTLE_PHASE=0.2
+SWITCH=320e-9
+STOP_SETTLE=620e-9
+CLOSE=20e-9
+LOCK_LIMIT=250e-12
+
+calc() { python3 -c "from math import *; print($1)"; }
+figure() { sed -n "s/^$1 = //p" "$2"; }
+need() { [ -n "$1" ] || { echo "error: $2 was not measured" >&2; exit 1; }; }
+
+# wrapper NAME BODY LINES...: deck with the corner, the cells and the top level
+wrapper() {
+  local name=$1 body=$2; shift 2
+  {
+    echo "* $name"
+    header
+    echo ".include $STDCELL"
+    echo ".include $ROOT/spice/pll_core.sp"
+    echo ".include $ROOT/bench/models/vco_div_behav.sp"
+    printf '%s\n' "$@"
+    echo ".include $ROOT/bench/decks/$body"
+    echo ".end"
+  } > "$name.sp"
+}
+
+# bits CODE: held band bit voltages
+bits() {
+  local code=$1
+  echo "$(( code & 1 )) $(( (code >> 1) & 1 )) $(( (code >> 2) & 1 ))" |
+    awk -v v="$VDD" '{ printf "%g %g %g", $1 * v, $2 * v, $3 * v }'
+}
+
+# ----------------------------------------------------------------------------
+# Band choice: eight codes at VD = 0
+# ----------------------------------------------------------------------------
+# Stands in for the logic's band search, which holds both lines at VDD/2 and
+# keeps the code nearest 6.4 GHz.
+pwl_b=("" "" "")
+for bit in 0 1 2; do
+  list="0 0"
+  for code in 0 1 2 3 4 5 6 7; do
+    level=$(( (code >> bit) & 1 ))
+    start=$(calc "$code * $SEGMENT + 1e-12")
+    end=$(calc "($code + 1) * $SEGMENT")
+    list="$list $start $(calc "$level * $VDD") $end $(calc "$level * $VDD")"
+  done
+  pwl_b[$bit]=$list
+done
+wrapper band loop_fit.sp \
+  ".param tstop=$(calc "8 * $SEGMENT")" \
+  "vb0 b0 0 pwl(${pwl_b[0]})" "vb1 b1 0 pwl(${pwl_b[1]})" "vb2 b2 0 pwl(${pwl_b[2]})" \
+  "vvcp vcpo 0 $(calc "$VDD / 2")" "vvcn vcno 0 $(calc "$VDD / 2")"
+spice band.sp
+mv fit.dat band.dat
+
+best_code=-1
+best_error=1e99
+for code in 0 1 2 3 4 5 6 7; do
+  from=$(calc "$code * $SEGMENT + $SETTLE")
+  to=$(calc "($code + 1) * $SEGMENT")
+  f=$("$MEAS" freq band.dat "v(tp)-v(tn)" 0 --from "$from" --to "$to")
+  need "$f" "band $code"
+  echo "band_c${code}_ghz = $(calc "$f / 1e9")"
+  error=$(calc "abs($f - 6.4e9)")
+  if [ "$(calc "int($error < $best_error)")" = 1 ]; then
+    best_error=$error
+    best_code=$code
+  fi
+done
+echo "code = $best_code"
+read -r B0 B1 B2 <<< "$(bits "$best_code")"
+
+# ----------------------------------------------------------------------------
+# Oscillator fit at the chosen code
+# ----------------------------------------------------------------------------
+vcp_pwl="0 $(calc "$VDD / 2 - $FIT_VD / 2")"
+vcn_pwl="0 $(calc "$VDD / 2 + $FIT_VD / 2")"
+index=0
+for vd in -$FIT_VD 0 $FIT_VD; do
+  start=$(calc "$index * $SEGMENT + 1e-12")
+  end=$(calc "($index + 1) * $SEGMENT")
+  vcp_pwl="$vcp_pwl $start $(calc "$VDD / 2 + $vd / 2") $end $(calc "$VDD / 2 + $vd / 2")"
+  vcn_pwl="$vcn_pwl $start $(calc "$VDD / 2 - $vd / 2") $end $(calc "$VDD / 2 - $vd / 2")"
+  index=$(( index + 1 ))
+done
+wrapper fit loop_fit.sp \
+  ".param tstop=$(calc "3 * $SEGMENT")" \
+  "vb0 b0 0 $B0" "vb1 b1 0 $B1" "vb2 b2 0 $B2" \
+  "vvcp vcpo 0 pwl($vcp_pwl)" "vvcn vcno 0 pwl($vcn_pwl)"
+spice fit.sp
+
+points=()
+for index in 0 1 2; do
+  from=$(calc "$index * $SEGMENT + $SETTLE")
+  to=$(calc "($index + 1) * $SEGMENT")
+  f=$("$MEAS" freq fit.dat "v(tp)-v(tn)" 0 --from "$from" --to "$to")
+  need "$f" "fit point $index"
+  points+=("$f")
+done
+F0=${points[1]}
+KVCO=$(calc "(${points[2]} - ${points[0]}) / (2 * $FIT_VD)")
+K2=$(calc "(${points[2]} + ${points[0]} - 2 * ${points[1]}) / (2 * $FIT_VD ** 2)")
+echo "fit_f0_ghz = $(calc "$F0 / 1e9")"
+echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
+echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
+
