@@ -42,6 +42,12 @@ test-meas: $(BUILD)/bin/meas $(BUILD)/bin/test_meas
 loop: meas
 	signoff sim signoff/amidrift.toml loop --corner tt
 
+loop-full: meas
+	signoff sim signoff/amidrift.toml loop_full --corner tt
+
+plots: meas
+	python3 doc/plots/plots.py
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------

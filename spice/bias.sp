@@ -1,0 +1,77 @@
+* ----------------------------------------------------------------------------
+* bias.sp      Reference current, mid-rail, thresholds and varactor bias
+* ----------------------------------------------------------------------------
+
+.subckt bias vdd vss en ib_cp ib_div1 ib_div2 ib_buf1 ib_buf2 vcm vbp vbn thp thn
+
+* ----------------------------------------------------------------------------
+* Divider: thp, vcm, thn
+* ----------------------------------------------------------------------------
+* Segments of 17, 7, 7 and 17 equal lengths place thp and thn 7/48 of VDD
+* (0.175 V at 1.2 V) either side of vcm. thp doubles as the reference
+* voltage, so every current below is proportional to VDD over rppd.
+XRD1  vdd  thp  vss rppd w=1u l=85u b=0                  ; 17 units, 20 uA string at 1.2 V
+XRD2  thp  vcm  vss rppd w=1u l=35u b=0                  ; 7 units
+XRD3  vcm  thn  vss rppd w=1u l=35u b=0                  ; 7 units
+XRD4  thn  dfoot vss rppd w=1u l=85u b=0                 ; 17 units
+XMD   dfoot en  vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; about 0.3% of the string when on
+
+* ----------------------------------------------------------------------------
+* Reference loop
+* ----------------------------------------------------------------------------
+* The amplifier tail is fed by its own resistor, so the loop has no
+* zero-current state and needs no separate start-up path.
+XRT   vdd  tb   vss rppd w=0.5u l=120u b=0               ; about 10 uA of tail bias
+XMTD  tb   tb   tfoot vss sg13_lv_nmos w=2u l=1u         ; tail mirror diode
+XMTE  tfoot en  vss vss sg13_lv_nmos w=2u l=0.13u        ; enable
+XMT   tail tb   tfoot vss sg13_lv_nmos w=2u l=1u         ; 1:1 tail
+XM1   oa   fb   tail vss sg13_lv_nmos w=8u l=1u ng=2     ; weak inversion at ss -40C, keeps tail headroom
+XM2   pg   thp  tail vss sg13_lv_nmos w=8u l=1u ng=2
+XM3   oa   oa   vdd  vdd sg13_lv_pmos w=4u l=1u          ; load mirror
+XM4   pg   oa   vdd  vdd sg13_lv_pmos w=4u l=1u
+XCC   pg   vdd  cap_cmim w=18u l=18u                     ; 0.5 pF, dominant pole on the mirror gate
+XMREF fb   pg   vdd  vdd sg13_lv_pmos w=16u l=2u ng=4    ; 20 uA at tt into XRREF
+XRREF fb   vss  vss rppd w=0.5u l=74u b=0                ; 37 kOhm, thp sets 20.8 uA at tt
+XMOFF pg   en   vdd  vdd sg13_lv_pmos w=1u l=0.13u       ; en low holds every mirror off
+
+* ----------------------------------------------------------------------------
+* Current outputs, 20 uA each
+* ----------------------------------------------------------------------------
+XMO1  ib_cp   pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4    ; matched to XMREF
+XMO2  ib_div1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XMO3  ib_div2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XMO4  ib_buf1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XMO5  ib_buf2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+
+* ----------------------------------------------------------------------------
+* Varactor bias
+* ----------------------------------------------------------------------------
+* vbn = I*Rs + Vgs and vbp = VDD - I*Rs - Vgs, with Vgs from replicas of
+* one varactor finger, so Vx = vbn - vcm = vcm - vbp follows the varactor
+* threshold. The offset VDD/2 - I*Rs is about 0.18 V and scales with VDD.
+* Vx is 0.28 V at tt and 0.34 V at ss, -40 C and 1.14 V, where vbn still
+* sits 0.23 V below the supply.
+XMRN  xn   xn   sn   sn   sg13_lv_nmos w=2u l=0.5u rfmode=1 ; varactor finger replica
+XMBN  xn   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
+XRSN  sn   vss  vss  rppd w=0.5u l=42u b=0               ; offset resistor Rs, 1 um longer for the buffer offset
+
+XRSP  vdd  tq   vss  rppd w=0.5u l=41u b=0               ; offset resistor Rs
+XMRP  tq   tq   vbp  vbp  sg13_lv_nmos w=2u l=0.5u rfmode=1 ; varactor finger replica
+XMSP  vbp  nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; 20 uA sink
+XMBD  nd   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
+XMND  nd   nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; sized with XMSP so both stacks carry equal current
+
+* vbn buffer
+* The degenerated replica node xn has about 25 kOhm, and the varactor
+* coupling nodes hang about 4 pF on vbn, which left a 100 ns drift after
+* every change of tank amplitude. A unity-gain stage drives vbn instead.
+XMU1  ou   xn   tu   vss  sg13_lv_nmos w=8u l=1u ng=2    ; input pair
+XMU2  vbn  vbn  tu   vss  sg13_lv_nmos w=8u l=1u ng=2
+XMU3  ou   ou   vdd  vdd  sg13_lv_pmos w=32u l=1u ng=8   ; load mirror, low Vsg keeps XMU1 saturated
+XMU4  vbn  ou   vdd  vdd  sg13_lv_pmos w=32u l=1u ng=8
+XMUT  tu   nd   vss  vss  sg13_lv_nmos w=16u l=2u ng=2   ; 80 uA tail, about 5 ns on the coupling nodes
+
+XCBN  vbn  vss  cap_cmim w=18u l=18u                     ; 0.5 pF filter
+XCBP  vbp  vss  cap_cmim w=18u l=18u
+
+.ends bias

@@ -1,0 +1,80 @@
+* ----------------------------------------------------------------------------
+* lc_vco.sp      Complementary LC oscillator core, bank and varactors
+* ----------------------------------------------------------------------------
+* Frequency falls as the code b2 b1 b0 rises and rises with VCP - VCN.
+
+.subckt lc_vco vdd vss tp tn vcp vcn vbp vbn b0 b1 b2
+
+* ----------------------------------------------------------------------------
+* Cross-coupled core
+* ----------------------------------------------------------------------------
+* The 0.16 um length sits past the reverse short-channel peak, so the
+* threshold is lower than at minimum length and the slow cold start-up
+* margin is reached with less capacitance on the tank.
+XMN1  tp tn vss vss sg13_lv_nmos w=65u  l=0.16u ng=26    ; gm 2.5x coil loss at ss -40C 1.14V
+XMN2  tn tp vss vss sg13_lv_nmos w=65u  l=0.16u ng=26    ; matched to XMN1
+XMP1  tp tn vdd vdd sg13_lv_pmos w=130u l=0.16u ng=52    ; twice XMN1, centres tp tn near VDD/2
+XMP2  tn tp vdd vdd sg13_lv_pmos w=130u l=0.16u ng=52    ; matched to XMP1
+
+* ----------------------------------------------------------------------------
+* Fixed tank capacitance
+* ----------------------------------------------------------------------------
+XCF1  tp  vss cap_cmim w=10.5u l=10.5u                   ; centres code 3 to 4 on 6.4 GHz at tt
+XCF2  tn  vss cap_cmim w=10.5u l=10.5u
+
+* ----------------------------------------------------------------------------
+* Capacitor bank, binary weighted
+* ----------------------------------------------------------------------------
+XB0   vdd vss tp tn b0 lc_vco_unit                       ; LSB, about 95 MHz
+XB1A  vdd vss tp tn b1 lc_vco_unit
+XB1B  vdd vss tp tn b1 lc_vco_unit
+XB2A  vdd vss tp tn b2 lc_vco_unit
+XB2B  vdd vss tp tn b2 lc_vco_unit
+XB2C  vdd vss tp tn b2 lc_vco_unit
+XB2D  vdd vss tp tn b2 lc_vco_unit
+
+* ----------------------------------------------------------------------------
+* Varactor A, control on the body side
+* ----------------------------------------------------------------------------
+* The shared node sa is a virtual ground for the tank swing, so vcp drives
+* it through a small resistor and the control input has no low pole.
+XCA1  tp  ga1 cap_cmim w=31.6u l=31.6u                   ; coupling, small series loss of tuning
+XCA2  tn  ga2 cap_cmim w=31.6u l=31.6u
+XRA1  ga1 vbn vss rppd w=0.5u l=10u b=0                  ; 5 kOhm, 10 ns bias settling, 8% of coil loss
+XRA2  ga2 vbn vss rppd w=0.5u l=10u b=0
+XRA   sa  vcp vss rppd w=0.5u l=4u b=0                   ; 2 kOhm, control pole far above the loop
+XVA1  sa  ga1 sa  sa  sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1 ; sets Kvco with XVB1
+XVA2  sa  ga2 sa  sa  sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1
+
+* ----------------------------------------------------------------------------
+* Varactor B, control on the gate
+* ----------------------------------------------------------------------------
+XCB1  tp  sb1 cap_cmim w=31.6u l=31.6u
+XCB2  tn  sb2 cap_cmim w=31.6u l=31.6u
+XRB1  sb1 vbp vss rppd w=0.5u l=10u b=0
+XRB2  sb2 vbp vss rppd w=0.5u l=10u b=0
+XRB   gb  vcn vss rppd w=0.5u l=4u b=0
+XVB1  sb1 gb  sb1 sb1 sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1 ; identical to XVA1
+XVB2  sb2 gb  sb2 sb2 sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1
+
+.ends lc_vco
+
+* ----------------------------------------------------------------------------
+* Bank unit
+* ----------------------------------------------------------------------------
+* The switch terminals are pulled to the inverted bit, so an open switch
+* sits with its source and drain at VDD and stays off on the tank swing.
+.subckt lc_vco_unit vdd vss tp tn b
+
+* bit inverter
+XMI1  bb  b   vss vss sg13_lv_nmos w=0.5u l=0.13u        ; drives only the two pull resistors
+XMI2  bb  b   vdd vdd sg13_lv_pmos w=1u   l=0.13u
+
+* switched pair
+XCU1  tp  x   cap_cmim w=5.16u l=5.16u                   ; 40 fF, one LSB step with XCU2
+XCU2  tn  y   cap_cmim w=5.16u l=5.16u
+XMS   x   b   y   vss sg13_lv_nmos w=8u l=0.13u ng=4     ; 85 ohm on, unit Q about 15 at 6.4 GHz
+XRX   x   bb  vss rppd w=0.5u l=20u b=0                  ; 10 kOhm pull to the inverted bit
+XRY   y   bb  vss rppd w=0.5u l=20u b=0
+
+.ends lc_vco_unit
