@@ -209,5 +209,11 @@ The clock-to-q sigma of one ``skew_dff`` is 0.19 ps at tt (32 instances over
 two seeds, 30 ps clock edges from a 5 Ω source), which is 0.27 ps between two
 instances. The ``ref_buf`` spread is the largest part of ``diff_skew_ps``, so
 the skew between the PFD paths is not yet within what the mode spur gain of
-the specification's requirement 3 needs. The reference buffer is to be
-replaced by a receiver whose two outputs switch on the same kind of edge.
+the specification's requirement 3 needs.
+
+A receiver made of an NMOS pair against a mid-rail rppd divider, with
+identical chains for ``ref`` and ``refb``, was tried and is not used. The
+reference gate of such a pair is static, so its common source moves up with
+a rising input and must be pulled down by the tail on a falling one, and the
+spacing error reached tens of picoseconds and changed sign over the corners.
+A front end in which both compared inputs move is still needed.

@@ -116,8 +116,8 @@ bias block supplies ``ibias`` and ``vcm``. The results of
      - 2.2 %
      - 413 µW
 
-The specification of the pump allows 20 mV of common-mode error and a 2 %
-current shift. The pump current follows the bias current, which scales with
+The rows ``cp_cm_error`` and ``cp_current_shift`` of the project allow 20 mV
+of common-mode error and a 2 % current shift. The pump current follows the bias current, which scales with
 VDD over the rppd resistance, so Icp·Rz moves much less than Icp alone.
 
 4. Common-mode settling

@@ -48,8 +48,8 @@ listed in ``signoff/pending``.
      - Breaks spur gain
      - Own flip-flops for the PFDs, ``div``, ``divb`` and ``fb_clk``, sized
        for 0.3 ps; equal loads on every mux input; two extra poles.
-     - ``clk`` bench (skew over mismatch samples), ``spur`` bench over
-       8 samples and 3 corners
+     - ``clk`` bench (row ``div_skew``, skew over mismatch samples by
+       hand), ``spur`` bench over 8 samples and 3 corners
    * - DR-4
      - Ideal ``div`` and ``divb`` sources and coarse default tolerances hide
        the skew and the femtocoulomb charges being measured.
@@ -92,8 +92,7 @@ listed in ``signoff/pending``.
      - Breaks function at a legal point
      - Core sized for a margin of 2.5 there. Vx from a replica less a fixed
        offset.
-     - Start-up and bias runs at the slow and cold crossing (hand runs,
-       recorded in the datasheet)
+     - ``vcostart`` bench at ss, 1.14 V and -40 °C, row ``startup_cold``
    * - DR-10
      - 256-period counting leaves the code residual at up to 0.41 V, and the
        oscillator's temperature drift had no figure.
@@ -122,7 +121,7 @@ listed in ``signoff/pending``.
      - Costs margin
      - Two stand-in loop runs in CI, the full run as a make target, faults
        on short benches.
-     - CPU time a bench, recorded in the datasheet
+     - CPU time a bench at tt, recorded in the datasheet
 
 2. Second review
 ================
@@ -146,8 +145,8 @@ A second reading of the plan gave four more cases.
      - Each PFD has a reset input, held by a shared reset. The sequencer
        releases it at loop closure in in-phase mode and switches to
        differential mode after lock, again after any loss of lock.
-     - PFD reset in the ``clk`` bench; the sequence is pending with the
-       logic bench
+     - The shared reset input of ``pfd`` and the in-phase closure of the
+       ``loop`` bench; the sequencer is pending with the logic bench
    * - DR-15
      - The temperature ramps use only the code residual that each corner
        happens to leave, so a die whose residual is half a step can miss the

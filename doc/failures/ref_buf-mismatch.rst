@@ -12,3 +12,11 @@ an eight-instance run and raised the delay from 158 ps to 248 ps, so it was
 not taken. The case stays open. A receiver whose two outputs both switch on
 the same kind of edge, such as a differential pair against VDD/2 with
 identical converters, removes the sign change and is the planned fix.
+
+The planned receiver was tried and did not hold the spacing over the corners
+(see "ref_buf: pair receiver against a mid-rail divider"). Eight further
+samples of the present buffer at tt, run as four buffers to a netlist with
+their mux and route loads, spread from +0.9 ps to +4.8 ps with a sigma of
+1.3 ps around a mean of +2.5 ps. That spread is smaller than in the
+testbench samples, and the mean is offset from the 0.68 ps with no mismatch.
+The cause of the difference was not found.
