@@ -51,7 +51,7 @@ plots: meas
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-check: test-meas signoff
+check: test-meas test-spur-case signoff
 
 signoff: meas
 	@for config in $(CONFIGS); do \
@@ -59,6 +59,8 @@ signoff: meas
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+include bench/spur.mk
 
 # ----------------------------------------------------------------------------
 # Housekeeping
