@@ -48,23 +48,27 @@ listed in ``signoff/pending``.
      - Breaks spur gain
      - Own flip-flops for the PFDs, ``div``, ``divb`` and ``fb_clk``, sized
        for 0.3 ps; equal loads on every mux input; two extra poles.
-     - ``clk`` bench (row ``div_skew``, skew over mismatch samples by
-       hand), ``spur`` bench over 8 samples and 3 corners
+     - ``clk`` bench (row ``div_skew``, skew over 8 mismatch samples by
+       hand). The ``spur`` bench over 8 samples and 3 corners does not fit
+       CI yet and its rows are pending
    * - DR-4
      - Ideal ``div`` and ``divb`` sources and coarse default tolerances hide
        the skew and the femtocoulomb charges being measured.
      - Spur rows not measured as claimed
      - ``ref_buf`` and ``static_div`` on transistors in the spur bench,
        tight tolerances, spur from the pump charge and the filter transfer.
-     - ``spur`` bench and its known-answer case (``divb`` delayed by 2.0 ps)
+     - Known-answer case in ``make check`` (``divb`` 2.0 ps late, within
+       0.65 dB of the computed spur); ``make spur-tight`` for the tenfold
+       tolerances, not run yet
    * - DR-5
      - A 1% reference duty error is 50 ps of common skew, about -98 dBc in
        differential mode, and turns the mode gain negative.
      - Product risk
      - Benches drive 50.0% duty. The sensitivity is stated in the
        datasheet. A duty-cycle corrector is later work.
-     - A make target for 49% and 51% duty (pending with the spur bench's
-       duty runs)
+     - ``make spur-duty`` (49% and 51% duty at VD = 0). One provisional
+       run at 49% gave 54 ps of skew, -60.3 dBc differential and a mode
+       gain of -15.7 dB; 51% was not run
    * - DR-6
      - A single-polarity common-mode sensor is linear to about ±0.1 V a line,
        so at VD = +0.4 V the common mode settles 0.16 V low.
