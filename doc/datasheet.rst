@@ -156,9 +156,13 @@ from the runs made while designing on a shared 8-core machine.
      - once, in ``make check``
      - 9.5 min
 
-The whole transistor settling run (``make loop-full``) simulates about
-11 CPU seconds a nanosecond, so 620 ns take about two hours at one corner,
-well over 30 minutes. That is why two runs stand in for it in sign-off.
+The whole transistor deck simulates at about 11 CPU seconds a nanosecond
+(the ten-cycle transistor run), so the 620 ns settling run of
+``make loop-full`` takes about two hours at one corner, well over
+30 minutes. That is why two runs stand in for it in sign-off. One
+``make loop-full`` run at tt, on the circuits of this release, was stopped
+unfinished after about 2.5 CPU hours on the shared machine, so it has no
+recorded lock result yet.
 
 4. Open items
 =============
