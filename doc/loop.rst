@@ -125,27 +125,28 @@ first phase detector's inputs, positive when feedback is late.
      - 0
      - 0
    * - Transistor run, first and last error of ten periods
-     - -51 to -126 ps
+     - -52 to -108 ps
      - -42 to -86 ps
-     - not finished
+     - +0.8 to -87 ps
    * - Transistor run, reference and feedback edges
      - 10 and 10
      - 10 and 10
-     - not finished
+     - 10 and 10
    * - Transistor run, change of VD over the window
-     - -103 mV
+     - -105 mV
      - -85 mV
-     - not finished
+     - -106 mV
    * - Supply power in lock
-     - 15.2 mW
+     - 16.0 mW
      - 12.2 mW
-     - not finished
+     - 20.6 mW
    * - ``locked``
      - 1
      - 1
-     - settling run 1
+     - 0
 
 In the transistor run the error grows over the window while VD moves the
 way it asks, because the oscillator's start leaves a frequency error that
 the loop is still pulling back. The count is right at every corner, so no
-cycle was slipped.
+cycle was slipped. At fast the first error is only +0.8 ps, so the start
+disturbance alone sets the direction of VD, which then fails the sign check.

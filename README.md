@@ -74,8 +74,8 @@ yet built.
 | phase_margin | ≥ 55° | | | | model | not built, pending |
 | drift_hold | 1 | | | | model | not built, pending |
 | lock_typical | 1 | 1 | | | loop | met |
-| lock | 1 | 1 | 1 | settling run locked, transistor run not finished at this writing | loop | met at tt and slow |
-| power | ≤ 36 mW | 15.2 | | | loop, transistor run | met |
+| lock | 1 | 1 | 1 | 0 (settling run locked; transistor run: first error +0.8 ps, VD -106 mV) | loop | unmet at fast, pending |
+| power | ≤ 36 mW | 16.0 | | | loop, transistor run | met |
 | model_agreement | ≤ 20 % | | | | loop | not built, pending |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | | | | logic | not built, pending |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow | not built, pending |
