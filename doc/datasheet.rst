@@ -102,7 +102,7 @@ figures. The main figures at the typical corner are listed below.
      - locked, in both modes
      - ``loop``
    * - Supply power in lock
-     - 15.2 mW
+     - 16.0 mW
      - ``loop``, transistor run
 
 A 1% reference duty error is a common skew of 50 ps. One provisional run at

@@ -105,19 +105,19 @@ first phase detector's inputs, positive when feedback is late.
      - slow
      - fast
    * - Band code, fitted f0
-     - 3, 6.4029 GHz
+     - 3, 6.4017 GHz
      - 4, 6.3984 GHz
      - 1, 6.3899 GHz
    * - Fitted Kvco
-     - 362.5 MHz/V
+     - 354.7 MHz/V
      - 390.5 MHz/V
      - 320.0 MHz/V
    * - Settling run, in-phase error at the switch
-     - 109 ps
+     - 120 ps
      - 123 ps
      - 214 ps
    * - Settling run, differential error, start and end of the last 40 periods
-     - 88 to 51 ps
+     - 98 to 57 ps
      - 102 to 66 ps
      - 151 to 71 ps
    * - Settling run, cycle slips in either window
