@@ -1,0 +1,506 @@
+// ----------------------------------------------------------------------------
+// scenarios.cpp      Step runs, comparison, ramps and controller benches
+// ----------------------------------------------------------------------------
+#include "scenarios.hpp"
+
+#include "analysis.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+// Time limits of the controller runs
+constexpr double calibration_limit = 600e-6;
+constexpr double lock_limit = 300e-6;
+constexpr double ramp_time = 1e-3;
+constexpr double ramp_settle = 10e-6;
+
+// One band-search count at the oscillator
+double count_hz(const Params &p) { return p.divide * p.fref / 2048.0; }
+
+double first_edge_after(double time, double period) { return std::ceil(time / period) * period; }
+
+} // namespace
+
+// ----------------------------------------------------------------------------
+// Phase step
+// ----------------------------------------------------------------------------
+std::vector<PairRecord> run_step(const Params &p, const StepOptions &options) {
+  if (options.code < 0 || options.code >= band_codes)
+    throw std::runtime_error("step: band code out of range");
+  if (!(options.stop > options.close))
+    throw std::runtime_error("step: stop must follow close");
+
+  Loop loop(p, nullptr);
+  double period = loop.reference_period();
+  std::vector<PairRecord> records;
+
+  // Lines held until closure
+  ControlLines lines;
+  lines.band = options.code;
+  lines.inphase = true;
+  lines.cp_en = false;
+  lines.preset = false;
+  lines.div_rst_n = true;
+  lines.pfd_rst = true;
+  loop.drive_lines(lines);
+  loop.set_vd(options.vd0);
+
+  // The first pair after closure sets the step. For an early divider the
+  // release waits until after the reference edge before that pair.
+  double first_ref = first_edge_after(options.close + std::max(0.0, -options.phase0), period);
+  double release = std::max(options.close, first_ref - 0.5 * period);
+  loop.align_divider(first_ref + options.phase0);
+  loop.on_pair = [&records, first_ref](const PairRecord &record) {
+    if (record.time >= first_ref - 1e-15)
+      records.push_back(record);
+  };
+
+  loop.schedule(release, [](Loop &l) {
+    ControlLines next = l.lines();
+    next.pfd_rst = false;
+    next.cp_en = true;
+    l.drive_lines(next);
+  });
+
+  // Pumps held off for two reference periods around the mode change
+  if (options.switch_time < options.stop) {
+    loop.schedule(options.switch_time - period, [](Loop &l) {
+      ControlLines next = l.lines();
+      next.cp_en = false;
+      l.drive_lines(next);
+    });
+    loop.schedule(options.switch_time, [](Loop &l) {
+      ControlLines next = l.lines();
+      next.inphase = false;
+      l.drive_lines(next);
+    });
+    loop.schedule(options.switch_time + period, [](Loop &l) {
+      ControlLines next = l.lines();
+      next.cp_en = true;
+      l.drive_lines(next);
+    });
+  }
+
+  loop.run_until(options.stop);
+  return records;
+}
+
+void write_records(const std::string &path, const std::vector<PairRecord> &records) {
+  std::ofstream file(path);
+  if (!file)
+    throw std::runtime_error(path + ": cannot write");
+  file << "# time phase_error_s vd_v\n";
+  char line[128];
+  for (const auto &record : records) {
+    std::snprintf(line, sizeof line, "%.12e %.6e %.6e\n", record.time, record.error, record.vd);
+    file << line;
+  }
+  if (!file)
+    throw std::runtime_error(path + ": write failed");
+}
+
+std::vector<PairRecord> read_records(const std::string &path) {
+  std::ifstream file(path);
+  if (!file)
+    throw std::runtime_error(path + ": cannot open");
+  std::vector<PairRecord> records;
+  std::string line;
+  int number = 0;
+  while (std::getline(file, line)) {
+    ++number;
+    auto hash = line.find('#');
+    if (hash != std::string::npos)
+      line.erase(hash);
+    std::istringstream words(line);
+    std::string first;
+    if (!(words >> first))
+      continue;
+    if (number == 1 && first == "time")
+      continue;
+    PairRecord record{};
+    std::istringstream all(line);
+    std::string extra;
+    if (!(all >> record.time >> record.error >> record.vd) || (all >> extra) ||
+        !std::isfinite(record.time) || !std::isfinite(record.error))
+      throw std::runtime_error(path + ":" + std::to_string(number) + ": garbled record");
+    if (!records.empty() && !(record.time > records.back().time))
+      throw std::runtime_error(path + ":" + std::to_string(number) + ": time does not rise");
+    records.push_back(record);
+  }
+  if (records.size() < 2)
+    throw std::runtime_error(path + ": fewer than two records");
+  return records;
+}
+
+// ----------------------------------------------------------------------------
+// Agreement of two step responses
+// ----------------------------------------------------------------------------
+namespace {
+
+double error_at(const std::vector<PairRecord> &records, double relative) {
+  double t = records.front().time + relative;
+  if (t <= records.front().time)
+    return records.front().error;
+  if (t >= records.back().time)
+    throw std::runtime_error("agree: a run ends before the comparison window");
+  auto after = std::upper_bound(records.begin(), records.end(), t,
+                                [](double value, const PairRecord &r) { return value < r.time; });
+  auto before = after - 1;
+  double weight = (t - before->time) / (after->time - before->time);
+  return before->error + weight * (after->error - before->error);
+}
+
+// Time after the first record at which |error| first falls to the level
+double fall_time(const std::vector<PairRecord> &records, double level) {
+  for (std::size_t i = 1; i < records.size(); ++i) {
+    double a = std::fabs(records[i - 1].error), b = std::fabs(records[i].error);
+    if (b <= level) {
+      double weight = a > b ? (a - level) / (a - b) : 1.0;
+      weight = std::clamp(weight, 0.0, 1.0);
+      double t = records[i - 1].time + weight * (records[i].time - records[i - 1].time);
+      return t - records.front().time;
+    }
+  }
+  throw std::runtime_error("agree: the error never falls to 37 % of the step");
+}
+
+} // namespace
+
+Agreement agree(const std::vector<PairRecord> &model_run, const std::vector<PairRecord> &reference,
+                double step) {
+  if (!(std::fabs(step) > 0.0))
+    throw std::runtime_error("agree: step must not be zero");
+  const double window = 150e-9;
+
+  // RMS difference at the reference's own edges
+  double sum = 0.0;
+  int count = 0;
+  for (const auto &record : reference) {
+    double relative = record.time - reference.front().time;
+    if (relative > window)
+      break;
+    double difference = error_at(model_run, relative) - record.error;
+    sum += difference * difference;
+    ++count;
+  }
+  if (count < 5)
+    throw std::runtime_error("agree: fewer than five reference records in the window");
+
+  Agreement result;
+  result.rms_pct = 100.0 * std::sqrt(sum / count) / std::fabs(step);
+  double level = 0.37 * std::fabs(step);
+  double t_model = fall_time(model_run, level);
+  double t_reference = fall_time(reference, level);
+  if (!(t_reference > 0.0))
+    throw std::runtime_error("agree: reference error starts below 37 % of the step");
+  result.fall_time_pct = 100.0 * std::fabs(t_model - t_reference) / t_reference;
+  result.agreement_pct = std::max(result.rms_pct, result.fall_time_pct);
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// Bench around the controller
+// ----------------------------------------------------------------------------
+Bench::Bench(const Params &p, std::unique_ptr<Controller> controller)
+    : controller_(std::move(controller)) {
+  if (!controller_)
+    throw std::runtime_error("the Verilated controller is not built into this binary");
+  controller_->reset(true);
+  loop_ = std::make_unique<Loop>(p, controller_.get());
+  watch.band = loop_->lines().band;
+  loop_->on_clock = [this](Loop &l) {
+    const ControlLines &lines = l.lines();
+    if (lines.lock)
+      watch.lock = true;
+    if ((watch.lock && !lines.lock) || lines.lol)
+      watch.lost = true;
+    if (lines.band != watch.band)
+      watch.band_changed = true;
+    watch.drift_hi = watch.drift_hi || lines.drift_hi;
+    watch.drift_lo = watch.drift_lo || lines.drift_lo;
+    watch.drift = watch.drift_hi || watch.drift_lo;
+    watch.cal_fail = watch.cal_fail || lines.cal_fail;
+    watch.inphase_seen = watch.inphase_seen || lines.inphase;
+    watch.peak_vd = std::max(watch.peak_vd, std::fabs(l.vd()));
+    if (hook)
+      hook(l);
+    if (condition && condition(lines))
+      condition_met = true;
+  };
+}
+
+void Bench::start() {
+  loop_->schedule(loop_->time() + 50e-9, [](Loop &l) { l.controller()->reset(false); });
+}
+
+bool Bench::run_until(const std::function<bool(const ControlLines &)> &done, double limit) {
+  condition = done;
+  condition_met = done(lines());
+  double stop = loop_->time() + limit;
+  while (!condition_met && loop_->time() < stop)
+    loop_->run_until(std::min(stop, loop_->time() + 100e-9));
+  condition = nullptr;
+  return condition_met;
+}
+
+void Bench::run_for(double duration) { loop_->run_until(loop_->time() + duration); }
+
+void Bench::clear_watch() {
+  watch = Watch();
+  watch.band = lines().band;
+  watch.lock = lines().lock;
+}
+
+// ----------------------------------------------------------------------------
+// Temperature ramps
+// ----------------------------------------------------------------------------
+namespace {
+
+bool locked_differential(const ControlLines &l) { return l.lock && !l.inphase && l.cp_en; }
+
+// Band step next to code on the side of the residual
+double band_step(const Oscillator &oscillator, int code, int sign, double temperature) {
+  int neighbour = sign > 0 ? code + 1 : code - 1;
+  if (neighbour < 0 || neighbour >= band_codes)
+    neighbour = sign > 0 ? code - 1 : code + 1;
+  return std::fabs(oscillator.frequency(code, 0.0, temperature) -
+                   oscillator.frequency(neighbour, 0.0, temperature));
+}
+
+} // namespace
+
+void run_ramp(const Params &p, RampCase &ramp) {
+  Bench bench(p, make_verilated_controller());
+  Loop &loop = bench.loop();
+  double target = target_frequency(p);
+  loop.temperature = [t = ramp.start_temp](double) { return t; };
+
+  // Calibration, then the residual forced before the loop closes
+  bool forced = false;
+  bench.hook = [&](Loop &l) {
+    if (forced || !l.lines().cal_done)
+      return;
+    forced = true;
+    int code = l.lines().band;
+    double step = band_step(l.oscillator, code, ramp.residual_sign, ramp.start_temp);
+    ramp.code = code;
+    ramp.residual_hz = ramp.residual_sign * (0.5 * step + count_hz(p));
+    double raw = l.oscillator.frequency(code, 0.0, ramp.start_temp) - l.oscillator.shift_hz;
+    l.oscillator.shift_hz = target + ramp.residual_hz - raw;
+  };
+  bench.start();
+  if (!bench.run_until([](const ControlLines &l) { return l.cal_done || l.cal_fail; },
+                       calibration_limit) ||
+      bench.lines().cal_fail) {
+    ramp.failure = "calibration did not finish";
+    return;
+  }
+  ramp.calibrated = true;
+  if (!bench.run_until(locked_differential, lock_limit)) {
+    ramp.failure = "no lock in differential mode";
+    return;
+  }
+  bench.run_for(ramp_settle);
+
+  // Linear ramp to the other end
+  double begin = loop.time();
+  double from = ramp.start_temp, to = ramp.end_temp;
+  loop.temperature = [begin, from, to](double t) {
+    double x = std::clamp((t - begin) / ramp_time, 0.0, 1.0);
+    return from + (to - from) * x;
+  };
+  bench.clear_watch();
+  bench.run_for(ramp_time + ramp_settle);
+
+  ramp.peak_vd = bench.watch.peak_vd;
+  ramp.held = !bench.watch.lost && !bench.watch.band_changed && !bench.watch.drift &&
+              !bench.watch.cal_fail && locked_differential(bench.lines());
+  if (!ramp.held)
+    ramp.failure = std::string(bench.watch.lost ? "lock lost " : "") +
+                   (bench.watch.band_changed ? "band changed " : "") +
+                   (bench.watch.drift ? "drift flag " : "") +
+                   (bench.watch.cal_fail ? "cal_fail " : "");
+}
+
+std::vector<RampCase> run_ramps(const Params &p) {
+  std::vector<RampCase> cases = {
+      {"cold_plus", -40.0, 105.0, +1, false, false, -1, 0.0, 0.0, ""},
+      {"cold_minus", -40.0, 105.0, -1, false, false, -1, 0.0, 0.0, ""},
+      {"hot_plus", 105.0, -40.0, +1, false, false, -1, 0.0, 0.0, ""},
+      {"hot_minus", 105.0, -40.0, -1, false, false, -1, 0.0, 0.0, ""},
+  };
+  for (auto &ramp : cases)
+    run_ramp(p, ramp);
+  return cases;
+}
+
+// ----------------------------------------------------------------------------
+// Logic bench checks
+// ----------------------------------------------------------------------------
+namespace {
+
+struct Session {
+  Bench bench;
+  double target;
+  double temperature;
+
+  explicit Session(const Params &p)
+      : bench(p, make_verilated_controller()), target(target_frequency(p)),
+        temperature(p.temp) {}
+
+  double f0(int code) {
+    Oscillator &o = bench.loop().oscillator;
+    return o.frequency(code, 0.0, temperature);
+  }
+
+  // Moves every code so that code sits offset from the target at VD = 0
+  void place(int code, double offset) {
+    Oscillator &o = bench.loop().oscillator;
+    double raw = f0(code) - o.shift_hz;
+    o.shift_hz = target + offset - raw;
+  }
+
+  bool calibrate() {
+    bench.start();
+    return bench.run_until([](const ControlLines &l) { return l.cal_done || l.cal_fail; },
+                           calibration_limit) &&
+           bench.lines().cal_done && !bench.lines().cal_fail;
+  }
+
+  bool lock() { return bench.run_until(locked_differential, lock_limit); }
+};
+
+std::string describe(const ControlLines &l) {
+  char text[160];
+  std::snprintf(text, sizeof text,
+                "band %d lock %d lol %d inphase %d cal_done %d cal_fail %d drift %d/%d", l.band,
+                l.lock, l.lol, l.inphase, l.cal_done, l.cal_fail, l.drift_hi, l.drift_lo);
+  return text;
+}
+
+void check_cold_start(const Params &p, std::vector<Check> &checks) {
+  Session s(p);
+  int expected = s.bench.loop().oscillator.nearest_code(s.target, s.temperature);
+  bool calibrated = s.calibrate();
+  bool locked = calibrated && s.lock();
+  bool right_code = s.bench.lines().band == expected;
+  checks.push_back({"cold_start", calibrated && locked && right_code,
+                    describe(s.bench.lines()) + ", expected band " + std::to_string(expected)});
+}
+
+// Target between code and code + 1, nearer to the one named
+void check_nearer(const Params &p, bool upper, std::vector<Check> &checks) {
+  Session s(p);
+  int code = s.bench.loop().oscillator.nearest_code(s.target, s.temperature);
+  code = std::clamp(code, 0, band_codes - 2);
+  double step = s.f0(code) - s.f0(code + 1);
+  s.place(code, (upper ? 0.3 : 0.7) * step);
+  int expected = upper ? code : code + 1;
+  bool calibrated = s.calibrate();
+  checks.push_back({upper ? "nearer_upper" : "nearer_lower",
+                    calibrated && s.bench.lines().band == expected,
+                    describe(s.bench.lines()) + ", expected band " + std::to_string(expected)});
+}
+
+// A stuck pump lets a 10 MHz oscillator step slip cycles, which the lock
+// detector must see. A working loop takes up 10 MHz without a slip.
+void check_slip(const Params &p, std::vector<Check> &checks) {
+  Session s(p);
+  bool ready = s.calibrate() && s.lock();
+  s.bench.run_for(5e-6);
+  s.bench.clear_watch();
+
+  Loop &loop = s.bench.loop();
+  double begin = loop.time();
+  loop.pumps_blocked = true;
+  loop.oscillator.shift_hz += 10e6;
+  bool dropped =
+      s.bench.run_until([](const ControlLines &l) { return l.lol || !l.lock; }, 10e-6);
+  double drop_time = loop.time() - begin;
+  loop.pumps_blocked = false;
+  char text[64];
+  std::snprintf(text, sizeof text, ", dropped after %.2f us", drop_time * 1e6);
+  checks.push_back({"slip_lock_dropped", ready && dropped, describe(s.bench.lines()) + text});
+
+  bool relocked = dropped && s.bench.run_until(locked_differential, lock_limit);
+  checks.push_back({"slip_relock_inphase", relocked && s.bench.watch.inphase_seen,
+                    describe(s.bench.lines())});
+}
+
+// Drift of the oscillator until VD passes a comparator, then the band step
+void check_drift(const Params &p, bool high, std::vector<Check> &checks) {
+  Session s(p);
+  bool ready = s.calibrate() && s.lock();
+  s.bench.run_for(5e-6);
+  int code = s.bench.lines().band;
+  s.bench.clear_watch();
+
+  Loop &loop = s.bench.loop();
+  double begin = loop.time();
+  double start_shift = loop.oscillator.shift_hz;
+  double rate = (high ? -1.0 : 1.0) * 2e12; // 2 MHz a microsecond
+  bool flagged = false;
+  s.bench.hook = [&](Loop &l) {
+    const ControlLines &lines = l.lines();
+    if (lines.drift_hi || lines.drift_lo)
+      flagged = true;
+    if (!flagged)
+      l.oscillator.shift_hz = start_shift + rate * (l.time() - begin);
+  };
+  s.bench.run_until([](const ControlLines &l) { return l.drift_hi || l.drift_lo; }, 300e-6);
+  bool right_flag = high ? (s.bench.watch.drift_hi && !s.bench.watch.drift_lo)
+                         : (s.bench.watch.drift_lo && !s.bench.watch.drift_hi);
+  checks.push_back({high ? "drift_flag_high" : "drift_flag_low", ready && right_flag,
+                    describe(s.bench.lines())});
+
+  int expected = high ? code - 1 : code + 1;
+  bool stepped = right_flag && s.bench.run_until(
+                                   [expected](const ControlLines &l) {
+                                     return l.band == expected && locked_differential(l);
+                                   },
+                                   lock_limit);
+  checks.push_back({high ? "drift_step_high" : "drift_step_low", stepped,
+                    describe(s.bench.lines()) + ", expected band " + std::to_string(expected)});
+}
+
+// Target 10 MHz beyond the highest (code 0) or lowest (code 7) band
+bool check_cal_fail(const Params &p, bool above, std::vector<Check> &checks) {
+  Session s(p);
+  if (above)
+    s.place(0, -10e6);
+  else
+    s.place(band_codes - 1, 10e6);
+  s.bench.start();
+  s.bench.run_until([](const ControlLines &l) { return l.cal_done || l.cal_fail; },
+                    calibration_limit);
+  s.bench.run_for(20e-6);
+  bool flagged = s.bench.lines().cal_fail && !s.bench.watch.lock;
+  checks.push_back({above ? "cal_fail_above" : "cal_fail_below", flagged,
+                    describe(s.bench.lines())});
+  return flagged;
+}
+
+} // namespace
+
+std::vector<Check> run_logic_checks(const Params &p) {
+  std::vector<Check> checks;
+  check_cold_start(p, checks);
+  check_nearer(p, true, checks);
+  check_nearer(p, false, checks);
+  check_slip(p, checks);
+  check_drift(p, true, checks);
+  check_drift(p, false, checks);
+  check_cal_fail(p, true, checks);
+  check_cal_fail(p, false, checks);
+  return checks;
+}
+
+} // namespace model

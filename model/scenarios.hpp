@@ -1,0 +1,109 @@
+// ----------------------------------------------------------------------------
+// scenarios.hpp      Step runs, comparison, ramps and controller benches
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include "controller.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace model {
+
+// ----------------------------------------------------------------------------
+// Phase step without the controller
+// ----------------------------------------------------------------------------
+struct StepOptions {
+  int code = 3;
+  double vd0 = 0;
+  double phase0 = 0;
+  double close = 20e-9;
+  double switch_time = 320e-9;
+  double stop = 1e-6;
+};
+
+std::vector<PairRecord> run_step(const Params &p, const StepOptions &options);
+void write_records(const std::string &path, const std::vector<PairRecord> &records);
+std::vector<PairRecord> read_records(const std::string &path);
+
+// Larger of the RMS difference over the first 150 ns and the difference in
+// the time to fall to 37 %, both in percent
+struct Agreement {
+  double rms_pct;
+  double fall_time_pct;
+  double agreement_pct;
+};
+Agreement agree(const std::vector<PairRecord> &model_run, const std::vector<PairRecord> &reference,
+                double step);
+
+// ----------------------------------------------------------------------------
+// Loop around the controller
+// ----------------------------------------------------------------------------
+struct Watch {
+  bool lock = false;
+  bool lost = false;
+  bool band_changed = false;
+  bool drift = false;
+  bool drift_hi = false;
+  bool drift_lo = false;
+  bool cal_fail = false;
+  bool inphase_seen = false;
+  double peak_vd = 0;
+  int band = -1;
+};
+
+class Bench {
+public:
+  Bench(const Params &p, std::unique_ptr<Controller> controller);
+
+  // Releases the reset and runs until the condition holds or time runs out
+  void start();
+  bool run_until(const std::function<bool(const ControlLines &)> &done, double limit);
+  void run_for(double duration);
+  void clear_watch();
+
+  Loop &loop() { return *loop_; }
+  const ControlLines &lines() const { return loop_->lines(); }
+  Watch watch;
+  std::function<void(Loop &)> hook;
+
+private:
+  std::function<bool(const ControlLines &)> condition;
+  bool condition_met = false;
+  std::unique_ptr<Controller> controller_;
+  std::unique_ptr<Loop> loop_;
+};
+
+// ----------------------------------------------------------------------------
+// Temperature ramps after calibration at either end
+// ----------------------------------------------------------------------------
+struct RampCase {
+  std::string name;
+  double start_temp, end_temp;
+  int residual_sign;
+  bool calibrated = false;
+  bool held = false;
+  int code = -1;
+  double residual_hz = 0;
+  double peak_vd = 0;
+  std::string failure;
+};
+
+std::vector<RampCase> run_ramps(const Params &p);
+void run_ramp(const Params &p, RampCase &ramp);
+
+// ----------------------------------------------------------------------------
+// Checks of the logic bench
+// ----------------------------------------------------------------------------
+struct Check {
+  std::string name;
+  bool passed;
+  std::string detail;
+};
+
+std::vector<Check> run_logic_checks(const Params &p);
+
+} // namespace model

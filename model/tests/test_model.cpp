@@ -1,0 +1,564 @@
+// ----------------------------------------------------------------------------
+// test_model.cpp      Known-answer and failure tests of the loop model
+// ----------------------------------------------------------------------------
+#include "analysis.hpp"
+#include "controller.hpp"
+#include "filter.hpp"
+#include "linalg.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <sys/wait.h>
+
+using namespace model;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+int passed = 0;
+int failed = 0;
+
+#define CHECK(condition, label)                                                                \
+  do {                                                                                         \
+    if (condition) {                                                                           \
+      ++passed;                                                                                \
+      std::printf("pass  %s\n", label);                                                        \
+    } else {                                                                                   \
+      ++failed;                                                                                \
+      std::printf("FAIL  %s  (%s, line %d)\n", label, #condition, __LINE__);                   \
+    }                                                                                          \
+  } while (0)
+
+std::string tool;
+std::string work;
+
+bool near(double value, double expected, double relative) {
+  return std::fabs(value - expected) <= relative * std::fabs(expected);
+}
+
+// ----------------------------------------------------------------------------
+// Parameter text of a plain corner
+// ----------------------------------------------------------------------------
+// Eight codes 95 MHz apart, code 3 at 6.4 GHz and VD = 0, 360 MHz/V,
+// -50 ppm/C, matched pumps of 78.5 uA and the loop filter's drawn values.
+std::string parameter_text(double icp = 78.5e-6, double tempco = -50e-6, double kvco = 360e6) {
+  std::ostringstream text;
+  const double vd[5] = {-0.35, -0.175, 0.0, 0.175, 0.35};
+  text << "corner = tt\nprocess = tt\nvdd = 1.2\ntemp = 27\nfref = 200e6\ndivide = 32\n";
+  text << "vco_vd = -0.35 -0.175 0 0.175 0.35\nvco_temps = -40 27 105\n";
+  for (int t : {-40, 27, 105}) {
+    for (int code = 0; code < 8; ++code) {
+      text << "vco_f_c" << code << "_t" << t << " =";
+      for (double v : vd) {
+        double f = (6.4e9 + (3 - code) * 95e6 + kvco * v) * (1.0 + tempco * (t - 27));
+        text << " " << std::to_string(f);
+      }
+      text << "\n";
+    }
+    text << "icp_up1_t" << t << " = " << icp << "\nicp_dn1_t" << t << " = " << icp << "\n";
+    text << "icp_up2_t" << t << " = " << icp << "\nicp_dn2_t" << t << " = " << icp << "\n";
+    text << "cmp_hi_t" << t << " = 0.35\ncmp_lo_t" << t << " = -0.35\n";
+  }
+  text << "pfd_reset_s = 170e-12\npfd_delay_s = 100e-12\n";
+  text << "filter_rz = 20e3\nfilter_c1 = 18e-12\nfilter_ccm = 1e-12\n";
+  text << "filter_r3 = 15e3\nfilter_c3 = 20e-15\nfilter_r4 = 13.5e3\nfilter_c4 = 50e-15\n";
+  text << "filter_cline = 100e-15\nfilter_cdiff = 150e-15\ncmfb_gain = 50e-6\ncmfb_tau_s = 20e-9\n";
+  std::string freq, zero, flat;
+  for (int i = 0; i <= 16; ++i) {
+    freq += " " + std::to_string(std::pow(10.0, 4.0 + i / 4.0));
+    zero += " 0";
+    flat += " -130";
+  }
+  text << "noise_freq =" << freq << "\nnoise_vco_dbc =" << flat << "\n";
+  text << "noise_vd_cp_v2hz =" << zero << "\nnoise_vd_lf_v2hz =" << zero << "\n";
+  text << "noise_vd_bias_v2hz =" << zero << "\nnoise_ref_s2hz =" << zero << "\n";
+  text << "noise_div_s2hz =" << zero << "\n";
+  return text.str();
+}
+
+std::string replace_line(const std::string &text, const std::string &key,
+                         const std::string &line) {
+  std::istringstream in(text);
+  std::string out, current;
+  while (std::getline(in, current)) {
+    if (current.rfind(key + " ", 0) == 0)
+      out += line.empty() ? "" : line + "\n";
+    else
+      out += current + "\n";
+  }
+  return out;
+}
+
+bool rejects(const std::string &text, const std::string &needle) {
+  try {
+    parse_params(text, "case");
+  } catch (const ParamError &error) {
+    return std::string(error.what()).find(needle) != std::string::npos;
+  }
+  return false;
+}
+
+int run_tool(const std::string &arguments) {
+  std::string command = tool + " " + arguments + " > " + work + "/out.txt 2> " + work + "/err.txt";
+  int status = std::system(command.c_str());
+  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+// ----------------------------------------------------------------------------
+// Matrices
+// ----------------------------------------------------------------------------
+void test_linalg() {
+  // Rotation generator: exp([[0, w], [-w, 0]]) is a rotation by w
+  Matrix rotation(2, 2);
+  rotation(0, 1) = 2.5;
+  rotation(1, 0) = -2.5;
+  Matrix e = expm(rotation);
+  CHECK(std::fabs(e(0, 0) - std::cos(2.5)) < 1e-12 && std::fabs(e(0, 1) - std::sin(2.5)) < 1e-12,
+        "expm of a rotation generator");
+
+  // Triangular matrix with a large norm, which needs squarings
+  Matrix triangle(2, 2);
+  triangle(0, 0) = -30.0;
+  triangle(0, 1) = 40.0;
+  triangle(1, 1) = -10.0;
+  e = expm(triangle);
+  double expected = 40.0 * (std::exp(-30.0) - std::exp(-10.0)) / (-30.0 + 10.0);
+  CHECK(near(e(0, 1), expected, 1e-10) && near(e(1, 1), std::exp(-10.0), 1e-12),
+        "expm of a stiff triangular matrix");
+
+  // Eigenvalues of a companion matrix with roots -1, -2, -5
+  Matrix companion(3, 3);
+  companion(0, 1) = 1.0;
+  companion(1, 2) = 1.0;
+  companion(2, 0) = -10.0;
+  companion(2, 1) = -17.0;
+  companion(2, 2) = -8.0;
+  std::vector<Complex> values;
+  CMatrix vectors;
+  eigensystem(companion, values, vectors);
+  double sum = 0.0, product = 1.0;
+  for (auto v : values) {
+    sum += v.real();
+    product *= v.real();
+  }
+  CHECK(std::fabs(sum + 8.0) < 1e-9 && std::fabs(product + 10.0) < 1e-9,
+        "eigenvalues of a companion matrix");
+}
+
+// ----------------------------------------------------------------------------
+// Filter
+// ----------------------------------------------------------------------------
+void test_filter(const Params &p) {
+  StateSpace system = filter_state_space(p);
+  Modal modal(system, true);
+
+  // Modal steps against the augmented exponential, random steps and inputs
+  std::mt19937 random(7);
+  std::uniform_real_distribution<double> unit(-1.0, 1.0);
+  std::vector<double> x(system.a.rows);
+  for (auto &v : x)
+    v = 0.1 * unit(random);
+  x[node::sink] = 1e-6 * unit(random);
+  double worst = 0.0;
+  for (int i = 0; i < 20; ++i) {
+    double h = std::pow(10.0, -12.0 + 3.7 * (unit(random) + 1.0) / 2.0);
+    std::vector<double> u = {80e-6 * unit(random), 80e-6 * unit(random)};
+    std::vector<double> exact = expm_step(system, x, u, h);
+    std::vector<Complex> z = modal.to_modal(x);
+    modal.step(z, modal.drive(u), h);
+    std::vector<double> fast = modal.to_state(z);
+    for (std::size_t k = 0; k < x.size(); ++k) {
+      double scale = k == node::sink ? 1e-6 : 1e-3;
+      worst = std::max(worst, std::fabs(fast[k] - exact[k]) / scale);
+    }
+    x = exact;
+  }
+  CHECK(worst < 1e-6, "modal step equals the matrix exponential step");
+
+  // Differential slew at DC: every capacitance across the lines charges
+  double across = p.filter_c1 + 0.5 * p.filter_ccm + p.filter_cdiff +
+                  0.5 * (p.filter_cline + p.filter_c3 + p.filter_c4);
+  double current = 78.5e-6;
+  std::vector<Complex> z(modal.size(), 0.0);
+  std::vector<Complex> drive = modal.drive({current, -current});
+  modal.step(z, drive, 2e-6);
+  double vd_before = modal.vd(z);
+  modal.step(z, drive, 1e-7);
+  double slope = (modal.vd(z) - vd_before) / 1e-7;
+  CHECK(near(slope, current / across, 1e-3), "VD slews at Icp over the capacitance across");
+
+  // Impedance at 1 kHz is that of C1 + Ccm/2 and the rest across the lines
+  LoopGain gain(p);
+  double z1k = std::abs(gain.vd_per_amp(1e3));
+  CHECK(near(z1k * 2.0 * pi * 1e3 * across, 1.0, 1e-3), "integrating capacitance at 1 kHz");
+  double z3m = std::abs(gain.vd_per_amp(3e6));
+  CHECK(z3m > 0.95 * p.filter_rz && z3m < 1.05 * p.filter_rz, "mid-band impedance is Rz");
+}
+
+// ----------------------------------------------------------------------------
+// Textbook type-II loop
+// ----------------------------------------------------------------------------
+// Single line: R in series with C1 to ground, C2 across, current input.
+// With the gain set so that crossover falls at sqrt(wz wp), the margin is
+// 2 atan(sqrt(wp / wz)) - 90 degrees.
+void test_textbook() {
+  const double r = 10e3, c1 = 10e-12, c2 = 1e-12;
+  StateSpace system;
+  system.a = Matrix(2, 2);
+  system.b = Matrix(2, 1);
+  system.a(0, 0) = -1.0 / (r * c2);
+  system.a(0, 1) = 1.0 / (r * c2);
+  system.a(1, 0) = 1.0 / (r * c1);
+  system.a(1, 1) = -1.0 / (r * c1);
+  system.b(0, 0) = 1.0 / c2;
+  system.vd_row = {1.0, 0.0};
+  Modal modal(system);
+
+  double wz = 1.0 / (r * c1), wp = (c1 + c2) / (r * c1 * c2);
+  double wc = std::sqrt(wz * wp);
+  double k = wc * wc * std::sqrt(wz / wp);
+  double icp_kvco_n = k * (c1 + c2); // Icp Kvco 2 pi / N
+
+  Response model_gain = [&](double f) {
+    Complex s(0.0, 2.0 * pi * f);
+    return icp_kvco_n * modal.response(s, {1.0}) / s;
+  };
+  Margins m = margins(model_gain);
+
+  double margin = 2.0 * std::atan(std::sqrt(wp / wz)) * 180.0 / pi - 90.0;
+  auto closed_form = [&](double f) {
+    Complex s(0.0, 2.0 * pi * f);
+    return k * (1.0 + s / wz) / (s * s * (1.0 + s / wp));
+  };
+  double low = 1e3, high = 1e10;
+  for (int i = 0; i < 200; ++i) {
+    double mid = std::sqrt(low * high);
+    Complex g = closed_form(mid);
+    (std::abs(g / (1.0 + g)) > std::sqrt(0.5) ? low : high) = mid;
+  }
+  CHECK(near(m.crossover_hz, wc / (2.0 * pi), 0.02), "textbook loop crossover within 2 %");
+  CHECK(near(m.phase_margin_deg, margin, 0.02), "textbook loop phase margin within 2 %");
+  CHECK(near(m.bandwidth_hz, low, 0.02), "textbook loop -3 dB bandwidth within 2 %");
+
+  // A doubled gain must move the answer well outside 2 %
+  Response doubled = [&](double f) { return 2.0 * model_gain(f); };
+  CHECK(!near(margins(doubled).crossover_hz, wc / (2.0 * pi), 0.2), "doubled gain is seen");
+}
+
+// ----------------------------------------------------------------------------
+// Event-driven loop
+// ----------------------------------------------------------------------------
+void test_frequency_step(const Params &p) {
+  // Pumps off and PFDs running: the error grows by N / f - Tref a period
+  Loop loop(p, nullptr);
+  std::vector<PairRecord> records;
+  loop.on_pair = [&](const PairRecord &r) { records.push_back(r); };
+  ControlLines lines;
+  lines.band = 3;
+  lines.preset = false;
+  lines.cp_en = false;
+  lines.pfd_rst = false;
+  lines.div_rst_n = true;
+  loop.drive_lines(lines);
+  loop.set_vd(0.0);
+  loop.oscillator.shift_hz = 10e6;
+  loop.align_divider(10e-9 + 0.5e-9);
+  loop.run_until(200e-9);
+
+  double f = loop.frequency();
+  double expected = p.divide / f - 1.0 / p.fref;
+  double measured = (records.back().error - records[1].error) / (records.size() - 2);
+  CHECK(records.size() > 20 && near(measured, expected, 1e-4),
+        "open-loop error grows at N/f - Tref a period");
+  CHECK(expected < 0.0 && measured < 0.0, "a fast oscillator gives an early divider");
+
+  // Closed loop: the first pulse slews VD upward for a late divider
+  StepOptions step;
+  step.code = 3;
+  step.phase0 = 200e-12;
+  step.close = 20e-9;
+  step.switch_time = 320e-9;
+  step.stop = 60e-9;
+  auto late = run_step(p, step);
+  CHECK(late.size() > 3 && late[2].vd > 0.0 && late[1].error < late[0].error,
+        "late divider raises VD and shrinks the error");
+  step.phase0 = -200e-12;
+  auto early = run_step(p, step);
+  CHECK(early.size() > 3 && early[2].vd < 0.0 && early[1].error > early[0].error,
+        "early divider lowers VD and shrinks the error");
+}
+
+void test_pump_charge() {
+  // Oscillator deaf to VD at exactly 6.4 GHz, so a 100 ps error stays put and
+  // both pumps together move VD by Icp 100 ps / Tref over the capacitance
+  // across the lines, in either mode
+  Params p = parse_params(parameter_text(78.5e-6, 0.0, 0.0), "flat");
+  StepOptions step;
+  step.code = 3;
+  step.phase0 = 100e-12;
+  step.close = 20e-9;
+  step.switch_time = 250e-9;
+  step.stop = 500e-9;
+  auto records = run_step(p, step);
+  double across = p.filter_c1 + 0.5 * p.filter_ccm + p.filter_cdiff +
+                  0.5 * (p.filter_cline + p.filter_c3 + p.filter_c4);
+  double expected = 78.5e-6 * 100e-12 * p.fref / across;
+  auto slope = [&](double from, double to) {
+    const PairRecord *a = nullptr, *b = nullptr;
+    for (const auto &r : records) {
+      if (!a && r.time >= from)
+        a = &r;
+      if (r.time <= to)
+        b = &r;
+    }
+    return a && b && b->time > a->time ? (b->vd - a->vd) / (b->time - a->time) : 0.0;
+  };
+  CHECK(near(slope(100e-9, 240e-9), expected, 0.01), "pump charge a period, in-phase mode");
+  CHECK(near(slope(300e-9, 480e-9), expected, 0.01), "pump charge a period, differential mode");
+  CHECK(std::fabs(records.back().error - 100e-12) < 1e-15, "error held with a deaf oscillator");
+}
+
+void test_lock_and_sign(const Params &p, const Params &swapped) {
+  StepOptions step;
+  step.code = 3;
+  step.phase0 = 1e-9;
+  step.close = 20e-9;
+  step.switch_time = 320e-9;
+  step.stop = 1.5e-6;
+  auto good = run_step(p, step);
+  CHECK(!good.empty() && std::fabs(good.back().error) < 30e-12, "loop locks from a 1 ns step");
+
+  auto bad = run_step(swapped, step);
+  bool lost = bad.size() + 10 < good.size() || std::fabs(bad.back().error) > 250e-12 ||
+              std::fabs(bad.back().vd) > 0.5;
+  CHECK(lost, "swapped pump sign fails to lock");
+}
+
+void test_comparator_ramp(Params p) {
+  // Trip point from 0.40 V cold to 0.20 V hot, VD held at 0.30 V: the
+  // threshold passes VD half way through a 10 us ramp
+  p.cmp_hi = {0.40, 0.40 - 0.2 * 67.0 / 145.0, 0.20};
+  Loop loop(p, nullptr);
+  ControlLines lines;
+  lines.band = 3;
+  lines.preset = false;
+  lines.cp_en = false;
+  lines.pfd_rst = true;
+  lines.div_rst_n = true;
+  loop.drive_lines(lines);
+  loop.set_vd(0.30);
+  loop.temperature = [](double t) { return -40.0 + 145.0 * std::min(t / 10e-6, 1.0); };
+
+  const double strobe_period = 64e-8;
+  for (int k = 0; k < 20; ++k) {
+    double at = k * strobe_period + 1e-9;
+    loop.schedule(at, [](Loop &l) {
+      ControlLines next = l.lines();
+      next.strobe = true;
+      l.drive_lines(next);
+    });
+    loop.schedule(at + 10e-9, [](Loop &l) {
+      ControlLines next = l.lines();
+      next.strobe = false;
+      l.drive_lines(next);
+    });
+  }
+  double trip = -1.0;
+  while (loop.time() < 12e-6 && trip < 0.0) {
+    loop.run_until(loop.time() + 10e-9);
+    if (loop.comparator_high())
+      trip = loop.time();
+  }
+  CHECK(trip >= 5e-6 && trip <= 5e-6 + strobe_period + 20e-9,
+        "comparator trips at the first strobe after the computed 5 us");
+  CHECK(!loop.comparator_low(), "low comparator stays quiet");
+}
+
+void test_ramp() {
+  // Calibrated cold with the residual below 6.4 GHz, VD starts near +0.14 V
+  // and climbs with temperature. At -150 ppm/C it must pass 0.35 V.
+  if (!verilated_controller_built()) {
+    CHECK(false, "ramp needs the Verilated controller");
+    return;
+  }
+  RampCase nominal{"cold_minus", -40.0, 105.0, -1, false, false, -1, 0.0, 0.0, ""};
+  run_ramp(parse_params(parameter_text(), "nominal"), nominal);
+  CHECK(nominal.held && nominal.peak_vd > 0.2 && nominal.peak_vd < 0.32,
+        "ramp at -50 ppm/C holds lock");
+  CHECK(near(nominal.residual_hz, -(47.5e6 + 3.125e6), 0.01), "residual is half a step and a count");
+
+  RampCase steep{"cold_minus", -40.0, 105.0, -1, false, false, -1, 0.0, 0.0, ""};
+  run_ramp(parse_params(parameter_text(78.5e-6, -150e-6), "steep"), steep);
+  CHECK(steep.calibrated && !steep.held && steep.failure.find("drift") != std::string::npos,
+        "ramp at -150 ppm/C raises the drift flag");
+}
+
+// ----------------------------------------------------------------------------
+// Noise and worst-case picking
+// ----------------------------------------------------------------------------
+void test_noise(const Params &p) {
+  std::vector<double> f = {1e4, 1e5, 1e6, 1e7, 1e8};
+  std::vector<double> flat(5, 1e-12);
+  CHECK(near(integrate_power_law(f, flat, 1e4, 1e8), 1e-12 * (1e8 - 1e4), 1e-9),
+        "flat PSD integral");
+  std::vector<double> falling;
+  for (double x : f)
+    falling.push_back(1e-6 / (x * x));
+  CHECK(near(integrate_power_law(f, falling, 1e4, 1e8), 1e-6 * (1e-4 - 1e-8), 1e-9),
+        "1/f^2 PSD integral");
+  std::vector<double> inverse;
+  for (double x : f)
+    inverse.push_back(1e-6 / x);
+  CHECK(near(integrate_power_law(f, inverse, 1e4, 1e8), 1e-6 * std::log(1e4), 1e-9),
+        "1/f PSD integral");
+
+  // Flat -130 dBc/Hz at 6.4 GHz with the loop gain made negligible:
+  // 2 L / 4 over 1e8 Hz, so 111.2 fs at 3.2 GHz
+  Params open = p;
+  for (auto &pump : open.pumps)
+    pump = {1e-15, 1e-15, 1e-15, 1e-15};
+  NoiseResult noise = phase_noise(open);
+  double expected = std::sqrt(2.0 * 1e-13 / 4.0 * (1e8 - 1e4)) / (2.0 * pi * 3.2e9);
+  CHECK(near(noise.jitter_s, expected, 0.01), "flat oscillator noise gives the known jitter");
+
+  NoiseResult closed = phase_noise(p);
+  CHECK(closed.rows.front().vco < 1e-4 * noise.rows.front().vco &&
+            near(closed.rows.back().vco, noise.rows.back().vco, 0.05),
+        "the loop high-passes the oscillator noise");
+}
+
+void test_worst_picking() {
+  OperatingPoint a{1, 27.0, 0.1, Mode::inphase}, b{2, 105.0, -0.2, Mode::differential};
+  Extreme low{INFINITY, {}}, high{-INFINITY, {}};
+  keep_lower(low, 3.0, a);
+  keep_lower(low, 5.0, b);
+  keep_higher(high, 3.0, a);
+  keep_higher(high, 5.0, b);
+  CHECK(low.point.code == 1 && high.point.code == 2, "worst picked, lower value first");
+  low = {INFINITY, {}};
+  high = {-INFINITY, {}};
+  keep_lower(low, 5.0, b);
+  keep_lower(low, 3.0, a);
+  keep_higher(high, 5.0, b);
+  keep_higher(high, 3.0, a);
+  CHECK(low.point.code == 1 && high.point.code == 2, "worst picked, higher value first");
+
+  // Agreement: each part larger in turn
+  auto decay = [](double tau, double scale) {
+    std::vector<PairRecord> r;
+    for (int i = 0; i < 200; ++i) {
+      double t = i * 5e-9;
+      r.push_back({t, scale * 100e-12 * std::exp(-t / tau), 0.0});
+    }
+    return r;
+  };
+  Agreement slower = agree(decay(110e-9, 1.0), decay(100e-9, 1.0), 100e-12);
+  CHECK(near(slower.fall_time_pct, 10.0, 0.02) && slower.agreement_pct == slower.fall_time_pct,
+        "agreement takes the fall-time part when it is larger");
+  // 15 ps over the first ten of 31 samples leaves the fall time alone
+  std::vector<PairRecord> offset = decay(100e-9, 1.0);
+  for (auto &r : offset)
+    if (r.time < 49e-9)
+      r.error += 15e-12;
+  Agreement shifted = agree(offset, decay(100e-9, 1.0), 100e-12);
+  CHECK(near(shifted.rms_pct, 15.0 * std::sqrt(10.0 / 31.0), 1e-6) &&
+            shifted.agreement_pct == shifted.rms_pct,
+        "agreement takes the RMS part when it is larger");
+}
+
+// ----------------------------------------------------------------------------
+// Parameter files and the command line
+// ----------------------------------------------------------------------------
+void test_parameter_errors(const std::string &text) {
+  bool good = true;
+  try {
+    parse_params(text, "case");
+  } catch (const ParamError &) {
+    good = false;
+  }
+  CHECK(good, "complete parameter text is read");
+  CHECK(rejects(replace_line(text, "filter_c1", ""), "missing key filter_c1"), "missing key fails");
+  CHECK(rejects(replace_line(text, "filter_rz", "filter_rz = 20k"), "not a number"),
+        "garbled number fails");
+  CHECK(rejects(replace_line(text, "vco_temps", "vco_temps = -40 27"), "105"),
+        "no 105 C table fails");
+  CHECK(rejects(replace_line(text, "vco_temps", "vco_temps = 27 105"), "-40"),
+        "no -40 C table fails");
+  CHECK(rejects(replace_line(text, "vco_f_c5_t105", "vco_f_c5_t105 = 1 2 3 4"), "expected 5"),
+        "short oscillator row fails");
+}
+
+void test_command_line(const std::string &text) {
+  std::string good = work + "/good.params", broken = work + "/broken.params";
+  std::ofstream(good) << text;
+  std::ofstream(broken) << replace_line(text, "noise_freq", "");
+
+  CHECK(run_tool("figures " + broken) == 2, "figures exits 2 on a missing key");
+  CHECK(run_tool("step " + work + "/none.params --code 3 --vd0 0 --phase0 1e-9 --close 2e-8 "
+                 "--switch 3.2e-7 --stop 1e-7 --out " + work + "/s.txt") == 2,
+        "step exits 2 on a missing file");
+
+  std::string model_file = work + "/step_model.txt";
+  int status = run_tool("step " + good + " --code 3 --vd0 0 --phase0 1e-9 --close 2e-8 "
+                        "--switch 3.2e-7 --stop 6e-7 --out " + model_file);
+  auto records = status == 0 ? read_records(model_file) : std::vector<PairRecord>();
+  CHECK(status == 0 && !records.empty() && std::fabs(records.front().error - 1e-9) < 2e-12 &&
+            std::fabs(records.front().time - 2e-8) < 1e-15,
+        "step writes the first error at closure");
+  CHECK(run_tool("agree " + model_file + " " + model_file + " --step 1e-9") == 0,
+        "agree runs on two record files");
+  std::ifstream out(work + "/out.txt");
+  std::string all((std::istreambuf_iterator<char>(out)), std::istreambuf_iterator<char>());
+  auto at = all.find("agreement_pct = ");
+  CHECK(at != std::string::npos && std::fabs(std::atof(all.c_str() + at + 16)) < 1e-9,
+        "a run agrees with itself");
+
+  std::ofstream(work + "/garbled.txt") << "0 1e-9 0\n5e-9 x 0\n";
+  CHECK(run_tool("agree " + model_file + " " + work + "/garbled.txt --step 1e-9") == 1,
+        "agree fails on a garbled record");
+}
+
+} // namespace
+
+int main(int argc, char **argv) {
+  if (argc != 3) {
+    std::fprintf(stderr, "usage: test_model PLL_MODEL WORK_DIR\n");
+    return 64;
+  }
+  tool = argv[1];
+  work = argv[2];
+  std::filesystem::create_directories(work);
+
+  std::string text = parameter_text();
+  Params p = parse_params(text, "plain");
+  Params swapped = parse_params(parameter_text(-78.5e-6), "swapped");
+
+  test_linalg();
+  test_filter(p);
+  test_textbook();
+  test_frequency_step(p);
+  test_pump_charge();
+  test_lock_and_sign(p, swapped);
+  test_comparator_ramp(p);
+  test_ramp();
+  test_noise(p);
+  test_worst_picking();
+  test_parameter_errors(text);
+  test_command_line(text);
+
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed == 0 ? 0 : 1;
+}
