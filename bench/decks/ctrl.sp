@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* ctrl.sp      Controller as a d_cosim instance for the loop decks
+* ----------------------------------------------------------------------------
+* The including deck sets vdd and the band code b0v b1v b2v (0 or vdd),
+* drives rst_n, and places ctrl_cosim.vvp (make cosim) in the run folder.
+
+* band code as logic levels
+vctrlc0 ctrl_c0 0 {b0v}
+vctrlc1 ctrl_c1 0 {b1v}
+vctrlc2 ctrl_c2 0 {b2v}
+
+* inputs
+actrlin [clk100 rst_n fb_clk cmp_hi cmp_lo ctrl_c0 ctrl_c1 ctrl_c2]
++ [ctrl_clk ctrl_rstn ctrl_fb ctrl_hi ctrl_lo ctrl_d0 ctrl_d1 ctrl_d2] ctrl_adc
+
+* controller, ports in the order of bench/cosim/ctrl_cosim.sv
+actrl [ctrl_clk ctrl_rstn ctrl_fb ctrl_hi ctrl_lo ctrl_d0 ctrl_d1 ctrl_d2]
++ [ctrl_b0 ctrl_b1 ctrl_b2 ctrl_inph ctrl_cpen ctrl_pre ctrl_drst ctrl_stb
++ ctrl_prst ctrl_lck] ctrl_logic
+
+* outputs, through 1 kOhm into the analog nodes
+actrlout [ctrl_b0 ctrl_b1 ctrl_b2 ctrl_inph ctrl_cpen ctrl_pre ctrl_drst
++ ctrl_stb ctrl_prst ctrl_lck] [ctrl_b0a ctrl_b1a ctrl_b2a ctrl_inpha
++ ctrl_cpena ctrl_prea ctrl_drsta ctrl_stba ctrl_prsta ctrl_lock] ctrl_dac
+rctrlb0   ctrl_b0a   b0        1k
+rctrlb1   ctrl_b1a   b1        1k
+rctrlb2   ctrl_b2a   b2        1k
+rctrlinph ctrl_inpha inphase   1k
+rctrlcpen ctrl_cpena cp_en     1k
+rctrlpre  ctrl_prea  preset    1k
+rctrldrst ctrl_drsta div_rst_n 1k
+rctrlstb  ctrl_stba  strobe    1k
+rctrlprst ctrl_prsta pfd_rst   1k
+
+* The outputs move a flip-flop's clock-to-Q after the clk100 edge, which
+* itself follows a reference edge. The bridges' default 1 ns would shift the
+* PFD release and the mux change by a fifth of a reference period towards
+* the next edges, so every delay below is set to the kit cells' own.
+.model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2}
++ rise_delay=10p fall_delay=10p)
+.model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=50p t_fall=50p)
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"]
++ delay=300p

@@ -1,0 +1,367 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst      Controller logic datasheet section
+.. ----------------------------------------------------------------------------
+
+==================
+Controller logic
+==================
+
+1. Design
+=========
+
+``amidrift_ctrl`` is synthesisable SystemVerilog in ``rtl/``, one module a
+file, mapped to ``sg13g2_stdcell``. It runs on ``clk`` (``clk100``, the
+reference divided by 2) and holds the start-up sequencer, the band search,
+lock and loss-of-lock detection, the drift monitor and the register block.
+Every output is a flip-flop output. ``inphase`` is the one output taken on
+the falling edge of ``clk``, and every other flip-flop uses the rising edge.
+
+``fb_clk`` is counted in its own domain by a 4-bit counter whose Gray code is
+held in a register. The Gray word is passed through two flip-flops into the
+``clk`` domain, converted back to binary, and the difference from the last
+sample gives the feedback edges of each ``clk`` period. Since only one bit
+changes per edge, a sample taken during a change still reads a valid count.
+Each domain has its own reset synchroniser, so ``rst_n`` is asserted
+asynchronously and released on the domain's own clock. Register writes on
+the first two rising ``clk`` edges after the release are ignored.
+
+The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Content
+   * - ``amidrift_ctrl``
+     - Top level and reset synchronisers
+   * - ``ctrl_sequencer``
+     - State machine, waits and every loop control output
+   * - ``ctrl_band_search``
+     - Window count, nearest code, count range
+   * - ``ctrl_lock_detect``
+     - Running count difference and lock windows
+   * - ``ctrl_drift_monitor``
+     - Comparator strobe, synchronisers and drift flags
+   * - ``ctrl_fb_counter``, ``ctrl_gray_sync``
+     - Feedback count and its hand-over to ``clk``
+   * - ``ctrl_regs``
+     - Register file and read multiplexer
+   * - ``ctrl_reset_sync``
+     - Reset synchroniser, one for each clock
+
+2. Ports
+========
+
+The ports of ``amidrift_ctrl`` are listed below. The register bus is
+synchronous to ``clk`` and ``reg_rdata`` follows ``reg_addr`` without a
+clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - 100 MHz logic clock
+   * - ``rst_n``
+     - in
+     - 1
+     - Reset, active low
+   * - ``fb_clk``
+     - in
+     - 1
+     - Divider output, 200 MHz
+   * - ``cmp_hi``, ``cmp_lo``
+     - in
+     - 1
+     - Drift comparators, valid from half a ``clk`` period after ``strobe``
+       rises until the next strobe
+   * - ``reg_addr``
+     - in
+     - 4
+     - Register address
+   * - ``reg_wdata``
+     - in
+     - 8
+     - Write data
+   * - ``reg_we``
+     - in
+     - 1
+     - Write enable
+   * - ``reg_rdata``
+     - out
+     - 8
+     - Read data
+   * - ``band``
+     - out
+     - 3
+     - Capacitor bank code (``b2 b1 b0``), 0 is the highest frequency
+   * - ``inphase``
+     - out
+     - 1
+     - Mux select, 1 for in-phase mode, 0 for differential mode
+   * - ``cp_en``
+     - out
+     - 1
+     - Pump enable
+   * - ``preset``
+     - out
+     - 1
+     - Holds VCP and VCN at VDD/2
+   * - ``div_rst_n``
+     - out
+     - 1
+     - Divider reset, active low
+   * - ``strobe``
+     - out
+     - 1
+     - Comparator strobe, one ``clk`` period in 64
+   * - ``pfd_rst``
+     - out
+     - 1
+     - Shared reset of both PFDs, active high
+   * - ``lock``, ``lol``
+     - out
+     - 1
+     - Lock, and loss of lock since the last lock
+   * - ``drift_hi``, ``drift_lo``
+     - out
+     - 1
+     - Drift flags
+   * - ``cal_done``, ``cal_fail``
+     - out
+     - 1
+     - Calibration finished, calibration failed
+
+3. Registers
+============
+
+The registers are listed below. Addresses 8 to 15 read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0
+     - CTRL
+     - rw
+     - 0x05
+     - Bit 0 enable, 1 ``inphase_req``, 2 ``step_en``, 3 manual
+   * - 1
+     - BAND
+     - rw
+     - 0x03
+     - Bits 2:0 write the manual code and read the present ``band``
+   * - 2
+     - STATUS
+     - ro
+     -
+     - Bit 0 lock, 1 lol, 2 drift_hi, 3 drift_lo, 4 cal_done, 5 cal_fail,
+       6 inphase, 7 cp_en
+   * - 3
+     - STATE
+     - ro
+     -
+     - Sequencer state code
+   * - 4
+     - COUNT_LO
+     - ro
+     -
+     - Last band search count, bits 7:0
+   * - 5
+     - COUNT_HI
+     - ro
+     -
+     - Last band search count, bits 11:8 in bits 3:0
+   * - 6
+     - SETTLE
+     - rw
+     - 0x10
+     - Settling wait in units of 64 ``clk`` periods (10.24 µs at reset)
+   * - 7
+     - LOCKWIN
+     - rw
+     - 0x10
+     - Lock window in units of 16 reference periods, 0 is taken as 1
+
+The state codes read from STATE are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Lines
+   * - 0
+     - Idle (enable is 0)
+     - Preset, pumps off, PFDs and divider reset, in-phase
+   * - 1
+     - Settle
+     - As idle, divider released after 64 ``clk`` periods
+   * - 2, 3
+     - Search wait, search count
+     - Preset, pumps off, PFDs reset
+   * - 4, 5
+     - Decide, final wait
+     - Preset, pumps off, PFDs reset
+   * - 6
+     - Acquire
+     - Loop closed in in-phase mode
+   * - 7
+     - Mode switch
+     - Pumps off for one ``clk`` period
+   * - 8
+     - Locked
+     - Loop closed in the requested mode
+   * - 9
+     - Reclose
+     - PFDs reset and in-phase mode for one ``clk`` period
+   * - 10
+     - Fail
+     - As search, stopped
+
+4. Start-up and band search
+===========================
+
+With enable set the sequencer leaves idle and waits SETTLE × 64 ``clk``
+periods (at least 64) with the lines preset, the pumps off and both PFDs
+reset. ``div_rst_n`` is held low for the first 64 periods of that wait.
+With manual set the code in BAND is used and the loop is closed next.
+
+Otherwise the band search sets each code from 0 to 7 in turn, waits
+SETTLE × 64 periods, and counts ``fb_clk`` over exactly 1024 ``clk`` periods,
+which is 2048 reference periods. The target is 2048, and one count is
+3.1 MHz at the oscillator. The code with the least \|count − 2048\| is kept,
+and a tie keeps the lower code. When 2048 lies outside the range of the eight
+counts, ``cal_fail`` is set and the sequencer stops with the lines preset.
+Otherwise the chosen code is set, the settling wait is repeated and
+``cal_done`` is set. ``cal_done`` is not set after a failed search. At the
+reset values calibration ends about 184 µs after enable.
+
+5. Closure and lock detection
+=============================
+
+The loop is always closed in in-phase mode. ``preset`` and ``pfd_rst`` fall
+and ``cp_en`` rises on the same ``clk`` edge, so both PFDs start together.
+From closure the difference of the reference count and the feedback count is
+kept, adding 2 reference edges and the feedback edges of each ``clk`` period.
+Lock is declared when the difference stays within ±1 over four consecutive
+windows of LOCKWIN × 8 ``clk`` periods (5.12 µs at reset). While the loop
+acquires, the difference is cleared and the window count restarts whenever
+it reaches ±2.
+
+After lock the difference keeps running and is never cleared, so every cycle
+slip is counted. Lock is dropped and ``lol`` set as soon as the difference
+reaches ±2. A 10 MHz error at the oscillator moves the difference by one
+count every 3.2 µs, so lock is dropped within 9.6 µs.
+On loss of lock ``pfd_rst`` is asserted and the mux returns to in-phase mode
+for one ``clk`` period, and the PFDs and the pumps are then released
+together. ``lol`` stays set until lock is declared again.
+
+After lock the sequencer moves to differential mode unless ``inphase_req``
+is set. A change of mode, at lock or after a write of ``inphase_req``, holds
+``cp_en`` low for one ``clk`` period (two reference periods). ``inphase``
+changes on the falling edge in the middle of that period, which follows a
+rising reference edge, so neither pump sees the switching edge.
+
+6. Drift monitor
+================
+
+``strobe`` is high for one ``clk`` period in 64. The comparator outputs are
+synchronised and read 32 periods after each strobe, while the loop is closed.
+``drift_hi`` (``drift_lo``) is set after four consecutive readings high and
+cleared at the first low reading.
+
+With ``step_en`` set a flag steps the band one code toward the needed
+frequency and the loop closes again through in-phase mode, as after a loss
+of lock, but with ``lol`` left clear. ``drift_hi`` means VD is high, so the
+loop needs more frequency and the code is lowered. A step beyond code 0 or 7
+sets ``cal_fail``. With ``step_en`` clear, a flag still set four readings
+later (eight consecutive) sets ``cal_fail``. In both cases the loop is left
+running. ``cal_fail`` and every other status bit are cleared only by
+clearing enable or by reset.
+
+7. Verification
+===============
+
+The checks and their commands are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+     - Rule
+   * - Lint
+     - ``make rtl-lint``
+     - Verilator ``-Wall`` with no waiver
+   * - Synthesis
+     - ``make rtl-synth``
+     - Yosys ``read_slang``, ``dfflibmap`` and ``abc`` on the typical
+       Liberty, failing on any latch or unmapped cell
+   * - Reset test
+     - ``make rtl-reset``
+     - Icarus, 24000 ``clk`` periods after reset with ``fb_clk`` at
+       200 MHz, every output read 100 ps after each ``clk`` edge
+   * - Cosimulation
+     - ``logic`` bench
+     - The loop decks' controller fixture driving ``pfd_mux`` on
+       transistors, band code 5
+   * - Logic bench
+     - ``logic`` bench
+     - The Verilated controller around the phase-domain model
+
+Synthesis gives 1001 cells (180 flip-flops), 16979 µm² at the typical
+Liberty, with Yosys 0.69 and no latch. The reset test counts 0 unknown
+outputs, and the sequencer reaches the locked state in it. The logic bench
+needs the model's parameter file of the typical corner, so its checks are
+not given here.
+
+8. Cosimulation in the loop decks
+=================================
+
+``bench/decks/ctrl.sp`` holds the controller as an XSPICE ``d_cosim``
+instance running Icarus (``make cosim`` builds ``build/cosim/ctrl_cosim.vvp``,
+which the bench places in its run folder). The wrapper
+``bench/cosim/ctrl_cosim.sv`` writes CTRL = 0x09 (enable and manual), the
+deck's band code, SETTLE = 2 and LOCKWIN = 1 after reset, and builds the
+controller with a settling unit of 2 ``clk`` periods in place of 64. The
+divider reset then lasts 20 ns, the loop closes about 120 ns after
+``rst_n`` rises, and lock and the move to differential mode follow 320 ns
+later. The outputs drive the analog nodes through 1 kΩ, at levels of 0 and
+``vdd``. The bridges' delays are set (300 ps from ``clk100`` to an output,
+50 ps output edges, 10 ps at the inputs), because the 1 ns default would
+move the PFD release and the mode switch by a fifth of a reference period.
+
+The cosimulation results of the ``logic`` bench at tt, with ``pfd_mux`` on
+the schematic, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Meaning
+   * - ``cosim_close_ns``
+     - 132.9
+     - ``pfd_rst`` release, ``rst_n`` rising at 13 ns
+   * - ``cosim_lock_ns``
+     - 320.0
+     - Closure to lock
+   * - ``cosim_hold_ns``
+     - 10.0
+     - ``cp_en`` low around the mode switch
+   * - ``cosim_switch_ns``
+     - 5.03
+     - ``cp_en`` fall to the ``inphase`` change
+   * - ``cosim_mux_delay_ps``
+     - 86
+     - ``refb`` to ``r2`` after the switch

@@ -1,0 +1,97 @@
+// ----------------------------------------------------------------------------
+// reset_tb.sv      Unknown outputs after reset, Icarus testbench
+// ----------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module reset_tb;
+
+  localparam int CYCLES = 24000;
+
+  logic       clk       = 1'b0;
+  logic       rst_n     = 1'b1;
+  logic       fb_clk    = 1'b0;
+  logic       cmp_hi    = 1'b0;
+  logic       cmp_lo    = 1'b0;
+  logic [3:0] reg_addr  = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we    = 1'b0;
+
+  wire  [7:0] reg_rdata;
+  wire  [2:0] band;
+  wire        inphase;
+  wire        cp_en;
+  wire        preset;
+  wire        div_rst_n;
+  wire        strobe;
+  wire        pfd_rst;
+  wire        lock;
+  wire        lol;
+  wire        drift_hi;
+  wire        drift_lo;
+  wire        cal_done;
+  wire        cal_fail;
+
+  int unknowns = 0;
+  int checks   = 0;
+  bit released = 1'b0;
+
+  amidrift_ctrl dut (.*);
+
+  // clocks: 100 MHz, and the feedback at 200 MHz off the clk edges
+  always #5000 clk = ~clk;
+
+  initial begin
+    #1300;
+    forever #2500 fb_clk = ~fb_clk;
+  end
+
+  // every register address in turn
+  always @(negedge clk)
+    reg_addr <= reg_addr + 4'd1;
+
+  task automatic check(input string name, input logic [7:0] value);
+    checks++;
+    if ($isunknown(value)) begin
+      unknowns++;
+      if (unknowns <= 10)
+        $display("unknown %s = %b at %0t ps", name, value, $time);
+    end
+  endtask
+
+  // outputs 100 ps after each clk edge
+  always @(clk) begin
+    if (released) begin
+      #100;
+      check("reg_rdata", reg_rdata);
+      check("band",      {5'd0, band});
+      check("inphase",   {7'd0, inphase});
+      check("cp_en",     {7'd0, cp_en});
+      check("preset",    {7'd0, preset});
+      check("div_rst_n", {7'd0, div_rst_n});
+      check("strobe",    {7'd0, strobe});
+      check("pfd_rst",   {7'd0, pfd_rst});
+      check("lock",      {7'd0, lock});
+      check("lol",       {7'd0, lol});
+      check("drift_hi",  {7'd0, drift_hi});
+      check("drift_lo",  {7'd0, drift_lo});
+      check("cal_done",  {7'd0, cal_done});
+      check("cal_fail",  {7'd0, cal_fail});
+    end
+  end
+
+  // reset off the clk edges, then the run
+  initial begin
+    #21700 rst_n = 1'b0;
+    #50300 rst_n = 1'b1;
+    released = 1'b1;
+    repeat (CYCLES) @(posedge clk);
+    $display("reset_checks = %0d", checks);
+    $display("reset_final_state = %0d", dut.state);
+    $display("reset_lock = %0d", lock);
+    $display("reset_unknowns = %0d", unknowns);
+    if (unknowns != 0)
+      $fatal(1, "unknown outputs after reset");
+    $finish;
+  end
+
+endmodule
