@@ -10,7 +10,7 @@ BUILD    = build
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: meas loop
+all: meas model loop
 
 # ----------------------------------------------------------------------------
 # Measurement tool
@@ -51,9 +51,11 @@ plots: meas
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-check: test-meas test-spur-case signoff
+# The spur known-answer case runs beside sign-off, not before it.
+check: test-meas test-model rtl-check rtl-reset
+	@$(MAKE) --no-print-directory -j 2 test-spur-case signoff
 
-signoff: meas
+signoff: meas model
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -61,6 +63,7 @@ signoff: meas
 	@cat signoff/pending
 
 include bench/spur.mk
+-include rtl/rtl.mk model/model.mk bench/model.mk bench/osc.mk bench/loop.mk
 
 # ----------------------------------------------------------------------------
 # Housekeeping

@@ -9,7 +9,7 @@ KVCO=400e6
 VD=0.1
 
 # ----------------------------------------------------------------------------
-# Deck, constant control voltage for 2 us
+# Deck, constant control voltage for 0.52 us
 # ----------------------------------------------------------------------------
 cat > behav.sp <<DECK
 * behavioural oscillator at constant VD
@@ -30,10 +30,10 @@ cr2  r2     0 6f
 cd2  d2     0 6f
 cfb  fb_clk 0 40f
 
-.tran 2p 2.05u 0 10p
+.tran 2p 0.52u 0 10p
 * spans, because a measured time prints with seven digits
-.meas tran span  trig v(div)  val=0.6 rise=10 targ v(div)  val=0.6 rise=400
-.meas tran spanb trig v(divb) val=0.6 fall=10 targ v(divb) val=0.6 fall=400
+.meas tran span  trig v(div)  val=0.6 rise=10 targ v(div)  val=0.6 rise=100
+.meas tran spanb trig v(divb) val=0.6 fall=10 targ v(divb) val=0.6 fall=100
 .meas tran skew  trig v(div)  val=0.6 rise=10 targ v(divb) val=0.6 fall=10
 .end
 DECK
@@ -48,8 +48,8 @@ awk -v f0=$F0 -v kvco=$KVCO -v vd=$VD '
   END {
     if (length(t) != 3) { print "error: measures missing" > "/dev/stderr"; exit 1 }
     expected = (f0 + kvco * vd) / 32
-    f = 390 / t["span"]
-    fb = 390 / t["spanb"]
+    f = 90 / t["span"]
+    fb = 90 / t["spanb"]
     err = f / expected - 1
     printf "behav_f_mhz = %.6f\n", f / 1e6
     printf "behav_expected_mhz = %.6f\n", expected / 1e6

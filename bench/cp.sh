@@ -4,6 +4,15 @@
 # ----------------------------------------------------------------------------
 source bench/lib.sh
 
+# The drawn pump's own configuration lists cp_dual alone, so its bench
+# "pump" brings the bias schematic as part of the fixture.
+mode=${1:-full}
+case $mode in
+  full) fixture="" ;;
+  pump) fixture=".include $ROOT/spice/bias.sp" ;;
+  *)    echo "error: cp.sh takes full or pump" >&2; exit 1 ;;
+esac
+
 points="m035:-0.35 0:0 p035:0.35"
 period=5n
 
@@ -27,10 +36,12 @@ EOD
 # Common circuit
 # ----------------------------------------------------------------------------
 # Phase detector outputs arrive through 50 Ohm with 30 ps edges and the
-# route load of the top level. The oscillator input is taken as its route.
+# route load of the top level. The lines are held at DC from the start, so
+# the loop filter would carry no current and is left out.
 circuit() {
   header
   cat <<EOD
+$fixture
 .options method=trap reltol=1e-4
 vdd vdd 0 {vdd}
 vddcp vddcp 0 {vdd}
@@ -39,11 +50,8 @@ vpre preset 0 0
 $(bias_lines)
 
 xcp vddcp 0 up1 dn1 up2 dn2 vcp vcn vcm ibias en preset cp_dual
-xlf vcp vcn vcpo vcno 0 loop_filter
 Cwvcp  vcp  0 20f
 Cwvcn  vcn  0 20f
-Cwvcpo vcpo 0 40f
-Cwvcno vcno 0 40f
 
 Rup1 up1s up1 50
 Rdn1 dn1s dn1 50

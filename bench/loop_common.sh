@@ -5,15 +5,21 @@
 
 VDD=$SIGNOFF_VDD
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LEVEL=$(python3 -c "print($VDD / 2)")
+
+# timing, s
 TREF=5e-9
 SEGMENT=4e-9
 SETTLE=1.5e-9
+CLOSE=7.5e-9
+SWITCH=170e-9
+STOP_SETTLE=220e-9
+HOLD=18.75e-9
+
+# loop figures
 FIT_VD=0.2
-PHASE0=50e-12
+PHASE0=150e-12
 SETTLE_PHASE=0.2
-SWITCH=320e-9
-STOP_SETTLE=620e-9
-CLOSE=20e-9
 LOCK_LIMIT=250e-12
 
 calc() { python3 -c "from math import *; print($1)"; }
@@ -79,8 +85,9 @@ for code in 0 1 2 3 4 5 6 7; do
     best_code=$code
   fi
 done
-echo "code = $best_code"
-read -r B0 B1 B2 <<< "$(bits "$best_code")"
+CODE=$best_code
+echo "code = $CODE"
+read -r B0 B1 B2 <<< "$(bits "$CODE")"
 
 # ----------------------------------------------------------------------------
 # Oscillator fit at the chosen code

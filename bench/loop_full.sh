@@ -6,20 +6,25 @@
 source bench/lib.sh
 source "$ROOT/bench/loop_common.sh"
 
+# The whole run keeps its long schedule, because nothing else bounds its
+# length and the pole-zero doublet's tail needs the time to show.
+CLOSE=20e-9
+SWITCH=320e-9
+STOP_SETTLE=620e-9
+
 wrapper full loop_full.sp \
   ".param b0v=$B0 b1v=$B1 b2v=$B2 tclose=$CLOSE tswitch=$SWITCH tstop=$STOP_SETTLE"
 begin=$(date +%s)
 spice full.sp
 end=$(date +%s)
 
-level=$(calc "$VDD / 2")
 window_cycles=40
 inphase_cycles=20
 from=$(calc "$STOP_SETTLE - ($window_cycles + 2) * $TREF")
 from_inphase=$(calc "$SWITCH - ($inphase_cycles + 4) * $TREF")
-"$MEAS" lock full.dat --ref "v(xcore.xloop.r1)" --fb "v(xcore.xloop.d1)" --level "$level" \
+"$MEAS" lock full.dat --ref "v(xcore.xloop.r1)" --fb "v(xcore.xloop.d1)" --level "$LEVEL" \
   --from "$from" --cycles "$window_cycles" > full_lock.txt
-"$MEAS" lock full.dat --ref "v(xcore.xloop.r1)" --fb "v(xcore.xloop.d1)" --level "$level" \
+"$MEAS" lock full.dat --ref "v(xcore.xloop.r1)" --fb "v(xcore.xloop.d1)" --level "$LEVEL" \
   --from "$from_inphase" --cycles "$inphase_cycles" > full_inphase.txt
 difference=$(figure edge_difference full_lock.txt)
 error_first=$(figure phase_error_first full_lock.txt)

@@ -9,6 +9,7 @@ source bench/lib.sh
 DECKS=$ROOT/bench/decks
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 mode=${1:-bench}
+: "${SIGNOFF_VDD:?not set, run this bench through signoff}"
 
 fref=200e6
 period=5000      # ps
@@ -16,18 +17,28 @@ edge=30          # ps, reference and clock edges
 lead=1000        # ps, first reference edge
 boundary=200     # ps into each period, where a condition may change
 duty=${SPUR_DUTY:-0.500}
-probe=200        # ps, first-pass delay of the reference
-settle=2         # periods after every change
-measure=1        # whole periods measured
-grid=1           # ps, largest step across the pump pulses
-reltol=1e-5
-chgtol=1e-18
+probe=200        # ps, reference delay of the current probe
 code=3           # oscillator band, b2 b1 b0
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# one-off check, every tolerance tightened tenfold
+# numerical settings
+case ${SPUR_METHOD:-fast} in
+  fast)  reltol=1e-3 chgtol=1e-14 grid=0 settle=1 passes=2 tmax=100 limit_fc=1.0 ;;
+  tight) reltol=1e-5 chgtol=1e-18 grid=1 settle=2 passes=2 tmax=20 limit_fc=0.4 ;;
+  *)     echo "error: SPUR_METHOD is fast or tight" >&2; exit 1 ;;
+esac
 if [[ -n ${SPUR_TIGHTEN:-} ]]; then
-  grid=0.1 reltol=1e-6 chgtol=1e-19
+  reltol=1e-6 chgtol=1e-19 grid=0.1 settle=2 passes=2 tmax=20 limit_fc=0.4
 fi
+measure=1        # whole periods measured
+
+# Fixture variants of the spur budget: the timing chain or ideal edges at
+# the detector inputs, one shared bias or a copy for each pump, and both
+# pumps or one of them firing.
+chain=${SPUR_CHAIN:-real}
+pumps=${SPUR_PUMPS:-both}
+bias=${SPUR_BIAS:-shared}
+[[ $mode == case ]] && chain=real
 
 # Conditions as inphase:vd:divb_delay_ps. The snake order keeps every
 # control step at 0.35 V or less. The case steps only the divb delay, so
@@ -59,11 +70,13 @@ calc() { awk "BEGIN { printf \"%.10g\", ($1) }"; }
 # ----------------------------------------------------------------------------
 # Code 3 is the band nearest 6.4 GHz at tt. Kvco changes by about 3% a code,
 # which moves a spur by 0.3 dB, so the code is not searched at each corner.
+# The control input settles with a time constant of about 2 ns, so 7 ns
+# after each step leaves about 3% of it, which moves a spur by 0.3 dB.
 vco_points=(-0.35 0 0.35)
 suffix=(m035 0 p035)
-vco_start=30000  # ps, start-up and three bias time constants
-vco_settle=8000
-vco_window=2000
+vco_start=8000   # ps
+vco_settle=7000
+vco_window=1000
 
 vco_deck() {
   local pwl_p="0 {vdd/2+(${vco_points[0]})/2}" pwl_n="0 {vdd/2-(${vco_points[0]})/2}"
@@ -134,31 +147,33 @@ spice spur_filter_alone.sp
 # ----------------------------------------------------------------------------
 # Pump deck
 # ----------------------------------------------------------------------------
-# Period k belongs to condition periods[k]. The first condition gets one
-# extra period for the divider and phase detector start-up.
-periods=(0) measured=() first_measured=()
-for (( s = 0; s < n; s++ )); do
-  for (( j = 0; j < settle + measure; j++ )); do
-    (( j == settle )) && first_measured[s]=${#periods[@]}
-    (( j >= settle )) && measured+=(${#periods[@]})
-    periods+=($s)
+# plan[k] is the condition of period k, and offset[s] the reference delay of
+# condition s in ps. The first period is the start-up.
+plan_probe() {
+  plan=(0 0) measured=(1) first_measured=(1)
+}
+
+plan_conditions() {   # settle-periods
+  local s j
+  plan=(0) measured=() first_measured=()
+  for (( s = 0; s < n; s++ )); do
+    for (( j = 0; j < $1 + measure; j++ )); do
+      (( j == $1 )) && first_measured[s]=${#plan[@]}
+      (( j >= $1 )) && measured+=(${#plan[@]})
+      plan+=($s)
+    done
   done
-done
-total=${#periods[@]}
-stop=$(( total * period + boundary ))
+}
 
 pwl_join() { fold -w 200 -s | sed 's/^/+ /'; }
 
-# reference, one rising and one falling edge a period, shifted by the
-# condition's delay
-reference_pwl() {
-  local k s delay t out="0 0"
-  for (( k = 0; k < total; k++ )); do
-    s=${periods[k]}
-    delay=${offset[s]}
-    t=$(calc "$lead + $k*$period + $delay")
+# one rising and one falling edge a period at the given start and high time
+clock_pwl() {   # start-of-condition high
+  local k t out="0 0"
+  for (( k = 0; k < ${#plan[@]}; k++ )); do
+    t=$(calc "$k*$period + $($1 ${plan[k]})")
     out+=" ${t}p 0 $(calc "$t + $edge")p {vdd}"
-    t=$(calc "$t + $duty*$period")
+    t=$(calc "$t + $2")
     out+=" ${t}p {vdd} $(calc "$t + $edge")p 0"
   done
   echo "$out"
@@ -167,10 +182,10 @@ reference_pwl() {
 # one value a condition, stepped in 50 ps at the period boundaries
 stepped_pwl() {   # expression-of-condition
   local k t out previous now
-  previous=$($1 ${periods[0]})
+  previous=$($1 ${plan[0]})
   out="0 {$previous}"
-  for (( k = 1; k < total; k++ )); do
-    now=$($1 ${periods[k]})
+  for (( k = 1; k < ${#plan[@]}; k++ )); do
+    now=$($1 ${plan[k]})
     [[ $now == "$previous" ]] && continue
     t=$(( k * period + boundary ))
     out+=" ${t}p {$previous} $(( t + 50 ))p {$now}"
@@ -182,161 +197,285 @@ vcp_of() { echo "vdd/2+($(field ${conditions[$1]} 2))/2"; }
 vcn_of() { echo "vdd/2-($(field ${conditions[$1]} 2))/2"; }
 inphase_of() { echo "vdd*$(field ${conditions[$1]} 1)"; }
 
-# divider sources of the known-answer case: div rises with the reference
-# as in lock, divb half a period later plus the condition's delay
-div_pwl() {   # extra-delay(0|1)
-  local k s t delay out="0 0"
-  local start=$(( lead + 200 ))
-  (( $1 )) && start=$(( start + period / 2 ))
-  for (( k = 0; k < total; k++ )); do
-    s=${periods[k]}
-    delay=0
-    (( $1 )) && delay=$(field ${conditions[s]} 3)
-    t=$(calc "$start + $k*$period + $delay")
-    out+=" ${t}p 0 $(calc "$t + $edge")p {vdd}"
-    t=$(calc "$t + $period/2")
-    out+=" ${t}p {vdd} $(calc "$t + $edge")p 0"
-  done
-  echo "$out"
-}
+# edge starts within a period: the reference carries the condition's delay,
+# div rises with it as in lock, divb half a period later plus its own delay
+ref_start() { calc "$lead + ${offset[$1]}"; }
+div_start() { echo $(( lead + 200 )); }
+divb_start() { calc "$lead + 200 + $period/2 + $(field ${conditions[$1]} 3)"; }
+
+# ideal edges at the detector inputs, the second pair half a period later
+# in differential mode
+r1_start() { calc "$lead + ${offset[$1]}"; }
+d1_start() { echo $lead; }
+r2_start() { calc "$lead + ${offset[$1]} + (1 - $(field ${conditions[$1]} 1))*$period/2"; }
+d2_start() { calc "$lead + (1 - $(field ${conditions[$1]} 1))*$period/2 + $(field ${conditions[$1]} 3)"; }
 
 # Breakpoints every grid step across the pump pulses of the measured
-# periods, from 250 ps after the undelayed edge, where a leading sink pulse
-# starts, to 720 ps after the delayed one. ngspice restarts from a short
-# step after each one, so the grid is kept to the pulses alone.
+# periods, from 250 ps before to 720 ps after each firing reference edge.
+# ngspice restarts from a short step after each one, so the grid is kept to
+# the pulses alone.
 grid_pwl() {
   local k s delay base out="0 0"
   for k in "${measured[@]}"; do
-    s=${periods[k]}
+    s=${plan[k]}
     delay=${offset[s]}
     for base in 0 $(( period / 2 )); do
       (( base > 0 && $(field ${conditions[s]} 1) == 1 )) && continue
       out+=$(awk -v t0="$(( lead + k * period + base ))" -v delay="$delay" -v step=$grid 'BEGIN {
-        first = (delay < 0 ? delay : 0) + 250; last = (delay > 0 ? delay : 0) + 720
+        first = (delay < 0 ? delay : 0) - 250; last = (delay > 0 ? delay : 0) + 720
         for (t = first; t <= last + step / 2; t += step) printf " %.4fp 0", t0 + t }')
     done
   done
   echo "$out"
 }
 
-pump_deck() {   # pass
+# switch gates of the two pumps, per line: source on, sink on
+gates() {
+  local second=xcp
+  [[ $bias == split ]] && second=xcq
+  echo "v(xcp.u1b) v(xcp.d1t) v(${second}.d2b) v(${second}.u2t)"
+}
+
+pump_deck() {   # name
+  local stop=$(( ${#plan[@]} * period + boundary ))
+  local prst2="0 {vdd} 500p {vdd} 530p 0" prst1="0 {vdd} 500p {vdd} 530p 0"
+  [[ $pumps == 1 ]] && prst2="0 {vdd}"
+  [[ $pumps == 2 ]] && prst1="0 {vdd}"
   cat <<DECK
-* spur bench, pump pass $1
+* spur bench, pump deck $1
 $(header)
 .include $STDCELL
 Vdd     vdd   0 {vdd}
-Vref    refs  0 pwl(
-$(reference_pwl | pwl_join)
-+ )
-Rref    refs  refin 50
-Vprst   prst  0 pwl(0 {vdd} 500p {vdd} 530p 0)
-Vinph   inphase 0 pwl($(stepped_pwl inphase_of))
+Vprst1  prst1 0 pwl($prst1)
+Vprst2  prst2 0 pwl($prst2)
 Vhp     vcp   0 pwl($(stepped_pwl vcp_of))
 Vhn     vcn   0 pwl($(stepped_pwl vcn_of))
+DECK
+  if (( $(calc "$grid > 0") )); then
+    cat <<DECK
 Vgrid   grid  0 pwl(
 $(grid_pwl | pwl_join)
 + )
 Rgrid   grid  0 1k
 DECK
-  if [[ $mode == case ]]; then
+  fi
+  if [[ $chain == ideal ]]; then
+    local pin
+    for pin in r1 d1 r2 d2; do
+      cat <<DECK
+V$pin     ${pin}s  0 pwl(
+$(clock_pwl ${pin}_start "$(calc "$duty*$period")" | pwl_join)
++ )
+R$pin     ${pin}s  $pin 50
+DECK
+    done
+  else
     cat <<DECK
+Vref    refs  0 pwl(
+$(clock_pwl ref_start "$(calc "$duty*$period")" | pwl_join)
++ )
+Rref    refs  refin 50
+Vinph   inphase 0 pwl($(stepped_pwl inphase_of))
+.include $DECKS/spur_chain.sp
+DECK
+    if [[ $mode == case ]]; then
+      cat <<DECK
 Vdiv    divs  0 pwl(
-$(div_pwl 0 | pwl_join)
+$(clock_pwl div_start $(( period / 2 )) | pwl_join)
 + )
 Vdivb   divbs 0 pwl(
-$(div_pwl 1 | pwl_join)
+$(clock_pwl divb_start $(( period / 2 )) | pwl_join)
 + )
 Rdiv    divs  div 50
 Rdivb   divbs divb 50
 Cwdiv   div   0 20f
 Cwdivb  divb  0 20f
 DECK
-  else
-    cat <<DECK
+    else
+      cat <<DECK
 Vc08    c08s  0 pulse(0 {vdd} 760.5p ${edge}p ${edge}p $(( 625 - edge ))p 1250p)
 Vrst    rst_n 0 pwl(0 0 270p 0 300p {vdd})
 .include $DECKS/spur_div.sp
 DECK
+    fi
   fi
+  local cp=spur_cp.sp
+  [[ $bias == split ]] && cp=spur_cp_split.sp
   cat <<DECK
 .include $DECKS/spur_pump.sp
+.include $DECKS/$cp
 .options method=trap reltol=$reltol chgtol=$chgtol klu
 .control
-tran 2p ${stop}p 0 20p
-let id = (i(vhp)-i(vhn))/2
-let icm = (i(vhp)+i(vhn))/2
+tran 2p ${stop}p 0 ${tmax}p
 let ip = i(vhp)
 let in = i(vhn)
 set wr_singlescale
 set wr_vecnames
-wrdata spur_pass$1.dat id icm ip in v(up1) v(dn1) v(up2) v(dn2)
+wrdata $1.dat ip in v(up1) v(dn1) v(up2) v(dn2) $(gates)
 quit
 .endc
 .end
 DECK
 }
 
-point_of() {   # vd: index into the oscillator points
-  case $1 in -0.35) echo 0 ;; 0) echo 1 ;; 0.35) echo 2 ;; esac
-}
-
 start_of() { echo "$(( $1 * period + boundary ))e-12"; }
 
-charge_of() {   # file signal condition
-  local k=${first_measured[$3]}
-  "$MEAS" charge "$1" "$2" ${period}e-12 --from "$(start_of $k)" --cycles $measure |
+charge_of() {   # file signal period-index
+  "$MEAS" charge "$1" "$2" ${period}e-12 --from "$(start_of $3)" --cycles $measure |
     awk '$1 == "mean" { print $3 }'
 }
 
-first_edge() {   # file signal from-period
-  "$MEAS" edges "$1" "$2" 0.5 rise --from "$(start_of $3)" --to "$(start_of $(( $3 + 1 )))" |
-    head -n 1
+edge_of() {   # file signal rise|fall period-index: first crossing of vdd/2
+  local t
+  t=$("$MEAS" edges "$1" "$2" $half $3 --from "$(start_of $4)" --to "$(start_of $(( $4 + 1 )))" |
+    head -n 1)
+  [[ -n $t ]] || { echo "error: no $3 edge of $2 in period $4 of $1" >&2; return 1; }
+  echo "$t"
+}
+
+phasor_of() {   # file signal harmonic period-index: amplitude and phase
+  "$MEAS" dft "$1" "$2" $(calc "$3*$fref") --from "$(start_of $4)" --cycles $(( $3 * measure )) |
+    awk '$1 == "amplitude" { a = $3 } $1 == "phase_deg" { p = $3 } END { print a, p }'
 }
 
 # ----------------------------------------------------------------------------
-# First pass, reference late by the probe delay
+# Current probe
 # ----------------------------------------------------------------------------
-# With dn leading, the flat part of each sink pulse gives that pump's
-# current, so the charge-to-delay slope is measured on the same sample.
+# Two periods of the first condition with the reference late by the probe
+# delay. With dn leading, the flat part of each sink pulse gives the pump
+# current on this sample, and the net charge gives the lock delay.
 for (( s = 0; s < n; s++ )); do offset[s]=$probe; done
-pump_deck 1 > spur_pass1.sp
-spice spur_pass1.sp
+plan_probe
+pump_deck spur_probe > spur_probe.sp
+spice spur_probe.sp
 
-for (( s = 0; s < n; s++ )); do
-  k=${first_measured[s]}
-  charge1[s]=$(charge_of spur_pass1.dat id $s)
-  for pump in 1 2; do
-    t_dn=$(first_edge spur_pass1.dat "v(dn$pump)" $k)
-    t_up=$(first_edge spur_pass1.dat "v(up$pump)" $k)
-    width=$(calc "$t_up - $t_dn - 80e-12")
-    if awk -v w="$width" 'BEGIN { exit !(w < 20e-12) }'; then
-      echo "error: dn$pump does not lead up$pump by the probe delay (${labels[s]})" >&2
-      exit 1
-    fi
-    line=ip; (( pump == 2 )) && line=in
-    q=$("$MEAS" charge spur_pass1.dat $line "$width" --from "$(calc "$t_dn + 80e-12")" --cycles 1 |
-      awk '$1 == "mean" { print $3 }')
-    current[pump]=$(calc "($pump == 1 ? -1 : 1) * $q / $width")
-  done
-  icp[s]=$(calc "(${current[1]} + ${current[2]})/2")
-  offset[s]=$(calc "$probe + ${charge1[s]}/${icp[s]}*1e12")
+k=${first_measured[0]}
+firing=(1 2)
+[[ $pumps == both ]] || firing=($pumps)
+for pump in "${firing[@]}"; do
+  t_dn=$(edge_of spur_probe.dat "v(dn$pump)" rise $k)
+  t_up=$(edge_of spur_probe.dat "v(up$pump)" rise $k)
+  width=$(calc "$t_up - $t_dn - 80e-12")
+  if (( $(calc "$width < 20e-12") )); then
+    echo "error: dn$pump does not lead up$pump by the probe delay" >&2
+    exit 1
+  fi
+  line=ip; (( pump == 2 )) && line=in
+  q=$("$MEAS" charge spur_probe.dat $line "$width" --from "$(calc "$t_dn + 80e-12")" --cycles 1 |
+    awk '$1 == "mean" { print $3 }')
+  current[pump]=$(calc "($pump == 1 ? -1 : 1) * $q / $width")
 done
+[[ $pumps == 1 ]] && current[2]=${current[1]}
+[[ $pumps == 2 ]] && current[1]=${current[2]}
+icp=$(calc "(${current[1]} + ${current[2]})/2")
+if (( $(calc "$icp < 10e-6") )); then
+  echo "error: pump current of $icp A from the probe" >&2
+  exit 1
+fi
+q_probe=$(calc "($(charge_of spur_probe.dat ip $k) - $(charge_of spur_probe.dat in $k))/2")
+[[ $pumps == both ]] || q_probe=$(calc "2*$q_probe")
+start_delay=$(calc "$probe + $q_probe/$icp*1e12")
 
 # ----------------------------------------------------------------------------
-# Second pass at the solved delays
+# Conditions near lock
 # ----------------------------------------------------------------------------
-pump_deck 2 > spur_pass2.sp
-spice spur_pass2.sp
+# A first pass moves each condition near lock, and the second is measured.
+# In lock each line takes no net charge in a period, and what is left is
+# removed to first order. The differential part q_d is a slightly longer
+# pulse at the start of each pump's reference-driven switch, as a later
+# reference gives. The common part q_c is a scaled sink pulse, as the
+# common-mode loop gives by trimming both sinks. The CI settings accept up
+# to 1 fC of q_d, because their integration error alone moves the charge by
+# about 0.5 fC between passes.
+for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 
+# Later passes solve by the secant through the last two, and fall back to
+# the probe's Icp when the two charges are too close to give a slope.
+for (( pass = 1; pass <= passes + 1; pass++ )); do
+  plan_conditions $settle
+  pump_deck spur_pass$pass > spur_pass$pass.sp
+  spice spur_pass$pass.sp
+  data=spur_pass$pass.dat
+  worst=0
+  for (( s = 0; s < n; s++ )); do
+    k=${first_measured[s]}
+    q_p[s]=$(charge_of $data ip $k)
+    q_n[s]=$(charge_of $data in $k)
+    q_d[s]=$(calc "(${q_p[s]} - ${q_n[s]})/2")
+    q_c[s]=$(calc "(${q_p[s]} + ${q_n[s]})/2")
+    [[ $pumps == both ]] || q_d[s]=$(calc "2*${q_d[s]}")
+    slope=$(calc "-$icp*1e-12")
+    if (( pass > 1 )); then
+      slope=$(awk -v q=${q_d[s]} -v q0=${last_charge[s]} -v d=${offset[s]} -v d0=${last_offset[s]} -v i=$icp 'BEGIN {
+        m = (d == d0) ? 0 : (q - q0) / (d - d0)
+        if (m > -0.25 * i * 1e-12 || m < -4 * i * 1e-12) m = -i * 1e-12
+        printf "%.10g", m }')
+    fi
+    solved[s]=$(calc "${offset[s]} - ${q_d[s]}/($slope)")
+    worst=$(calc "(${q_d[s]})^2 > ($worst)^2 ? sqrt((${q_d[s]})^2) : $worst")
+  done
+  (( pass >= passes )) && (( $(calc "$worst <= $limit_fc*1e-15") )) && break
+  for (( s = 0; s < n; s++ )); do
+    last_offset[s]=${offset[s]} last_charge[s]=${q_d[s]} offset[s]=${solved[s]}
+  done
+done
+if (( $(calc "$worst > $limit_fc*1e-15") )); then
+  echo "error: $(calc "$worst*1e15") fC of differential charge left in the last pass" >&2
+  exit 1
+fi
+
+# Corrected line phasors. Signs follow the line currents: up1 sources into
+# vcp and up2 sinks from vcn, so a later reference removes q_d from vcp at
+# the start of up1 and adds it to vcn at the start of up2.
 for (( s = 0; s < n; s++ )); do
   k=${first_measured[s]}
-  charge2[s]=$(charge_of spur_pass2.dat id $s)
-  common[s]=$(charge_of spur_pass2.dat icm $s)
-  solved[s]=$(calc "${offset[s]} + ${charge2[s]}/${icp[s]}*1e12")
-  point=$(point_of "$(field ${conditions[s]} 2)")
-  "$MEAS" spur spur_pass2.dat id --kvco "${kvco[point]}" --fref $fref --from "$(start_of $k)" \
-    --cycles $measure --z1 "${z_fref[point]}" --z2 "${z_2fref[point]}" > spur_${labels[s]}.txt
-  "$MEAS" dft spur_pass2.dat id $fref --from "$(start_of $k)" --cycles $measure > dft_${labels[s]}.txt
+  t0=$(calc "$k*$period*1e-12 + $boundary*1e-12")
+  second=xcp
+  [[ $bias == split ]] && second=xcq
+  t_shift1=$t0 t_sink1=$t0 t_shift2=$t0 t_sink2=$t0
+  if [[ $pumps != 2 ]]; then
+    t_shift1=$(edge_of $data "v(xcp.u1b)" fall $k)
+    t_sink1=$(calc "($(edge_of $data "v(xcp.d1t)" rise $k) + $(edge_of $data "v(xcp.d1t)" fall $k))/2")
+  fi
+  if [[ $pumps != 1 ]]; then
+    t_shift2=$(edge_of $data "v($second.u2t)" rise $k)
+    t_sink2=$(calc "($t_shift2 + $(edge_of $data "v($second.u2t)" fall $k))/2")
+  fi
+
+  # charge moved by the phase shift and by the sink trim, each line
+  case $pumps in
+    both) shift_p=${q_d[s]} shift_n=$(calc "-(${q_d[s]})") sink_p=${q_c[s]} sink_n=${q_c[s]} ;;
+    1)    shift_p=${q_p[s]} shift_n=0 sink_p=0 sink_n=0 ;;
+    2)    shift_p=0 shift_n=${q_n[s]} sink_p=0 sink_n=0 ;;
+  esac
+  for h in 1 2; do
+    read -r a_p f_p < <(phasor_of $data ip $h $k)
+    read -r a_n f_n < <(phasor_of $data in $h $k)
+    awk -v h=$h -v f=$fref -v t0=$t0 -v ap=$a_p -v fp=$f_p -v an=$a_n -v fn=$f_n \
+        -v dp=$shift_p -v dn=$shift_n -v cp=$sink_p -v cn=$sink_n \
+        -v tu1=$t_shift1 -v ts1=$t_sink1 -v tu2=$t_shift2 -v ts2=$t_sink2 \
+        -v inphase=$(field ${conditions[s]} 1) 'BEGIN {
+      pi = atan2(0, -1); w = 2 * pi * h * f
+      pr = ap * cos(fp * pi / 180); pj = ap * sin(fp * pi / 180)
+      nr = an * cos(fn * pi / 180); nj = an * sin(fn * pi / 180)
+      printf "raw_na = %.6g\n", sqrt(((pr - nr) / 2)^2 + ((pj - nj) / 2)^2) * 1e9
+
+      # An impulse q at t has the phasor 2 q f exp(-j w (t - t0)). The held
+      # figures keep the common charge, as the held lines do.
+      pr -= 2 * f * dp * cos(w * (tu1 - t0)); pj += 2 * f * dp * sin(w * (tu1 - t0))
+      nr -= 2 * f * dn * cos(w * (tu2 - t0)); nj += 2 * f * dn * sin(w * (tu2 - t0))
+      printf "held_re = %.10g\nheld_im = %.10g\n", (pr - nr) / 2, (pj - nj) / 2
+      pr -= 2 * f * cp * cos(w * (ts1 - t0)); pj += 2 * f * cp * sin(w * (ts1 - t0))
+      nr -= 2 * f * cn * cos(w * (ts2 - t0)); nj += 2 * f * cn * sin(w * (ts2 - t0))
+      printf "im_na = %.6g\n", sqrt(((pr - nr) / 2)^2 + ((pj - nj) / 2)^2) * 1e9
+
+      # undo the half-period shift of pump 2 in differential mode
+      sign = (inphase == 0 && h == 1) ? -1 : 1
+      printf "common_na = %.6g\n", sqrt(((pr + sign * nr) / 2)^2 + ((pj + sign * nj) / 2)^2) * 1e9
+      printf "anti_na = %.6g\n", sqrt(((pr - sign * nr) / 2)^2 + ((pj - sign * nj) / 2)^2) * 1e9
+      printf "vcp_na = %.6g\nvcn_na = %.6g\n", sqrt(pr^2 + pj^2) * 1e9, sqrt(nr^2 + nj^2) * 1e9
+    }' > line_${labels[s]}_$h.txt
+  done
 done
 
 # ----------------------------------------------------------------------------
@@ -345,6 +484,16 @@ done
 figures=spur_figures.txt
 : > $figures
 figure() { printf '%s = %s\n' "$1" "$2" >> $figures; }
+
+point_of() {   # vd: index into the oscillator points
+  case $1 in -0.35) echo 0 ;; 0) echo 1 ;; 0.35) echo 2 ;; esac
+}
+
+spur_of() {   # current-A harmonic point
+  local z=${z_fref[$3]}
+  (( $2 == 2 )) && z=${z_2fref[$3]}
+  calc "20*log($1*$z*${kvco[$3]}/(2*$2*$fref))/log(10) - 6.02"
+}
 
 for k in 0 1 2; do
   figure kvco_mhz_per_v_${suffix[k]} "$(calc "${kvco[k]}/1e6")"
@@ -355,58 +504,56 @@ for k in 0 1 2; do
 done
 figure z_fref_filter_ohm "$(value spur_filter_alone.log z_fref)"
 figure z_2fref_filter_ohm "$(value spur_filter_alone.log z_2fref)"
+figure icp_ua "$(calc "$icp*1e6")"
+
+declare -A spur
+for (( s = 0; s < n; s++ )); do
+  point=$(point_of "$(field ${conditions[s]} 2)")
+  for h in 1 2; do
+    name=fref; (( h == 2 )) && name=2fref
+    for part in im raw common anti vcp vcn; do
+      figure ${part}_${name}_na_${labels[s]} "$(value line_${labels[s]}_$h.txt ${part}_na)"
+    done
+    spur[${s}_$h]=$(spur_of "$(value line_${labels[s]}_$h.txt im_na)e-9" $h $point)
+    figure spur_${name}_dbc_${labels[s]} "${spur[${s}_$h]}"
+  done
+  figure residual_fc_${labels[s]} "$(calc "${q_d[s]}*1e15")"
+  figure mismatch_fc_${labels[s]} "$(calc "${q_c[s]}*1e15")"
+  figure delay_ps_${labels[s]} "${solved[s]}"
+done
 
 if [[ $mode == case ]]; then
   # The 2 ps of divb delay leaves each pump a net pulse of 1 ps, of
-  # opposite sign in VD half a period apart. The line is taken as the
-  # difference of the two conditions' fref bins, so any skew the blocks
-  # already have drops out.
-  read -r a0 p0 < <(awk '$1 == "amplitude" { a = $3 } $1 == "phase_deg" { p = $3 } END { print a, p }' dft_nodelay.txt)
-  read -r a1 p1 < <(awk '$1 == "amplitude" { a = $3 } $1 == "phase_deg" { p = $3 } END { print a, p }' dft_delay.txt)
-  im_delta=$(calc "sqrt(($a1*cos($p1*atan2(0,-1)/180) - $a0*cos($p0*atan2(0,-1)/180))^2 + ($a1*sin($p1*atan2(0,-1)/180) - $a0*sin($p0*atan2(0,-1)/180))^2)")
-  im_expected=$(calc "2*${icp[1]}*1e-12*$fref")
-  spur_of() { calc "20*log($1*${z_fref[1]}*${kvco[1]}/(2*$fref))/log(10) - 6.02"; }
-  figure icp_ua "$(calc "${icp[1]}*1e6")"
+  # opposite sign in VD half a period apart, while the lines are held. The
+  # line is the difference of the two conditions' fref bins with their
+  # differential charge removed and their common charge kept, so any skew
+  # the blocks already have drops out.
+  im_delta=$(calc "sqrt(($(value line_delay_1.txt held_re) - $(value line_nodelay_1.txt held_re))^2 + ($(value line_delay_1.txt held_im) - $(value line_nodelay_1.txt held_im))^2)")
+  im_expected=$(calc "2*$icp*1e-12*$fref")
   figure skew_ps "$(calc "2*(${solved[1]} - ${solved[0]})")"
   figure im_expected_na "$(calc "$im_expected*1e9")"
   figure im_measured_na "$(calc "$im_delta*1e9")"
-  figure spur_nodelay_dbc "$(value spur_nodelay.txt spur_fref_dbc)"
-  figure spur_delay_dbc "$(value spur_delay.txt spur_fref_dbc)"
-  figure spur_expected_dbc "$(spur_of $im_expected)"
-  figure spur_measured_dbc "$(spur_of $im_delta)"
+  figure spur_expected_dbc "$(spur_of $im_expected 1 1)"
+  figure spur_measured_dbc "$(spur_of $im_delta 1 1)"
   figure spur_error_db "$(calc "20*log($im_delta/$im_expected)/log(10)")"
-  figure residual_fc "$(calc "sqrt((${charge2[0]})^2 + (${charge2[1]})^2)*1e15")"
 else
+  declare -A index
   worst_diff=() worst_inph=() center_diff=() center_inph=()
   for (( s = 0; s < n; s++ )); do
-    kind=${labels[s]%%_*}
-    point=${labels[s]#*_}
-    for m in fref 2fref; do
-      dbc=$(value spur_${labels[s]}.txt spur_${m}_dbc)
-      figure spur_${kind}_${m}_dbc_$point "$dbc"
-      if [[ $kind == diff ]]; then worst_diff+=("$point$m=$dbc"); else worst_inph+=("$point$m=$dbc"); fi
-      if [[ $point == 0 && $kind == diff ]]; then center_diff+=("$m=$dbc"); fi
-      if [[ $point == 0 && $kind == inph ]]; then center_inph+=("$m=$dbc"); fi
+    index[${labels[s]}]=$s
+    for h in 1 2; do
+      entry="${labels[s]}_h$h=${spur[${s}_$h]}"
+      [[ ${labels[s]} == diff_* ]] && worst_diff+=("$entry")
+      [[ ${labels[s]} == inph_* ]] && worst_inph+=("$entry")
+      [[ ${labels[s]} == diff_0 ]] && center_diff+=("$entry")
+      [[ ${labels[s]} == inph_0 ]] && center_inph+=("$entry")
     done
-    figure mismatch_fc_${labels[s]#*_}_$kind "$(calc "${common[s]}*1e15")"
-    figure delay_ps_${labels[s]} "${solved[s]}"
-  done
-  declare -A diff_index inph_index
-  for (( s = 0; s < n; s++ )); do
-    [[ ${labels[s]} == diff_* ]] && diff_index[${labels[s]#diff_}]=$s
-    [[ ${labels[s]} == inph_* ]] && inph_index[${labels[s]#inph_}]=$s
   done
   for point in m035 0 p035; do
-    [[ -n ${diff_index[$point]:-} ]] || continue
-    figure skew_ps_$point "$(calc "2*(${solved[${diff_index[$point]}]} - ${solved[${inph_index[$point]}]})")"
+    [[ -n ${index[diff_$point]:-} ]] || continue
+    figure skew_ps_$point "$(calc "2*(${solved[${index[diff_$point]}]} - ${solved[${index[inph_$point]}]})")"
   done
-  figure skew_ps "$(calc "2*(${solved[${diff_index[0]}]} - ${solved[${inph_index[0]}]})")"
-  figure icp_ua "$(calc "${icp[${diff_index[0]}]}*1e6")"
-  residual=0
-  for (( s = 0; s < n; s++ )); do
-    residual=$(calc "(${charge2[s]})^2 > ($residual*1e-15)^2 ? sqrt((${charge2[s]})^2)*1e15 : $residual")
-  done
-  figure residual_fc "$residual"
+  figure skew_ps "$(calc "2*(${solved[${index[diff_0]}]} - ${solved[${index[inph_0]}]})")"
 
   diff_worst=$("$MEAS" worst max "${worst_diff[@]}" | awk '{ print $3 }')
   inph_worst=$("$MEAS" worst max "${worst_inph[@]}" | awk '{ print $3 }')
@@ -418,13 +565,7 @@ else
   figure spur_gain_center_db "$(calc "$inph_center - $diff_center")"
 fi
 
-# Every figure must be a finite number. The second pass must also have
-# brought the net differential charge near zero, because the spurs are
-# only those of lock when it has.
+# every figure must be a finite number
 awk '$3 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ { print "error: " $1 " is " $3 > "/dev/stderr"; bad = 1 }
      END { exit bad }' $figures
 cat $figures
-if awk -v r="$(value $figures residual_fc)" 'BEGIN { exit !(r > 0.2) }'; then
-  echo "error: net differential charge of $(value $figures residual_fc) fC left at the solved delay" >&2
-  exit 1
-fi

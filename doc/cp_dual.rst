@@ -68,9 +68,12 @@ over the corners, and the common-mode feedback removes it.
 3. Results
 ==========
 
-The ``cp`` testbench holds both lines at VDD/2 plus an offset, ±VD/2, with
-the loop filter attached, and fires both phase detectors as in lock with a
-150 ps overlap in differential mode. The common-mode error is the offset,
+The ``cp`` testbench holds both lines at VDD/2 plus an offset, ±VD/2, and
+fires both phase detectors as in lock with a 150 ps overlap in differential
+mode. The loop filter is left out, because the lines are held at DC from the
+start and it carries no current. The same script runs as the ``pump``
+testbench of the drawn pump's own configuration, which lists ``cp_dual``
+alone, and then brings the bias schematic as part of its fixture. The common-mode error is the offset,
 less ``vcm``, at which the common charge of one period is zero. The pump
 currents are read at that offset with each switch on alone for 3 ns. The
 bias block supplies ``ibias`` and ``vcm``. The results of

@@ -12,8 +12,7 @@ Amidrift design review
 The plan was reviewed before circuit design by reading and arithmetic, with no
 simulation. Every finding below was fixed in the plan, and no limit was eased.
 The table gives the failing case, its severity, the fix and the run that covers
-it. A run marked *pending* belongs to a part that is not built yet and is
-listed in ``signoff/pending``.
+it. A row called open is not met yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +31,9 @@ listed in ``signoff/pending``.
      - Bandwidth is the closed-loop -3 dB frequency, 4.0 MHz. Icp 75 µA,
        Rz 20 kΩ, C1 18 pF, C2 0.2 pF in total, Ccm on the inner nodes, two
        extra poles at 150 MHz.
-     - ``loop_filter`` against its hand-worked impedance (``.ac``); model
-       bench margins in both modes (pending with the model)
+     - ``loop_filter`` against its hand-worked impedance (``.ac``); ``model``
+       bench rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``
+       in both modes
    * - DR-2
      - The -3 dB point follows Icp·Kvco, so the 2.8 to 5.2 MHz window allows
        about ±20%, with nothing budgeted for Kvco over the tuning window.
@@ -49,8 +49,7 @@ listed in ``signoff/pending``.
      - Own flip-flops for the PFDs, ``div``, ``divb`` and ``fb_clk``, sized
        for 0.3 ps; equal loads on every mux input; two extra poles.
      - ``clk`` bench (row ``div_skew``, skew over 8 mismatch samples by
-       hand). The ``spur`` bench over 8 samples and 3 corners does not fit
-       CI yet and its rows are pending
+       hand). The ``spur`` bench over 8 samples and 3 corners
    * - DR-4
      - Ideal ``div`` and ``divb`` sources and coarse default tolerances hide
        the skew and the femtocoulomb charges being measured.
@@ -103,22 +102,23 @@ listed in ``signoff/pending``.
      - Breaks drift hold
      - Kvco 400 MHz/V, 95 MHz step, 2048-period counting, Vth-tracking
        varactor bias.
-     - Model temperature ramps with the residual forced to half a step plus
-       one count (pending with the model)
+     - ``model`` bench temperature ramps with the residual forced to half a
+       step plus one count
    * - DR-11
      - The oscillator was simulated only at each corner's own temperature,
        so a ramp could pass with no drift.
      - Row ``drift_hold`` not computable
      - The model bench simulates both temperature ends and fails when one
        is missing.
-     - Model bench (pending)
+     - ``model`` bench row ``drift_hold``, four ramps a corner
    * - DR-12
      - 256-period windows miss a 20 MHz error, loss of lock sits at 100 MHz,
        and a target just past the last band is not flagged.
      - Breaks function
      - 2048-period search, running count difference, lock within ±1 and
        dropped at ±2, ``cal_fail`` for an unreachable target.
-     - Logic bench cases (pending with the logic)
+     - Logic bench checks ``nearer_upper``, ``nearer_lower``,
+       ``slip_lock_dropped``, ``cal_fail_above`` and ``cal_fail_below``
    * - DR-13
      - The CI sum left out the drawn pump and the faults, about 74 minutes on
        8 cores, and the full transistor settling run cannot fit 30 minutes.
@@ -149,8 +149,9 @@ A second reading of the plan gave four more cases.
      - Each PFD has a reset input, held by a shared reset. The sequencer
        releases it at loop closure in in-phase mode and switches to
        differential mode after lock, again after any loss of lock.
-     - The shared reset input of ``pfd`` and the in-phase closure of the
-       ``loop`` bench; the sequencer is pending with the logic bench
+     - The shared reset input of ``pfd``, the sequencer of the controller,
+       and the logic bench checks ``cold_start`` and
+       ``slip_relock_inphase``
    * - DR-15
      - The temperature ramps use only the code residual that each corner
        happens to leave, so a die whose residual is half a step can miss the
@@ -158,14 +159,14 @@ A second reading of the plan gave four more cases.
      - Breaks drift hold
      - The model shifts the oscillator so that calibration ends at plus and
        minus half a step plus one count, and both ramps run from each.
-     - Model bench (pending)
+     - ``model`` bench row ``drift_hold``, four ramps a corner
    * - DR-16
      - RMS model error after a phase step over a long window passes a model
        with a half or a third of the loop's bandwidth.
      - Model agreement proves little
      - Agreement is the larger of the RMS error over the first 150 ns and
        the error in the time to fall to 37% of the step.
-     - Loop bench comparison (pending with the model)
+     - ``loop`` bench row ``model_agreement``
    * - DR-17
      - A common step in one direction lets curvature cancel a linear
        imbalance, so a ratio of 0.173 can read 0.087.
@@ -173,3 +174,88 @@ A second reading of the plan gave four more cases.
      - Common steps of +50 mV and -50 mV, the larger shift over the
        differential shift.
      - ``vcocm`` bench
+
+3. Review of the first closed loop
+==================================
+
+The landed netlists, benches, open items and figures of the first closed
+loop were read, and a whole CI run, the ``vco`` and ``vcocm`` benches at two
+crossings and the spur known-answer case at a second delay were run. The
+table gives the nine cases found and the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - The differential mode showed a mode gain of -0.2 dB against 10 dB,
+       and nothing separated the common mechanisms that set it.
+     - Breaks the mode gain row
+     - A spur budget by mechanism in each mode at VD = -0.35, 0 and
+       +0.35 V, then a design change at the largest common part.
+     - ``make spur-budget`` (figures in the datasheet's spur section);
+       third attempt in the spur mode gain note; row ``spur_gain`` open
+   * - DR-19
+     - One spur run took 1.7 CPU hours, so the 24 runs of the spur rows
+       could not run in CI.
+     - Spur rows not judged
+     - A spur bench of about 4 CPU minutes with every block whose mismatch
+       acts on the spur on transistors, compared once with the tight run.
+     - ``spur`` bench in sign-off at 8 samples and 3 corners; the
+       comparison with the tight run is recorded in the spur section and
+       agrees within 1 dB in differential mode only
+   * - DR-20
+     - A reference 1% off 50% duty reverses the mode gain.
+     - Product risk
+     - Runs at 49%, 49.8%, 50.2% and 51% duty, stated in the datasheet.
+     - ``make spur-duty``, figures in the spur section
+   * - DR-21
+     - Kvco spans 286 to 465 MHz/V at tt, against a bandwidth window that
+       allows a ratio of about 1.86 over every operating point.
+     - Risks the bandwidth rows
+     - The model judges bandwidth and margin at every choosable code,
+       across the VD window and in both modes.
+     - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` and
+       ``phase_margin`` at 3 corners; ``bandwidth_high`` open
+   * - DR-22
+     - The common-mode ratio is 0.120 at fast, because the two varactor
+       pairs work on the curved side of their C-V curves.
+     - Breaks the common-mode row
+     - A varactor whose capacitance depends on VD alone.
+     - ``vcocm`` at 3 corners and 8 samples, at the code the band search
+       picks; the design that met the row was set aside for its Kvco, and
+       the row is open
+   * - DR-23
+     - Varactor A's body sits on VCP with no isolation junction in the
+       schematic.
+     - Model gap
+     - The PDK's ``isolbox`` at its estimated area in the schematic.
+     - ``vco`` and ``vcocm`` with the well of pair A; the wells of pair B
+       are open (see the oscillator section)
+   * - DR-24
+     - The ten-cycle transistor run at fast starts with the oscillator
+       still settling, so the sign check fails.
+     - Breaks the lock row at fast
+     - Start the transistor run from a held, settled state and release
+       the detectors a quarter period before the first compared edge.
+     - ``loop`` bench rows ``lock`` and ``lock_typical``; the loop
+       transistor start note
+   * - DR-25
+     - One CI run took 57 minutes with the model, spur rows, layout, flow
+       and faults still to come.
+     - Costs margin
+     - A recorded CPU budget a bench, the known-answer case beside
+       sign-off, shorter ``vcocm`` and ``loop`` benches.
+     - The datasheet's run-time table from one whole ``.ci/run``
+   * - DR-26
+     - The ``vcocm`` base point drifts as much as the common shifts it
+       corrects.
+     - Common-mode row not measured as claimed
+     - Settle the oscillator, print the base drift, and check the ratio
+       with every settling time doubled.
+     - ``vcocm`` prints ``base_drift_mhz``; ``make cm-settle``

@@ -85,7 +85,9 @@ currents, and excludes the kit cells used as loads.
 ==========
 
 The figures below come from the ``div`` testbench on the schematic, one run
-at each corner and crossing.
+at each corner and crossing. The four crossings at 1.14 V put slow devices
+with cold and fast devices with hot, each with the passives at both of their
+corners, and are run by ``make crossings-div`` outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +128,20 @@ at each corner and crossing.
      - 53.06
      - 6.46
      - 7.3
+   * - ss, 1.14 V, -40 °C, passives bcs
+     - 3.2000
+     - 0.80002
+     - 7.9998
+     - 52.82
+     - 6.70
+     - 7.3
+   * - ff, 1.14 V, 105 °C, passives wcs
+     - 3.2000
+     - 0.80009
+     - 7.9991
+     - 50.26
+     - 7.30
+     - 8.8
    * - ff, 1.14 V, 105 °C, passives bcs
      - 3.2000
      - 0.80006
@@ -198,8 +214,11 @@ on a capacitor, so its value stays at a few cycles over microseconds. The
 ``div``, ``divb`` and ``fb_clk`` outputs are tanh-shaped edges of 30 ps at CMOS
 levels behind 200 Ω, with ``divb`` the complement of ``div``.
 
-The ``behav`` testbench holds VD at 0.1 V for 2 µs with ``div`` and ``divb``
-loading the real ``pfd_mux``, and compares the frequency over 390 output
-cycles with (f0 + kvco·VD)/32. The error must stay within 1e-5. The measured
-error is 1.0e-7, which is the print resolution of the measured time span, and
-``divb`` falls 0.93 ps after ``div`` rises at the mux inputs.
+The ``behav`` testbench holds VD at 0.1 V for 0.52 µs with ``div`` and
+``divb`` loading the real ``pfd_mux``, and compares the frequency over 90
+output cycles with (f0 + kvco·VD)/32. The error must stay within 1e-5. The
+measured error is 3.8e-7, close to the print resolution of the 447 ns span
+(2.2e-7), and ``divb`` falls 0.93 ps after ``div`` rises at the mux inputs.
+The run takes 137 CPU seconds. Over 390 cycles and 2 µs it gave 1.0e-7 in
+about 7 CPU minutes, so the shorter span keeps the figure 26 times inside its
+limit.

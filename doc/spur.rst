@@ -11,34 +11,40 @@ Reference spur
 
 The spur is computed from the pump output current in lock, the line
 transfer to the oscillator input and the oscillator gain, all from the same
-corner and mismatch sample. ``bench/spur.sh`` runs three simulations.
+corner and mismatch sample. ``bench/spur.sh`` runs one oscillator deck, four
+``.ac`` decks and three pump decks.
 
-The oscillator (``coil``, ``lc_vco``, ``bias``, ``cml_div2`` as load) is held
-at band code 3, the band nearest 6.4 GHz at tt. The frequency is timed over
-2 ns at VD = -0.35, 0 and +0.35 V, and Kvco at each point is the slope of the
+The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
+``bias`` and ``cml_div2`` as load) is held at band code 3, the band nearest
+6.4 GHz at tt. The frequency is timed over 1 ns at VD = -0.35, 0 and
++0.35 V, 7 ns after each step, and Kvco at each point is the slope of the
 parabola through the three. Kvco changes by about 3% a code, so a
 neighbouring band would move a spur by about 0.3 dB.
 
 The line transfer |Z(f)| from a floating 1 A test current (into ``vcp``, out
 of ``vcn``) to VD at the oscillator input (``vcpo`` - ``vcno``) comes from
-``.ac`` on ``loop_filter`` with its wire loads (20 fF a line at the pump,
-40 fF at the oscillator) and the idle ``cp_dual`` on its bias. The pump is
-included because its currents are read on held lines, so its own output
-admittance (averager capacitors, switch junctions) belongs to the transfer.
-The filter alone is printed for comparison. The drift comparators' inputs
-are not included, so |Z| is somewhat high and the spurs somewhat pessimistic.
+``.ac`` on ``loop_filter`` with its wire loads and the idle ``cp_dual`` on its
+bias. The pump is included because its currents are read on held lines, so
+its own output admittance belongs to the transfer. The drift comparators'
+inputs are not included, so |Z| is somewhat high and the spurs somewhat
+pessimistic.
 
-The pump deck holds ``ref_buf`` (``refin`` from 50 Ω with 30 ps edges at
+The pump decks hold ``ref_buf`` (``refin`` from 50 Ω with 30 ps edges at
 50.0% duty), ``static_div`` clocked from an 800 MHz source through 50 Ω,
 ``pfd_mux``, both ``pfd``, ``cp_dual`` and ``bias`` on transistors, with the
-wire loads of ``pll_core.sp``. The lines are held by ideal sources at
-VCP = VDD/2 + VD/2 and VCN = VDD/2 - VD/2, so each source current is the
-pump's short-circuit output current. Note that the common-mode loop then
-cannot remove a common net charge, which is printed as the pump mismatch.
+wire loads of ``pll_core.sp``. Every block whose mismatch acts on the spur is
+therefore in the same deck and on the same sample. The lines are held by
+ideal sources at VCP = VDD/2 + VD/2 and VCN = VDD/2 - VD/2, so each source
+current is the pump's short-circuit output current.
 
-One transient walks through six conditions in the order below, changing
-only between pulses, settling two reference periods after every change and
-measuring one whole period.
+The first deck runs two periods with the reference 200 ps late. With dn
+leading, the flat part of each sink pulse gives Icp on the sample, and the
+net charge gives a first lock delay. Each of the following decks walks
+through the six conditions listed below, changing only at period
+boundaries, settling after every change and measuring one whole period. The
+second runs every condition at the delay solved from the first with the
+probe's Icp, and a third, by the secant through the last two, follows only
+when too much charge is left.
 
 .. list-table::
    :header-rows: 1
@@ -53,59 +59,135 @@ measuring one whole period.
      - 1
      - +0.35, 0, -0.35
 
-In the first pass the reference is 200 ps late, so each sink pulse has a flat
-part that gives the pump current on the same sample. The delay for zero net
-differential charge, ``i_d = (i_p - i_n)/2`` over a period, follows with that
-slope, and the second pass runs at the solved delays. Both passes run with
-reltol 1e-5, chgtol 1e-18, trap, and a breakpoint every 1 ps across the pump
-pulses of the measured periods (250 ps to 720 ps after each reference edge
-that fires a phase detector). The net charge left in the second pass is
-printed as ``residual_fc`` and must stay under 0.2 fC.
+In lock each line takes no net charge in a period. The reference delay sets
+the differential part q_d = (q_p - q_n)/2, and the common-mode feedback sets
+the common part q_c = (q_p + q_n)/2 by trimming both sinks. Held lines
+cannot show the second, and the first is solved only as well as the delay,
+so the charge left in the measured deck is removed to first order. Each
+line's phasor at fref and 2 fref loses its share of q_d as an impulse at the
+turn-on of its reference-driven switch (``up1`` source, ``up2`` sink), which
+is where a later reference adds charge, and q_c as an impulse at the centre
+of its sink window. The testbench fails when more q_d is left after the
+third deck than the correction can treat as small, 0.4 fC at the tight
+settings and 1 fC at the CI settings, whose integration error alone moves
+the charge by about 0.5 fC from one deck to the next.
 
-The line amplitude I_m of i_d at fref and 2 fref comes from ``meas spur``
-over the measured period, and
+The line amplitude I_m of i_d = (i_p - i_n)/2 at fref and 2 fref then gives
 
 .. math::
 
    \mathrm{spur} = 20 \log_{10} \frac{K_{vco} I_m |Z(f_m)|}{2 f_m} - 6.02\ \mathrm{dB}
 
-with Kvco at the condition's VD. The figures are listed below.
+with Kvco at the condition's VD. Note that in differential mode the fref
+line of i_d is the part that both pumps share (the common part), because
+pump 2 fires half a period later, and in in-phase mode it is the part in
+which they differ (the antisymmetric part). Both parts are printed for
+every condition. The figures that the rows use are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - ``spur_<mode>_<f>_dbc_<point>``
-     - spur at fref or 2fref for each mode and point
    * - ``diff_spur_dbc``
      - worst differential spur over the points and both frequencies
    * - ``spur_gain_db``
      - worst in-phase spur less ``diff_spur_dbc``
    * - ``spur_gain_center_db``
      - the same at VD = 0 alone
-   * - ``skew_ps_<point>``, ``skew_ps``
-     - twice the solved delay in differential mode less that in in-phase mode,
-       the common skew of the ``refb``/``divb`` pair against ``ref``/``div``
-   * - ``mismatch_fc_<point>_<mode>``
-     - common net charge a period, ``(i_p + i_n)/2``
-   * - ``icp_ua``
-     - mean of the two sink currents at VD = 0, differential mode
-   * - ``kvco_mhz_per_v_<point>``, ``z_fref_ohm_<point>``
-     - oscillator gain and line transfer
+   * - ``spur_<f>_dbc_<condition>``
+     - spur at fref or 2fref of each condition
+   * - ``im_``, ``common_``, ``anti_``, ``raw_<f>_na_<condition>``
+     - line amplitude of i_d, its common and antisymmetric parts, and i_d
+       on the held lines before the correction
+   * - ``residual_fc_<condition>``, ``mismatch_fc_<condition>``
+     - q_d and q_c left in the measured deck
+   * - ``skew_ps``
+     - twice the solved delay in differential mode less that in in-phase
+       mode at VD = 0
+   * - ``icp_ua``, ``kvco_mhz_per_v_<point>``, ``z_fref_ohm_<point>``
+     - pump current, oscillator gain and line transfer
 
-2. Known-answer case
+2. Settings
+===========
+
+The CI settings are reltol 1e-3, the default chgtol, a largest step of
+100 ps, one settling period a condition and no breakpoint grid. The tight
+settings (``SPUR_METHOD=tight``, ``make spur-compare``) are reltol 1e-5,
+chgtol 1e-18, a breakpoint every 1 ps from 250 ps before to 720 ps after
+each firing reference edge, a largest step of 20 ps and two settling
+periods. ``make spur-tight`` tightens the tight settings tenfold again and
+has not been run.
+
+Both settings were run on one netlist, the nominal sample at tt: run
+``build/run-spur/cmp_fast2`` at the CI settings and run
+``build/run-spur/tight2`` at the tight settings, each with its own Kvco.
+The first pump deck of the tight run (18 periods) took about 55 minutes,
+and its second deck was stopped to free the processor for other runs. The
+tight figures below therefore come from its first deck with the
+first-order correction, where up to 0.46 fC of q_d was left
+(``inph_m035``). The fref lines are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - CI settings (nA, dBc)
+     - Tight settings (nA, dBc)
+     - Difference (dB)
+   * - ``diff_m035``
+     - 37.2, -88.5
+     - 36.2, -88.7
+     - +0.2
+   * - ``diff_0``
+     - 22.7, -93.6
+     - 25.2, -92.7
+     - -0.9
+   * - ``diff_p035``
+     - 39.2, -89.7
+     - 41.1, -89.4
+     - -0.4
+   * - ``inph_m035``
+     - 34.5, -89.2
+     - 43.5, -87.1
+     - -2.0
+   * - ``inph_0``
+     - 5.0, -106.6
+     - 4.6, -107.5
+     - +0.9
+   * - ``inph_p035``
+     - 39.7, -89.6
+     - 38.1, -90.1
+     - +0.4
+
+The worst differential spur agrees within 0.2 dB (-88.5 and -88.7 dBc).
+The worst in-phase spur does not agree within 1 dB (-89.2 and -87.1 dBc),
+so the mode gain reads -0.7 dB at the CI settings and +1.6 dB in the tight
+run. The 2 fref lines differ by up to 2.3 dB at the outer points and by
+17 dB at ``diff_0``, where the tight line is only 2.4 nA. The CI settings
+are therefore good for ``ref_spur``, which has about 45 dB of margin, but
+not to 1 dB for ``spur_gain``. A CI run at the tight settings would need
+about two CPU hours.
+
+3. Known-answer case
 ====================
 
 ``make test-spur-case`` runs ``tests/cases/spur_skew.sh``. It measures
 differential mode at VD = 0, tt, nominal sample, with ``div`` and ``divb``
 from clock sources through 50 Ω with 30 ps edges instead of ``static_div``.
-``divb`` is first the ideal complement and then 2.0 ps late. The extra net
-pulse of 1 ps in each pump, of opposite sign in VD half a period apart, adds
-a line of I_m = 2 Icp (1 ps) fref at fref. Because the blocks' own skew gives
-a fref line of its own, the case compares the complex difference of the two
-conditions' fref bins with that value, and passes when the spurs agree within
-1 dB. The run at tt gave the results below.
+``divb`` is first the ideal complement and then 2.0 ps late. On held lines
+the extra net pulse of 1 ps in each pump, of opposite sign in VD half a
+period apart, adds a line of I_m = 2 Icp (1 ps) fref at fref. The case
+compares the complex difference of the two conditions' fref bins, with q_d
+removed and q_c kept as the held lines have it, with that value and passes
+when the spurs agree within 1 dB.
+
+The case runs at the tight settings. At the CI settings it failed, with
++3.9 dB (default chgtol) and +2.5 dB (chgtol 1e-16), because 2 ps is
+0.16 fC a pulse, which is about the integration error of those settings.
+
+The case at the tight settings (run ``build/run-spur/case_tight``, tt,
+schematic) gave the results below.
 
 .. list-table::
    :header-rows: 1
@@ -113,134 +195,281 @@ conditions' fref bins with that value, and passes when the spurs agree within
    * - Figure
      - Value
    * - Icp, measured in the run
-     - 79.6 µA
+     - 81.6 µA
    * - Solved skew (``skew_ps``)
-     - 1.97 ps
+     - 2.02 ps
    * - I_m expected, measured
-     - 31.8 nA, 34.3 nA
+     - 32.6 nA, 34.3 nA
    * - Spur expected, measured
-     - -90.3 dBc, -89.7 dBc
+     - -92.3 dBc, -91.9 dBc
    * - Error
-     - +0.65 dB (pass)
-   * - Spur with no delay, with 2 ps
-     - -75.8 dBc, -74.2 dBc
-   * - Net charge left (``residual_fc``)
-     - 0.13 fC
+     - +0.43 dB (pass)
+   * - q_d left in the measured deck
+     - 0.03 fC in both conditions
 
-The line that the blocks give without the delay is 14 dB above the 2 ps
-part, so it is not negligible and the difference of the bins is needed. The
-case took 9.5 minutes of CPU.
+The case took 1246 CPU seconds, because each period at the tight settings
+costs about 2 CPU minutes.
 
-3. Results
+At the CI settings the present testbench gave a solved skew of 1.57 ps and
+I_m of 52.4 nA against 33.3 nA expected, which is the +3.9 dB above.
+
+4. Spur budget by mechanism
+===========================
+
+``make spur-budget`` runs the testbench at CI settings at tt on the nominal
+sample with five fixtures and prints the fref line parts of every
+condition. The runs change
+one thing at a time: ideal clock edges through 50 Ω with 30 ps edges at the
+detector inputs in place of ``ref_buf``, ``static_div`` and ``pfd_mux``, a
+second ``cp_dual`` and ``bias`` so that each pump has its own bias and
+common-mode loop, and one detector held in reset so that its pump is idle.
+The fref line amplitudes of i_d from these runs (schematic, tt, nominal
+sample) are listed below in nA. The differential-mode line is the common
+part of the two pumps and the in-phase line the antisymmetric part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixture
+     - Diff., -0.35 V
+     - Diff., 0
+     - Diff., +0.35 V
+     - In-phase, -0.35 V
+     - In-phase, 0
+     - In-phase, +0.35 V
+   * - Timing chain, shared bias
+     - 37.2
+     - 22.7
+     - 39.2
+     - 34.5
+     - 5.0
+     - 39.7
+   * - Ideal edges at the detectors
+     - 69.4
+     - 29.1
+     - 41.2
+     - 33.4
+     - 2.8
+     - 37.0
+   * - Separate bias copies
+     - 33.6
+     - 21.0
+     - 38.4
+     - 35.1
+     - 5.0
+     - 39.8
+
+The pump-alone runs give each pump's own fref line on its line and what it
+couples onto the idle line. They are listed below in nA, in differential
+mode, against the voltage of the line that the pump drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump
+     - Line at 0.425 V
+     - Line at 0.6 V
+     - Line at 0.775 V
+     - Onto the idle line
+   * - Pump 1 on ``vcp``
+     - 21.9
+     - 18.5
+     - 79.1
+     - 0.8 to 6.5
+   * - Pump 2 on ``vcn``
+     - 15.4
+     - 19.8
+     - 81.0
+     - 0.7 to 7.0
+
+The budget separates the mechanisms as follows.
+
+* Coupling through the shared bias, cascode references and common-mode
+  nodes moves every line by 2 nA or less, and a pump couples at most 7 nA
+  onto the idle line, so it is not the mechanism.
+* The timing chain changes the common part at VD = 0 from 29 nA (ideal
+  edges) to 23 nA. Its skew acts on the common part through the pulse
+  shape only, because the common-mode feedback removes the net charge that
+  a skew leaves on each line.
+* Each pump's own pulse shape sets the common part. A pump on its line at
+  VDD/2 gives about 19 nA at fref after its net charge is removed, so both
+  pumps together give about 20 nA of common line at VD = 0. In lock the
+  line current of pump 1 alone is not a pair of cancelling 75 µA
+  rectangles but a train of glitches of -96 µA to +99 µA within 150 ps of
+  the reference edge, which is the gate feedthrough of the line switches
+  and the offset of the source and sink edges. Its first moment is about
+  5e-26 C·s (20 to 27 nA at fref).
+* The shape grows to about 80 nA on the line at 0.775 V, where the source
+  stack has 0.425 V, against 15 to 22 nA at 0.425 V. At VD = ±0.35 V one
+  pump sits on each side, so this excess appears equally in the common and
+  the antisymmetric part, and the mode gain at the outer points is about
+  0 dB whatever the centre does.
+
+The first differential condition of the ideal-edge run (69 nA) is about
+twice the same point in in-phase mode. The cause was not found, and that
+figure is left out of the conclusions above.
+
+5. Results
 ==========
 
-Only the typical corner on the nominal sample has been run. That run had
-its first pass at reltol 1e-4 without the grid, and the delay it found left
-0.59 fC a period in the second pass (up to about 7 ps of net phase), so the
-bench failed its own residual check. The looser first pass misplaced the
-lock point by about 5 ps, which is the effect of tolerances described for
-this bench in the design review. Both passes now run at the tight tolerances,
-which has not been run yet. A net charge q a period adds a line of up to
-2 q fref (0.24 µA at 0.59 fC) at fref in in-phase mode and at 2 fref in
-differential mode, which is as large as the lines themselves. The figures
-of that run, listed below, are therefore provisional, in-phase mode and the
-mode gain most of all.
+The samples below were run at the CI settings at tt (run
+``build/run-spur/ci_tt3``, ``signoff sim`` with 8 samples), on the present
+schematic with the oscillator of the shared fixture. The slow and fast
+corners have not been run with the present testbench. The figures of each
+sample are listed below in dBc, dB and ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tt, nominal)
-     - VD = -0.35 V
-     - VD = 0
-     - VD = +0.35 V
-   * - Differential spur at fref (dBc)
-     - -77.5
-     - -75.0
-     - -79.5
-   * - Differential spur at 2 fref (dBc)
-     - -98.5
-     - -93.7
-     - -94.4
-   * - In-phase spur at fref (dBc)
-     - -82.0
-     - -75.6
-     - -75.2
-   * - In-phase spur at 2 fref (dBc)
-     - -99.7
-     - -93.1
-     - -92.2
-   * - Skew (ps)
-     - 3.65
-     - 3.49
-     - 3.53
-   * - Common net charge, differential (fC)
-     - -0.34
-     - -0.51
-     - -0.33
-   * - Kvco (MHz/V)
-     - 421
-     - 381
-     - 342
-   * - \|Z(fref)\|, \|Z(2 fref)\| (Ω)
-     - 2005, 535
-     - 2010, 536
-     - 2005, 535
+   * - Sample
+     - ``diff_spur_dbc``
+     - ``inph_spur_dbc``
+     - ``spur_gain_db``
+     - ``spur_gain_center_db``
+     - ``skew_ps``
+   * - tt, sample 1
+     - -86.6
+     - -85.0
+     - 1.6
+     - -0.5
+     - -2.2
+   * - tt, sample 2
+     - -85.8
+     - -85.1
+     - 0.7
+     - -7.6
+     - 5.4
+   * - tt, sample 3
+     - -86.9
+     - -89.0
+     - -2.0
+     - -22.2
+     - 11.1
+   * - tt, sample 4
+     - -87.0
+     - -87.1
+     - -0.1
+     - -17.9
+     - 3.7
+   * - tt, sample 5
+     - -88.4
+     - -85.6
+     - 2.8
+     - -13.8
+     - 11.0
+   * - tt, sample 6
+     - -90.0
+     - -88.5
+     - 1.4
+     - -10.7
+     - -5.7
+   * - tt, sample 7
+     - -86.3
+     - -89.6
+     - -3.3
+     - -15.9
+     - 12.5
+   * - tt, sample 8
+     - -88.4
+     - -90.1
+     - -1.7
+     - -17.3
+     - 0.5
 
-The worst differential spur is -75.0 dBc, well inside the -42 dBc row.
-The mode gain is -0.2 dB (``spur_gain_db``) and -0.5 dB at VD = 0
-(``spur_gain_center_db``), against a limit of 10 dB, so the ``spur_gain``
-row is missed in this run. The known-answer case shows that the fref line in
-differential mode is already -75.8 dBc with ideal complementary divider
-sources, and the measured 3.5 ps of common skew accounts for only about
--85 dBc. The common part of the ripple therefore comes mostly from the
-pump pulse shapes and the reference path rather than from ``static_div``.
-The filter alone would give 5421 Ω and 2395 Ω, so leaving the pump's output
-admittance out of the transfer would raise every spur by 8.6 dB at fref and
-13 dB at 2 fref.
+Every sample is more than 40 dB inside the -42 dBc of ``ref_spur``. The
+mode gain lies between -3.3 and +2.8 dB against the 10 dB of
+``spur_gain``, so the row is missed on every sample. The gain at VD = 0
+spreads from -22 to -0.5 dB, because there the antisymmetric part is set by the sample's
+mismatch while the common part is the pumps' pulse shape. Note that the
+CI settings give these figures to about 2 dB only (section 2).
 
-4. One-off checks
+6. Reference duty
 =================
 
-The tightened-tolerance check (``make spur-tight``) has not been run,
-because at a tenth of the tolerances and of the grid step a run would take
-several CPU hours. The duty check (``make spur-duty``) runs VD = 0 alone at
-49% and 51%. Only 49% has been run, with the first pass at reltol 1e-4, and
-it also failed the residual check (0.54 fC). Its figures are listed below.
+``make spur-duty`` runs VD = 0 in both modes at 49%, 49.8%, 50.2% and 51%
+reference duty at tt on the nominal sample, at the CI settings. The results
+(runs ``build/run-spur/duty_*``, schematic) are listed below with the
+nominal duty from run ``build/run-spur/cmp_fast2``, whose oscillator was
+the earlier one, so only its line amplitudes compare exactly.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tt, nominal, VD = 0, 49% duty)
-     - Value
-   * - Skew
-     - 53.9 ps
-   * - Differential spur at fref, 2 fref
-     - -60.3 dBc, -91.5 dBc
-   * - In-phase spur at fref, 2 fref
-     - -76.0 dBc, -93.5 dBc
-   * - Mode gain at VD = 0
-     - -15.7 dB
+   * - Duty
+     - ``skew_ps``
+     - Differential fref line (nA, dBc)
+     - In-phase fref line (nA, dBc)
+     - Held-line differential line (nA)
+     - Mode gain at VD = 0 (dB)
+   * - 49%
+     - 58.5
+     - 60.7, -87.0
+     - 10.1, -102.5
+     - 986
+     - -15.6
+   * - 49.8%
+     - 17.9
+     - 30.3, -92.5
+     - 7.1, -105.1
+     - 300
+     - -12.6
+   * - 50.0%
+     - 11.6
+     - 22.7, -93.6
+     - 5.0, -106.6
+     - 138
+     - -13.1
+   * - 50.2%
+     - -13.7
+     - 17.1, -97.5
+     - 0.9, -123.1
+     - 19
+     - -25.7
+   * - 51%
+     - -43.8
+     - 13.6, -100.0
+     - 1.3, -120.6
+     - 486
+     - -20.6
 
-The 1% duty error reads as 54 ps of common skew, and the differential spur
-follows the known-answer case scaled by the skew (-61 dBc). It stays inside
-the -42 dBc row, but the mode gain turns strongly negative.
+A duty error leaves each line a net charge of Icp times half the spacing
+error (-2.6 fC at 49%). The first testbench read that charge from the held
+lines as a fref line of 2 q fref, which gave the -60.3 dBc reported for
+49% earlier. In the loop the common-mode feedback removes it, and what the
+duty error leaves is a change of the pulse shape, -87.0 dBc at 49% and
+-100.0 dBc at 51%. Both stay far inside the -42 dBc row, but the mode gain
+at VD = 0 stays negative, so a user's reference within 1% cannot restore the
+technique. A duty-cycle corrector is work beyond the specification.
 
-5. Run time
+7. Run time
 ===========
 
-The table below gives the CPU time of each run on this machine.
+The CPU time of the runs on this machine, which was shared with other jobs,
+is listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - CPU
-   * - Oscillator gain (52 ns at 3.125 ps)
-     - 2 min
-   * - Known-answer case, tight second pass
-     - 9.5 min
-   * - Bench at tt, first pass at reltol 1e-4
-     - 56 min
+   * - Oscillator gain (25 ns at 3.125 ps)
+     - 32 to 55 s
+   * - Current probe, CI settings
+     - 20 to 25 s
+   * - One pump deck of 13 periods, CI settings
+     - 77 to 103 s
+   * - Whole testbench, CI settings
+     - 222 to 283 s
+   * - Budget runs with separate bias copies, one pump alone
+     - 306 s, 269 s
+   * - Known-answer case, CI settings
+     - 133 to 178 s
+   * - Known-answer case, tight settings
+     - 1246 s
+   * - Samples of the CI batch at tt, wall time on a loaded machine
+     - 245 to 560 s
+   * - One pump deck of 18 periods, tight settings
+     - about 55 min
 
-A bench run with both passes tight is expected to take about 1.7 CPU hours,
-which is far beyond what 24 runs in CI allow.
+The CI settings meet the 4 CPU minutes a run only on a quiet machine. The
+same run took 222 s, 239 s and 283 s depending on the load.

@@ -19,8 +19,8 @@ XMP2  tn tp vdd vdd sg13_lv_pmos w=130u l=0.16u ng=52    ; matched to XMP1
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-XCF1  tp  vss cap_cmim w=10.5u l=10.5u                   ; centres code 3 to 4 on 6.4 GHz at tt
-XCF2  tn  vss cap_cmim w=10.5u l=10.5u
+XCF1  tp  vss cap_cmim w=9u   l=9u                     ; keeps the top band above 6.56 GHz at fast
+XCF2  tn  vss cap_cmim w=9u   l=9u
 
 * ----------------------------------------------------------------------------
 * Capacitor bank, binary weighted
@@ -45,6 +45,9 @@ XRA2  ga2 vbn vss rppd w=0.5u l=10u b=0
 XRA   sa  vcp vss rppd w=0.5u l=4u b=0                   ; 2 kOhm, control pole far above the loop
 XVA1  sa  ga1 sa  sa  sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1 ; sets Kvco with XVB1
 XVA2  sa  ga2 sa  sa  sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1
+
+* isolated p-well of both A devices on the control line, n-ring at the supply
+XISA  sa  vdd vss isolbox w=24u l=14u                    ; two 20-finger devices and ring spacing
 
 * ----------------------------------------------------------------------------
 * Varactor B, control on the gate

@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * loop_settle.sp      Closed-loop settling, behavioural oscillator and divider
 * ----------------------------------------------------------------------------
-* The wrapper deck sets f0, kvco, k2, phase0, tswitch, tstop and the held band
-* bits before including this body.
-
+* The wrapper deck sets f0, kvco, k2, phase0, tclose, tswitch, tstop and the
+* held band bits before including this body.
 
 * supply
 vdd vdd 0 {vdd}
@@ -50,7 +49,7 @@ cvbp vbp vss 200f
 cvbn vbn vss 200f
 
 .options klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16
-.tran 5p {tstop} 0 20p
+.tran 5p {tstop} 0 50p
 .control
 run
 set wr_singlescale

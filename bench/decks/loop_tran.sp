@@ -1,16 +1,19 @@
 * ----------------------------------------------------------------------------
-* loop_tran.sp      Whole transistor loop, started in lock
+* loop_tran.sp      Whole transistor loop, held and released in lock
 * ----------------------------------------------------------------------------
-* The wrapper deck sets the held band bits, the preset lines (vcp0, vcn0), the
-* reference delay tref, the phase detector release trel and tstop.
-
+* The wrapper deck sets the band bits, the held lines (vcp0, vcn0), npulse,
+* tshift, topen, trel and tstop before including this body.
 
 * supply
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * reference, 50 ohm source with 30 ps edges at 50.0% duty
-vrefin refsrc 0 pulse(0 {vdd} {tref} 30p 30p {2.5n-30p} 5n)
+* The first source stops after npulse periods and the second takes over at
+* tshift. The held part is then the same in both passes, and only the phase
+* after the hold moves.
+vrefa refsrc refmid pulse(0 {vdd} 0 30p 30p {2.5n-30p} 5n {npulse})
+vrefb refmid 0      pulse(0 {vdd} {tshift} 30p 30p {2.5n-30p} 5n)
 rrefin refsrc refin 50
 
 * held register values, as logic outputs
@@ -19,7 +22,7 @@ vb1   b1src   0 {b1v}
 vb2   b2src   0 {b2v}
 ven   ensrc   0 {vdd}
 vstb  stbsrc  0 0
-vinph inphsrc 0 {inph}
+vinph inphsrc 0 0
 vcpen cpensrc 0 {vdd}
 vpre  presrc  0 0
 vprst prstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
@@ -56,16 +59,20 @@ csb4  sb4 vss 20f
 xfb   fbl fb_clk vddl vss sg13g2_buf_1
 xc100 c100l clk100 vddl vss sg13g2_buf_1
 
+* line hold
+* The oscillator's start pulls charge through the varactor bias resistors.
+* Bench sources hold the line pins at the settled values through switches
+* until topen, so that this charge does not stay on C1.
+vholdp holdp 0 {vcp0}
+vholdn holdn 0 {vcn0}
+vhold  hold  0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0)
+shp    vcpo  holdp hold 0 linehold
+shn    vcno  holdn hold 0 linehold
+.model linehold sw vt={vdd/2} vh=0 ron=10 roff=1e12
+
 * lines preset in lock, tank kicked to start
 .ic v(vcp)={vcp0} v(vcn)={vcn0} v(vcpo)={vcp0} v(vcno)={vcn0}
 + v(xcore.xclock.tp)={vdd/2+0.05} v(xcore.xclock.tn)={vdd/2-0.05}
 
 .options klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16
 .tran 2p {tstop} 0 3p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata tran.dat v(xcore.xloop.r1) v(xcore.xloop.d1) v(xcore.xloop.r2)
-+ v(xcore.xloop.d2) v(vcpo) v(vcno) v(vcp) v(vcn) i(vdd) v(clkout)
-.endc

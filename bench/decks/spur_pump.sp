@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* spur_pump.sp      Reference path, phase detectors and pumps on held lines
+* spur_pump.sp      Bias and phase detectors ahead of the pumps
 * ----------------------------------------------------------------------------
-* The wrapper deck drives refin, div, divb, inphase and prst, and holds vcp
-* and vcn with its sources Vhp and Vhn.
+* The wrapper drives r1, d1, r2, d2 (from the mux or from sources), the
+* detector resets prst1 and prst2, and includes one pump fixture.
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -21,16 +21,11 @@ Cwthp   thp     0 16f
 Cwthn   thn     0 16f
 
 * ----------------------------------------------------------------------------
-* Reference, mux and phase detectors
+* Phase detectors
 * ----------------------------------------------------------------------------
-xref    vdd 0 refin ref refb clk100 ref_buf
-xmux    vdd 0 ref refb div divb inphase r1 d1 r2 d2 pfd_mux
-xpfd1   vdd 0 r1 d1 prst up1 dn1 pfd
-xpfd2   vdd 0 r2 d2 prst up2 dn2 pfd
+xpfd1   vdd 0 r1 d1 prst1 up1 dn1 pfd
+xpfd2   vdd 0 r2 d2 prst2 up2 dn2 pfd
 
-Cwref   ref     0 20f
-Cwrefb  refb    0 20f
-Cc100   clk100  0 25f
 Cwr1    r1      0 6f
 Cwd1    d1      0 6f
 Cwr2    r2      0 6f
@@ -39,12 +34,3 @@ Cwup1   up1     0 10f
 Cwdn1   dn1     0 10f
 Cwup2   up2     0 10f
 Cwdn2   dn2     0 10f
-
-* ----------------------------------------------------------------------------
-* Pumps on held lines
-* ----------------------------------------------------------------------------
-* The lines are held by ideal sources, so each source current is the pump's
-* short-circuit output current. The filter and its wire loads enter only
-* through the transfer from the .ac deck.
-xcp     vdd 0 up1 dn1 up2 dn2 vcp vcn vcm ib_cp en cp_pre cp_dual
-Vpre    cp_pre  0 0

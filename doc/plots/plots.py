@@ -66,7 +66,7 @@ def lock(run, out, meas):
     table = read_table(run / "settle.dat")
     result = subprocess.run(
         [meas, "lock", str(run / "settle.dat"), "--ref", "v(xloop.r1)", "--fb", "v(xloop.d1)",
-         "--level", "0.6", "--from", "21e-9", "--cycles", "118"],
+         "--level", "0.6", "--from", "7.5e-9", "--cycles", "41"],
         capture_output=True, text=True, check=True)
     edges = [line.split() for line in result.stdout.split("\n") if line and "=" not in line]
     times = np.array([float(edge[0]) for edge in edges])

@@ -11,6 +11,7 @@ set -euo pipefail
 ROOT=$(pwd)
 run=${1:-$ROOT/build/test-spur-case}
 mkdir -p "$run"
+run=$(realpath "$run")
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 
 # typical corner, as signoff writes it
@@ -31,7 +32,10 @@ cells="bias ref_buf skew_dff static_div pfd_mux pfd cp_dual loop_filter coil lc_
 for cell in $cells; do cat "spice/$cell.sp"; done > "$run/cells.spice"
 
 export SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice SIGNOFF_DIR=$run
-if ! bash bench/spur.sh case > "$run/figures.txt"; then
+export SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27
+# The case runs at the tight settings, because the CI settings cannot
+# resolve 2 ps of skew (0.16 fC a pulse) from their own integration error.
+if ! SPUR_METHOD=tight bash bench/spur.sh case > "$run/figures.txt"; then
   cat "$run/figures.txt"
   echo "0 passed, 1 failed"
   exit 1

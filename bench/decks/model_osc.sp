@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* model_osc.sp      Oscillator frequency over codes and control points
+* ----------------------------------------------------------------------------
+* The wrapper deck sets the stepped line and band bit sources and tstop.
+
+vdd  vdd 0 {vdd}
+xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_fixture
+
+* Fixed steps of 50 a cycle. A tighter reltol only adds steps between the
+* step limits, at twice the run time.
+.ic v(tp)={vdd/2+0.05} v(tn)={vdd/2-0.05}
+.options method=trap reltol=1e-3
+.tran 3.125p {tstop} 0 3.125p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat v(tp) v(tn)
+.endc

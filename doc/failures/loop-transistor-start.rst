@@ -1,0 +1,58 @@
+loop: transistor run not started in lock
+========================================
+
+The ten-period transistor run must start in lock, so that its count and the
+sign of its correction say something about the loop. The first version
+started the whole deck from rest with the lines preset to the settling run's
+values and the tank kicked. As the tank swing grew, the varactors pulled
+charge through their rppd bias resistors and left some tens of millivolts
+on C1, and the oscillator was still settling when the phase detectors were
+released. The attempts are listed below.
+
+1. Fresh start, reference aligned by a clock-half run
+-----------------------------------------------------
+
+A run of the clock half alone from the same start found where the divider's
+edges fall, and the reference was moved so that feedback should be 50 ps
+late. Because the frequency was still moving, the first error missed the
+intent by about 100 ps. The ``loop`` bench of the release gave a first and
+last error of -52 and -108 ps with VD falling 105 mV at tt, and +0.8 and
+-87 ps with VD falling 106 mV at fast. The sign check then passed at tt and
+failed at fast, in both cases on the start disturbance rather than on the
+phase step.
+
+2. Whole-deck hold, lines at the settling run's end
+---------------------------------------------------
+
+The whole deck was run with the phase detectors' reset asserted and the line
+pins held through bench switches, which keeps the start's charge off C1.
+Two findings came out of the first runs at tt.
+
+* With the shorter settling run, VD at its end still carries the tail of the
+  pole-zero doublet (-19.5 mV against about +45 mV at lock), so the lines
+  cannot be held at the settling run's values.
+* With the lines held at the VD where the fitted oscillator gives 6.4 GHz,
+  the core ran at 32/4989.9 ps, 12.8 MHz high, because the fit's fixture
+  loads the tank differently from the core. The error would then have
+  drifted by about 80 ps over the window.
+
+3. Probe, corrected hold and snapshot
+-------------------------------------
+
+A probe pass measured the core's frequency at the fitted VD, and a held
+pass at the corrected VD saved an ngspice snapshot (``snsave``) at 18.75 ns,
+which a third run loaded (``snload``) with the reference moved and the
+detectors released. ngspice 45 crashed on loading a snapshot saved under
+KLU, and with the sparse solver it loaded, but the state was not the saved
+one. At fast the held pass ended with a divider period of 5001 ps, and from
+the snapshot on the period was 4970 ps, 38 MHz high, while VD moved by only
+13 mV. The error ran from +30.5 to -198 ps and C1 moved -2.0 mV against a
++30.5 ps first error, so ``locked`` was 0. The snapshot route was dropped.
+
+4. Probe and a second whole run
+-------------------------------
+
+The probe stays, and the measured run now starts again from rest at the
+corrected VD. At 6.4 GHz the divider's edges are those of the probe scaled
+by the frequency ratio, so the reference can be moved without a third pass.
+The results are given in the datasheet's loop section.
