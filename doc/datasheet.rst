@@ -51,7 +51,7 @@ The blocks are listed below with their own datasheet sections.
      - Section
    * - ``coil``, ``lc_vco``, ``bias``
      - Oscillator, band bank, varactors, bias and references
-     - Design failure notes of ``lc_vco``
+     - Amidrift oscillator, coil and bias
    * - ``cml_div2``, ``cml2cmos``, ``tspc_div2``
      - High-speed dividers and clock buffers
      - High-speed dividers and buffers
@@ -65,8 +65,17 @@ The blocks are listed below with their own datasheet sections.
      - Loop values, settling run and transistor run
      - Loop and closed loop
    * - reference spur
-     - Spur measurement and figures
+     - Spur measurement, budget by mechanism, duty sensitivity
      - Reference spur
+   * - ``amidrift_ctrl``
+     - Sequencer, band search, lock detection, drift monitor, registers
+     - Controller logic
+   * - phase-domain model
+     - Loop model, bandwidth, margin, drift ramps, logic bench
+     - Phase-domain model
+   * - noise
+     - Phase noise and jitter estimate
+     - Phase noise and jitter estimate
 
 2. Results
 ==========

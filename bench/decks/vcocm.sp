@@ -6,11 +6,11 @@
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* The varactor gates follow VCN through a 2.2 ns constant while the well
-* follows VCP at once, so a common step is seen as a decaying step of VD.
-* Every common segment waits seven of those constants, and the -100 mV step
-* into the second one waits one more.
-.param t_start   = {16n*settle_scale}
+* The varactor bias nodes charge through 5 kOhm and the coupling
+* capacitors while the tank swing builds up, and a start of 16 ns left the
+* base drifting by 5 MHz across the run, so the start waits 48 ns. Every
+* common segment waits 16 ns.
+.param t_start   = {48n*settle_scale}
 .param t_common  = {16n*settle_scale}
 .param t_double  = {17.5n*settle_scale}
 .param t_diff    = {6n*settle_scale}

@@ -11,9 +11,15 @@ ripple of opposite sign on the two lines then cancels in VD = VCP - VCN at
 the reference frequency. A register bit selects the in-phase mode, with both
 detectors on the same edges, so that both modes can be measured.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices
-(`spice/`), simulated in ngspice 45. The logic, the phase-domain model and
-the drawn charge pump are later parts and stand in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices
+(`spice/`), simulated in ngspice 45. The controller (`rtl/`) is
+synthesisable SystemVerilog clocked at 100 MHz: start-up sequencer, band
+search by counting, lock and loss-of-lock detection, drift monitor and
+register block. An event-driven C++ phase-domain model (`model/`) closes the
+loop around the Verilated controller, with its parameters fitted from block
+simulations at each corner and at -40 and 105 °C. The drawn charge pump and
+the OpenROAD flow of the logic are later parts and stand in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -43,6 +49,11 @@ the drawn charge pump are later parts and stand in `signoff/pending`.
            [cml_div2] 1.6 GHz ---> [cml2cmos] ---> [tspc_div2] 0.8 GHz
                                                         v
                               div, divb, fb_clk <--- [static_div]
+
+   clk100, fb_clk, cmp_hi, cmp_lo, register bus
+                 v
+          [amidrift_ctrl] ---> band, inphase, cp_en, preset, pfd_rst,
+                               div_rst_n, strobe, lock, cal_done, cal_fail
 ```
 
 `spice/pll_core.sp` joins the blocks with estimated wire loads, and `bias`
@@ -51,66 +62,69 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner. Every figure comes from the schematic (hand-written transistor
-netlists with estimated wire loads), from `signoff run` or `signoff sim`
-of the bench named in the row, at commit 98f9e01, whose circuits and benches are those of this
-release. Figures in the
-*model* rows do not exist yet, because the model is not built. A row
-listed in `signoff/pending` is printed by sign-off but not yet met or not
-yet built.
+corner. The figures come from one clean-clone `.ci/run` of commit d97c6c9
+on an 8-core machine (run *CI*), except the common-mode rows, which come
+from `signoff sim` runs of the `vcocm` bench after its start was lengthened
+to 48 ns (runs *cm*, `build/run-coord/cm_tt4`, `cm_slow4`, `cm_fast4` and
+`cm_mc4`). Every figure is from the schematic (hand-written transistor
+netlists with estimated wire loads), and the *model* rows are the
+phase-domain model run on parameters fitted from the schematic at that
+corner. No figure comes from an extracted layout yet. Jitter is an estimate
+from simulated sensitivities and device noise. A row listed in
+`signoff/pending` is printed by sign-off but not yet met or not yet built.
 
-| Row | Limit | tt | slow | fast | Bench | Status |
+| Row | Limit | tt | slow | fast | Run, source | Status |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 6.24 GHz | 5.954 | 5.992 | 5.850 | vco | met |
-| band_high | ≥ 6.56 GHz | 6.870 | 7.044 | 6.612 | vco | met |
-| band_overlap | ≥ 30 % | 156 | 159 | 161 | vco | met |
-| cm_ratio | ≤ 0.1 | 0.089 | 0.089 | 0.120 | vcocm | unmet at fast, pending |
-| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.075 to 0.094 | | | vcocm | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -75.0 (nominal sample, provisional) | | | spur, `make spur` | not in CI yet, pending |
-| spur_gain | ≥ 10 dB, 8 samples | -0.2 (nominal sample, provisional) | | | spur, `make spur` | unmet, pending |
-| spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | | | | spur | stretch, not measured |
-| jitter (and jitter_stretch) | ≤ 1.5 ps (1.2 ps) | | | | model | not built, pending |
-| bandwidth_low, bandwidth_high | 2.8 to 5.2 MHz | | | | model | not built, pending |
-| phase_margin | ≥ 55° | | | | model | not built, pending |
-| drift_hold | 1 | | | | model | not built, pending |
-| lock_typical | 1 | 1 | | | loop | met |
-| lock | 1 | 1 | 1 | 0 (settling run locked; transistor run: first error +0.8 ps, VD -106 mV) | loop | unmet at fast, pending |
-| power | ≤ 36 mW | 16.0 | | | loop, transistor run | met |
-| model_agreement | ≤ 20 % | | | | loop | not built, pending |
-| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | | | | logic | not built, pending |
+| band_low | ≤ 6.24 GHz | 6.002 | 6.056 | 5.881 | CI, `vco`, schematic | met |
+| band_high | ≥ 6.56 GHz | 6.958 | 7.169 | 6.666 | CI, `vco`, schematic | met |
+| band_overlap | ≥ 30 % | 164 | 164 | 171 | CI, `vco`, schematic | met |
+| cm_ratio | ≤ 0.1 | 0.020 | 0.028 | 0.026 | cm, `vcocm`, schematic | met, base drift open |
+| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.017 to 0.029 | | | cm, `vcocm`, schematic | met |
+| ref_spur | ≤ -42 dBc, 8 samples | -85.8 worst | {SPS} | -84.3 worst | CI, `spur`, schematic | {SPST} |
+| spur_gain | ≥ 10 dB, 8 samples | -1.3 worst | {SGS} | -4.6 worst | CI, `spur`, schematic | unmet, pending |
+| spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
+| jitter | ≤ 1.5 ps | 1.08 | 1.26 | 0.83 | CI, `model`, model (estimate) | met |
+| jitter_stretch | ≤ 1.2 ps | 1.08 | 1.26 | 0.83 | CI, `model`, model (estimate) | stretch, unmet at slow |
+| bandwidth_low | ≥ 2.8 MHz | 3.62 | 3.82 | 3.68 | CI, `model`, model | met |
+| bandwidth_high | ≤ 5.2 MHz | 5.37 | 5.23 | 5.31 | CI, `model`, model | unmet, pending |
+| phase_margin | ≥ 55° | 53.1 | 51.4 | 54.9 | CI, `model`, model | unmet, pending |
+| drift_hold | 1 | 1 | 1 | 0 | CI, `model`, model | unmet at fast, pending |
+| lock_typical | 1 | {LT} | | | CI, `loop`, settling run and transistor run | {LTST} |
+| lock | 1 | {LT} | {LS} | 0 (settling run 331 ps) | CI, `loop`, settling run and transistor run | {LST} |
+| power | ≤ 36 mW | {PW} | | | CI, `loop`, transistor run | {PWST} |
+| model_agreement | ≤ 20 % | {AT} | {AS} | {AF} | CI, `loop`, model against the settling run | {AST} |
+| logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
+| logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
+| logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow | not built, pending |
-| startup_cold | ≥ 2.5 | | 2.63 (at -40 °C) | | vcostart | met |
-| cp_cm_error | ≤ 20 mV | 3.8 | 1.0 | 7.0 | cp | met |
-| cp_current_shift | ≤ 2 % | 0.53 | 1.55 | 0.53 | cp | met |
-| drift_trip_high | 0.32 to 0.38 V | 0.352 | 0.335 | 0.370 | cmp | met |
-| drift_trip_low | -0.38 to -0.32 V | -0.352 | -0.335 | -0.370 | cmp | met |
-| div_ratio | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | div | met |
-| div_fmax | ≥ 6.8 GHz | 8.8 | 7.0 | 10.6 | div | met |
-| pfd_gain | 45 to 55 ps | 50.2 | 50.0 | 50.3 | clk | met |
-| div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | clk | met |
-| logic_clock | 99.9 to 100.1 MHz | 100.0 | 100.0 | 100.0 | clk | met |
-| behav_error | ±1e-5 | 1e-7 | | | behav | met |
+| startup_cold | ≥ 2.5 | | 2.63 (at -40 °C) | | CI, `vcostart`, schematic | met |
+| cp_cm_error | ≤ 20 mV | 3.8 | 1.0 | 6.8 | CI, `cp`, schematic | met |
+| cp_current_shift | ≤ 2 % | 0.47 | 1.60 | 0.36 | CI, `cp`, schematic | met |
+| drift_trip_high | 0.32 to 0.38 V | 0.353 | 0.335 | 0.370 | CI, `cmp`, schematic | met |
+| drift_trip_low | -0.38 to -0.32 V | -0.353 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
+| div_ratio | 7.99 to 8.01 | 8.000 | 7.999 | 8.000 | CI, `div`, schematic | met |
+| div_fmax | ≥ 6.8 GHz | 8.8 | 7.0 | 10.6 | CI, `div`, schematic | met |
+| pfd_gain | 45 to 55 ps | 50.2 | 50.0 | 50.3 | CI, `clk`, schematic | met |
+| div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | CI, `clk`, schematic | met |
+| logic_clock | 99.9 to 100.1 MHz | 100.0 | 100.0 | 100.0 | CI, `clk`, schematic | met |
+| behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
+| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | {PC} | {PCS} | {PCF} | CI, `pump`, schematic (no layout yet) | {PCST} |
 
-The plots in `doc/img/` are generated by `doc/plots/plots.py` (`make plots`):
-`tuning.png` from the `vco` bench at tt (schematic) and `lock.png` from the
-`loop` bench's settling run at tt (behavioural oscillator and dividers, every
-other block on transistors), both of commit 98f9e01.
-
-The settling run (behavioural oscillator and dividers fitted at the corner,
-every other block on transistors) and the ten-cycle transistor run are
-described in the datasheet's loop section. Random jitter and phase noise are
-not given yet: they will be estimates from simulated sensitivities and
-device noise, made by the model.
+The plots in `doc/img/` are older: `tuning.png` and `lock.png` were made by
+`doc/plots/plots.py` (`make plots`) from runs of commit 98f9e01 and have not
+been generated again, because matplotlib is not installed on this machine.
 
 ## Use
 
 `signoff` (the project's sign-off command, installed on the machine and read
 with `signoff help`) is a tool the project needs, together with ngspice 45,
-g++ and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of
+g++, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
-Build the measurement tool and run the typical closed loop:
+Build the measurement tool, the model and the logic bench, and run the
+typical closed loop:
 
 ```
 make
@@ -122,9 +136,19 @@ Run the tests and the whole sign-off (this is what `.ci/run` calls):
 make check
 ```
 
-`make loop-full` runs the whole transistor settling run at the typical
-corner, which takes about two hours, and `make plots` remakes the plots in
-`doc/img/` from the last runs.
+Longer runs are make targets whose results are recorded in the datasheet
+sections, and are not part of CI.
+
+| Target | Run |
+|---|---|
+| `make loop-full` | Whole transistor settling run at tt, about two hours |
+| `make spur-budget` | Spur budget by mechanism in both modes |
+| `make spur-duty` | Reference duty at 49%, 49.8%, 50.2% and 51% |
+| `make spur-compare` | Spur bench against the tight full run at the nominal tt sample |
+| `make cm-settle` | Common-mode ratio with every settling time doubled |
+| `make model-params` | Regenerates `tests/cases/model_tt.params` from the model bench at tt |
+| `make crossings-osc`, `make crossings-div`, `make crossings-pump` | Shortest benches at the crossings of the specification's ranges |
+| `make plots` | Remakes the plots in `doc/img/` from the last runs |
 
 ## Repository
 
@@ -133,7 +157,9 @@ The folders are listed below.
 | Path | Content |
 |---|---|
 | `spice/` | One block a file, and `pll_core.sp` |
-| `bench/` | Command benches, their decks and the behavioural stand-in |
+| `rtl/` | Controller logic, one module a file, and its Icarus reset test |
+| `model/` | Phase-domain loop model, logic bench and their tests |
+| `bench/` | Command benches, their decks, the shared oscillator fixture, the controller's cosimulation wrapper and the behavioural stand-in |
 | `meas/` | C++ measurement tool and its tests |
 | `signoff/` | Configuration, the copied limits file, `pending` |
 | `doc/` | Datasheet sections, design review, design failure notes, plots |
