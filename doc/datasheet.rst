@@ -82,102 +82,138 @@ The blocks are listed below with their own datasheet sections.
 
 Every figure is from the schematic, that is the hand-written transistor
 netlists with estimated wire loads, simulated by the project's benches
-under ``signoff``. The table of every row with its figure at each corner is
-kept in the project's README, and each block's section gives its own
-figures. The main figures at the typical corner are listed below.
+under ``signoff``, or from the phase-domain model on parameters fitted from
+those netlists. The table of every row with its figure at each corner and
+the run that made it is kept in the project's README, and each block's
+section gives its own figures. The main figures at the typical corner, from
+the clean-clone ``.ci/run`` of commit d97c6c9, are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value at tt
-     - Bench
+     - Bench, source
    * - Band coverage, VD = ±0.35 V
-     - 5.954 to 6.870 GHz
-     - ``vco``
+     - 6.002 to 6.958 GHz
+     - ``vco``, schematic
    * - Least band overlap
-     - 156% of a step
-     - ``vco``
-   * - Kvco on VD, band code 3
-     - 286 to 465 MHz/V over codes and VD
-     - ``vco``
+     - 164% of a step
+     - ``vco``, schematic
    * - Common-mode ratio
-     - 0.089
-     - ``vcocm``
+     - 0.020 (after the longer start)
+     - ``vcocm``, schematic
    * - Pump current, each pump
-     - 78.5 µA
-     - ``cp``
-   * - Closed loop
-     - locked, in both modes
-     - ``loop``
+     - 78 to 81 µA
+     - ``model`` fits, schematic
+   * - Closed-loop bandwidth
+     - 3.62 to 5.37 MHz over codes, VD and modes
+     - ``model``, model
+   * - Phase margin, least
+     - 53.1°
+     - ``model``, model
+   * - Integrated jitter, 10 kHz to 100 MHz
+     - 1.08 ps (estimate from simulated sensitivities and device noise)
+     - ``model``, model
+   * - Worst differential reference spur, 8 samples
+     - -85.8 dBc
+     - ``spur``, schematic
    * - Supply power in lock
      - 16.0 mW
      - ``loop``, transistor run
 
-A 1% reference duty error is a common skew of 50 ps. One provisional run at
-49% duty gave a differential spur of -60.3 dBc and a mode gain of -15.7 dB,
-so the differential mode needs a reference within a few tenths of a percent
-of 50% to keep its advantage.
+A reference duty error is a common skew, which the differential mode
+doubles at the reference frequency. Runs at 49%, 49.8%, 50.2% and 51% duty
+gave a mode gain of -15.6 to -25.7 dB at VD = 0 (see the reference spur
+section), so the differential mode needs a reference much closer to 50%
+than 1% to keep any advantage.
 
 3. Bench run time
 =================
 
-Each bench's CPU time for one run at the typical corner is listed below,
-from the runs made while designing on a shared 8-core machine.
+Each bench's run time for one run is listed below, from the clean-clone
+``.ci/run`` of commit d97c6c9 on an 8-core machine. Every run is one
+single-threaded ngspice or model process, so its time is close to its CPU
+time, but the machine carried nine to ten such processes on eight cores,
+so the figures read about 10% high.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU a run
-   * - ``vco``
-     - 3 corners
-     - 8 to 10 min
-   * - ``vcocm``
-     - 3 corners and 8 samples at tt
-     - 12 to 15 min
-   * - ``vcostart``
-     - slow at -40 °C
-     - 2 min
-   * - ``cp``
-     - 3 corners, and 3 more for the fault
-     - 2 to 3.5 min
-   * - ``cmp``
-     - 3 corners
-     - 0.5 min
-   * - ``div``
-     - 3 corners
-     - 3.8 min
-   * - ``clk``
-     - 3 corners
-     - 4.7 min
-   * - ``behav``
-     - once
-     - 7 min
+     - Time a run (s)
+     - Total (min)
    * - ``loop``
      - 3 corners
-     - 36 min (fit 1.5, settling run 18, transistor run 14)
+     - 2236 to 2447
+     - 117
    * - ``spur``
-     - not in CI yet
-     - about 1.7 h
+     - 8 samples at 3 corners
+     - 75 to 350
+     - 102
+   * - ``vcocm``
+     - 3 corners and 8 samples at tt
+     - 175 to 236
+     - 37
+   * - ``model``
+     - 3 corners, and 3 more for a fault
+     - 654 to 877
+     - 37, and 37 for the fault
+   * - ``vco``
+     - 3 corners
+     - 300 to 361
+     - 17
+   * - ``clk``
+     - 3 corners
+     - 301 to 335
+     - 16
+   * - ``div``
+     - 3 corners
+     - 192 to 261
+     - 11
+   * - ``cp``
+     - 3 corners, and 3 more for a fault
+     - 146 to 154
+     - 8, and 8 for the fault
+   * - ``behav``
+     - once
+     - 176
+     - 3
+   * - ``cmp``
+     - 3 corners
+     - 53 to 66
+     - 3
+   * - ``vcostart``
+     - slow at -40 °C
+     - 93
+     - 2
+   * - ``logic``
+     - once, and once more for a fault
+     - 24
+     - 1
    * - spur known-answer case
-     - once, in ``make check``
-     - 9.5 min
+     - once, beside sign-off
+     - about 1250
+     - 21
 
-The whole transistor deck simulates at about 11 CPU seconds a nanosecond
-(the ten-cycle transistor run), so the 620 ns settling run of
-``make loop-full`` takes about two hours at one corner, well over
-30 minutes. That is why two runs stand in for it in sign-off. One
-``make loop-full`` run at tt, on the circuits of this release, was stopped
-unfinished after about 2.5 CPU hours on the shared machine, so it has no
-recorded lock result yet.
+The slow spur runs stopped early at their current probe, so a whole spur run
+takes about 260 s. The ``loop`` bench's time is made of the oscillator fit
+(about 130 s), the settling run (330 s), the probe of the whole transistor
+deck (250 s), the ten-cycle transistor run (900 s) and the block fits for
+the model comparison (about 650 s). The specification's rows are judged
+in the order of the limits file, so the ``loop`` runs started about 20
+minutes after sign-off and set the wall time. The sign-off of the rows took
+60 minutes and the whole ``.ci/run`` took {CIMIN} minutes, over the 60 minutes
+that the plan allows (DR-25). The ``vcocm`` start was lengthened from 16 to
+48 ns after this run, which adds about a third to its runs.
 
 4. Open items
 =============
 
 The open rows, cells and faults are listed with their reasons in
-``signoff/pending``, which CI prints. In short: the phase-domain model and
-its rows (jitter, bandwidth, margin, drift hold, model agreement), the logic
-and its flow, the drawn charge pump, three of the four faults, the spur
-bench in CI, the mode gain, and the common-mode ratio at the fast corner.
+``signoff/pending``, which CI prints. In short: the closed-loop bandwidth
+and phase margin, the drift ramps at fast, lock on transistors, the spur
+bench at slow and the mode gain, the base drift of the common-mode bench,
+the OpenROAD flow of the logic, the drawn charge pump with its fault, and
+the controller in the transistor loop decks.

@@ -80,8 +80,8 @@ from simulated sensitivities and device noise. A row listed in
 | band_overlap | ≥ 30 % | 164 | 164 | 171 | CI, `vco`, schematic | met |
 | cm_ratio | ≤ 0.1 | 0.020 | 0.028 | 0.026 | cm, `vcocm`, schematic | met, base drift open |
 | cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.017 to 0.029 | | | cm, `vcocm`, schematic | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -85.8 worst | {SPS} | -84.3 worst | CI, `spur`, schematic | {SPST} |
-| spur_gain | ≥ 10 dB, 8 samples | -1.3 worst | {SGS} | -4.6 worst | CI, `spur`, schematic | unmet, pending |
+| ref_spur | ≤ -42 dBc, 8 samples | -85.8 worst | not measured (bench stops) | -84.3 worst | CI, `spur`, schematic | met at tt and fast, pending at slow |
+| spur_gain | ≥ 10 dB, 8 samples | -1.3 worst | not measured | -4.6 worst | CI, `spur`, schematic | unmet, pending |
 | spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
 | jitter | ≤ 1.5 ps | 1.08 | 1.26 | 0.83 | CI, `model`, model (estimate) | met |
 | jitter_stretch | ≤ 1.2 ps | 1.08 | 1.26 | 0.83 | CI, `model`, model (estimate) | stretch, unmet at slow |
@@ -89,10 +89,10 @@ from simulated sensitivities and device noise. A row listed in
 | bandwidth_high | ≤ 5.2 MHz | 5.37 | 5.23 | 5.31 | CI, `model`, model | unmet, pending |
 | phase_margin | ≥ 55° | 53.1 | 51.4 | 54.9 | CI, `model`, model | unmet, pending |
 | drift_hold | 1 | 1 | 1 | 0 | CI, `model`, model | unmet at fast, pending |
-| lock_typical | 1 | {LT} | | | CI, `loop`, settling run and transistor run | {LTST} |
-| lock | 1 | {LT} | {LS} | 0 (settling run 331 ps) | CI, `loop`, settling run and transistor run | {LST} |
-| power | ≤ 36 mW | {PW} | | | CI, `loop`, transistor run | {PWST} |
-| model_agreement | ≤ 20 % | {AT} | {AS} | {AF} | CI, `loop`, model against the settling run | {AST} |
+| lock_typical | 1 | 0 | | | CI, `loop`, settling run and transistor run | unmet, pending |
+| lock | 1 | 0 | 0 | 0 (settling run 331 ps) | CI, `loop`, settling run and transistor run | unmet, pending |
+| power | ≤ 36 mW | 16.0 | | | CI, `loop`, transistor run | met |
+| model_agreement | ≤ 20 % | 14.8 | 10.1 | 16.4 | CI, `loop`, model against the settling run | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
