@@ -168,9 +168,52 @@ with the settling run, whose oscillator is the behavioural fit.
 3. Results
 ==========
 
-The closed-loop figures of ``signoff sim`` of the ``loop`` bench are listed
-below. They come from the schematic of the working tree after commit
-e08ef60, whose ``lc_vco`` has the changed varactors.
+On the present oscillator, with the first varactor design restored, the
+clean-clone ``.ci/run`` of commit d97c6c9 gave the figures below
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code, fitted f0, Kvco
+     - 4, 6.3994 GHz, 333 MHz/V
+     - 5, 6.4067 GHz, 377 MHz/V
+     - 2, 6.3781 GHz, 294 MHz/V
+   * - Settling run, error at its end, ``settle_locked``
+     - +121 ps, 1
+     - +47 ps, 1
+     - +331 ps, 0
+   * - Transistor run, first and last error
+     - +156.8 to +146.9 ps
+     - +172.2 to +200.0 ps
+     - +154.1 to +127.6 ps
+   * - Leftover drift 8δ, C1 change
+     - 12.6 ps, +4.46 mV
+     - 19.1 ps, +4.19 mV
+     - 8.2 ps, +6.20 mV
+   * - ``tran_locked``, ``locked``
+     - 0, 0
+     - 0, 0
+     - 1, 0
+   * - Power
+     - 16.05 mW
+     - 12.30 mW
+     - 20.66 mW
+   * - Model agreement
+     - 14.8%
+     - 10.1%
+     - 16.4%
+
+At tt the error falls by 9.9 ps against the 37.7 ps that three times the
+leftover drift asks, and at slow the drift outruns the correction. At fast
+the settling run ends above 250 ps, still rising after the mode change.
+
+The figures that follow come from the schematic of the working tree after
+commit e08ef60, whose ``lc_vco`` then had the second varactor design.
 Phase errors are feedback less reference at the first phase detector's
 inputs, positive when feedback is late. The tt and fast columns come from one
 run each of the bench with a 50 ps start error, and the last rows from a run
@@ -278,7 +321,7 @@ corrects only about a fifth of a 50 ps start in that time, and this is the
 size of the drift that a residual offset of about 1.2 ps a period gives. The
 threshold of three times the drift is therefore missed at both corners.
 The start error is now 150 ps, which triples the correction and leaves the
-drift as it is.At fast the error then fell by 31.2 ps against a threshold of 26.2 ps,
+drift as it is. At fast the error then fell by 31.2 ps against a threshold of 26.2 ps,
 C1 rose 4.95 mV, and ``locked`` is 1 (19.9 mW). The 150 ps start was not
 run at tt or slow.
 
