@@ -204,7 +204,9 @@ deck (250 s), the ten-cycle transistor run (900 s) and the block fits for
 the model comparison (about 650 s). The specification's rows are judged
 in the order of the limits file, so the ``loop`` runs started about 20
 minutes after sign-off and set the wall time. The sign-off of the rows took
-60 minutes and the whole ``.ci/run`` took {CIMIN} minutes, over the 60 minutes
+60 minutes, the three faults 19 more (most of it the ``model`` bench of
+``rz_half_length`` at three corners), and the whole ``.ci/run`` took 81
+minutes, over the 60 minutes
 that the plan allows (DR-25). The ``vcocm`` start was lengthened from 16 to
 48 ns after this run, which adds about a third to its runs.
 

@@ -108,7 +108,7 @@ from simulated sensitivities and device noise. A row listed in
 | div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | CI, `clk`, schematic | met |
 | logic_clock | 99.9 to 100.1 MHz | 100.0 | 100.0 | 100.0 | CI, `clk`, schematic | met |
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
-| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | {PC} | {PCS} | {PCF} | CI, `pump`, schematic (no layout yet) | {PCST} |
+| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 1.0 | 6.8 | `signoff run signoff/cp_dual.toml`, `pump`, schematic | met on the schematic, pending until drawn |
 
 The plots in `doc/img/` are older: `tuning.png` and `lock.png` were made by
 `doc/plots/plots.py` (`make plots`) from runs of commit 98f9e01 and have not
