@@ -14,14 +14,14 @@ NMOS pair (65 µm, 0.16 µm) and the PMOS pair (130 µm, 0.16 µm) set a
 small-signal conductance of at least 2.5 times the coil's 2.49 mS at ss,
 1.14 V and -40 °C, and the PMOS pair twice the NMOS width keeps the tank's
 common mode near VDD/2. The tank is the ``coil`` model, 1.0 nH differential
-with Q = 10 at 6.4 GHz, a fixed cap_cmim of 0.23 pF a side, a 3-bit binary
-bank and one varactor pair.
+with Q = 10 at 6.4 GHz, a fixed cap_cmim on each side, a 3-bit binary
+bank and two varactor pairs.
 
 Each bank unit is a pair of 40 fF cap_cmim capacitors joined by an 8 µm
 NMOS switch. The switch terminals are pulled to the inverted bit through
 10 kΩ, so an open switch sits at VDD and stays off on the tank swing. Code 0
-has the fewest capacitors and the highest frequency. The fixed capacitance
-is 0.29 pF a side.
+has the fewest capacitors and the highest frequency. The fixed capacitor
+is a 9 µm by 9 µm cap_cmim on each side.
 
 Two varactor pairs tune the tank in opposite senses. Each varactor is an
 sg13_lv_nmos device (40 µm, 0.5 µm, 20 fingers, rfmode=1) with its body
