@@ -106,14 +106,14 @@ XMr2   pre_b preset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Pump 1 on vcp: up1 sources, dn1 sinks
 * ----------------------------------------------------------------------------
-XMps1  pa1   pbg   vdd  vdd sg13_lv_pmos w=60u l=0.5u  ng=15   ; 15:4 of 20 uA gives 75 uA
-XMpcs1 a1    pbc   pa1  vdd sg13_lv_pmos w=60u l=0.25u ng=15   ; cascode, same finger ratio
-XMsw1  vcp   u1b   a1   vdd sg13_lv_pmos w=8u l=0.13u ng=2    ; 0.1 V at 75 uA, inside the 0.395 V stack
+XMps1  pa1   pbg   vdd  vdd sg13_lv_pmos w=56u l=0.5u  ng=14   ; 14:4 of 20 uA gives 70 uA, bandwidth window at the highest Kvco
+XMpcs1 a1    pbc   pa1  vdd sg13_lv_pmos w=56u l=0.25u ng=14   ; cascode, same finger ratio
+XMsw1  vcp   u1b   a1   vdd sg13_lv_pmos w=8u l=0.13u ng=2    ; under 0.1 V at 70 uA, inside the 0.395 V stack
 XMsd1  dump1 u1t   a1   vdd sg13_lv_pmos w=8u l=0.13u ng=2    ; steering twin
 
-XMns1  na1   sbg   vss  vss sg13_lv_nmos w=30u l=0.5u  ng=15   ; 15:4 of 20 uA gives 75 uA
-XMncs1 k1    sbc   na1  vss sg13_lv_nmos w=30u l=0.25u ng=15   ; cascode, same finger ratio
-XMsw2  vcp   d1t   k1   vss sg13_lv_nmos w=4u l=0.13u ng=2    ; 0.1 V at 75 uA, inside the 0.395 V stack
+XMns1  na1   sbg   vss  vss sg13_lv_nmos w=28u l=0.5u  ng=14   ; 14:4 of 20 uA gives 70 uA
+XMncs1 k1    sbc   na1  vss sg13_lv_nmos w=28u l=0.25u ng=14   ; cascode, same finger ratio
+XMsw2  vcp   d1t   k1   vss sg13_lv_nmos w=4u l=0.13u ng=2    ; under 0.1 V at 70 uA, inside the 0.395 V stack
 XMsd2  dump1 d1c   k1   vss sg13_lv_nmos w=4u l=0.13u ng=2    ; steering twin
 
 * dump buffer, a unity-gain follower holding dump1 at vcp
@@ -127,13 +127,13 @@ XCd1   dump1 vss   cap_cmim w=14u l=14u                       ; 0.3 pF holds dum
 * ----------------------------------------------------------------------------
 * Pump 2 on vcn: up2 sinks, dn2 sources
 * ----------------------------------------------------------------------------
-XMps2  pa2   pbg   vdd  vdd sg13_lv_pmos w=60u l=0.5u  ng=15   ; as pump 1
-XMpcs2 a2    pbc   pa2  vdd sg13_lv_pmos w=60u l=0.25u ng=15
+XMps2  pa2   pbg   vdd  vdd sg13_lv_pmos w=56u l=0.5u  ng=14   ; as pump 1
+XMpcs2 a2    pbc   pa2  vdd sg13_lv_pmos w=56u l=0.25u ng=14
 XMsw3  vcn   d2b   a2   vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMsd3  dump2 d2t   a2   vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-XMns2  na2   sbg   vss  vss sg13_lv_nmos w=30u l=0.5u  ng=15
-XMncs2 k2    sbc   na2  vss sg13_lv_nmos w=30u l=0.25u ng=15
+XMns2  na2   sbg   vss  vss sg13_lv_nmos w=28u l=0.5u  ng=14
+XMncs2 k2    sbc   na2  vss sg13_lv_nmos w=28u l=0.25u ng=14
 XMsw4  vcn   u2t   k2   vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMsd4  dump2 u2c   k2   vss sg13_lv_nmos w=4u l=0.13u ng=2
 

@@ -25,14 +25,14 @@ XCcn   zn    vss   cap_cmim w=25.8u l=25.8u
 * The second section also takes the 40 fF route to the varactors. No
 * floating C2 is placed, because the pump averager, the comparator inputs,
 * the routes and these sections already put about 0.23 pF across the lines.
-XR3p   vcp   e1p   vss  rppd w=1u l=58u b=0        ; 15 kOhm
+XR3p   vcp   e1p   vss  rppd w=1u l=29u b=0        ; 7.5 kOhm, phase margin at the highest Kvco
 XC3p   e1p   vss   cap_cmim w=3.6u l=3.6u          ; 20 fF, small to spare C2
-XR4p   e1p   vcpo  vss  rppd w=1u l=52.2u b=0      ; 13.5 kOhm, with 55 fF to vss
+XR4p   e1p   vcpo  vss  rppd w=1u l=26.1u b=0      ; 6.75 kOhm, halved with R3 for the same reason
 XC4p   vcpo  vss   cap_cmim w=2.5u l=2.5u          ; 10 fF plus the route
 
-XR3n   vcn   e1n   vss  rppd w=1u l=58u b=0
+XR3n   vcn   e1n   vss  rppd w=1u l=29u b=0
 XC3n   e1n   vss   cap_cmim w=3.6u l=3.6u
-XR4n   e1n   vcno  vss  rppd w=1u l=52.2u b=0
+XR4n   e1n   vcno  vss  rppd w=1u l=26.1u b=0
 XC4n   vcno  vss   cap_cmim w=2.5u l=2.5u
 
 .ends loop_filter
