@@ -46,17 +46,19 @@ XMO5  ib_buf2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 * ----------------------------------------------------------------------------
 * Varactor bias
 * ----------------------------------------------------------------------------
-* vbn = I*Rs + Vgs and vbp = VDD - I*Rs - Vgs, with Vgs from replicas of
-* one varactor finger, so Vx = vbn - vcm = vcm - vbp follows the varactor
-* threshold. The offset VDD/2 - I*Rs is about 0.18 V and scales with VDD.
-* Vx is 0.28 V at tt and 0.34 V at ss, -40 C and 1.14 V, where vbn still
-* sits 0.23 V below the supply.
-XMRN  xn   xn   sn   sn   sg13_lv_nmos w=2u l=0.5u rfmode=1 ; varactor finger replica
+* vbn = I*Rs + Vgs and vbp = VDD - I*Rs - Vgs, with Vgs from varactor
+* replicas, so Vx = vbn - vcm = vcm - vbp follows the varactor threshold
+* over process. Vx is about 0.28 V at tt.
+* The replicas are narrower than a varactor finger, so that they run at the
+* current density where Vgs is flat with temperature (within 3 mV from -40
+* to 105 C at every corner). At a finger's density Vx fell by 32 mV from
+* -40 to 105 C at fast, which added 25 MHz to the oscillator's drift.
+XMRN  xn   xn   sn   sn   sg13_lv_nmos w=0.8u l=0.5u rfmode=1 ; varactor replica, zero temperature coefficient
 XMBN  xn   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
-XRSN  sn   vss  vss  rppd w=0.5u l=42u b=0               ; offset resistor Rs, 1 um longer for the buffer offset
+XRSN  sn   vss  vss  rppd w=0.5u l=30.6u b=0             ; offset resistor Rs, 1 um longer for the buffer offset
 
-XRSP  vdd  tq   vss  rppd w=0.5u l=41u b=0               ; offset resistor Rs
-XMRP  tq   tq   vbp  vbp  sg13_lv_nmos w=2u l=0.5u rfmode=1 ; varactor finger replica
+XRSP  vdd  tq   vss  rppd w=0.5u l=29.6u b=0             ; offset resistor Rs
+XMRP  tq   tq   vbp  vbp  sg13_lv_nmos w=0.8u l=0.5u rfmode=1 ; as XMRN
 XMSP  vbp  nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; 20 uA sink
 XMBD  nd   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
 XMND  nd   nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; sized with XMSP so both stacks carry equal current

@@ -29,7 +29,9 @@ Cwup2 up2 0 10f
 Cwdn2 dn2 0 10f
 
 .options method=trap reltol=1e-4
-.tran 5p {tstop} 0 20p
+* A 20 ps step limit ended the slow run at 105 C with a timestep too small
+* at tstop, after a change in the bias block.
+.tran 5p {tstop} 0 10p
 .control
 run
 set wr_singlescale
