@@ -9,7 +9,7 @@ Dual charge pump
 1. Design
 =========
 
-``cp_dual`` holds two cascode pumps of 75 µA nominal, mirrored 15:4 from the
+``cp_dual`` holds two cascode pumps of 70 µA nominal, mirrored 14:4 from the
 20 µA ``ibias`` input through self-biased low-voltage cascode references.
 Pump 1 drives ``vcp``, sourcing on ``up1`` and sinking on ``dn1``. Pump 2
 drives ``vcn`` with the roles swapped, sinking on ``up2`` and sourcing on
