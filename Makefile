@@ -45,8 +45,10 @@ loop: meas
 loop-full: meas
 	signoff sim signoff/amidrift.toml loop_full --corner tt
 
-plots: meas
-	python3 doc/plots/plots.py
+plots: meas model
+	@mkdir -p $(BUILD)/plots
+	$(BUILD)/bin/pll_model noise tests/cases/model_tt.params --out $(BUILD)/plots/noise_tt.txt > $(BUILD)/plots/noise_tt.out
+	python3 doc/plots/plots.py $(PLOTS_RUNS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

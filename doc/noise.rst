@@ -103,11 +103,10 @@ figure counts the output stage alone.
 5. Results
 ==========
 
-The estimates below come from one ``signoff sim`` run of the ``model``
-bench at tt on the schematic, band code 4, the code nearest 6.4 GHz at
-VD = 0. They are estimates from simulated sensitivities and device noise.
-The oscillator was still being revised when the run was made, so its
-figures will move with it.
+The estimates below come from the ``model`` bench at tt on the schematic
+of commit 7c70def (``make model-params``, run ``build/run-model/v3/tt``),
+band code 4, the code nearest 6.4 GHz at VD = 0. They are estimates from
+simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -117,17 +116,17 @@ figures will move with it.
      - At 10 kHz
      - At 1 MHz
    * - Free-running phase noise at 6.4 GHz
-     - -72.2 dBc/Hz
-     - -112.2 dBc/Hz
+     - -72.1 dBc/Hz
+     - -112.3 dBc/Hz
    * - Open-loop VD noise, pumps
-     - 2.5e-11 V²/Hz
-     - 5.9e-16 V²/Hz
+     - 2.6e-11 V²/Hz
+     - 4.9e-16 V²/Hz
    * - Open-loop VD noise, filter resistors
-     - 1.2e-15 V²/Hz
-     - 1.1e-15 V²/Hz
+     - 7.6e-16 V²/Hz
+     - 7.6e-16 V²/Hz
    * - Open-loop VD noise, bias
-     - 3.2e-13 V²/Hz
-     - 1.8e-14 V²/Hz
+     - 3.1e-13 V²/Hz
+     - 1.5e-14 V²/Hz
    * - Reference buffer timing noise
      - 3.2e-32 s²/Hz
      - 3.4e-34 s²/Hz
@@ -135,13 +134,16 @@ figures will move with it.
      - 7.6e-33 s²/Hz
      - 8.1e-35 s²/Hz
 
-The measured ISF has an RMS value of 1.0e12 per coulomb (Γ/q_max) and a mean
-of -3.5e9 per coulomb, so the low-frequency term stays below the white term
+The measured ISF has an RMS value of 9.7e11 per coulomb (Γ/q_max) and a mean
+of -1.7e8 per coulomb, so the low-frequency term stays below the white term
 across the grid and the phase noise falls at 20 dB a decade. The pumps are
 on for 3.4% of each reference period (169 ps). The bias term, almost all of
 it from vbp - vbn, is the largest VD noise above about 100 kHz. The model
-integrates these estimates to 0.83 ps of jitter at 3.2 GHz from 10 kHz to
-100 MHz at tt, which is a model estimate and not a transient result.
+integrates these estimates to 0.95 ps of jitter at 3.2 GHz from 10 kHz to
+100 MHz at tt, which is a model estimate and not a transient result. The
+same bench gives 1.04 ps at slow and 0.73 ps at fast. The phase noise by
+source at tt is plotted in ``doc/img/noise.png`` (``make plots``, from
+``pll_model noise`` on the parameter case of the same run).
 
 6. Caveats
 ==========

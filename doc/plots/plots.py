@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plots.py      Tuning curves and lock transient from bench runs
+# plots.py      Tuning, lock and phase noise plots from runs
 # ----------------------------------------------------------------------------
-# Generates doc/img/tuning.png and doc/img/lock.png from the run folders
-# that `signoff run` (or `signoff sim`) leaves under build/signoff.
+# Generates doc/img/tuning.png, lock.png and noise.png from the run folders
+# that `signoff run` (or `signoff sim`) leaves under build/signoff, and from
+# the table of `pll_model noise`.
 
 import argparse
 import re
@@ -86,10 +87,43 @@ def lock(run, out, meas):
     figure.savefig(out)
 
 
+# ----------------------------------------------------------------------------
+# Phase noise by source
+# ----------------------------------------------------------------------------
+def noise(path, figures, out):
+    lines = [line for line in Path(path).read_text().split("\n") if line and not line.startswith("#")]
+    names = lines[0].split()
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    if data.ndim != 2 or data.shape[1] != len(names) or names[0] != "offset_hz" or "total" not in names:
+        sys.exit(f"error: {path}: not a noise table")
+    jitter = None
+    for line in Path(figures).read_text().split("\n"):
+        match = re.match(r"^jitter_ps = (\S+)$", line)
+        if match:
+            jitter = float(match.group(1))
+    if jitter is None:
+        sys.exit(f"error: {figures}: no jitter_ps")
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for index, name in enumerate(names[1:], start=1):
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 0.9}
+        axis.semilogx(data[:, 0], data[:, index], label=name, **style)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise at 3.2 GHz (dBc/Hz)")
+    axis.set_title(f"Phase noise by source at tt, estimate, {jitter:.2f} ps rms")
+    axis.set_ylim(-170, -80)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", default="build/signoff/amidrift/spec/vco/tt")
     parser.add_argument("--loop", default="build/signoff/amidrift/spec/loop/tt")
+    parser.add_argument("--noise", default="build/plots/noise_tt.txt")
+    parser.add_argument("--noise-figures", default="build/plots/noise_tt.out")
     parser.add_argument("--meas", default="build/bin/meas")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args()
@@ -97,6 +131,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     tuning(Path(args.vco), out / "tuning.png")
     lock(Path(args.loop), out / "lock.png", args.meas)
+    noise(args.noise, args.noise_figures, out / "noise.png")
 
 
 if __name__ == "__main__":
