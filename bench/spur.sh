@@ -17,7 +17,9 @@ edge=30          # ps, reference and clock edges
 lead=1000        # ps, first reference edge
 boundary=200     # ps into each period, where a condition may change
 duty=${SPUR_DUTY:-0.500}
-probe=200        # ps, reference delay of the current probe
+probe=200        # ps, first reference delay of the current probe
+least_gap=140    # ps, least gap from dn to up that the probe accepts
+aim_gap=380      # ps, gap that a repeated probe aims at
 code=3           # oscillator band, b2 b1 b0
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
@@ -344,24 +346,45 @@ phasor_of() {   # file signal harmonic period-index: amplitude and phase
 # Two periods of the first condition with the reference late by the probe
 # delay. With dn leading, the flat part of each sink pulse gives the pump
 # current on this sample, and the net charge gives the lock delay.
-for (( s = 0; s < n; s++ )); do offset[s]=$probe; done
-plan_probe
-pump_deck spur_probe > spur_probe.sp
-spice spur_probe.sp
-
-k=${first_measured[0]}
+#
+# The divider path is about 130 ps slower against the reference path at slow
+# than at tt, so there 200 ps leaves dn too short a lead. When up follows dn
+# by less than least_gap, the probe is run again with the reference later
+# by the shortfall to aim_gap, because each up edge follows its reference
+# edge. At tt and fast the first probe stands. The aim is long because at
+# slow the sink on the low line settles over about 300 ps.
 firing=(1 2)
 [[ $pumps == both ]] || firing=($pumps)
+probe_name=spur_probe
+for (( attempt = 1; attempt <= 3; attempt++ )); do
+  for (( s = 0; s < n; s++ )); do offset[s]=$probe; done
+  plan_probe
+  pump_deck $probe_name > $probe_name.sp
+  spice $probe_name.sp
+
+  k=${first_measured[0]}
+  least=
+  for pump in "${firing[@]}"; do
+    t_dn=$(edge_of $probe_name.dat "v(dn$pump)" rise $k)
+    t_up=$(edge_of $probe_name.dat "v(up$pump)" rise $k)
+    gap=$(calc "($t_up - $t_dn)*1e12")
+    least=$(calc "${least:-$gap} < $gap ? ${least:-$gap} : $gap")
+  done
+  (( $(calc "$least >= $least_gap") || attempt == 3 )) && break
+  probe=$(calc "$probe + $aim_gap - $least")
+  probe_name=spur_probe$(( attempt + 1 ))
+done
+
 for pump in "${firing[@]}"; do
-  t_dn=$(edge_of spur_probe.dat "v(dn$pump)" rise $k)
-  t_up=$(edge_of spur_probe.dat "v(up$pump)" rise $k)
+  t_dn=$(edge_of $probe_name.dat "v(dn$pump)" rise $k)
+  t_up=$(edge_of $probe_name.dat "v(up$pump)" rise $k)
   width=$(calc "$t_up - $t_dn - 80e-12")
   if (( $(calc "$width < 20e-12") )); then
     echo "error: dn$pump does not lead up$pump by the probe delay" >&2
     exit 1
   fi
   line=ip; (( pump == 2 )) && line=in
-  q=$("$MEAS" charge spur_probe.dat $line "$width" --from "$(calc "$t_dn + 80e-12")" --cycles 1 |
+  q=$("$MEAS" charge $probe_name.dat $line "$width" --from "$(calc "$t_dn + 80e-12")" --cycles 1 |
     awk '$1 == "mean" { print $3 }')
   current[pump]=$(calc "($pump == 1 ? -1 : 1) * $q / $width")
 done
@@ -372,7 +395,7 @@ if (( $(calc "$icp < 10e-6") )); then
   echo "error: pump current of $icp A from the probe" >&2
   exit 1
 fi
-q_probe=$(calc "($(charge_of spur_probe.dat ip $k) - $(charge_of spur_probe.dat in $k))/2")
+q_probe=$(calc "($(charge_of $probe_name.dat ip $k) - $(charge_of $probe_name.dat in $k))/2")
 [[ $pumps == both ]] || q_probe=$(calc "2*$q_probe")
 start_delay=$(calc "$probe + $q_probe/$icp*1e12")
 
@@ -390,8 +413,10 @@ start_delay=$(calc "$probe + $q_probe/$icp*1e12")
 for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 
 # Later passes solve by the secant through the last two, and fall back to
-# the probe's Icp when the two charges are too close to give a slope.
-for (( pass = 1; pass <= passes + 1; pass++ )); do
+# the probe's Icp when the two charges are too close to give a slope. Up to
+# two passes are added while charge is left, because at slow the charge can
+# step by about 1 fC a pass (slow sample 8 needed both).
+for (( pass = 1; pass <= passes + 2; pass++ )); do
   plan_conditions $settle
   pump_deck spur_pass$pass > spur_pass$pass.sp
   spice spur_pass$pass.sp
@@ -505,6 +530,7 @@ done
 figure z_fref_filter_ohm "$(value spur_filter_alone.log z_fref)"
 figure z_2fref_filter_ohm "$(value spur_filter_alone.log z_2fref)"
 figure icp_ua "$(calc "$icp*1e6")"
+figure probe_delay_ps "$probe"
 
 declare -A spur
 for (( s = 0; s < n; s++ )); do

@@ -77,7 +77,8 @@ alone, and then brings the bias schematic as part of its fixture. The common-mod
 less ``vcm``, at which the common charge of one period is zero. The pump
 currents are read at that offset with each switch on alone for 3 ns. The
 bias block supplies ``ibias`` and ``vcm``. The results of
-``signoff sim`` at each corner are listed below.
+``signoff sim`` of the 70 µA pump (commit 7c70def) at each corner are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -89,35 +90,23 @@ bias block supplies ``ibias`` and ``vcm``. The results of
      - Up/down mismatch
      - Power
    * - tt
-     - 78.5 µA
-     - 3.8 mV
-     - 0.53 %
-     - 1.3 %
-     - 409 µW
+     - 73.3 µA
+     - 3.7 mV
+     - 0.67 %
+     - 1.4 %
+     - 397 µW
    * - slow
-     - 66.4 µA
-     - 1.0 mV
-     - 1.55 %
-     - 1.8 %
-     - 335 µW
+     - 62.0 µA
+     - 0.8 mV
+     - 1.19 %
+     - 1.6 %
+     - 325 µW
    * - fast
-     - 92.9 µA
+     - 86.7 µA
      - 7.0 mV
-     - 0.53 %
-     - 1.2 %
-     - 504 µW
-   * - ss, 1.14 V, -40 °C
-     - 67.3 µA
-     - 5.7 mV
-     - 0.71 %
-     - 1.3 %
-     - 333 µW
-   * - ff, 1.14 V, 105 °C
-     - 83.1 µA
-     - 14.3 mV
-     - 0.73 %
-     - 2.2 %
-     - 413 µW
+     - 0.82 %
+     - 1.1 %
+     - 488 µW
 
 The rows ``cp_cm_error`` and ``cp_current_shift`` of the project allow 20 mV
 of common-mode error and a 2 % current shift. The pump current follows the bias current, which scales with

@@ -12,7 +12,7 @@ Reference spur
 The spur is computed from the pump output current in lock, the line
 transfer to the oscillator input and the oscillator gain, all from the same
 corner and mismatch sample. ``bench/spur.sh`` runs one oscillator deck, four
-``.ac`` decks and three pump decks.
+``.ac`` decks and three to six pump decks.
 
 The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
 ``bias`` and ``cml_div2`` as load) is held at band code 3, the band nearest
@@ -39,12 +39,22 @@ current is the pump's short-circuit output current.
 
 The first deck runs two periods with the reference 200 ps late. With dn
 leading, the flat part of each sink pulse gives Icp on the sample, and the
-net charge gives a first lock delay. Each of the following decks walks
-through the six conditions listed below, changing only at period
-boundaries, settling after every change and measuring one whole period. The
-second runs every condition at the delay solved from the first with the
-probe's Icp, and a third, by the secant through the last two, follows only
-when too much charge is left.
+net charge gives a first lock delay. At slow the divider path is about
+130 ps slower against the reference path than at tt, and 200 ps leaves dn
+a lead of only about 60 ps. When up follows dn by less than 140 ps, the
+deck is therefore run again with the reference later by the shortfall to
+380 ps. The aim is long because at slow the sink on the low line settles
+over about 300 ps. On the nominal sample at slow, before the pump current
+was lowered, that sink gave 31.8 µA with a lead of 182 ps, 56.9 µA at
+381 ps and 59.1 µA at 580 ps (probe decks run outside the testbench in
+``build/run-spurc/probe_slow``). The tt and fast runs keep the first deck,
+and ``probe_delay_ps`` prints the delay that was used. Each of the
+following decks walks through the six conditions listed below, changing
+only at period boundaries, settling after every change and measuring one
+whole period. The second runs every condition at the delay solved from
+the first with the probe's Icp, and the third at the delay solved from the
+second with the same Icp. Up to two more, by the secant through the last
+two, follow only while too much charge is left.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +78,7 @@ line's phasor at fref and 2 fref loses its share of q_d as an impulse at the
 turn-on of its reference-driven switch (``up1`` source, ``up2`` sink), which
 is where a later reference adds charge, and q_c as an impulse at the centre
 of its sink window. The testbench fails when more q_d is left after the
-third deck than the correction can treat as small, 0.4 fC at the tight
+last deck than the correction can treat as small, 0.4 fC at the tight
 settings and 1 fC at the CI settings, whose integration error alone moves
 the charge by about 0.5 fC from one deck to the next.
 
@@ -107,6 +117,8 @@ every condition. The figures that the rows use are listed below.
        mode at VD = 0
    * - ``icp_ua``, ``kvco_mhz_per_v_<point>``, ``z_fref_ohm_<point>``
      - pump current, oscillator gain and line transfer
+   * - ``probe_delay_ps``
+     - reference delay of the probe deck that gave Icp
 
 2. Settings
 ===========
@@ -313,10 +325,10 @@ figure is left out of the conclusions above.
 ==========
 
 The samples below were run at the CI settings at tt (run
-``build/run-spur/ci_tt3``, ``signoff sim`` with 8 samples), on the present
-schematic with the oscillator of the shared fixture. The slow and fast
-corners have not been run with the present testbench. The figures of each
-sample are listed below in dBc, dB and ps.
+``build/run-spur/ci_tt3``, ``signoff sim`` with 8 samples), on the
+schematic with the oscillator of the shared fixture, before the pump
+current was lowered to 70 µA and the extra-pole resistors were halved. The
+figures of each sample are listed below in dBc, dB and ps.
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +394,113 @@ mode gain lies between -3.3 and +2.8 dB against the 10 dB of
 spreads from -22 to -0.5 dB, because there the antisymmetric part is set by the sample's
 mismatch while the common part is the pumps' pulse shape. Note that the
 CI settings give these figures to about 2 dB only (section 2).
+
+The nominal sample at each corner and the 8 samples at slow were run on
+the present schematic, with the pump at 70 µA and the halved extra-pole
+resistors, at the CI settings (runs ``build/run-spurc/tt3``, ``fast3``,
+``slow3`` and ``slow_mc8``). Their figures are listed below in dBc, dB and
+ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ``diff_spur_dbc``
+     - ``inph_spur_dbc``
+     - ``spur_gain_db``
+     - ``spur_gain_center_db``
+     - ``skew_ps``
+     - ``probe_delay_ps``
+   * - tt, nominal
+     - -81.4
+     - -84.9
+     - -3.4
+     - -16.2
+     - 13.4
+     - 200
+   * - fast, nominal
+     - -80.4
+     - -85.0
+     - -4.7
+     - -10.0
+     - 3.3
+     - 200
+   * - slow, nominal
+     - -80.6
+     - -82.4
+     - -1.8
+     - -5.8
+     - 18.3
+     - 522
+   * - slow, sample 1
+     - -83.9
+     - -83.2
+     - 0.7
+     - -0.3
+     - 12.4
+     - 496
+   * - slow, sample 2
+     - -81.5
+     - -82.6
+     - -1.1
+     - -3.3
+     - 18.5
+     - 524
+   * - slow, sample 3
+     - -78.7
+     - -81.5
+     - -2.8
+     - -7.1
+     - 9.5
+     - 526
+   * - slow, sample 4
+     - -78.1
+     - -82.1
+     - -4.0
+     - -6.3
+     - 34.6
+     - 516
+   * - slow, sample 5
+     - -80.1
+     - -80.2
+     - -0.1
+     - -6.1
+     - 5.9
+     - 516
+   * - slow, sample 6
+     - -79.7
+     - -82.6
+     - -2.9
+     - -5.5
+     - 10.6
+     - 517
+   * - slow, sample 7
+     - -81.9
+     - -81.8
+     - 0.2
+     - -4.5
+     - 66.8
+     - 514
+
+The varactor bias replicas and Rz were trimmed after these runs. The
+nominal samples were then run once more with the present testbench (runs
+``build/run-spurc/tt_final``, ``slow_final`` and ``fast_final``) and gave
+``diff_spur_dbc`` of -81.5, -80.5 and -80.6 dBc and ``spur_gain_db`` of
+-3.4, -1.7 and -5.3 dB at tt, slow and fast, each within 0.6 dB of the
+table.
+
+Every slow run repeated the current probe, and tt and fast kept the first
+one. At tt the testbench without the repeat gave the same figures to every
+printed digit (run ``build/run-spurc/tt_orig``). The slow samples stay at
+least 36 dB inside ``ref_spur`` and miss ``spur_gain`` as tt and fast do.
+
+In the batch run slow sample 8 gave no figures, because after its third
+pump deck 1.06 fC of q_d was left at ``diff_p035``, over the 1 fC that the
+CI settings accept. The testbench now allows a fourth pump deck, and the
+same sample run outside ``signoff sim`` with it (run
+``build/run-spurc/s8_four``) gave -83.1 dBc, -83.6 dBc, -0.6 dB, -2.4 dB,
+3.5 ps and 506 ps in the columns above, with 0.75 fC of q_d left (see
+"Reference spur: the current probe held no sink pulse at slow").
 
 6. Reference duty
 =================
@@ -456,6 +575,8 @@ is listed below.
      - 32 to 55 s
    * - Current probe, CI settings
      - 20 to 25 s
+   * - Repeated current probe at slow, CI settings
+     - 19 to 22 s
    * - One pump deck of 13 periods, CI settings
      - 77 to 103 s
    * - Whole testbench, CI settings
@@ -472,4 +593,7 @@ is listed below.
      - about 55 min
 
 The CI settings meet the 4 CPU minutes a run only on a quiet machine. The
-same run took 222 s, 239 s and 283 s depending on the load.
+same run took 222 s, 239 s and 283 s depending on the load. On the present
+schematic the whole testbench took 266 s at tt (``tt3``), 280 s at slow
+(``slow3``), 309 s at fast (``fast3``) and 2548 s for the 8 slow samples
+together (``slow_mc8``, 318 s a sample), with other jobs on the machine.

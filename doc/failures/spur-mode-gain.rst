@@ -154,3 +154,135 @@ is 20 nA against an antisymmetric part of 5 to 10 nA, which gives the
 The row is open. Note also that the CI settings cannot resolve the
 2 ps known-answer skew, so a figure near the 10 dB limit from them would
 not be trusted without a tight run.
+
+Reach of the 10 dB row
+----------------------
+
+This section estimates from recorded figures whether ``spur_gain`` can reach
+10 dB without a worse pump. No circuit was changed or simulated for it. The
+figures are from the tt batch of run ``build/run-spur/ci_tt3`` (CI settings,
+schematic, 8 samples, the pump before its source and sink fingers were
+reduced) and from the spur budget in the datasheet's reference spur section
+(tt, nominal sample). The slow and fast batches were not used, and no
+estimate below has been checked by a run.
+
+In lock each pump leaves a fref error on its own line, a_1 from pump 1 on
+``vcp`` and a_2 from pump 2 on ``vcn``, as phasors with the signs that the
+testbench uses. The differential fref line is the part that the two errors
+share, :math:`C = |a_1 + a_2|/2`, and the in-phase fref line is the part in
+which they differ, :math:`A = |a_1 - a_2|/2`. The gain at one point is 20
+log10(A/C). The row takes the worst in-phase spur over the three points
+against the worst differential spur, which also includes the 2 fref line.
+
+At VD = 0 the pump has no current error across VD, and A is random mismatch
+alone. The gain there (``spur_gain_center_db``) is therefore close to what
+the row would read with a pump whose current does not depend on the line
+voltage. On the batch it lies between -22.2 and -0.5 dB, with A from 2.9 to
+27.5 nA against C from 22.3 to 36.8 nA. A pump with less current error
+across VD moves the outer points towards these figures, so a better pump
+lowers the gain.
+
+The present error at the outer points is one-sided. Pump 1 alone gives
+21.9, 18.5 and 79.1 nA on its line at 0.425, 0.6 and 0.775 V, and pump 2
+gives 15.4, 19.8 and 81.0 nA. The excess of about 60 nA appears only on the
+line at 0.775 V, where the source stack has 0.425 V, and the sink stack
+shows none at 0.425 V. At VD = ±0.35 V one pump sits on each of these
+lines, so the excess enters C and A in equal shares. On the batch C is 31
+to 51 nA and A is 31 to 56 nA at the outer points, and the gain lies
+between -3.3 and +2.8 dB.
+
+For A to exceed C by 10 dB at a point, a_2 must be close to -a_1. With equal
+magnitudes the two errors must be in antiphase within 35°, and whatever
+their phase the smaller must be at least 0.52 of the larger. Such an error
+is odd in the line voltage about VDD/2, as a mismatch of source and sink
+currents that changes sign at VDD/2 would give. The part of each pump's
+shape that does not depend on VD (about 19 nA at VDD/2) must at the same
+time stay below A/3.16.
+
+A zero common part would still leave the 2 fref line. The line transfer is
+2.0 kΩ at fref and 535 Ω at 2 fref with the idle pump, so a 2 fref line
+gives a spur 17.5 dB below a fref line of the same current (11.5 dB from
+the transfer and 6.0 dB from the 1/(2 f_m) factor). A short error that
+carries no net charge has a 2 fref line about twice its fref line, which
+leaves about 11.5 dB. The figures of each sample are listed below in dB.
+The cut is how far the worst differential fref spur must fall for 10 dB
+with the in-phase spur unchanged, and the ceiling is the worst in-phase
+spur less the worst differential 2 fref spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ``spur_gain_db``
+     - Cut for 10 dB
+     - Ceiling
+   * - 1
+     - 1.6
+     - 8.4
+     - 16.2
+   * - 2
+     - 0.7
+     - 9.3
+     - 12.2
+   * - 3
+     - -2.0
+     - 12.0
+     - 9.2
+   * - 4
+     - -0.1
+     - 10.1
+     - 10.3
+   * - 5
+     - 2.8
+     - 7.2
+     - 15.5
+   * - 6
+     - 1.4
+     - 8.6
+     - 13.9
+   * - 7
+     - -3.3
+     - 13.3
+     - 12.4
+   * - 8
+     - -1.7
+     - 11.7
+     - 8.2
+
+Samples 3 and 8 stay under 10 dB even with no common part. The other six
+need the differential fref spur 7.2 to 13.3 dB lower while the in-phase
+spur stays where it is.
+
+The batch above predates the present filter, whose extra-pole resistors
+are half as long, and the present pump of 14 fingers. On the nominal
+sample at tt with both (run ``build/run-spurc/tt3``, CI settings,
+schematic) the transfer is 3.22 kΩ at fref and 1.08 kΩ at 2 fref, so a
+2 fref line falls 15.5 dB below a fref line of the same current instead of
+17.5 dB. Each ceiling drops by about 2.0 dB on that account, to 6.2 to
+14.2 dB, and samples 3, 4 and 8 would then stay under 10 dB. That run gives
+a gain of -3.4 dB. The batch was not rerun on the present design.
+
+With the present pump no cut of the common part alone reaches the row. At
+the outer points the in-phase spur is the high line's excess, and the same
+excess makes half of the common part, so removing the VD-independent shape
+leaves a gain of about 0 dB there. Removing the excess instead, which is
+the better pump, takes A down to random mismatch and the gain towards the
+-22.2 to -0.5 dB of the centre point.
+
+The one route found on paper is a pump whose source and sink stacks have
+equal headroom, so that each loses the same current at its own end of the
+line range. The error then becomes odd. If the present total of about
+60 nA is shared equally, A stays near 30 nA at the outer points, and the
+pump's error at 0.775 V halves while a new error of the same size appears
+at 0.425 V. The gain then rests on the VD-independent shape, which would
+have to fall below about 10 nA at the outer points and 13 nA at VD = 0,
+where Kvco is 294 MHz/V against 404 MHz/V at -0.35 V. At VD = 0 the common
+part is 22.3 to 36.8 nA on the batch. Attempt 3 moved it by 20 to 40 nA
+for 0.5 µm of switch width and found no size that lowered it at every
+point. The samples under the ceiling would also need more attenuation at
+2 fref, up to 1.8 dB on the earlier filter and about 3.8 dB on the present
+one. The extra-pole sections that would give it also set the phase margin,
+and their resistors were halved to raise it. This route keeps a deliberate
+current error across VD in the pump, and it was neither built nor run. The
+estimate therefore finds no route to 10 dB with a pump no worse than the
+present one.
