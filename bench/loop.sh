@@ -13,24 +13,126 @@ mean_of() {   # file signal from cycles
   need "$sum" "mean of $2 from $3"
   calc "$sum / $TREF"
 }
-echo "cpu_fit_s = $(cpu_since 0)"
 
 # ----------------------------------------------------------------------------
-# Settling run: behavioural oscillator and dividers, loop half on transistors
+# Block fits at the corner's temperature
 # ----------------------------------------------------------------------------
-# Closes in in-phase mode with a phase error, then switches to differential
-# mode with the pumps held off for two reference periods around the change.
+# The fits write params.txt for the model comparison, and their oscillator
+# table gives the band and the settling run's oscillator. They run in a
+# subshell because fit.sh has its own helpers of the same names.
+MODEL=$ROOT/build/bin/pll_model
+[ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
+[ -f "$ROOT/bench/fit.sh" ] || { echo "error: bench/fit.sh is missing" >&2; exit 1; }
+
+start=$(cpu_ticks)
+(
+  source "$ROOT/bench/fit.sh"
+  MODEL_TEMPS=("$CORNER_TEMP")
+  params_head
+  fit_osc "$CORNER_TEMP"
+  fit_pump "$CORNER_TEMP"
+  fit_cmp "$CORNER_TEMP"
+  fit_pfd
+  choose_band
+  fit_filter
+) > fits.txt || { echo "error: block fits for the model failed" >&2; exit 1; }
+echo "cpu_params_s = $(cpu_since "$start")"
+
+# band nearest 6.4 GHz at VD = 0, then f0, Kvco and curvature from the
+# points either side
+tag=t$(printf '%g' "$SIGNOFF_TEMP")
+awk -v tag="_$tag" '
+  $1 == "vco_vd" { step = $6 - $5 }
+  $1 ~ "^vco_f_c[0-7]" tag "$" && NF == 7 {
+    code = substr($1, 8, 1); printf "band %d %s %s %s\n", code, $4, $5, $6 }
+  END { printf "step %s\n", step }' params.txt > band.txt
+[ "$(grep -c '^band' band.txt)" -eq 8 ] || { echo "error: oscillator table incomplete" >&2; exit 1; }
+FIT_STEP=$(awk '$1 == "step" { print $2 }' band.txt)
+need "$FIT_STEP" "oscillator table step"
+best_error=1e99
+for code in 0 1 2 3 4 5 6 7; do
+  read -r f_low f_mid f_high <<< "$(awk -v c="$code" '$1 == "band" && $2 == c { print $3, $4, $5 }' band.txt)"
+  need "$f_mid" "band $code"
+  echo "band_c${code}_ghz = $(calc "$f_mid / 1e9")"
+  if [ "$(calc "int(abs($f_mid - 6.4e9) < $best_error)")" = 1 ]; then
+    best_error=$(calc "abs($f_mid - 6.4e9)")
+    CODE=$code
+    F0=$f_mid
+    KVCO=$(calc "($f_high - $f_low) / (2 * $FIT_STEP)")
+    K2=$(calc "($f_high + $f_low - 2 * $f_mid) / (2 * $FIT_STEP ** 2)")
+  fi
+done
+read -r B0 B1 B2 <<< "$(bits "$CODE")"
+echo "code = $CODE"
+echo "fit_f0_ghz = $(calc "$F0 / 1e9")"
+echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
+echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
+
+# ----------------------------------------------------------------------------
+# Settling run under the controller
+# ----------------------------------------------------------------------------
+# Behavioural oscillator and dividers, loop half on transistors. The
+# controller is set to the chosen band and the shortest lock window, so it
+# closes the loop in in-phase mode, declares lock from the count difference
+# and changes mode with the pumps held off. The divider's start phase puts
+# feedback SETTLE_PHASE early at the expected closure.
+iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o ctrl_cosim.vvp \
+  "$ROOT/bench/cosim/ctrl_cosim.sv" "$ROOT"/rtl/*.sv > ctrl_cosim.build.log 2>&1 ||
+  { tail -n 20 ctrl_cosim.build.log >&2; echo "error: the controller does not compile" >&2; exit 1; }
+
+phase0=$(calc "($SETTLE_PHASE - ($F0 / 32 * $TREF - 1) * $CLOSE / $TREF) % 1")
+stop_settle=$(calc "$CLOSE + $LOCK_TIME + ($DIFF_CYCLES + 4) * $TREF")
 start=$(cpu_ticks)
 wrapper settle loop_settle.sp \
-  ".param f0=$F0 kvco=$KVCO k2=$K2 phase0=$SETTLE_PHASE" \
-  ".param b0v=$B0 b1v=$B1 b2v=$B2 tref=0 tclose=$CLOSE tswitch=$SWITCH" \
-  ".param tstop=$STOP_SETTLE"
+  ".param f0=$F0 kvco=$KVCO k2=$K2 phase0=$phase0 trst=$RESET tstop=$stop_settle" \
+  ".param b0v=$B0 b1v=$B1 b2v=$B2" \
+  ".include $ROOT/bench/decks/ctrl.sp"
 spice settle.sp
 echo "cpu_settle_s = $(cpu_since "$start")"
 
+# controller events, nothing when missing
+event() {   # signal rise|fall from
+  { "$MEAS" edges settle.dat "$1" "$LEVEL" "$2" --from "$3" 2> /dev/null || true; } | sed -n 1p
+}
+t_close=$(event "v(pfd_rst)" fall 0)
+need "$t_close" "closure (pfd_rst release)"
+t_lock=$(event "v(ctrl_lock)" rise "$t_close")
+t_off=$(event "v(cp_en)" fall "$t_close")
+t_switch=$(event "v(inphase)" fall "$t_close")
+t_on=""
+lock_drop=""
+if [ -n "$t_switch" ]; then t_on=$(event "v(cp_en)" rise "$t_switch"); fi
+if [ -n "$t_lock" ]; then lock_drop=$(event "v(ctrl_lock)" fall "$t_lock"); fi
+
+events_seen=1
+echo "settle_close_ns = $(calc "$t_close * 1e9")"
+for name in lock off switch on; do
+  value=t_$name
+  if [ -n "${!value}" ]; then
+    echo "settle_${name}_ns = $(calc "${!value} * 1e9")"
+  else
+    echo "warning: no $name event in the settling run" >&2
+    events_seen=0
+  fi
+done
+if [ -n "$lock_drop" ]; then
+  echo "settle_lock_drop_ns = $(calc "$lock_drop * 1e9")"
+  events_seen=0
+fi
+echo "settle_events_seen = $events_seen"
+
+# band driven by the controller at the end
+band_driven=0
+for bit in 0 1 2; do
+  level=$(mean_of settle.dat "v(b$bit)" "$(calc "$stop_settle - 2 * $TREF")" 1)
+  band_driven=$(( band_driven + $(calc "int($level > $VDD / 2)") * (1 << bit) ))
+done
+echo "settle_band = $band_driven"
+
 # in-phase: the step response over the last 20 periods before the switch
+switch_at=${t_switch:-$stop_settle}
 inphase_cycles=20
-from_inphase=$(calc "$SWITCH - ($inphase_cycles + 4) * $TREF")
+from_inphase=$(calc "$switch_at - ($inphase_cycles + 4) * $TREF")
 "$MEAS" lock settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
   --from "$from_inphase" --cycles "$inphase_cycles" > settle_inphase.txt
 inphase_difference=$(figure edge_difference settle_inphase.txt)
@@ -40,10 +142,9 @@ need "$inphase_difference" "in-phase edge difference"
 need "$inphase_error" "in-phase phase error"
 
 # differential: the periods after the pump hold-off
-window_cycles=8
-from=$(calc "$STOP_SETTLE - ($window_cycles + 1.5) * $TREF")
+from=$(calc "$stop_settle - ($DIFF_CYCLES + 1.5) * $TREF")
 "$MEAS" lock settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$from" --cycles "$window_cycles" > settle_lock.txt
+  --from "$from" --cycles "$DIFF_CYCLES" > settle_lock.txt
 edge_difference=$(figure edge_difference settle_lock.txt)
 error_first=$(figure phase_error_first settle_lock.txt)
 error_last=$(figure phase_error_last settle_lock.txt)
@@ -51,8 +152,8 @@ need "$edge_difference" "settling edge difference"
 need "$error_last" "settling phase error"
 error_worst=$(awk 'NF == 2 && $1 ~ /^[0-9.e+-]+$/ { e = $2 < 0 ? -$2 : $2; if (e > w) w = e } END { print w + 0 }' settle_lock.txt)
 
-vcp_end=$(mean_of settle.dat "v(vcpo)" "$from" "$window_cycles")
-vcn_end=$(mean_of settle.dat "v(vcno)" "$from" "$window_cycles")
+vcp_end=$(mean_of settle.dat "v(vcpo)" "$from" "$DIFF_CYCLES")
+vcn_end=$(mean_of settle.dat "v(vcno)" "$from" "$DIFF_CYCLES")
 
 echo "settle_inphase_edge_difference = $inphase_difference"
 echo "settle_inphase_phase_error_first_ps = $(calc "$inphase_first * 1e12")"
@@ -64,11 +165,17 @@ echo "settle_phase_error_worst_ps = $(calc "$error_worst * 1e12")"
 echo "settle_vd_v = $(calc "$vcp_end - $vcn_end")"
 echo "settle_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
 
-# Lock: no slip in either mode, the step response still falling at the end
-# of in-phase mode and inside 5% of a reference period there, and every
-# differential edge inside the same limit. The pole-zero doublet leaves a
-# slow tail, so the error is not yet zero.
-settle_locked=$(calc "int($inphase_difference == 0 and $edge_difference == 0 and abs($inphase_error) < abs($inphase_first) and abs($inphase_error) < $LOCK_LIMIT and $error_worst < $LOCK_LIMIT)")
+# Lock: the controller closed, declared lock and kept it, and changed mode
+# between pump hold-off and release, on the chosen band. No slip in either
+# mode, the step response still falling at the end of in-phase mode and
+# inside 5% of a reference period there, and every differential edge after
+# the hold-off inside the same limit. The pole-zero doublet leaves a slow
+# tail, so the error is not yet zero.
+order=0
+if [ "$events_seen" = 1 ]; then
+  order=$(calc "int($t_close < $t_lock and $t_off < $t_switch < $t_on < $from)")
+fi
+settle_locked=$(calc "int($order == 1 and $band_driven == $CODE and $inphase_difference == 0 and $edge_difference == 0 and abs($inphase_error) < abs($inphase_first) and abs($inphase_error) < $LOCK_LIMIT and $error_worst < $LOCK_LIMIT)")
 echo "settle_locked = $settle_locked"
 
 # ----------------------------------------------------------------------------
@@ -89,7 +196,7 @@ echo "settle_locked = $settle_locked"
 # the core's.
 vd_linear=$(calc "(6.4e9 - $F0) / $KVCO")
 VD_FIT=$(calc "(6.4e9 - $F0 - $K2 * $vd_linear ** 2) / $KVCO")
-preset_from=$(calc "$CLOSE - $TREF")
+preset_from=$(calc "$t_close - $TREF")
 vcm_preset=$(calc "($(mean_of settle.dat "v(vcpo)" "$preset_from" 1) + $(mean_of settle.dat "v(vcno)" "$preset_from" 1)) / 2")
 VCM0=$(calc "($vcp_end + $vcn_end) / 2 if $settle_locked == 1 else $vcm_preset")
 
@@ -191,35 +298,10 @@ echo "locked = $(calc "int($settle_locked == 1 and $tran_locked == 1)")"
 # ----------------------------------------------------------------------------
 # Model agreement on the settling run's phase step
 # ----------------------------------------------------------------------------
-# The block fits of the model bench write params.txt at this corner. They
-# run in a subshell because fit.sh has its own helpers of the same names.
-MODEL=$ROOT/build/bin/pll_model
-[ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
-[ -f "$ROOT/bench/fit.sh" ] || { echo "error: bench/fit.sh is missing" >&2; exit 1; }
-
-start=$(cpu_ticks)
-(
-  source "$ROOT/bench/fit.sh"
-  params_head
-  for temp in "${MODEL_TEMPS[@]}"; do
-    fit_osc "$temp"
-    fit_pump "$temp"
-    fit_cmp "$temp"
-  done
-  fit_pfd
-  choose_band
-  fit_filter
-  fit_noise_vd
-  fit_timing
-  fit_isf
-  fit_tank_noise
-) > fits.txt || { echo "error: block fits for the model failed" >&2; exit 1; }
-echo "cpu_params_s = $(cpu_since "$start")"
-
 # phase error at every reference edge of in-phase mode, with VD there
-step_cycles=$(calc "int(($SWITCH - $CLOSE) / $TREF) - 2")
+step_cycles=$(calc "int(($switch_at - $t_close) / $TREF) - 2")
 "$MEAS" lock settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$CLOSE" --cycles "$step_cycles" > settle_step.txt
+  --from "$t_close" --cycles "$step_cycles" > settle_step.txt
 awk 'NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/) { t[++n] = $1; e[n] = $2 } next }
      FNR == 1 { next }
      { while (k < n && t[k + 1] <= $1) { k++; vd = $4 - $5
@@ -228,10 +310,10 @@ awk 'NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/) { t[++n] = $1; e[n] = $2 } next }
        pt = $1; pvd = $4 - $5 }' settle_step.txt settle.dat > settle_step.dat
 [ "$(wc -l < settle_step.dat)" -eq "$step_cycles" ] || { echo "error: settling records incomplete" >&2; exit 1; }
 step=$(head -n 1 settle_step.dat | awk '{ print $2 }')
-vd0=$(mean_of settle.dat "v(vcpo)-v(vcno)" "$(calc "$CLOSE - $TREF")" 1)
+vd0=$(mean_of settle.dat "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1)
 
-"$MODEL" step params.txt --code "$CODE" --vd0 "$vd0" --phase0 "$step" --close "$CLOSE" \
-  --switch "$SWITCH" --stop "$STOP_SETTLE" --out model_step.dat > model_step.txt ||
+"$MODEL" step params.txt --code "$CODE" --vd0 "$vd0" --phase0 "$step" --close "$t_close" \
+  --switch "$switch_at" --stop "$stop_settle" --out model_step.dat > model_step.txt ||
   { cat model_step.txt >&2; echo "error: pll_model step failed" >&2; exit 1; }
 "$MODEL" agree model_step.dat settle_step.dat --step "$step" > agree.txt ||
   { cat agree.txt >&2; echo "error: pll_model agree failed" >&2; exit 1; }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loop_common.sh      Settings, helpers, band choice and oscillator fit
+# loop_common.sh      Settings and helpers of the closed-loop runs
 # ----------------------------------------------------------------------------
 # Sourced by loop.sh and loop_full.sh after bench/lib.sh.
 
@@ -11,10 +11,17 @@ LEVEL=$(python3 -c "print($VDD / 2)")
 TREF=5e-9
 SEGMENT=4e-9
 SETTLE=1.5e-9
-CLOSE=7.5e-9
-SWITCH=170e-9
-STOP_SETTLE=220e-9
 HOLD=18.75e-9
+
+# Controller in the settling run: reset released at RESET, closure expected
+# at CLOSE, lock 32 clk periods later at the shortest window (LOCKWIN = 1).
+# Icarus sees no falling edge on a reset that is low from the start, so the
+# reset is held until both clocks have had a rising edge, which clears
+# their synchronisers. Otherwise the feedback count stays unknown.
+RESET=9.5e-9
+CLOSE=120.5e-9
+LOCK_TIME=320e-9
+DIFF_CYCLES=8
 
 # loop figures
 FIT_VD=0.2
@@ -49,77 +56,77 @@ bits() {
 }
 
 # ----------------------------------------------------------------------------
-# Band choice: eight codes at VD = 0
+# Band choice and oscillator fit of the whole run
 # ----------------------------------------------------------------------------
-# Stands in for the logic's band search, which holds both lines at VDD/2 and
-# keeps the code nearest 6.4 GHz.
-pwl_b=("" "" "")
-for bit in 0 1 2; do
-  list="0 0"
-  for code in 0 1 2 3 4 5 6 7; do
-    level=$(( (code >> bit) & 1 ))
-    start=$(calc "$code * $SEGMENT + 1e-12")
-    end=$(calc "($code + 1) * $SEGMENT")
-    list="$list $start $(calc "$level * $VDD") $end $(calc "$level * $VDD")"
+# Eight codes at VD = 0 stand in for the logic's band search, which holds
+# both lines at VDD/2 and keeps the code nearest 6.4 GHz. Three points at
+# the chosen code then give f0, Kvco and the curvature.
+band_and_fit() {
+  local bit code level start end list index f vd
+  local pwl_b=("" "" "")
+  for bit in 0 1 2; do
+    list="0 0"
+    for code in 0 1 2 3 4 5 6 7; do
+      level=$(( (code >> bit) & 1 ))
+      start=$(calc "$code * $SEGMENT + 1e-12")
+      end=$(calc "($code + 1) * $SEGMENT")
+      list="$list $start $(calc "$level * $VDD") $end $(calc "$level * $VDD")"
+    done
+    pwl_b[$bit]=$list
   done
-  pwl_b[$bit]=$list
-done
-wrapper band loop_fit.sp \
-  ".param tstop=$(calc "8 * $SEGMENT")" \
-  "vb0 b0 0 pwl(${pwl_b[0]})" "vb1 b1 0 pwl(${pwl_b[1]})" "vb2 b2 0 pwl(${pwl_b[2]})" \
-  "vvcp vcpo 0 $(calc "$VDD / 2")" "vvcn vcno 0 $(calc "$VDD / 2")"
-spice band.sp
-mv fit.dat band.dat
+  wrapper band loop_fit.sp \
+    ".param tstop=$(calc "8 * $SEGMENT")" \
+    "vb0 b0 0 pwl(${pwl_b[0]})" "vb1 b1 0 pwl(${pwl_b[1]})" "vb2 b2 0 pwl(${pwl_b[2]})" \
+    "vvcp vcpo 0 $(calc "$VDD / 2")" "vvcn vcno 0 $(calc "$VDD / 2")"
+  spice band.sp
+  mv fit.dat band.dat
 
-best_code=-1
-best_error=1e99
-for code in 0 1 2 3 4 5 6 7; do
-  from=$(calc "$code * $SEGMENT + $SETTLE")
-  to=$(calc "($code + 1) * $SEGMENT")
-  f=$("$MEAS" freq band.dat "v(tp)-v(tn)" 0 --from "$from" --to "$to")
-  need "$f" "band $code"
-  echo "band_c${code}_ghz = $(calc "$f / 1e9")"
-  error=$(calc "abs($f - 6.4e9)")
-  if [ "$(calc "int($error < $best_error)")" = 1 ]; then
-    best_error=$error
-    best_code=$code
-  fi
-done
-CODE=$best_code
-echo "code = $CODE"
-read -r B0 B1 B2 <<< "$(bits "$CODE")"
+  local best_code=-1 best_error=1e99 error
+  for code in 0 1 2 3 4 5 6 7; do
+    start=$(calc "$code * $SEGMENT + $SETTLE")
+    end=$(calc "($code + 1) * $SEGMENT")
+    f=$("$MEAS" freq band.dat "v(tp)-v(tn)" 0 --from "$start" --to "$end")
+    need "$f" "band $code"
+    echo "band_c${code}_ghz = $(calc "$f / 1e9")"
+    error=$(calc "abs($f - 6.4e9)")
+    if [ "$(calc "int($error < $best_error)")" = 1 ]; then
+      best_error=$error
+      best_code=$code
+    fi
+  done
+  CODE=$best_code
+  echo "code = $CODE"
+  read -r B0 B1 B2 <<< "$(bits "$CODE")"
 
-# ----------------------------------------------------------------------------
-# Oscillator fit at the chosen code
-# ----------------------------------------------------------------------------
-vcp_pwl="0 $(calc "$VDD / 2 - $FIT_VD / 2")"
-vcn_pwl="0 $(calc "$VDD / 2 + $FIT_VD / 2")"
-index=0
-for vd in -$FIT_VD 0 $FIT_VD; do
-  start=$(calc "$index * $SEGMENT + 1e-12")
-  end=$(calc "($index + 1) * $SEGMENT")
-  vcp_pwl="$vcp_pwl $start $(calc "$VDD / 2 + $vd / 2") $end $(calc "$VDD / 2 + $vd / 2")"
-  vcn_pwl="$vcn_pwl $start $(calc "$VDD / 2 - $vd / 2") $end $(calc "$VDD / 2 - $vd / 2")"
-  index=$(( index + 1 ))
-done
-wrapper fit loop_fit.sp \
-  ".param tstop=$(calc "3 * $SEGMENT")" \
-  "vb0 b0 0 $B0" "vb1 b1 0 $B1" "vb2 b2 0 $B2" \
-  "vvcp vcpo 0 pwl($vcp_pwl)" "vvcn vcno 0 pwl($vcn_pwl)"
-spice fit.sp
+  local vcp_pwl vcn_pwl
+  vcp_pwl="0 $(calc "$VDD / 2 - $FIT_VD / 2")"
+  vcn_pwl="0 $(calc "$VDD / 2 + $FIT_VD / 2")"
+  index=0
+  for vd in -$FIT_VD 0 $FIT_VD; do
+    start=$(calc "$index * $SEGMENT + 1e-12")
+    end=$(calc "($index + 1) * $SEGMENT")
+    vcp_pwl="$vcp_pwl $start $(calc "$VDD / 2 + $vd / 2") $end $(calc "$VDD / 2 + $vd / 2")"
+    vcn_pwl="$vcn_pwl $start $(calc "$VDD / 2 - $vd / 2") $end $(calc "$VDD / 2 - $vd / 2")"
+    index=$(( index + 1 ))
+  done
+  wrapper fit loop_fit.sp \
+    ".param tstop=$(calc "3 * $SEGMENT")" \
+    "vb0 b0 0 $B0" "vb1 b1 0 $B1" "vb2 b2 0 $B2" \
+    "vvcp vcpo 0 pwl($vcp_pwl)" "vvcn vcno 0 pwl($vcn_pwl)"
+  spice fit.sp
 
-points=()
-for index in 0 1 2; do
-  from=$(calc "$index * $SEGMENT + $SETTLE")
-  to=$(calc "($index + 1) * $SEGMENT")
-  f=$("$MEAS" freq fit.dat "v(tp)-v(tn)" 0 --from "$from" --to "$to")
-  need "$f" "fit point $index"
-  points+=("$f")
-done
-F0=${points[1]}
-KVCO=$(calc "(${points[2]} - ${points[0]}) / (2 * $FIT_VD)")
-K2=$(calc "(${points[2]} + ${points[0]} - 2 * ${points[1]}) / (2 * $FIT_VD ** 2)")
-echo "fit_f0_ghz = $(calc "$F0 / 1e9")"
-echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
-echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
-
+  local points=()
+  for index in 0 1 2; do
+    start=$(calc "$index * $SEGMENT + $SETTLE")
+    end=$(calc "($index + 1) * $SEGMENT")
+    f=$("$MEAS" freq fit.dat "v(tp)-v(tn)" 0 --from "$start" --to "$end")
+    need "$f" "fit point $index"
+    points+=("$f")
+  done
+  F0=${points[1]}
+  KVCO=$(calc "(${points[2]} - ${points[0]}) / (2 * $FIT_VD)")
+  K2=$(calc "(${points[2]} + ${points[0]} - 2 * ${points[1]}) / (2 * $FIT_VD ** 2)")
+  echo "fit_f0_ghz = $(calc "$F0 / 1e9")"
+  echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
+  echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
+}

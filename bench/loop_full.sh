@@ -5,6 +5,7 @@
 # Not part of sign-off: one corner takes hours. Run by `make loop-full`.
 source bench/lib.sh
 source "$ROOT/bench/loop_common.sh"
+band_and_fit
 
 # The whole run keeps its long schedule, because nothing else bounds its
 # length and the pole-zero doublet's tail needs the time to show.

@@ -221,7 +221,8 @@ table gives the nine cases found and the run that now covers each.
      - The model judges bandwidth and margin at every choosable code,
        across the VD window and in both modes.
      - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` and
-       ``phase_margin`` at 3 corners; ``bandwidth_high`` open
+       ``phase_margin`` at 3 corners, met after the pump current, the
+       extra-pole resistors and Rz were changed (loop bandwidth note)
    * - DR-22
      - The common-mode ratio is 0.120 at fast, because the two varactor
        pairs work on the curved side of their C-V curves.

@@ -44,10 +44,9 @@ the closed-loop -3 dB bandwidth is about 1.3 fc, or 3.7 MHz, inside the
 therefore kept. The margin and the bandwidth over the corners and the
 operating points are figures of the phase-domain model.
 
-The varactors have changed since this sizing. The ``loop`` bench's fit at tt
-now gives 256.0 MHz/V at band code 4, which lowers fc to about 2.0 MHz. The
-band codes are also further apart, and the code nearest 6.4 GHz at VD = 0
-lies 61 MHz below it at tt (fitted f0 6.3391 GHz).
+The varactors have changed since this sizing. The oscillator table of the
+``loop`` bench at tt (schematic, section 3) now gives 356.9 MHz/V at band
+code 4 and VD = 0, with f0 10 MHz below 6.4 GHz (6.3903 GHz).
 
 
 2. Closed-loop runs
@@ -58,7 +57,8 @@ nanosecond in ngspice, because the 6.4 GHz tank needs about 50 steps a
 cycle, and a settling run from preset would take hours a corner. Two runs
 stand in for it in sign-off, as the specification allows, and both are made
 by ``bench/loop.sh`` at each corner. ``make loop-full`` still runs the whole
-transistor settling run at the typical corner.
+transistor settling run at the typical corner, with its control lines from
+sources in the deck.
 
 2.1 Settling run
 ----------------
@@ -67,30 +67,71 @@ The settling run holds every block of the loop half on transistors
 (``bias``, ``ref_buf``, ``pfd_mux``, both ``pfd``, ``cp_dual``,
 ``loop_filter``, both ``drift_comp``) with a behavioural oscillator and
 divider chain (``bench/models/vco_div_behav.sp``) in place of the clock half.
-The model's f0, Kvco and curvature come from a transistor fit of the
-oscillator at that corner in the same command, at the band code nearest
-6.4 GHz at VD = 0, which stands in for the logic's band search.
+The model's f0, Kvco and curvature come from the oscillator table of the
+block fits at the corner's temperature (section 2.3), at the code nearest
+6.4 GHz at VD = 0. Kvco is the slope and the curvature the second
+difference over the points at ±0.175 V.
 
-The run starts with the lines preset at VDD/2 and the divider 0.2 reference
-periods early. The loop closes in in-phase mode at 7.5 ns, with the shared
-phase detector reset released half a period before the first compared
-reference edge, so that the first comparison sees the early feedback edge.
-It switches to differential mode at 170 ns with the pumps held off for two
-reference periods around the change, and stops at 220 ns. The run is short
-of the earlier 620 ns because its cost was the largest part of the bench,
-and the step response is taken from its first 150 ns.
+The controller drives every control line of the loop half. It runs as the
+``d_cosim`` instance of ``bench/decks/ctrl.sp`` (Icarus, one input and one
+output vector, bridge delays set), whose outputs reach ``pfd_rst``,
+``preset``, ``cp_en``, ``inphase`` and ``strobe`` through 1 kΩ and 200 µm
+of route. After reset its wrapper writes, as a user would over the
+register bus, the chosen code in manual mode, SETTLE = 2 and LOCKWIN = 1,
+the shortest lock window. The wrapper builds the controller with a
+settling unit of 2 ``clk`` periods in place of 64, so the wait before
+closure is 40 ns and not the 640 ns that the smallest register value gives
+in the product.
 
-Lock is taken as no cycle slip in the last 20 periods of in-phase mode and
-in the 8 periods of differential mode after the hold-off, an in-phase error
-that still falls and lies inside 250 ps (5% of a reference period) at the
-end of in-phase mode, and every differential error inside the same 250 ps.
-The pole-zero doublet at 0.44 MHz leaves a slow tail, so the error is not
-yet zero at the end of the run and may still grow in differential mode.
+The reference runs from 0 and ``rst_n`` rises at 9.5 ns. The sequencer
+then releases ``pfd_rst`` and ``preset`` and turns the pumps on at about
+120.7 ns in in-phase mode. The behavioural divider starts so that feedback
+is 0.2 reference periods early at that time. Lock is declared 320 ns after
+closure, once the count difference has stayed within ±1 over four windows
+of 8 ``clk`` periods. The sequencer then holds the pumps off for one
+``clk`` period and changes to differential mode in its middle. The run
+stops 60 ns after the expected lock, which leaves 8 differential periods
+after the hold-off. The bench prints the time of each of these events from
+the deck's own waveforms, as listed below.
 
-Raising the largest time step from 20 ps to 50 ps cut the run's CPU by 15%.
-Over the first nine periods after closure at tt the phase errors moved by
-8.7 ps at most, 0.7% of the 1.19 ns step, which is well below the 250 ps
-lock limit and the 20% agreement limit.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Event
+   * - ``settle_close_ns``
+     - ``pfd_rst`` falls
+   * - ``settle_lock_ns``
+     - The controller's ``lock`` rises
+   * - ``settle_off_ns``
+     - ``cp_en`` falls after closure
+   * - ``settle_switch_ns``
+     - ``inphase`` falls
+   * - ``settle_on_ns``
+     - ``cp_en`` rises after the switch
+
+Lock is taken as every event seen in that order, ``lock`` never dropped, the
+chosen code on the band outputs at the end, no cycle slip in the last 20
+periods of in-phase mode and in the 8 periods of differential mode, an
+in-phase error that still falls and lies inside 250 ps (5% of a reference
+period) at the end of in-phase mode, and every differential error inside
+the same 250 ps. The differential window must start after the pumps are
+on again. The pole-zero doublet at 0.44 MHz leaves a slow tail, so the
+error is not yet zero at the end of the run.
+
+Icarus sees no falling edge on a reset that is low from the start, so the
+reset is held until both clocks have had a rising edge, which clears their
+synchronisers. With the reset released before the first feedback edge, the
+feedback count stayed unknown and lock was never declared. An XSPICE device
+also lowers ngspice's ``trtol`` to 1 for the whole circuit, which costs
+about 40% more time steps, so the deck sets ``xtrtol`` back to the default
+of 7.
+
+The d_cosim outputs read 0 in the operating point, before the controller
+has run. The outputs that reset high (``preset``, ``pfd_rst``, ``inphase``
+and band bits 0 and 1) therefore leave the wrapper inverted and pass an
+inverting bridge, so that the operating point holds the reset levels and
+the preset defines the lines.
 
 2.2 Transistor run
 ------------------
@@ -152,25 +193,38 @@ A factor of three keeps a noise figure of the same size as the signal from
 passing, and 10 ps keeps the start clear of the phase detectors' reset
 overlap. The row ``lock`` takes ``locked`` = 1 when both runs pass.
 
+The transistor run keeps bench sources on the control lines. It starts in
+lock with the lines held, which the controller cannot give, because its
+closure always follows a preset of the lines and starts in in-phase mode.
+Its one logic event, the release of ``pfd_rst`` a quarter period before the
+first compared edge, is therefore a source in the deck.
+
 2.3 Model agreement
 -------------------
 
-The bench also runs the model bench's block fits (``bench/fit.sh``) at the
-corner into ``params.txt``, and runs ``pll_model step`` with the settling
-run's code, preset VD, first measured error, closure, switch and stop times.
-``pll_model agree`` then compares the model's error with the settling run's
-error at each reference edge of in-phase mode and prints ``agreement_pct``.
-At tt the step was -1091 ps, the RMS difference over the first 150 ns was
-16.1% of it and the time to fall to 37% differed by 4.6%, so
-``agreement_pct`` is 16.1 against the specification's 20. The comparison is
-with the settling run, whose oscillator is the behavioural fit.
+The bench first runs the model bench's block fits (``bench/fit.sh``) at the
+corner's own temperature into ``params.txt``. These are the oscillator
+table of eight codes and five VD points, the pumps with their common-mode
+step, the comparators, the phase detectors and the filter.
+``pll_model step`` reads no noise keys and accepts a table at the corner's
+temperature alone, so the noise, timing and ISF fits and the tables at
+-40 and 105 °C are not run. The model bench still runs all of them.
+
+``pll_model step`` then runs with the settling run's code, VD before
+closure, first measured error and the measured closure and switch times.
+``pll_model agree`` compares the model's error with the settling run's
+error at each reference edge of in-phase mode over the first 150 ns and
+prints ``agreement_pct``. The oscillator of both is the same table, so the
+comparison is between the model's loop and the loop half on transistors.
 
 3. Results
 ==========
 
-On the present oscillator, with the first varactor design restored, the
-clean-clone ``.ci/run`` of commit d97c6c9 gave the figures below
-(schematic).
+The figures below come from one run of the bench at each corner on the
+schematic, with the pump and filter of commit 19583b0 (before the change of
+the pump current), in the run folders ``build/run-loopc/tt2``, ``slow1`` and
+``fast1``. Phase errors are feedback less reference at the first phase
+detector's inputs, positive when feedback is late.
 
 .. list-table::
    :header-rows: 1
@@ -179,159 +233,88 @@ clean-clone ``.ci/run`` of commit d97c6c9 gave the figures below
      - tt
      - slow
      - fast
-   * - Code, fitted f0, Kvco
-     - 4, 6.3994 GHz, 333 MHz/V
-     - 5, 6.4067 GHz, 377 MHz/V
-     - 2, 6.3781 GHz, 294 MHz/V
-   * - Settling run, error at its end, ``settle_locked``
-     - +121 ps, 1
-     - +47 ps, 1
-     - +331 ps, 0
-   * - Transistor run, first and last error
-     - +156.8 to +146.9 ps
-     - +172.2 to +200.0 ps
-     - +154.1 to +127.6 ps
-   * - Leftover drift 8δ, C1 change
-     - 12.6 ps, +4.46 mV
-     - 19.1 ps, +4.19 mV
-     - 8.2 ps, +6.20 mV
-   * - ``tran_locked``, ``locked``
-     - 0, 0
-     - 0, 0
-     - 1, 0
-   * - Power
-     - 16.05 mW
-     - 12.30 mW
-     - 20.66 mW
-   * - Model agreement
-     - 14.8%
-     - 10.1%
-     - 16.4%
-
-At tt the error falls by 9.9 ps against the 37.7 ps that three times the
-leftover drift asks, and at slow the drift outruns the correction. At fast
-the settling run ends above 250 ps, still rising after the mode change.
-
-The figures that follow come from the schematic of the working tree after
-commit e08ef60, whose ``lc_vco`` then had the second varactor design.
-Phase errors are feedback less reference at the first phase detector's
-inputs, positive when feedback is late. The tt and fast columns come from one
-run each of the bench with a 50 ps start error, and the last rows from a run
-at fast with the present 150 ps. The slow column holds
-the settling run and the probe of an earlier run of the same settling code,
-whose transistor run used the snapshot of attempt 3 in the failure note and
-is not given.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - Band code, fitted f0
-     - 4, 6.3391 GHz
-     - 4, 6.4111 GHz
-     - 1, 6.3969 GHz
-   * - Fitted Kvco
-     - 256.0 MHz/V
-     - 249.4 MHz/V
-     - 269.9 MHz/V
+   * - Code, f0, Kvco from the oscillator table
+     - 4, 6.3903 GHz, 356.9 MHz/V
+     - 5, 6.4128 GHz, 404.7 MHz/V
+     - 2, 6.3804 GHz, 304.5 MHz/V
+   * - Closure, lock, pumps off, switch, pumps on (ns)
+     - 120.72, 440.71, 440.77, 445.73, 450.76
+     - 120.86, 440.85, 440.91, 445.87, 450.90
+     - 120.62, 440.62, 440.67, 445.64, 450.67
    * - Settling run, in-phase error over the 20 periods before the switch,
        first and last two periods
-     - -257 to +462 ps
-     - -873 to -399 ps
-     - -668 to -140 ps
-   * - Settling run, differential error, first and last two of eight periods
-     - +708 to +1221 ps
-     - -244 to -160 ps
-     - +44 to +127 ps
-   * - Settling run, largest differential error
-     - 1261 ps
-     - 249 ps
-     - 133 ps
+     - +190.9 to +194.8 ps
+     - +11.8 to +31.9 ps
+     - +307.0 to +310.8 ps
+   * - Settling run, differential error, first and last two of eight
+       periods, largest
+     - +203.7 to +188.1 ps, 204.1 ps
+     - +41.2 to +38.1 ps, 41.4 ps
+     - +314.1 to +287.5 ps, 314.4 ps
    * - Settling run, cycle slips in either window
      - 0
      - 0
      - 0
    * - Settling run, VD and common mode at the end
-     - -0.190 V, 0.894 V
-     - -0.117 V, 0.557 V
-     - -0.058 V, 0.597 V
+     - +0.034 V, 0.581 V
+     - -0.030 V, 0.562 V
+     - +0.080 V, 0.598 V
    * - ``settle_locked``
      - 0
      - 0
-     - 1
+     - 0
    * - Probe, core frequency at the fitted VD
-     - 6.4052 GHz at 0.2030 V
-     - 6.4157 GHz at -0.0436 V
-     - 6.4092 GHz at 0.0113 V
-   * - Transistor run, held VD
-     - 0.1866 V
-     - -0.1089 V
-     - -0.0220 V
+     - 6.4175 GHz at +0.0273 V
+     - 6.4083 GHz at -0.0319 V
+     - 6.4171 GHz at +0.0646 V
    * - Transistor run, first and last error of ten periods
-     - +43.6 to +33.4 ps
-     -
-     - +54.2 to +43.2 ps
-   * - Transistor run, reference and feedback edges
-     - 10 and 10
-     -
-     - 10 and 10
-   * - Transistor run, drift 8δ from the last held period
-     - -9.7 ps
-     -
-     - +8.7 ps
-   * - Transistor run, C1 change and its noise bound
-     - +1.17 mV, 0.019 mV
-     -
-     - +2.02 mV, 0.007 mV
-   * - Transistor run, change of VD at the varactors
-     - +4.5 mV
-     -
-     - +22.3 mV
-   * - Supply power in the window
-     - 15.4 mW
-     -
-     - 19.9 mW
+     - +156.0 to +134.4 ps
+     - +164.5 to +166.3 ps
+     - +154.2 to +129.1 ps
+   * - Transistor run, drift 8δ, C1 change and its noise bound
+     - 14.1 ps, +4.31 mV, 0.026 mV
+     - 5.2 ps, +3.59 mV, 0.018 mV
+     - 11.6 ps, +5.78 mV, 0.036 mV
    * - ``tran_locked``, ``locked``
      - 0, 0
-     -
      - 0, 0
-   * - With a 150 ps start, first and last error, drift 8δ
-     -
-     -
-     - +154.0 to +122.8 ps, +8.7 ps
-   * - With a 150 ps start, C1 change, ``tran_locked`` and ``locked``
-     -
-     -
-     - +4.95 mV, 1, 1
+     - 0, 0
+   * - Supply power in the window
+     - 16.06 mW
+     - 12.30 mW
+     - 19.66 mW
+   * - Model agreement (RMS, fall time)
+     - 6.7% (6.7%, 5.0%)
+     - 7.4% (7.4%, 5.3%)
+     - 6.5% (6.5%, 4.2%)
 
-The settling run locks at fast only. At tt the fitted f0 lies 61 MHz below
-6.4 GHz, the in-phase error is still +462 ps and rising when the mode
-changes at 170 ns, and in differential mode both lines then rise to about
-1.0 to 1.1 V within 30 ns, the common mode leaves VDD/2 and the error grows
-to 1.26 ns. At slow the in-phase error is still -399 ps at the switch. Both
-are longer acquisitions than the 220 ns run can hold with the present Kvco.
+In every settling run the controller closed the loop, declared lock 320 ns
+later and changed mode inside the pump hold-off, with no slip in either
+window. At tt and slow the run fails only the check that the in-phase error
+still falls. With lock 320 ns after closure, the 20 periods before the
+switch lie on the overshoot of the pole-zero doublet, where the error is
+nearly flat. At fast the error is 307 to 314 ps, outside the 250 ps limit in
+both modes.
 
-In the transistor runs the count is right, C1 charges the way the first
-error asks by far more than its drift, and the error falls toward zero. The
-fall is 10 to 11 ps in ten periods, because with the present Kvco the loop
-corrects only about a fifth of a 50 ps start in that time, and this is the
-size of the drift that a residual offset of about 1.2 ps a period gives. The
-threshold of three times the drift is therefore missed at both corners.
-The start error is now 150 ps, which triples the correction and leaves the
-drift as it is. At fast the error then fell by 31.2 ps against a threshold of 26.2 ps,
-C1 rose 4.95 mV, and ``locked`` is 1 (19.9 mW). The 150 ps start was not
-run at tt or slow.
+In the transistor runs the count is right and C1 charges the way the first
+error asks by far more than its drift. At tt the error falls by 21.6 ps
+against the 42.3 ps that three times the drift asks, and at slow it does
+not fall in ten periods. At fast it falls by 25.1 ps against 34.7 ps.
+
+The fast run's bench stopped after its transistor run, because its script
+was edited while it ran. Its figures from the transistor run on were made
+by the same measurement code of ``bench/loop.sh``, run by hand on the saved
+waveforms and parameter file, and its transistor run's time is wall time.
+
 
 4. Run time
 ===========
 
 The CPU time of each part of the bench is listed below for the runs of the
-results table, on the shared machine. The whole deck simulates at 11 to 13
-CPU seconds a nanosecond and the settling run at 1.3 to 1.6, so the times
-move with the machine's load by about a fifth.
+results table. The machine's load average was 8 to 10 on its 8 cores
+during these runs. A 30 ns trial of the settling deck under a lighter load
+took 41 CPU s including the operating point, against 1.4 to 1.7 CPU s a
+nanosecond here.
 
 .. list-table::
    :header-rows: 1
@@ -341,34 +324,36 @@ move with the machine's load by about a fifth.
      - tt
      - slow
      - fast
-   * - Band choice and oscillator fit
-     - 44 ns, oscillator and first divider
-     - 125 s
-     - 115 s
-     - 139 s
+   * - Block fits at the corner's temperature
+     - oscillator table, pumps, comparators, detectors, filter
+     - 247 s
+     - 227 s
+     - 358 s
    * - Settling run
-     - 220 ns, loop half
-     - 312 s
-     - 319 s
-     - 294 s
+     - 500.5 ns, loop half and controller
+     - 738 s
+     - 682 s
+     - 851 s
    * - Probe
      - 18.75 ns, whole deck
-     - 208 s
-     - 230 s
-     - 212 s
+     - 286 s
+     - 227 s
+     - 259 s
    * - Transistor run
-     - 73 to 78 ns, whole deck
-     - 869 s
+     - 72 to 75 ns, whole deck
+     - 1038 s
+     - 978 s
+     - about 930 s (wall)
+   * - Whole bench
      -
-     - 934 s
-   * - Block fits for the model
-     - see the model bench
-     - 668 s
-     -
-     -
+     - 2369 s
+     - 2149 s
+     - about 2400 s
 
-The release's bench took about 36 CPU minutes a corner with a 620 ns
-settling run. The present bench takes about 25 minutes a corner before the
-block fits, of which the two whole-deck runs take about 18. The settling run
-now stops at 220 ns, which saves 10 minutes, and the transistor run's probe
-adds about 3.5 minutes.
+The bench took about 2300 CPU seconds a corner before the controller was
+in the deck. The block fits for the model comparison took about 650 s with
+the tables at -40 and 105 °C and the noise fits, and the loop's own band
+choice and oscillator fit about 130 s. Both are replaced by the fits at the
+corner's temperature. The settling run now lasts 500 ns in place of 220 ns,
+because the controller waits 320 ns for lock at its shortest window. The
+two whole-deck runs take about 1250 s, more than half of the bench.

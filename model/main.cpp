@@ -151,7 +151,7 @@ int command_figures(const Options &options) {
 int command_step(const Options &options) {
   if (options.positional.size() != 1)
     throw UsageError("step takes one parameter file");
-  Params p = read_params(options.positional[0]);
+  Params p = read_params(options.positional[0], ParamScope::step);
   StepOptions step;
   double code = options.number("code");
   if (code != std::floor(code))

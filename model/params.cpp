@@ -72,7 +72,7 @@ std::string temperature_label(double temperature) {
   return text.str();
 }
 
-Params parse_params(const std::string &text, const std::string &origin) {
+Params parse_params(const std::string &text, const std::string &origin, ParamScope scope) {
   Table table;
   std::istringstream lines(text);
   std::string line;
@@ -126,13 +126,18 @@ Params parse_params(const std::string &text, const std::string &origin) {
   for (std::size_t i = 1; i < p.vco_vd.size(); ++i)
     if (!(p.vco_vd[i] > p.vco_vd[i - 1]))
       throw ParamError(origin + ": key vco_vd: must rise");
-  p.vco_temps = read.numbers("vco_temps", 2, 3);
-  bool cold = false, hot = false;
+  bool step = scope == ParamScope::step;
+  p.vco_temps = read.numbers("vco_temps", step ? 1 : 2, 3);
+  bool cold = false, hot = false, own = false;
   for (double t : p.vco_temps) {
     cold = cold || t == -40.0;
     hot = hot || t == 105.0;
+    own = own || t == p.temp;
   }
-  if (!cold || !hot)
+  if (step && !own)
+    throw ParamError(origin + ": key vco_temps: the oscillator tables must hold the corner's "
+                              "temperature");
+  if (!step && (!cold || !hot))
     throw ParamError(origin + ": key vco_temps: the oscillator tables must hold both -40 and "
                               "105 C");
   for (std::size_t i = 1; i < p.vco_temps.size(); ++i)
@@ -160,6 +165,16 @@ Params parse_params(const std::string &text, const std::string &origin) {
     p.cmp_lo.push_back(read.scalar("cmp_lo_" + label));
   }
 
+  // The tables are interpolated between two temperatures, so a single one
+  // is repeated 1 C above itself.
+  if (p.vco_temps.size() == 1) {
+    p.vco_temps.push_back(p.vco_temps[0] + 1.0);
+    p.vco_f.push_back(p.vco_f[0]);
+    p.pumps.push_back(p.pumps[0]);
+    p.cmp_hi.push_back(p.cmp_hi[0]);
+    p.cmp_lo.push_back(p.cmp_lo[0]);
+  }
+
   // Phase detectors
   p.pfd_reset_s = read.scalar("pfd_reset_s");
   p.pfd_delay_s = read.scalar("pfd_delay_s");
@@ -181,6 +196,8 @@ Params parse_params(const std::string &text, const std::string &origin) {
     require_positive(origin, key, read.scalar(key));
 
   // Noise
+  if (step)
+    return p;
   p.noise_freq = read.numbers("noise_freq", 13, 1000);
   std::size_t points = p.noise_freq.size();
   for (std::size_t i = 0; i < points; ++i) {
@@ -199,13 +216,13 @@ Params parse_params(const std::string &text, const std::string &origin) {
   return p;
 }
 
-Params read_params(const std::string &path) {
+Params read_params(const std::string &path, ParamScope scope) {
   std::ifstream file(path);
   if (!file)
     throw ParamError(path + ": cannot open");
   std::stringstream text;
   text << file.rdbuf();
-  return parse_params(text.str(), path);
+  return parse_params(text.str(), path, scope);
 }
 
 } // namespace model

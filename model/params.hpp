@@ -48,10 +48,16 @@ struct Params {
   std::vector<double> noise_ref_s2hz, noise_div_s2hz;
 };
 
+// Keys a command needs. A step run reads no noise keys, and its tables may
+// hold the corner's own temperature alone.
+enum class ParamScope { full, step };
+
 // Reads and checks a parameter file. Throws ParamError on a missing key,
-// a garbled number or oscillator tables without -40 and 105 C.
-Params read_params(const std::string &path);
-Params parse_params(const std::string &text, const std::string &origin);
+// a garbled number or oscillator tables without -40 and 105 C (without the
+// corner's temperature for a step run).
+Params read_params(const std::string &path, ParamScope scope = ParamScope::full);
+Params parse_params(const std::string &text, const std::string &origin,
+                    ParamScope scope = ParamScope::full);
 
 // Temperature label as printed in keys (t-40, t27, t105)
 std::string temperature_label(double temperature);

@@ -12,20 +12,22 @@ module ctrl_cosim (
   input  logic code0,
   input  logic code1,
   input  logic code2,
-  output logic b0,
-  output logic b1,
+  output logic b0_n,
+  output logic b1_n,
   output logic b2,
-  output logic inphase,
+  output logic inphase_n,
   output logic cp_en,
-  output logic preset,
+  output logic preset_n,
   output logic div_rst_n,
   output logic strobe,
-  output logic pfd_rst,
+  output logic pfd_rst_n,
   output logic lock
 );
 
   // Every port is one bit, because the d_cosim bridge maps the vectors of
   // the instance line onto the ports in the order they are declared here.
+  // Outputs that reset high leave inverted, and the deck's bridges invert
+  // them back, so that the operating point holds the reset levels.
 
   logic       rst_sync_n;
   logic [2:0] step;
@@ -34,6 +36,11 @@ module ctrl_cosim (
   logic       reg_we;
   logic [7:0] reg_rdata;
   logic [2:0] band;
+  logic       b0;
+  logic       b1;
+  logic       inphase;
+  logic       preset;
+  logic       pfd_rst;
   logic       lol;
   logic       drift_hi;
   logic       drift_lo;
@@ -106,5 +113,10 @@ module ctrl_cosim (
   );
 
   assign {b2, b1, b0} = band;
+  assign b0_n      = !b0;
+  assign b1_n      = !b1;
+  assign inphase_n = !inphase;
+  assign preset_n  = !preset;
+  assign pfd_rst_n = !pfd_rst;
 
 endmodule

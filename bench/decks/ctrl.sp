@@ -19,9 +19,14 @@ actrl [ctrl_clk ctrl_rstn ctrl_fb ctrl_hi ctrl_lo ctrl_d0 ctrl_d1 ctrl_d2]
 + ctrl_prst ctrl_lck] ctrl_logic
 
 * outputs, through 1 kOhm into the analog nodes
-actrlout [ctrl_b0 ctrl_b1 ctrl_b2 ctrl_inph ctrl_cpen ctrl_pre ctrl_drst
-+ ctrl_stb ctrl_prst ctrl_lck] [ctrl_b0a ctrl_b1a ctrl_b2a ctrl_inpha
-+ ctrl_cpena ctrl_prea ctrl_drsta ctrl_stba ctrl_prsta ctrl_lock] ctrl_dac
+* The instance's outputs read 0 in the operating point, before the
+* controller has run. The outputs that reset high come inverted and pass
+* an inverting bridge, so the operating point holds the reset levels and
+* the preset defines the lines.
+actrlinv [ctrl_b0 ctrl_b1 ctrl_inph ctrl_pre ctrl_prst]
++ [ctrl_b0a ctrl_b1a ctrl_inpha ctrl_prea ctrl_prsta] ctrl_dac_inverting
+actrlout [ctrl_b2 ctrl_cpen ctrl_drst ctrl_stb ctrl_lck]
++ [ctrl_b2a ctrl_cpena ctrl_drsta ctrl_stba ctrl_lock] ctrl_dac
 rctrlb0   ctrl_b0a   b0        1k
 rctrlb1   ctrl_b1a   b1        1k
 rctrlb2   ctrl_b2a   b2        1k
@@ -40,5 +45,7 @@ rctrlprst ctrl_prsta pfd_rst   1k
 + rise_delay=10p fall_delay=10p)
 .model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=50p t_fall=50p)
+.model ctrl_dac_inverting dac_bridge(out_low={vdd} out_high=0
++ out_undef={vdd/2} t_rise=50p t_fall=50p)
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"]
 + delay=300p

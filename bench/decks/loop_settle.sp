@@ -1,37 +1,34 @@
 * ----------------------------------------------------------------------------
-* loop_settle.sp      Closed-loop settling, behavioural oscillator and divider
+* loop_settle.sp      Closed-loop settling under the controller
 * ----------------------------------------------------------------------------
-* The wrapper deck sets f0, kvco, k2, phase0, tclose, tswitch, tstop and the
-* held band bits before including this body.
+* The wrapper deck sets f0, kvco, k2, phase0, trst and tstop and the band
+* code (b0v, b1v, b2v), and includes ctrl.sp before this body.
 
 * supply
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * reference, 50 ohm source with 30 ps edges at 50.0% duty
-vrefin refsrc 0 pulse(0 {vdd} {tref} 30p 30p {2.5n-30p} 5n)
+vrefin refsrc 0 pulse(0 {vdd} 0 30p 30p {2.5n-30p} 5n)
 rrefin refsrc refin 50
 
-* held register values, as logic outputs
-vb0   b0src   0 {b0v}
-vb1   b1src   0 {b1v}
-vb2   b2src   0 {b2v}
-ven   ensrc   0 {vdd}
-vstb  stbsrc  0 0
-vinph inphsrc 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch+100p} 0)
-vcpen cpensrc 0 pwl(0 0 {tclose} 0 {tclose+100p} {vdd} {tswitch-5n} {vdd}
-+ {tswitch-5n+100p} 0 {tswitch+5n} 0 {tswitch+5n+100p} {vdd})
-vpre  presrc  0 pwl(0 {vdd} {tclose} {vdd} {tclose+100p} 0)
-vprst prstsrc 0 pwl(0 {vdd} {tclose} {vdd} {tclose+100p} 0)
-rb0   b0src   b0      1k
-rb1   b1src   b1      1k
-rb2   b2src   b2      1k
-ren   ensrc   en      1k
-rstb  stbsrc  strobe  1k
-rinph inphsrc inphase 1k
-rcpen cpensrc cp_en   1k
-rpre  presrc  preset  1k
-rprst prstsrc pfd_rst 1k
+* reset and enable at the IP's edge
+vrst rstsrc 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+ven  ensrc  0 {vdd}
+rrst rstsrc rst_n 1k
+ren  ensrc  en    1k
+cwrst rst_n 0 40f
+
+* controller outputs, 200 um of route each
+cwb0   b0        0 40f
+cwb1   b1        0 40f
+cwb2   b2        0 40f
+cwinph inphase   0 40f
+cwcpen cp_en     0 40f
+cwpre  preset    0 40f
+cwdrst div_rst_n 0 40f
+cwstb  strobe    0 40f
+cwprst pfd_rst   0 40f
 
 * loop half on transistors
 xloop vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst strobe
@@ -51,9 +48,14 @@ cvbn vbn vss 200f
 .options klu method=trap reltol=1e-3 abstol=1e-12 chgtol=1e-16
 .tran 5p {tstop} 0 50p
 .control
+* Any XSPICE device lowers trtol to 1 for the whole circuit, which costs
+* about 40% more time steps. The default of 7 is kept, as in the runs
+* without the controller.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(xloop.r1) v(xloop.d1) v(vcpo) v(vcno) v(vcp) v(vcn)
-+ i(vdd) v(cmp_hi) v(cmp_lo)
++ i(vdd) v(cmp_hi) v(cmp_lo) v(pfd_rst) v(inphase) v(cp_en) v(ctrl_lock)
++ v(b0) v(b1) v(b2)
 .endc

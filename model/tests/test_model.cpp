@@ -501,6 +501,68 @@ void test_parameter_errors(const std::string &text) {
         "short oscillator row fails");
 }
 
+// ----------------------------------------------------------------------------
+// Step run from the corner's own tables
+// ----------------------------------------------------------------------------
+std::string own_temperature_text(const std::string &text) {
+  std::istringstream in(text);
+  std::string out, line;
+  while (std::getline(in, line)) {
+    bool other = line.find("_t-40 ") != std::string::npos ||
+                 line.find("_t105 ") != std::string::npos;
+    if (!other && line.rfind("noise_", 0) != 0)
+      out += line + "\n";
+  }
+  return replace_line(out, "vco_temps", "vco_temps = 27");
+}
+
+void test_step_scope(const std::string &text, const Params &p) {
+  std::string own = own_temperature_text(text);
+  bool read = true;
+  Params q;
+  try {
+    q = parse_params(own, "own", ParamScope::step);
+  } catch (const ParamError &) {
+    read = false;
+  }
+  CHECK(read, "step scope reads the corner's own tables without noise");
+  CHECK(read && near(Oscillator(q).frequency(3, 0.175, 27.0), 6.463e9, 1e-9) &&
+            near(Oscillator(q).frequency(5, -0.35, 27.0), 6.084e9, 1e-9),
+        "step scope keeps the oscillator table");
+  CHECK(rejects(own, "vco_temps"), "full scope still asks for both ends");
+
+  bool wrong_temperature = false;
+  try {
+    parse_params(replace_line(own, "temp", "temp = 105"), "hot", ParamScope::step);
+  } catch (const ParamError &error) {
+    wrong_temperature = std::string(error.what()).find("corner's temperature") != std::string::npos;
+  }
+  CHECK(wrong_temperature, "step scope fails without the corner's table");
+
+  bool missing_pump = false;
+  try {
+    parse_params(replace_line(own, "icp_dn2_t27", ""), "pump", ParamScope::step);
+  } catch (const ParamError &error) {
+    missing_pump = std::string(error.what()).find("missing key icp_dn2_t27") != std::string::npos;
+  }
+  CHECK(missing_pump, "step scope still fails on a missing pump key");
+
+  if (!read)
+    return;
+  StepOptions options;
+  options.code = 3;
+  options.vd0 = 0.0;
+  options.phase0 = 1e-9;
+  options.close = 20e-9;
+  options.switch_time = 170e-9;
+  options.stop = 220e-9;
+  auto full = run_step(p, options), reduced = run_step(q, options);
+  bool same = full.size() == reduced.size() && !full.empty();
+  for (std::size_t i = 0; same && i < full.size(); ++i)
+    same = std::fabs(full[i].error - reduced[i].error) < 1e-15;
+  CHECK(same, "step run from the own tables equals the full run");
+}
+
 void test_command_line(const std::string &text) {
   std::string good = work + "/good.params", broken = work + "/broken.params";
   std::ofstream(good) << text;
@@ -557,6 +619,7 @@ int main(int argc, char **argv) {
   test_noise(p);
   test_worst_picking();
   test_parameter_errors(text);
+  test_step_scope(text, p);
   test_command_line(text);
 
   std::printf("%d passed, %d failed\n", passed, failed);
