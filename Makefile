@@ -65,7 +65,7 @@ signoff: meas model
 	@cat signoff/pending
 
 include bench/spur.mk
-include rtl/rtl.mk model/model.mk bench/model.mk bench/osc.mk bench/loop.mk
+include rtl/rtl.mk model/model.mk bench/model.mk bench/osc.mk bench/loop.mk bench/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Housekeeping

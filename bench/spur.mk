@@ -2,7 +2,7 @@
 # spur.mk      Spur known-answer case and one-off checks
 # ----------------------------------------------------------------------------
 
-.PHONY: test-spur-case spur spur-compare spur-tight spur-budget spur-duty crossings-pump
+.PHONY: test-spur-case spur spur-compare spur-tight spur-budget spur-duty
 
 SPUR_SIM = signoff sim bench/spur.toml spur --corner tt --samples 0
 SPUR_OUT = build/spur
@@ -59,14 +59,3 @@ spur-duty: meas
 	  SPUR_CENTER=1 SPUR_DUTY=$$duty $(SPUR_SIM) --out $(SPUR_OUT)/duty_$$duty > /dev/null || exit 1; \
 	done
 	@$(call SPUR_TABLE,$(foreach d,$(SPUR_DUTIES),$(SPUR_OUT)/duty_$(d)))
-
-# Pump, clock and comparator benches at the two crossings of process and
-# temperature, where passives and transistors move apart
-CROSSINGS = slow:vdd=1.14:temp=-40 fast:vdd=1.14:temp=105
-
-crossings-pump:
-	@for crossing in $(CROSSINGS); do \
-	  set -- $$(echo $$crossing | tr : ' '); \
-	  signoff sim signoff/amidrift.toml cp clk cmp --corner $$1 --samples 0 \
-	    --at $$2 --at $$3 --out $(SPUR_OUT)/crossing_$$1 || exit 1; \
-	done

@@ -18,7 +18,9 @@ figure() { awk -v k="$1" '$1 == k && $2 == "=" { print $3; found = 1; exit } END
 # band search would keep it.
 { echo "* vcocm bench, band count"; header; echo ".include $DECKS/vcocm_band.sp"; echo ".end"; } > band.sp
 spice band.sp
-read -r code f_pick < <(awk -v a="$(figure f_c0 band.log)" -v b="$(figure f_c7 band.log)" 'BEGIN {
+f_c0=$(figure f_c0 band.log)
+f_c7=$(figure f_c7 band.log)
+read -r code f_pick < <(awk -v a="$f_c0" -v b="$f_c7" 'BEGIN {
   best = 1e99
   for (k = 0; k < 8; k++) {
     f = 1 / sqrt(1 / a^2 + (1 / b^2 - 1 / a^2) * k / 7)
@@ -28,7 +30,7 @@ read -r code f_pick < <(awk -v a="$(figure f_c0 band.log)" -v b="$(figure f_c7 b
   print code, pick }')
 
 # ----------------------------------------------------------------------------
-# Steps at that code
+# Runs at that code
 # ----------------------------------------------------------------------------
 {
   echo "* vcocm bench, code $code"
@@ -40,24 +42,28 @@ read -r code f_pick < <(awk -v a="$(figure f_c0 band.log)" -v b="$(figure f_c7 b
 } > vcocm.sp
 spice vcocm.sp
 
-# Base points 0 and 3 bracket the common steps 1 and 2, and each shift is
-# taken from the base interpolated to the segment's mid-time. The
-# differential step 4 is taken from base point 3.
-for k in 0 1 2 3 4; do
-  echo "f$k $(figure f$k vcocm.log) $(figure tm$k vcocm.log)"
+# Every shift is taken between runs at the same time after start-up. The
+# change of each shift from the previous window to the last one shows how
+# far the runs are from settled.
+for name in f_base f_base_early f_cmp f_cmp_early f_cmn f_cmn_early f_dm f_dm_early; do
+  value=$(figure $name vcocm.log)
+  echo "$name $value"
 done | awk -v code="$code" -v pick="$f_pick" '
-  { f[NR - 1] = $2; t[NR - 1] = $3 }
-  function base(k) { return f[0] + (f[3] - f[0]) * (t[k] - t[0]) / (t[3] - t[0]) }
+  { f[$1] = $2 }
   function abs(x) { return x < 0 ? -x : x }
+  function shift(run, when) { return (f["f_" run when] - f["f_base" when]) / 1e6 }
   END {
-    cp = (f[1] - base(1)) / 1e6
-    cn = (f[2] - base(2)) / 1e6
-    dm = (f[4] - f[3]) / 1e6
+    cp = shift("cmp", "")
+    cn = shift("cmn", "")
+    dm = shift("dm", "")
     worst = abs(cp) > abs(cn) ? abs(cp) : abs(cn)
     printf "code = %d\n", code
     printf "f_predicted_ghz = %.5f\n", pick / 1e9
-    printf "f_base_ghz = %.5f\n", f[0] / 1e9
-    printf "base_drift_mhz = %.4f\n", (f[3] - f[0]) / 1e6
+    printf "f_base_ghz = %.5f\n", f["f_base"] / 1e9
+    printf "base_drift_mhz = %.4f\n", (f["f_base"] - f["f_base_early"]) / 1e6
+    printf "cm_settle_p_mhz = %.4f\n", cp - shift("cmp", "_early")
+    printf "cm_settle_n_mhz = %.4f\n", cn - shift("cmn", "_early")
+    printf "dm_settle_mhz = %.4f\n", dm - shift("dm", "_early")
     printf "cm_shift_p_mhz = %.4f\n", cp
     printf "cm_shift_n_mhz = %.4f\n", cn
     printf "dm_shift_mhz = %.4f\n", dm

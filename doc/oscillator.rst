@@ -81,12 +81,18 @@ through the three points of its code.
 
 ``vcocm`` first counts codes 0 and 7 at VD = 0 and keeps the code whose
 predicted frequency is nearest 6.4 GHz, because 1/f² is linear in the code
-of a binary bank. At that code it times 16 cycles at a base point, after a
-+50 mV and a -50 mV common step, at a second base point, and after a
-+50 mV step of VD. The base is interpolated in time between the two base
-points. The ratio is the larger common shift over the differential shift.
-``make cm-settle`` runs it again with every settling time doubled and
-fails if the ratio moves by 0.005 or more.
+of a binary bank. At that code it makes four runs, each started from its
+own operating point: the base, +50 mV and -50 mV on both control lines, and
++50 mV on VD. Each run times 16 cycles 34 ns after start-up, and every shift
+is taken against the base run at the same time, so the start-up drift
+cancels. The ratio is the larger common shift over the differential shift.
+The bench also prints how far each shift moved since the window 3 ns
+earlier (``cm_settle_p_mhz``, ``cm_settle_n_mhz``, ``dm_settle_mhz``) and the
+base run's own drift over that time (``base_drift_mhz``).
+
+A common step inside one transient is not used, because vbp needs about
+100 ns to recover from a step of VCN. The design failure note
+``lc_vco-vbp-recovery`` gives the step response.
 
 ``vcostart`` reads the core's small-signal conductance at code 7 and compares
 it with the coil's loss and with the whole tank loss from an AC run, then
@@ -96,7 +102,61 @@ records the start-up transient.
 ==========
 
 The figures of the present design at the three corners are those of the
-project's results table, from the sign-off run named there.
+project's results table, from the sign-off run named there, except for the
+common-mode ratio. The ratio below comes from the four-run ``vcocm``
+testbench on the schematic, with the varactor bias replicas at their zero
+temperature coefficient (runs under ``build/run-oscc``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 14 12 20
+
+   * - Corner
+     - Code
+     - +50 mV common (MHz)
+     - -50 mV common (MHz)
+     - +50 mV on VD (MHz)
+     - Ratio
+     - Run
+   * - tt
+     - 4
+     - -0.917
+     - -0.192
+     - 19.217
+     - 0.0477
+     - ``samples_new``
+   * - slow
+     - 5
+     - -1.143
+     - -0.205
+     - 22.422
+     - 0.0510
+     - ``corners_new``
+   * - fast
+     - 2
+     - -0.833
+     - -0.273
+     - 16.550
+     - 0.0503
+     - ``corners_new``
+
+Over 8 mismatch samples at tt the ratio was 0.0368 to 0.0809, highest on
+sample 2, where the +50 mV shift reached -1.58 MHz (run
+``build/run-oscc/samples_new``).
+
+The earlier testbench stepped the common level inside one transient and
+gave 0.0203 at tt (run ``build/run-oscc/base_tt``). It read the shifts
+16 ns after each step, before vbp had recovered, and so reported less than
+a quarter of the +50 mV shift.
+
+``make vcocm-settle`` runs the testbench at tt as written and with every
+settling time doubled, and fails if the ratio moves by 0.005 or more. It
+was run with the bias replicas at a varactor finger's width, before they
+were narrowed. The ratio was 0.0470 as written and 0.0446 doubled, a change
+of 0.0024 (runs ``build/run-oscc/settle4/settle1`` and ``settle2``). The
+common shifts moved by 0.041 and 0.051 MHz and the differential shift by
+0.082 MHz. With that bias the ratio was 0.0452 at slow and 0.0638 at fast
+(run ``build/run-oscc/corners``).
 
 A second design, whose single varactor pair sees exactly -VD between gate
 and body, met the common-mode ratio at every corner (0.0088 at tt, 0.0039
@@ -111,26 +171,111 @@ third that was tried.
 5. Crossings
 ============
 
-``make crossings-osc`` runs the three testbenches outside CI at the
-crossings: slow devices with cold and fast devices with hot at 1.14 V, and
-each device corner with the opposite corner of the passives. The crossings
-were run on the second design only, and are to be run again on the present
-one.
+``make crossings-osc`` runs ``vco``, ``vcocm`` and ``vcostart`` outside CI
+through ``bench/crossings.sh``, which writes a configuration with the four
+crossings below on top of the project's own and judges every row there.
+The passives keep the corner of the devices in the first two and take the
+opposite corner in the last two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - VDD (V)
+     - Temperature (°C)
+     - Resistors, capacitors, HBT
+   * - ``ss_cold``
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - ``ff_hot``
+     - ff
+     - 1.14
+     - 105
+     - bcs
+   * - ``ss_bcs``
+     - ss
+     - 1.14
+     - 105
+     - bcs
+   * - ``ff_wcs``
+     - ff
+     - 1.26
+     - -40
+     - wcs
+
+The ``vcocm`` and ``vcostart`` figures at the crossings are listed below,
+from the schematic with the bias replicas at a varactor finger's width
+(run ``build/run-oscc/crossings/vcostart-vcocm``). Every row met its limit. The start-up row carries its own temperature of -40 °C,
+so ``vcostart`` ran at -40 °C at every crossing and its figures at
+``ff_hot`` and ``ss_bcs`` are not those of 105 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - +50 mV common (MHz)
+     - -50 mV common (MHz)
+     - +50 mV on VD (MHz)
+     - Ratio
+     - Start-up margin
+   * - ``ss_cold``
+     - 5
+     - +0.121
+     - -0.738
+     - 21.712
+     - 0.0340
+     - 2.629
+   * - ``ff_hot``
+     - 4
+     - -1.812
+     - +0.185
+     - 20.640
+     - 0.0878
+     - 6.293
+   * - ``ss_bcs``
+     - 7
+     - -1.048
+     - -0.342
+     - 21.870
+     - 0.0479
+     - 2.629
+   * - ``ff_wcs``
+     - 1
+     - -1.215
+     - -0.236
+     - 16.420
+     - 0.0740
+     - 8.714
+
+The ratio is largest with fast devices hot, 0.0878 against the
+specification's 0.1, where the +50 mV shift reaches -1.81 MHz.
+
+The ``vco`` testbench has not been run at the crossings of the present
+design.
 
 6. Run time
 ===========
 
 The CPU time of each testbench in a CI run is given in the datasheet's
 run-time table. On the second design one run took 226 to 281 s (``vco``),
-135 to 172 s (``vcocm``) and 77 to 81 s (``vcostart``).
+135 to 172 s (``vcocm``) and 77 to 81 s (``vcostart``). On the present
+design the earlier ``vcocm`` took 218 s at tt, and the four-run ``vcocm``
+took 284 s a run on average over the nominal run and 8 samples at tt, with
+two runs at a time.
 
 7. Known limits
 ===============
 
-The common-mode ratio of the present design is above 0.1 at the fast
-corner, because the two pairs work on the curved side of their C-V curves
-and face the tank with opposite terminals. Kvco varies over codes and VD by
-a ratio of about 1.6 at tt. The design failure notes
-``lc_vco-common-mode-fast`` and ``lc_vco-kvco-flatness`` record the
-attempts. The tuning figure ``doc/img/tuning.png`` was made from an
-earlier run of the present design and has not been generated again.
+Both common steps lower the frequency at tt and slow, because the two pairs
+work on the curved side of their C-V curves and face the tank with opposite
+terminals. vbp is not buffered and recovers
+from a step of VCN over about 100 ns, which is why the common-mode ratio is
+measured from separate runs. Kvco varies over codes and VD by a ratio of
+about 1.6 at tt. The design failure notes ``lc_vco-common-mode-fast``,
+``lc_vco-kvco-flatness`` and ``lc_vco-vbp-recovery`` record the attempts.
+The tuning figure ``doc/img/tuning.png`` was made from an earlier run of the
+present design and has not been generated again.

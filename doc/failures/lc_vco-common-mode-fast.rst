@@ -83,3 +83,14 @@ arrangement is the base for the next try, which must keep its gain across
 the window,
 for example with the control lines below VDD/2 so that a follower can give
 the pair its offset.
+
+Figures of the present design with the four-run testbench
+---------------------------------------------------------
+
+The common-mode figures above were read 16 ns after a step of the control
+lines, before vbp had recovered (design failure note
+``lc_vco-vbp-recovery``). With every operating point in a run of its own,
+the present design gives 0.0470 at tt, 0.0452 at slow and 0.0638 at fast
+(runs ``build/run-oscc/settle4/settle1`` and ``build/run-oscc/corners``,
+schematic). The +50 mV shift is -0.90 to -1.10 MHz at the three corners and
+sets the ratio.
