@@ -257,6 +257,8 @@ table gives the nine cases found and the run that now covers each.
      - The ``vcocm`` base point drifts as much as the common shifts it
        corrects.
      - Common-mode row not measured as claimed
-     - Settle the oscillator, print the base drift, and check the ratio
-       with every settling time doubled.
-     - ``vcocm`` prints ``base_drift_mhz``; ``make cm-settle``
+     - Take every shift between separate runs at the same time after
+       start-up, print the base drift, and check the ratio with every
+       settling time doubled.
+     - ``vcocm`` prints ``base_drift_mhz`` and the settling of each shift;
+       ``make vcocm-settle`` moved the ratio by 0.0024 (oscillator section)

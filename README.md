@@ -145,10 +145,10 @@ sections, and are not part of CI.
 | `make spur-budget` | Spur budget by mechanism in both modes |
 | `make spur-duty` | Reference duty at 49%, 49.8%, 50.2% and 51% |
 | `make spur-compare` | Spur bench against the tight full run at the nominal tt sample |
-| `make cm-settle` | Common-mode ratio with every settling time doubled |
+| `make vcocm-settle` | Common-mode ratio with every settling time doubled |
 | `make model-params` | Regenerates `tests/cases/model_tt.params` from the model bench at tt |
-| `make crossings-osc`, `make crossings-div`, `make crossings-pump` | Shortest benches at the crossings of the specification's ranges |
-| `make plots` | Remakes the plots in `doc/img/` from the last runs |
+| `make crossings` (or `crossings-osc`, `crossings-div`, `crossings-pump`) | Shortest benches at the four crossings of process, supply, temperature and passives |
+| `make plots` | Remakes the plots in `doc/img/`; `PLOTS_RUNS='--vco DIR --loop DIR'` names the runs |
 
 ## Repository
 
