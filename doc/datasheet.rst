@@ -210,7 +210,50 @@ minutes, over the 60 minutes
 that the plan allows (DR-25). The ``vcocm`` start was lengthened from 16 to
 48 ns after this run, which adds about a third to its runs.
 
-4. Open items
+4. Crossing runs
+================
+
+Each block's shortest testbench was run once outside CI at four crossings
+of the specification's ranges (``make crossings``, ``bench/crossings.sh``):
+ss at 1.14 V and -40 °C with wcs passives, ff at 1.14 V and 105 °C with bcs
+passives, ss at 1.14 V and 105 °C with bcs passives, and ff at 1.26 V and
+-40 °C with wcs passives. The worst figure of each block over the four is
+listed below, from the schematic (runs under ``build/run-oscc/crossings``).
+Every row met its limit there. The oscillator and comparator runs were
+made before the bias replicas were narrowed (commit 274c838), the pump runs
+after it, and the ``vco`` bench was not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, testbench
+     - Worst figure over the crossings
+     - Limit
+   * - Oscillator, ``vcocm``
+     - Common-mode ratio 0.0878 (ff, 1.14 V, 105 °C)
+     - ≤ 0.1
+   * - Oscillator, ``vcostart`` (at -40 °C)
+     - Start-up margin 2.629 (ss)
+     - ≥ 2.5
+   * - Dividers, ``div``
+     - Ratio 7.9991 to 8.0000, fmax at least 7.0 GHz
+     - 7.99 to 8.01, ≥ 6.8 GHz
+   * - Reference, mux and detectors, ``clk``
+     - PFD gain 49.83 to 50.41 ps, divider skew -0.05 ps, logic clock
+       99.981 MHz
+     - 45 to 55 ps, ±0.5 ps, 99.9 to 100.1 MHz
+   * - Drift comparators, ``cmp``
+     - Trip points ±0.3698 V (ff, 1.26 V, -40 °C)
+     - 0.32 to 0.38 V
+   * - Pumps, ``cp``
+     - Common-mode error 14.13 mV, current shift 1.26 %
+     - ≤ 20 mV, ≤ 2 %
+
+The divider runs were made with a configuration that held the limits file
+alone, so sign-off did not judge the project's own divider rows there, and
+the figures above were compared with the limits by reading them.
+
+5. Open items
 =============
 
 The open rows, cells and faults are listed with their reasons in

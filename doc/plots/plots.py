@@ -65,9 +65,17 @@ def lock(run, out, meas):
     import subprocess
 
     table = read_table(run / "settle.dat")
+    events = {}
+    for line in (run / "command.log").read_text().split("\n"):
+        match = re.match(r"^settle_(close|switch)_ns = (\S+)$", line)
+        if match:
+            events[match.group(1)] = float(match.group(2)) * 1e-9
+    if set(events) != {"close", "switch"}:
+        sys.exit(f"error: {run}: no closure or mode change in command.log")
+    cycles = int((table["time"][-1] - events["close"]) / 5e-9) - 2
     result = subprocess.run(
         [meas, "lock", str(run / "settle.dat"), "--ref", "v(xloop.r1)", "--fb", "v(xloop.d1)",
-         "--level", "0.6", "--from", "7.5e-9", "--cycles", "41"],
+         "--level", "0.6", "--from", str(events["close"]), "--cycles", str(cycles)],
         capture_output=True, text=True, check=True)
     edges = [line.split() for line in result.stdout.split("\n") if line and "=" not in line]
     times = np.array([float(edge[0]) for edge in edges])
@@ -82,7 +90,9 @@ def lock(run, out, meas):
     bottom.set_ylabel("VD at oscillator (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Lock transient, settling run, {run.name}")
+    for axis in (top, bottom):
+        axis.axvline(events["switch"] * 1e9, color="0.5", linestyle="--", linewidth=0.8)
+    top.set_title(f"Lock transient, settling run, {run.name}, mode change dashed")
     figure.tight_layout()
     figure.savefig(out)
 

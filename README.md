@@ -110,9 +110,12 @@ from simulated sensitivities and device noise. A row listed in
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
 | pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 1.0 | 6.8 | `signoff run signoff/cp_dual.toml`, `pump`, schematic | met on the schematic, pending until drawn |
 
-The plots in `doc/img/` are older: `tuning.png` and `lock.png` were made by
-`doc/plots/plots.py` (`make plots`) from runs of commit 98f9e01 and have not
-been generated again, because matplotlib is not installed on this machine.
+The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
+`tuning.png` comes from the `vco` bench at tt and `noise.png` from
+`pll_model noise` on the tt parameter case, both of commit 7c70def.
+`lock.png` is the settling run of the `loop` bench at tt under the
+controller, from `signoff sim` of commit 6afc759 (run
+`build/run-coord/loop_tt`).
 
 ## Use
 
