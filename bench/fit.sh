@@ -16,9 +16,8 @@ NOISE_SWEEP="dec 4 1e4 1e8"
 
 # oscillator schedule, ns; MODEL_SETTLE_SCALE stretches every settling time
 SETTLE_SCALE=${MODEL_SETTLE_SCALE:-1}
-OSC_START=10
+OSC_START=34
 OSC_CODE_SETTLE=3
-OSC_VD_SETTLE=2.5
 OSC_WINDOW=0.5
 
 # oscillator temperatures: both ends and the corner's own
@@ -89,53 +88,53 @@ simulate() {   # name temp
 temp_tag() { echo "t$1"; }
 
 # ----------------------------------------------------------------------------
-# Oscillator: eight codes and five control points in one transient
+# Oscillator: eight codes at each of five control points
 # ----------------------------------------------------------------------------
-# The control points snake, so that each code change happens at a fixed VD
-# and every VD step is 0.175 V. The 2 kOhm control pole settles a step to
-# about 0.5 MHz in 2.5 ns, but the varactor bias nodes (5 kOhm, about 10 ns)
-# leave a slower tail of 1 to 3 MHz. Settling every point to 0.1 MHz would
-# take about 50 ns a point, well past the run time of the bench, so the
-# settling is checked with make model-settle instead.
+# Each control point is its own run from its own operating point, and the
+# codes step up at a fixed VD. A step of VCN in one run kicks vbp through
+# the B varactors, which recovers over about 100 ns, and a snaking schedule
+# read Kvco 10 to 19% low near VD = -0.35 V at tt. Every run has the same
+# start-up, so the drift of vbn (about 16 ns) cancels in Kvco and leaves
+# about 1 MHz on the first code. make model-settle bounds the rest.
 fit_osc() {   # temp
-  local temp=$1 tag name=osc_$(temp_tag "$1")
+  local temp=$1 tag name=osc_$(temp_tag "$1") index run
   tag=$(temp_tag "$temp")
-  awk -v vdd="$VDD" -v start="$OSC_START" -v code_settle="$OSC_CODE_SETTLE" \
-      -v vd_settle="$OSC_VD_SETTLE" -v window="$OSC_WINDOW" -v scale="$SETTLE_SCALE" \
-      -v points="${VD_POINTS[*]}" 'BEGIN {
-    split(points, vd, " ")
-    t = 0
-    for (s = 0; s < 40; s++) {
-      code = int(s / 5)
-      index_vd = (code % 2 == 0) ? s % 5 + 1 : 5 - s % 5
-      if (s == 0) settle = start
-      else if (s % 5 == 0) settle = code_settle * scale
-      else settle = vd_settle * scale
-      level["vcp"] = vdd / 2 + vd[index_vd] / 2
-      level["vcn"] = vdd / 2 - vd[index_vd] / 2
-      for (bit = 0; bit < 3; bit++) level["b" bit] = vdd * (int(code / 2 ^ bit) % 2)
-      for (name in level) {
-        if (s == 0) pwl[name] = sprintf("0 %g", level[name])
-        else if (level[name] != last[name])
-          pwl[name] = pwl[name] sprintf(" %.4fn %g %.4fn %g", t, last[name], t + 0.05, level[name])
-        last[name] = level[name]
+  : > "$name.plan"
+  for index in 0 1 2 3 4; do
+    run=${name}_v$index
+    awk -v vdd="$VDD" -v start="$OSC_START" -v code_settle="$OSC_CODE_SETTLE" \
+        -v window="$OSC_WINDOW" -v scale="$SETTLE_SCALE" -v vd="${VD_POINTS[index]}" \
+        -v index_vd="$index" -v run="$run" 'BEGIN {
+      t = 0
+      for (code = 0; code < 8; code++) {
+        settle = (code == 0) ? start * scale : code_settle * scale
+        for (bit = 0; bit < 3; bit++) {
+          level = vdd * (int(code / 2 ^ bit) % 2)
+          if (code == 0) pwl[bit] = sprintf("0 %g", level)
+          else if (level != last[bit])
+            pwl[bit] = pwl[bit] sprintf(" %.4fn %g %.4fn %g", t, last[bit], t + 0.05, level)
+          last[bit] = level
+        }
+        t += settle + window
+        printf "window %s %d %d %.4fe-9 %.4fe-9\n", run, code, index_vd, t - window, t
       }
-      t += settle + window
-      printf "window %d %d %.4fe-9 %.4fe-9\n", code, index_vd - 1, t - window, t
-    }
-    for (name in pwl) printf "source v%s %s 0 pwl(%s %.4fn %g)\n", name, name, pwl[name], t + 0.1, last[name]
-    printf "stop %.4fn\n", t + 0.05
-  }' > "$name.plan"
+      for (bit = 0; bit < 3; bit++) printf "source vb%d b%d 0 pwl(%s %.4fn %g)\n", bit, bit, pwl[bit], t + 0.1, last[bit]
+      printf "source vvcp vcp 0 %g\n", vdd / 2 + vd / 2
+      printf "source vvcn vcn 0 %g\n", vdd / 2 - vd / 2
+      printf "stop %.4fn\n", t + 0.05
+    }' > "$run.plan"
 
-  mapfile -t sources < <(sed -n 's/^source //p' "$name.plan")
-  deck "$name" "$temp" model_osc.sp ".param tstop=$(sed -n 's/^stop //p' "$name.plan")" "${sources[@]}"
-  simulate "$name" "$temp"
-  mv osc.dat "$name.dat"
+    mapfile -t sources < <(sed -n 's/^source //p' "$run.plan")
+    deck "$run" "$temp" model_osc.sp ".param tstop=$(sed -n 's/^stop //p' "$run.plan")" "${sources[@]}"
+    simulate "$run" "$temp"
+    mv osc.dat "$run.dat"
+    grep '^window' "$run.plan" >> "$name.plan"
+  done
 
   declare -A freq
   local code index from to f
-  while read -r _ code index from to; do
-    f=$("$MEAS" freq "$name.dat" "v(tp)-v(tn)" 0 --from "$from" --to "$to")
+  while read -r _ run code index from to; do
+    f=$("$MEAS" freq "$run.dat" "v(tp)-v(tn)" 0 --from "$from" --to "$to")
     need "$f" "oscillator code $code point $index at $temp C"
     freq[$code,$index]=$f
   done < <(grep '^window' "$name.plan")

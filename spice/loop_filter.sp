@@ -8,8 +8,8 @@
 * Zero and integrating capacitor
 * ----------------------------------------------------------------------------
 * Rz halves
-XRzp   vcp   zp    vss  rppd w=1u l=37u b=0        ; 9.6 kOhm, half of Rz, centres the bandwidth window
-XRzn   vcn   zn    vss  rppd w=1u l=37u b=0
+XRzp   vcp   zp    vss  rppd w=1u l=31.7u b=0      ; 8.2 kOhm, half of Rz, centres the bandwidth window
+XRzn   vcn   zn    vss  rppd w=1u l=31.7u b=0
 
 * C1 as anti-parallel halves, so each line carries one bottom plate
 XC1a   zp    zn    cap_cmim w=77.4u l=77.4u       ; 9 pF, half of C1

@@ -60,4 +60,28 @@ The model on the parameter files of that run showed that trimming Rz by
 4.5% centres the window over the corners (fast 2.93 to 4.95 MHz, tt 3.02 to
 4.74 MHz) and raises the least margin slightly, because the crossover moves
 away from the extra poles. Both Rz halves went from 38.7 to 37 µm. The
-figures of the ``model`` bench on this design are listed in the datasheet.
+model bench then gave 3.04 to 4.72 MHz at tt, 3.25 to 4.74 MHz at slow and
+2.97 to 4.96 MHz at fast, with 60.3 degrees or more (commit 274c838, runs
+``build/run-model/v3``).
+
+Fourth attempt: the oscillator fit read Kvco low
+------------------------------------------------
+
+Those figures rested on a fit that read Kvco low. The oscillator fit
+stepped VD every 2.5 ns inside one transient, and each VCN step kicks vbp
+through the B varactors, which recovers over about 100 ns (see the lc_vco
+vbp recovery note). At tt and code 4 the fit gave 349 MHz/V between
+-0.35 and -0.175 V, where a ``vco`` run with 60 ns of settling after each
+VD step gave 430 MHz/V. The fit now makes one run for each control point
+from its own operating point, and gives 428 MHz/V there (run
+``build/run-model/v4/tt``).
+
+With the settled Kvco the model bench gave 3.54 to 5.45 MHz at tt, 3.66 to
+5.57 MHz at slow and 3.43 to 5.77 MHz at fast, with at least 58.2 degrees
+(runs ``build/run-model/v4``, ``v4_slow`` and ``v4_fast``). The ratio of
+5.77 to 3.43 still fits the window, so only the centre moved. Scaling Rz
+by 0.857 in those parameter files gave 3.03 to 4.60 MHz at tt, 3.11 to
+4.73 MHz at slow and 2.99 to 4.87 MHz at fast, with at least 60.4 degrees,
+and every drift ramp held. Both Rz halves went from 37 to 31.7 µm. The
+figures of the ``model`` bench on this design are those of the CI run
+listed in the datasheet.
