@@ -257,8 +257,11 @@ the figures above were compared with the limits by reading them.
 =============
 
 The open rows, cells and faults are listed with their reasons in
-``signoff/pending``, which CI prints. In short: the closed-loop bandwidth
-and phase margin, the drift ramps at fast, lock on transistors, the spur
-bench at slow and the mode gain, the base drift of the common-mode bench,
-the OpenROAD flow of the logic, the drawn charge pump with its fault, and
-the controller in the transistor loop decks.
+``signoff/pending``, which CI prints. In short: lock on transistors, the
+mode gain of the differential mode, the OpenROAD flow of the logic, the
+drawn charge pump with its fault and its extracted row, the release of the
+detectors' reset in the ten-cycle transistor run, which still comes from a
+source, and the slow recovery of vbp, which the ``vco`` bench still reads.
+The mode gain has three recorded attempts and an estimate of its reach in
+the spur mode gain note, which finds no route to 10 dB with a pump no
+worse than the present one.

@@ -10,8 +10,7 @@ Loop and closed loop
 ==============
 
 The loop is type II with a floating differential filter and two extra
-poles. It was sized from the measured block gains at the typical corner,
-not from the plan's starting values. The measured gains are listed below.
+poles. The values at the typical corner are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -19,15 +18,18 @@ not from the plan's starting values. The measured gains are listed below.
    * - Quantity
      - Value at tt
      - Source
-   * - Kvco on VD, band code 3, VD = 0
-     - 362.5 MHz/V
-     - ``loop`` bench oscillator fit, schematic
+   * - Kvco on VD, band code 4, VD = 0
+     - 390 MHz/V (428 MHz/V at -0.35 V)
+     - ``model`` bench oscillator fit, schematic, run ``build/run-model/v4/tt``
    * - Icp, each pump
-     - 78.5 µA
+     - 73.3 µA (14 unit fingers, 70 µA nominal)
      - ``cp`` bench, schematic
-   * - Rz, C1, Ccm, C2
-     - 20 kΩ, 18 pF, 1 pF a line, 0.226 pF
-     - ``loop_filter`` and its ``.ac`` check
+   * - Rz, C1, Ccm
+     - 16.4 kΩ, 18 pF, 1 pF a line
+     - ``loop_filter``
+   * - Extra poles
+     - 7.5 kΩ with 20 fF, then 6.75 kΩ into the varactor input
+     - ``loop_filter``
    * - N
      - 32
      - divider chain
@@ -36,17 +38,14 @@ With these, the crossover of the open-loop gain is
 
 .. math::
 
-   f_c \approx \frac{I_{cp} R_z K_{vco}}{2 \pi N} = 2.83\ \mathrm{MHz}
+   f_c \approx \frac{I_{cp} R_z K_{vco}}{2 \pi N} = 2.3\ \mathrm{MHz}
 
-The zero lies at 1/(2π Rz C1) = 0.44 MHz and the first pole near 36 MHz, so
-the closed-loop -3 dB bandwidth is about 1.3 fc, or 3.7 MHz, inside the
-2.8 to 5.2 MHz window of the specification. The plan's filter values were
-therefore kept. The margin and the bandwidth over the corners and the
-operating points are figures of the phase-domain model.
-
-The varactors have changed since this sizing. The oscillator table of the
-``loop`` bench at tt (schematic, section 3) now gives 356.9 MHz/V at band
-code 4 and VD = 0, with f0 10 MHz below 6.4 GHz (6.3903 GHz).
+The zero lies at 1/(2π Rz C1) = 0.54 MHz. The bandwidth and the margin over
+the corners, the codes that the band search can choose, VD from -0.35 to
++0.35 V and both modes are figures of the phase-domain model, and the
+window was centred on them (see the loop bandwidth note). The pump current,
+the extra-pole resistors and Rz were changed from the first sizing for
+that reason.
 
 
 2. Closed-loop runs
