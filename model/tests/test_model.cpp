@@ -531,21 +531,18 @@ void test_step_scope(const std::string &text, const Params &p) {
         "step scope keeps the oscillator table");
   CHECK(rejects(own, "vco_temps"), "full scope still asks for both ends");
 
-  bool wrong_temperature = false;
-  try {
-    parse_params(replace_line(own, "temp", "temp = 105"), "hot", ParamScope::step);
-  } catch (const ParamError &error) {
-    wrong_temperature = std::string(error.what()).find("corner's temperature") != std::string::npos;
-  }
-  CHECK(wrong_temperature, "step scope fails without the corner's table");
-
-  bool missing_pump = false;
-  try {
-    parse_params(replace_line(own, "icp_dn2_t27", ""), "pump", ParamScope::step);
-  } catch (const ParamError &error) {
-    missing_pump = std::string(error.what()).find("missing key icp_dn2_t27") != std::string::npos;
-  }
-  CHECK(missing_pump, "step scope still fails on a missing pump key");
+  auto step_fails_with = [](const std::string &text, const char *name, const char *reason) {
+    try {
+      parse_params(text, name, ParamScope::step);
+    } catch (const ParamError &error) {
+      return std::string(error.what()).find(reason) != std::string::npos;
+    }
+    return false;
+  };
+  CHECK(step_fails_with(replace_line(own, "temp", "temp = 105"), "hot", "corner's temperature"),
+        "step scope fails without the corner's table");
+  CHECK(step_fails_with(replace_line(own, "icp_dn2_t27", ""), "pump", "missing key icp_dn2_t27"),
+        "step scope still fails on a missing pump key");
 
   if (!read)
     return;
