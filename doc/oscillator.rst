@@ -156,7 +156,9 @@ were narrowed. The ratio was 0.0470 as written and 0.0446 doubled, a change
 of 0.0024 (runs ``build/run-oscc/settle4/settle1`` and ``settle2``). The
 common shifts moved by 0.041 and 0.051 MHz and the differential shift by
 0.082 MHz. With that bias the ratio was 0.0452 at slow and 0.0638 at fast
-(run ``build/run-oscc/corners``).
+(run ``build/run-oscc/corners``). On the narrowed replicas (commit 8fd6b6d)
+the ratio was 0.0477 as written and 0.0451 doubled, a change of 0.0026 (run
+``build/run-coord/osc``).
 
 A second design, whose single varactor pair sees exactly -VD between gate
 and body, met the common-mode ratio at every corner (0.0088 at tt, 0.0039
