@@ -86,7 +86,7 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit d97c6c9, are listed below.
+the clean-clone ``.ci/run`` of commit 2f12e8b, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -95,31 +95,31 @@ the clean-clone ``.ci/run`` of commit d97c6c9, are listed below.
      - Value at tt
      - Bench, source
    * - Band coverage, VD = ±0.35 V
-     - 6.002 to 6.958 GHz
+     - 6.001 to 6.958 GHz
      - ``vco``, schematic
    * - Least band overlap
      - 164% of a step
      - ``vco``, schematic
    * - Common-mode ratio
-     - 0.020 (after the longer start)
+     - 0.048 (0.037 to 0.081 over 8 samples)
      - ``vcocm``, schematic
    * - Pump current, each pump
-     - 78 to 81 µA
-     - ``model`` fits, schematic
+     - 73 to 77 µA (70 µA nominal)
+     - ``cp`` and ``model`` fits, schematic
    * - Closed-loop bandwidth
-     - 3.62 to 5.37 MHz over codes, VD and modes
+     - 3.04 to 4.60 MHz over codes, VD and modes
      - ``model``, model
    * - Phase margin, least
-     - 53.1°
+     - 61.5°
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz
-     - 1.08 ps (estimate from simulated sensitivities and device noise)
+     - 1.06 ps (estimate from simulated sensitivities and device noise)
      - ``model``, model
    * - Worst differential reference spur, 8 samples
-     - -85.8 dBc
+     - -80.6 dBc
      - ``spur``, schematic
    * - Supply power in lock
-     - 16.0 mW
+     - 16.1 mW
      - ``loop``, transistor run
 
 A reference duty error is a common skew, which the differential mode
@@ -131,84 +131,58 @@ than 1% to keep any advantage.
 3. Bench run time
 =================
 
-Each bench's run time for one run is listed below, from the clean-clone
-``.ci/run`` of commit d97c6c9 on an 8-core machine. Every run is one
-single-threaded ngspice or model process, so its time is close to its CPU
-time, but the machine carried nine to ten such processes on eight cores,
-so the figures read about 10% high.
+The run time of the benches whose CPU is printed by the bench itself is
+listed below, from the clean-clone ``.ci/run`` of commit 2f12e8b on an
+8-core machine. Every run is one single-threaded ngspice or model process.
+The other benches were not timed a run in that CI run. Their figures come
+from the single-bench runs made while working and are marked so.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - Time a run (s)
-     - Total (min)
+     - CPU a run (s)
+     - Source
    * - ``loop``
      - 3 corners
-     - 2236 to 2447
-     - 117
-   * - ``spur``
-     - 8 samples at 3 corners
-     - 75 to 350
-     - 102
-   * - ``vcocm``
-     - 3 corners and 8 samples at tt
-     - 175 to 236
-     - 37
+     - 2438 to 2590
+     - CI run
    * - ``model``
      - 3 corners, and 3 more for a fault
-     - 654 to 877
-     - 37, and 37 for the fault
+     - 979 to 1398 (fits only)
+     - CI run
+   * - ``spur``
+     - 8 samples at 3 corners
+     - 270 to 350, up to 500 with a fourth pump deck
+     - single runs
+   * - ``vcocm``
+     - 3 corners and 8 samples at tt
+     - about 284
+     - single runs
    * - ``vco``
      - 3 corners
      - 300 to 361
-     - 17
-   * - ``clk``
-     - 3 corners
-     - 301 to 335
-     - 16
-   * - ``div``
-     - 3 corners
-     - 192 to 261
-     - 11
-   * - ``cp``
-     - 3 corners, and 3 more for a fault
-     - 146 to 154
-     - 8, and 8 for the fault
-   * - ``behav``
-     - once
-     - 176
-     - 3
-   * - ``cmp``
-     - 3 corners
-     - 53 to 66
-     - 3
-   * - ``vcostart``
-     - slow at -40 °C
-     - 93
-     - 2
-   * - ``logic``
-     - once, and once more for a fault
-     - 24
-     - 1
+     - earlier CI run
+   * - ``clk``, ``div``, ``cp``, ``cmp``, ``behav``, ``vcostart``, ``logic``
+     - 3 corners, or once
+     - 24 to 335
+     - earlier CI run
    * - spur known-answer case
      - once, beside sign-off
      - about 1250
-     - 21
+     - earlier CI run
 
-The slow spur runs stopped early at their current probe, so a whole spur run
-takes about 260 s. The ``loop`` bench's time is made of the oscillator fit
-(about 130 s), the settling run (330 s), the probe of the whole transistor
-deck (250 s), the ten-cycle transistor run (900 s) and the block fits for
-the model comparison (about 650 s). The specification's rows are judged
-in the order of the limits file, so the ``loop`` runs started about 20
-minutes after sign-off and set the wall time. The sign-off of the rows took
-60 minutes, the three faults 19 more (most of it the ``model`` bench of
-``rz_half_length`` at three corners), and the whole ``.ci/run`` took 81
-minutes, over the 60 minutes
-that the plan allows (DR-25). The ``vcocm`` start was lengthened from 16 to
-48 ns after this run, which adds about a third to its runs.
+The specification's rows are judged in the order of the limits file, so
+the ``loop`` runs started 25 minutes after sign-off and set the wall time.
+The sign-off of the rows took 4076 s (68 minutes). The three faults
+started after it, and the last of them, ``rz_half_length``, was still
+running the ``model`` bench at its third corner 102 minutes into the run,
+so the whole ``.ci/run`` took more than 102 minutes, well over the 60
+minutes that the plan allows (DR-25 stays open). The oscillator fit that
+reads the settled Kvco added about 90 s a temperature to the ``model`` and
+``loop`` benches, and the controller's lock detection added about 280 ns to
+the settling run.
 
 4. Crossing runs
 ================

@@ -56,3 +56,23 @@ The probe stays, and the measured run now starts again from rest at the
 corrected VD. At 6.4 GHz the divider's edges are those of the probe scaled
 by the frequency ratio, so the reference can be moved without a third pass.
 The results are given in the datasheet's loop section.
+
+5. Settling run under the controller
+------------------------------------
+
+The settling run now takes its control lines from the controller, which
+declares lock 320 ns after closure with the shortest lock window. In the
+clean-clone CI run of commit 2f12e8b the ten-cycle transistor run passed at
+tt (error +151.8 to +130.1 ps against a leftover drift of 2.8 ps) and at
+fast (+151.0 to +124.3 ps), and failed at slow (+160.8 to +167.8 ps). The
+settling run failed at every corner. By the time the controller moves to
+differential mode, the in-phase error has settled to a constant of +159 ps
+at tt, +182 ps at slow and +260 ps at fast, so the check that it still
+falls over the last 20 in-phase periods fails, and at fast the error is
+also over the 250 ps limit. An error that settles to a constant of this
+size at the first detector's inputs is not yet explained. It points to a
+net charge a period or to a delay between the detectors' inputs and the
+nodes where the error is read, and the next attempt must find which before
+the lock check is changed. The figure ``lock_offset_ps`` of the ``clk``
+bench (+13.8, +111.8 and -57.2 ps at tt, slow and fast) does not follow
+the same trend over the corners.

@@ -62,12 +62,9 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner. The figures come from one clean-clone `.ci/run` of commit d97c6c9
-on an 8-core machine (run *CI*), except the common-mode rows, which come
-from `signoff sim` runs of the `vcocm` bench after its start was lengthened
-to 48 ns (runs *cm*, `build/run-coord/cm_tt4`, `cm_slow4`, `cm_fast4` and
-`cm_mc4`). Every figure is from the schematic (hand-written transistor
-netlists with estimated wire loads), and the *model* rows are the
+corner, from one clean-clone `.ci/run` of commit 2f12e8b on an 8-core
+machine (run *CI*). Every figure is from the schematic (hand-written
+transistor netlists with estimated wire loads), and the *model* rows are the
 phase-domain model run on parameters fitted from the schematic at that
 corner. No figure comes from an extracted layout yet. Jitter is an estimate
 from simulated sensitivities and device noise. A row listed in
@@ -75,40 +72,40 @@ from simulated sensitivities and device noise. A row listed in
 
 | Row | Limit | tt | slow | fast | Run, source | Status |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 6.24 GHz | 6.002 | 6.056 | 5.881 | CI, `vco`, schematic | met |
-| band_high | ≥ 6.56 GHz | 6.958 | 7.169 | 6.666 | CI, `vco`, schematic | met |
-| band_overlap | ≥ 30 % | 164 | 164 | 171 | CI, `vco`, schematic | met |
-| cm_ratio | ≤ 0.1 | 0.020 | 0.028 | 0.026 | cm, `vcocm`, schematic | met, base drift open |
-| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.017 to 0.029 | | | cm, `vcocm`, schematic | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -85.8 worst | not measured (bench stops) | -84.3 worst | CI, `spur`, schematic | met at tt and fast, pending at slow |
-| spur_gain | ≥ 10 dB, 8 samples | -1.3 worst | not measured | -4.6 worst | CI, `spur`, schematic | unmet, pending |
+| band_low | ≤ 6.24 GHz | 6.001 | 6.036 | 5.895 | CI, `vco`, schematic | met |
+| band_high | ≥ 6.56 GHz | 6.958 | 7.150 | 6.680 | CI, `vco`, schematic | met |
+| band_overlap | ≥ 30 % | 164 | 171 | 167 | CI, `vco`, schematic | met |
+| cm_ratio | ≤ 0.1 | 0.048 | 0.051 | 0.050 | CI, `vcocm`, schematic | met |
+| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.037 to 0.081 | | | CI, `vcocm`, schematic | met |
+| ref_spur | ≤ -42 dBc, 8 samples | -80.6 worst | -78.1 worst | -79.2 worst | CI, `spur`, schematic | met |
+| spur_gain | ≥ 10 dB, 8 samples | -5.5 worst | -4.1 worst | -6.2 worst | CI, `spur`, schematic | unmet, pending |
 | spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
-| jitter | ≤ 1.5 ps | 1.08 | 1.26 | 0.83 | CI, `model`, model (estimate) | met |
-| jitter_stretch | ≤ 1.2 ps | 1.08 | 1.26 | 0.83 | CI, `model`, model (estimate) | stretch, unmet at slow |
-| bandwidth_low | ≥ 2.8 MHz | 3.62 | 3.82 | 3.68 | CI, `model`, model | met |
-| bandwidth_high | ≤ 5.2 MHz | 5.37 | 5.23 | 5.31 | CI, `model`, model | unmet, pending |
-| phase_margin | ≥ 55° | 53.1 | 51.4 | 54.9 | CI, `model`, model | unmet, pending |
-| drift_hold | 1 | 1 | 1 | 0 | CI, `model`, model | unmet at fast, pending |
+| jitter | ≤ 1.5 ps | 1.06 | 1.15 | 0.81 | CI, `model`, model (estimate) | met |
+| jitter_stretch | ≤ 1.2 ps | 1.06 | 1.15 | 0.81 | CI, `model`, model (estimate) | stretch, met |
+| bandwidth_low | ≥ 2.8 MHz | 3.04 | 3.11 | 2.99 | CI, `model`, model | met |
+| bandwidth_high | ≤ 5.2 MHz | 4.60 | 4.74 | 4.87 | CI, `model`, model | met |
+| phase_margin | ≥ 55° | 61.5 | 60.4 | 61.3 | CI, `model`, model | met |
+| drift_hold | 1 | 1 | 1 | 1 | CI, `model`, model | met |
 | lock_typical | 1 | 0 | | | CI, `loop`, settling run and transistor run | unmet, pending |
-| lock | 1 | 0 | 0 | 0 (settling run 331 ps) | CI, `loop`, settling run and transistor run | unmet, pending |
-| power | ≤ 36 mW | 16.0 | | | CI, `loop`, transistor run | met |
-| model_agreement | ≤ 20 % | 14.8 | 10.1 | 16.4 | CI, `loop`, model against the settling run | met |
+| lock | 1 | 0 | 0 | 0 | CI, `loop`, settling run and transistor run | unmet, pending |
+| power | ≤ 36 mW | 16.1 | | | CI, `loop`, transistor run | met |
+| model_agreement | ≤ 20 % | 6.0 | 8.7 | 7.6 | CI, `loop`, model against the settling run | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow | not built, pending |
 | startup_cold | ≥ 2.5 | | 2.63 (at -40 °C) | | CI, `vcostart`, schematic | met |
-| cp_cm_error | ≤ 20 mV | 3.8 | 1.0 | 6.8 | CI, `cp`, schematic | met |
-| cp_current_shift | ≤ 2 % | 0.47 | 1.60 | 0.36 | CI, `cp`, schematic | met |
+| cp_cm_error | ≤ 20 mV | 3.8 | 0.8 | 7.0 | CI, `cp`, schematic | met |
+| cp_current_shift | ≤ 2 % | 0.73 | 1.19 | 0.82 | CI, `cp`, schematic | met |
 | drift_trip_high | 0.32 to 0.38 V | 0.353 | 0.335 | 0.370 | CI, `cmp`, schematic | met |
-| drift_trip_low | -0.38 to -0.32 V | -0.353 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
-| div_ratio | 7.99 to 8.01 | 8.000 | 7.999 | 8.000 | CI, `div`, schematic | met |
+| drift_trip_low | -0.38 to -0.32 V | -0.352 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
+| div_ratio | 7.99 to 8.01 | 7.9995 | 7.9995 | 7.9996 | CI, `div`, schematic | met |
 | div_fmax | ≥ 6.8 GHz | 8.8 | 7.0 | 10.6 | CI, `div`, schematic | met |
 | pfd_gain | 45 to 55 ps | 50.2 | 50.0 | 50.3 | CI, `clk`, schematic | met |
 | div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | CI, `clk`, schematic | met |
-| logic_clock | 99.9 to 100.1 MHz | 100.0 | 100.0 | 100.0 | CI, `clk`, schematic | met |
+| logic_clock | 99.9 to 100.1 MHz | 99.99 | 99.99 | 100.00 | CI, `clk`, schematic | met |
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
-| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 1.0 | 6.8 | `signoff run signoff/cp_dual.toml`, `pump`, schematic | met on the schematic, pending until drawn |
+| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 0.8 | 7.0 | CI, the `cp` bench's same measurement; the drawn pump's own configuration had not finished when this table was written | met on the schematic, pending until drawn |
 
 The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
 `tuning.png` comes from the `vco` bench at tt and `noise.png` from
