@@ -176,10 +176,11 @@ from the single-bench runs made while working and are marked so.
 The specification's rows are judged in the order of the limits file, so
 the ``loop`` runs started 25 minutes after sign-off and set the wall time.
 The sign-off of the rows took 4076 s (68 minutes). The three faults
-started after it, and the last of them, ``rz_half_length``, was still
-running the ``model`` bench at its third corner 102 minutes into the run,
-so the whole ``.ci/run`` took more than 102 minutes, well over the 60
-minutes that the plan allows (DR-25 stays open). The oscillator fit that
+started after it. The ``model`` bench of ``rz_half_length`` ran past its
+25-minute time-out at tt, so that fault was not judged and the run ended in
+SIGNOFF FAIL after 107 minutes, well over the 60 minutes that the plan
+allows (DR-25 stays open). The bench's time-out was raised to 45 minutes
+after that run, which was not repeated. The oscillator fit that
 reads the settled Kvco added about 90 s a temperature to the ``model`` and
 ``loop`` benches, and the controller's lock detection added about 280 ns to
 the settling run.
