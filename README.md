@@ -63,7 +63,10 @@ feeds every block from one rppd-defined reference.
 
 The table lists every row of the configuration with its figure at each
 corner, from one clean-clone `.ci/run` of commit 2f12e8b on an 8-core
-machine (run *CI*). Every figure is from the schematic (hand-written
+machine (run *CI*). Every row below was judged in that run, which ended in
+`SIGNOFF FAIL` only because the `model` bench under the Rz fault ran past
+its 25-minute time-out; the time-out is now 45 minutes, and the run was not
+repeated. Every figure is from the schematic (hand-written
 transistor netlists with estimated wire loads), and the *model* rows are the
 phase-domain model run on parameters fitted from the schematic at that
 corner. No figure comes from an extracted layout yet. Jitter is an estimate
