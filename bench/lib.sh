@@ -49,3 +49,9 @@ header() {
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
 }
+
+# CPU seconds of the run and its finished children, for the run-time table
+cpu_report() {
+  awk -v tick="$(getconf CLK_TCK)" '{ printf "cpu_s = %.1f\n", ($14 + $15 + $16 + $17) / tick }' /proc/$$/stat
+}
+trap cpu_report EXIT
