@@ -16,7 +16,7 @@ NOISE_SWEEP="dec 4 1e4 1e8"
 
 # oscillator schedule, ns; MODEL_SETTLE_SCALE stretches every settling time
 SETTLE_SCALE=${MODEL_SETTLE_SCALE:-1}
-OSC_START=34
+OSC_START=6
 OSC_CODE_SETTLE=3
 OSC_WINDOW=0.5
 
@@ -93,9 +93,9 @@ temp_tag() { echo "t$1"; }
 # Each control point is its own run from its own operating point, and the
 # codes step up at a fixed VD. A step of VCN in one run kicks vbp through
 # the B varactors, which recovers over about 100 ns, and a snaking schedule
-# read Kvco 10 to 19% low near VD = -0.35 V at tt. Every run has the same
-# start-up, so the drift of vbn (about 16 ns) cancels in Kvco and leaves
-# about 1 MHz on the first code. make model-settle bounds the rest.
+# read Kvco 10 to 19% low near VD = -0.35 V at tt. Every run starts from the
+# settled varactor levels of vco_settle.sp, so code 0 is read 6 ns after
+# that start. make model-settle bounds what is left.
 fit_osc() {   # temp
   local temp=$1 tag name=osc_$(temp_tag "$1") index run
   tag=$(temp_tag "$temp")

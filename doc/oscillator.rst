@@ -83,16 +83,35 @@ through the three points of its code.
 predicted frequency is nearest 6.4 GHz, because 1/f² is linear in the code
 of a binary bank. At that code it makes four runs, each started from its
 own operating point: the base, +50 mV and -50 mV on both control lines, and
-+50 mV on VD. Each run times 16 cycles 34 ns after start-up, and every shift
-is taken against the base run at the same time, so the start-up drift
-cancels. The ratio is the larger common shift over the differential shift.
-The bench also prints how far each shift moved since the window 3 ns
-earlier (``cm_settle_p_mhz``, ``cm_settle_n_mhz``, ``dm_settle_mhz``) and the
-base run's own drift over that time (``base_drift_mhz``).
++50 mV on VD. Each run starts settled, as described below, and times 16
+cycles 5 ns after its start. Every shift is taken against the base run at
+the same time. The ratio is the larger common shift over the differential
+shift. The bench also prints how far each shift moved since the window
+3 ns earlier (``cm_settle_p_mhz``, ``cm_settle_n_mhz``, ``dm_settle_mhz``)
+and the base run's own drift over that time (``base_drift_mhz``).
 
 A common step inside one transient is not used, because vbp needs about
 100 ns to recover from a step of VCN. The design failure note
 ``lc_vco-vbp-recovery`` gives the step response.
+
+Every run of ``vcocm`` and of the model bench's oscillator fit starts from
+the deck ``vco_settle.sp``. Under the full swing the varactors move the
+mean level of their coupling nodes (ga1, ga2, sb1, sb2) by up to 12 mV from
+the operating point, and those nodes reach vbn and vbp only through
+5 kΩ. After a kick of the tank alone the frequency therefore drifts with
+vbn over about 16 ns and with vbp over about 100 ns, and at tt, code 4, it
+was still 1.5 MHz above its final value 34 ns after start-up. The deck
+finds the operating point and kicks the tank by 50 mV either side of its
+own level. Two trial starts of 2.2 ns then read the mean of each coupling
+node and of the varactor control nodes (sa, gb) over eight whole cycles and
+move that node's start level by its error. A third trial of 5.5 ns, read once sa and gb have
+settled, moves sb1, sb2 and vbp together by the error left on vbp, and ga1
+and ga2 by their own. The run itself starts from these levels, which the
+testbench sets with ``.ic`` by hierarchical node name. The circuit is not
+changed. The trials add 9.9 ns to each run.
+
+The figures of the settled start and of the earlier kicked start are
+compared in the design failure note ``lc_vco-vbp-recovery``.
 
 ``vcostart`` reads the core's small-signal conductance at code 7 and compares
 it with the coil's loss and with the whole tank loss from an AC run, then
@@ -104,8 +123,9 @@ records the start-up transient.
 The figures of the present design at the three corners are those of the
 project's results table, from the sign-off run named there, except for the
 common-mode ratio. The ratio below comes from the four-run ``vcocm``
-testbench on the schematic, with the varactor bias replicas at their zero
-temperature coefficient (runs under ``build/run-oscc``).
+testbench with the settled start, on the schematic, with the varactor bias
+replicas at their zero temperature coefficient (runs ``final_tt``,
+``final_slow`` and ``final_fast`` under ``build/run-osc2``).
 
 .. list-table::
    :header-rows: 1
@@ -120,29 +140,37 @@ temperature coefficient (runs under ``build/run-oscc``).
      - Run
    * - tt
      - 4
-     - -0.917
-     - -0.192
-     - 19.217
-     - 0.0477
-     - ``samples_new``
+     - -0.912
+     - +0.190
+     - 19.330
+     - 0.0472
+     - ``final_tt``
    * - slow
      - 5
-     - -1.143
-     - -0.205
-     - 22.422
-     - 0.0510
-     - ``corners_new``
+     - -0.871
+     - -0.028
+     - 22.342
+     - 0.0390
+     - ``final_slow``
    * - fast
      - 2
-     - -0.833
-     - -0.273
-     - 16.550
-     - 0.0503
-     - ``corners_new``
+     - -1.154
+     - +0.276
+     - 16.736
+     - 0.0689
+     - ``final_fast``
 
-Over 8 mismatch samples at tt the ratio was 0.0368 to 0.0809, highest on
-sample 2, where the +50 mV shift reached -1.58 MHz (run
-``build/run-oscc/samples_new``).
+With the kicked start and the window 34 ns after start-up the same
+testbench gave 0.0477 at tt, 0.0510 at slow and 0.0503 at fast (runs
+``samples_new`` and ``corners_new`` under ``build/run-oscc``). At fast,
+kicked-start runs read out to 105 ns moved toward the settled-start shifts,
+so the earlier ratio at fast was low. The design failure note
+``lc_vco-vbp-recovery`` gives those runs.
+
+Over 8 mismatch samples at tt, with the kicked start, the ratio was 0.0368
+to 0.0809, highest on sample 2, where the +50 mV shift reached -1.58 MHz
+(run ``build/run-oscc/samples_new``). The samples have not been run with
+the settled start.
 
 The earlier testbench stepped the common level inside one transient and
 gave 0.0203 at tt (run ``build/run-oscc/base_tt``). It read the shifts
@@ -159,6 +187,9 @@ common shifts moved by 0.041 and 0.051 MHz and the differential shift by
 (run ``build/run-oscc/corners``). On the narrowed replicas (commit 8fd6b6d)
 the ratio was 0.0477 as written and 0.0451 doubled, a change of 0.0026 (run
 ``build/run-coord/osc``).
+With the settled start the ratio at tt was 0.0472 as written and 0.0464
+doubled, a change of 0.0008 (runs ``build/run-osc2/final_tt`` and
+``final_tt_x2``).
 
 A second design, whose single varactor pair sees exactly -VD between gate
 and body, met the common-mode ratio at every corner (0.0088 at tt, 0.0039
@@ -210,7 +241,8 @@ opposite corner in the last two.
 
 The ``vcocm`` and ``vcostart`` figures at the crossings are listed below,
 from the schematic with the bias replicas at a varactor finger's width
-(run ``build/run-oscc/crossings/vcostart-vcocm``). Every row met its limit. The start-up row carries its own temperature of -40 °C,
+and the kicked start (run ``build/run-oscc/crossings/vcostart-vcocm``).
+Every row met its limit. The start-up row carries its own temperature of -40 °C,
 so ``vcostart`` ran at -40 °C at every crossing and its figures at
 ``ff_hot`` and ``ss_bcs`` are not those of 105 °C.
 
@@ -268,6 +300,13 @@ run-time table. On the second design one run took 226 to 281 s (``vco``),
 design the earlier ``vcocm`` took 218 s at tt, and the four-run ``vcocm``
 took 284 s a run on average over the nominal run and 8 samples at tt, with
 two runs at a time.
+
+With the settled start a ``vcocm`` run simulates 86 ns in place of 162 ns.
+At tt it took 158 s against 266 s for the kicked start run beside it on the
+same machine (runs ``final_tt`` and ``base_tt2`` under ``build/run-osc2``),
+and 149 s at slow and 196 s at fast. The oscillator fit of the model bench
+simulates 41 ns a run in place of 59 ns, and the fit alone at tt took 750 s
+against 1011 s (runs ``fit_final`` and ``fit_base``).
 
 7. Known limits
 ===============

@@ -6,13 +6,15 @@
 vdd  vdd 0 {vdd}
 xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_fixture
 
+.include vco_ic.sp
+
 * Fixed steps of 50 a cycle. A tighter reltol only adds steps between the
 * step limits, at twice the run time.
-.ic v(tp)={vdd/2+0.05} v(tn)={vdd/2-0.05}
 .options method=trap reltol=1e-3
-.tran 3.125p {tstop} 0 3.125p
+.csparam tstop = {tstop}
 .control
-run
+source vco_settle.sp
+tran 3.125p $&tstop 0 3.125p
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat v(tp) v(tn)

@@ -8,10 +8,10 @@
 * ----------------------------------------------------------------------------
 * A step of VCN kicks vbp through the B varactors, and vbp recovers over
 * about 100 ns, so every operating point is a run of its own that starts
-* from its own bias. The start-up drift is then the same in every run and
-* falls out of the differences. At tt the shifts between runs are within
-* 0.04 MHz of their final values 34 ns after start-up.
-.param t_start   = {34n*settle_scale}
+* from its own bias. vco_settle.sp then starts each run with the varactor
+* nodes at the mean levels that the swing holds, and the shifts between runs
+* are read 5 ns after that start.
+.param t_start   = {5n*settle_scale}
 .param t_window  = 3n                                  $ holds 16 cycles down to 5.7 GHz
 .param common    = 0                                   $ set per run
 .param diff      = 0                                   $ set per run
@@ -31,8 +31,8 @@ vcn   vcn  0 {vm+common-diff/2}
 
 .include osc_fixture.sp
 xosc  vdd 0 vcp vcn b0 b1 b2 tp tn osc_fixture
+.include vco_ic.sp
 
-.ic v(tp)={vdd/2+0.05} v(tn)={vdd/2-0.05}
 .options method=trap reltol=1e-4 trtol=20
 
 * ----------------------------------------------------------------------------
@@ -46,6 +46,7 @@ let stop  = t_start + t_window
 let early = t_start - t_window
 
 * base
+source vco_settle.sp
 tran 3.125p $&stop 0 3.125p
 let vdf = v(tp)-v(tn)
 meas tran tp_base trig vdf val=0 rise=1 td=$&t_start targ vdf val=0 rise=17 td=$&t_start
@@ -56,7 +57,7 @@ print f_base f_base_early
 
 * +50 mV common
 alterparam common = 0.05
-reset
+source vco_settle.sp
 tran 3.125p $&stop 0 3.125p
 let vdf = v(tp)-v(tn)
 meas tran tp_cmp trig vdf val=0 rise=1 td=$&t_start targ vdf val=0 rise=17 td=$&t_start
@@ -67,7 +68,7 @@ print f_cmp f_cmp_early
 
 * -50 mV common
 alterparam common = -0.05
-reset
+source vco_settle.sp
 tran 3.125p $&stop 0 3.125p
 let vdf = v(tp)-v(tn)
 meas tran tp_cmn trig vdf val=0 rise=1 td=$&t_start targ vdf val=0 rise=17 td=$&t_start
@@ -79,7 +80,7 @@ print f_cmn f_cmn_early
 * +50 mV on VD
 alterparam common = 0
 alterparam diff = 0.05
-reset
+source vco_settle.sp
 tran 3.125p $&stop 0 3.125p
 let vdf = v(tp)-v(tn)
 meas tran tp_dm trig vdf val=0 rise=1 td=$&t_start targ vdf val=0 rise=17 td=$&t_start

@@ -91,3 +91,86 @@ vbn, would shorten the recovery and has not been tried. The ``vco``
 testbench holds each VD level across eight codes, so its first codes after
 a change of VD may also read part of the vbp disturbance. This was not
 checked.
+
+Start of the runs
+-----------------
+
+Four runs of 37 ns made ``vcocm`` one of the longest testbenches, and the
+oscillator fit of the model bench waited 34 ns before its first code in
+each of its runs. A run with the controls held at VDD/2 was read to 120 ns
+at tt, code 4 (deck ``long.sp`` in ``build/run-osc2/probe``, schematic).
+The bias block's own nodes (pg, xn, tq, the filter capacitors on vbn and
+vbp) started at their final levels. What moved were the coupling nodes of
+the varactors. Under the full swing the varactors shift the mean level of
+ga1, ga2, sb1 and sb2 by up to 12 mV from the operating point, and those
+nodes reach vbn and vbp only through 5 kOhm. At 4 ns ga1 sat at 0.823 V
+against 0.880 V and pulled vbn down to 0.866 V. vbn came back with a time
+constant near 16 ns, and vbp, 1.4 mV low at first, was still 0.4 mV low at
+116 ns. The frequency read 6403.10 MHz at 34 ns and 6401.59 MHz from 90 to
+115 ns.
+
+The same decks read with +50 mV and -50 mV common and +50 mV on VD gave
+shifts of -0.873, -0.083 and 19.317 MHz at 115 ns against -0.916, -0.192
+and 19.217 MHz at 34 ns (decks ``Lcmp``, ``Lcmn`` and ``Ldm``). The ratio
+at 115 ns was 0.0452.
+
+Attempts at a short start, each read against the held run above:
+
+1. The kick was centred on the tank's own operating level (0.582 V) rather
+   than on VDD/2 (deck ``C``). The frequency was 6406.30 MHz at 34 ns, and
+   vbp rose by 10 mV at the start, so the kick's common level had been
+   partly cancelling the varactors' own shift.
+2. ga1, ga2, sb1 and sb2 were also moved with the tank by the kick (deck
+   ``B``). The frequency was 6406.09 MHz at 34 ns.
+3. Trial starts of 2 ns moved the start level of each coupling node by its
+   mean error. With windows that did not hold whole cycles the means were
+   up to 20 mV wrong (decks ``E`` and ``F``). With eight whole cycles and
+   vbn and vbp held at their operating points (deck ``G``) the frequency
+   still fell from 6404.79 MHz at 6 ns to 6402.84 MHz at 38 ns, because sa
+   and gb settled through 2 kOhm after the window and moved vbn by 2 mV and
+   vbp by 3 mV.
+4. sa and gb were added to the trial starts (decks ``I``, ``J`` and ``M``).
+   The frequency stayed within 0.1 MHz from 6 to 38 ns. In ``vcocm`` with
+   three trials and the steps on sa and gb doubled the ratio was 0.0412
+   (run ``build/run-osc2/new1_tt``), and with a step of 3.5 on gb it was
+   0.0723 (run ``new2_tt``), because gb overshot at ±50 mV common. The sb
+   nodes were left 1 to 3 mV off in different directions in different runs.
+5. Two short trials as in attempt 4 were followed by one of 5.5 ns, read
+   after sa and gb have settled, which moves sb1, sb2 and vbp together by
+   the error left on vbp and ga1 and ga2 by their own. With the window
+   6 ns after the start the ratio was 0.0480 and 0.0470 with every
+   settling time doubled (runs ``new3_tt`` and ``new3_tt_x2``). Adding vbp
+   to the short trials (decks ``K`` and ``N``) did not help, because the sb
+   nodes and vbp pull on each other within the trial.
+
+Attempt 5 is the start of the testbenches, in the deck ``vco_settle.sp``,
+with the window 5 ns after the start. At tt the ratio was 0.0472, and
+0.0464 with every settling time doubled (runs ``final_tt`` and
+``final_tt_x2``). The shifts were -0.912, +0.190 and 19.330 MHz. Against
+the readings at 115 ns above, the +50 mV common and differential shifts
+agree within 0.04 MHz, but the -50 mV common shift is 0.27 MHz apart. vbp
+still starts about 0.7 mV below its operating point and creeps back over
+about 100 ns, and the kicked start at 115 ns has not settled either, so
+which of the two is nearer the final -50 mV shift is open.
+
+At fast (code 2, -40 °C, 1.26 V) the settled start gave -1.154, +0.276 and
+16.736 MHz, a ratio of 0.0689, and 0.0686 with every settling time doubled
+(runs ``final_fast`` and ``final_fast_x2``). The kicked start read at 34 ns
+had given 0.0503. Kicked-start runs read to 105 ns at fast (decks
+``Fbase``, ``Fcmp`` and ``Fcmn`` in ``build/run-osc2/probef``) moved from
+-0.808 and -0.263 MHz at 34 ns to -1.008 and +0.107 MHz at 105 ns, toward
+the settled-start figures, and their base frequency was still falling by
+0.03 MHz a nanosecond. The ratio read 34 ns after a kicked start was
+therefore low at fast. At slow the settled start gave 0.0390 against
+0.0510, and no long run was made there.
+
+The oscillator fit of the model bench was run alone at tt for -40, 27 and
+105 °C with the kicked start and code 0 at 34 ns, and with the settled
+start and code 0 at 6 ns (runs ``build/run-osc2/fit_base`` and
+``fit_final``). Every Kvco stayed within 0.68% of the earlier fit. The
+frequency entries moved by up to 2.20 MHz, and 30 of the 120 moved by more
+than 1 MHz, mostly at the first codes, which the kicked start read
+earliest. At code 0, VD = -0.175 V and -40 °C a kicked-start run fell by
+2.1 MHz from 34 ns to 100 ns (deck ``R1`` in ``build/run-osc2/probe``),
+against 2.2 MHz between the two fits at that point. The other entries were
+not checked against long runs.
