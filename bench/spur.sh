@@ -25,12 +25,12 @@ half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # numerical settings
 case ${SPUR_METHOD:-fast} in
-  fast)  reltol=1e-3 chgtol=1e-14 grid=0 settle=1 passes=2 tmax=100 limit_fc=1.0 ;;
-  tight) reltol=1e-5 chgtol=1e-18 grid=1 settle=2 passes=2 tmax=20 limit_fc=0.4 ;;
+  fast)  reltol=1e-3 chgtol=1e-14 grid=0 settle=1 passes=2 tmax=100 limit_fc=1.0 schedule=short vco_reltol=1e-3 ;;
+  tight) reltol=1e-5 chgtol=1e-18 grid=1 settle=2 passes=2 tmax=20  limit_fc=0.4 schedule=full  vco_reltol=1e-4 ;;
   *)     echo "error: SPUR_METHOD is fast or tight" >&2; exit 1 ;;
 esac
 if [[ -n ${SPUR_TIGHTEN:-} ]]; then
-  reltol=1e-6 chgtol=1e-19 grid=0.1 settle=2 passes=2 tmax=20 limit_fc=0.4
+  reltol=1e-6 chgtol=1e-19 grid=0.1 settle=2 passes=2 tmax=20 limit_fc=0.4 schedule=full vco_reltol=1e-4
 fi
 measure=1        # whole periods measured
 
@@ -43,8 +43,10 @@ bias=${SPUR_BIAS:-shared}
 [[ $mode == case ]] && chain=real
 
 # Conditions as inphase:vd:divb_delay_ps. The snake order keeps every
-# control step at 0.35 V or less. The case steps only the divb delay, so
-# one period settles it.
+# control step of a measured pass at 0.35 V or less. The case steps only the
+# divb delay, so one period settles it. middle lists the conditions at
+# VD = 0 that lie between two of the same mode.
+middle=()
 if [[ $mode == case ]]; then
   conditions=(0:0:0 0:0:2)
   labels=(nodelay delay)
@@ -55,6 +57,7 @@ elif [[ -n ${SPUR_CENTER:-} ]]; then
 else
   conditions=(0:-0.35:0 0:0:0 0:0.35:0 1:0.35:0 1:0:0 1:-0.35:0)
   labels=(diff_m035 diff_0 diff_p035 inph_p035 inph_0 inph_m035)
+  middle=(1 4)
 fi
 n=${#conditions[@]}
 
@@ -74,6 +77,9 @@ calc() { awk "BEGIN { printf \"%.10g\", ($1) }"; }
 # which moves a spur by 0.3 dB, so the code is not searched at each corner.
 # The control input settles with a time constant of about 2 ns, so 7 ns
 # after each step leaves about 3% of it, which moves a spur by 0.3 dB.
+# The CI settings run this deck at reltol 1e-3, which takes about 40% of
+# the CPU of 1e-4 and moves Kvco by 1.5% or less. Both stayed within 0.8% of
+# a run at 1e-5 on tt sample 1.
 vco_points=(-0.35 0 0.35)
 suffix=(m035 0 p035)
 vco_start=8000   # ps
@@ -98,7 +104,7 @@ Vb0     b0  0 {vdd*$(( code & 1 ))}
 Vb1     b1  0 {vdd*$(( (code >> 1) & 1 ))}
 Vb2     b2  0 {vdd*$(( (code >> 2) & 1 ))}
 .include $DECKS/spur_vco.sp
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=$vco_reltol klu
 .control
 tran 3.125p ${stop}p 0 3.125p
 set wr_singlescale
@@ -129,22 +135,37 @@ kvco[2]=$(calc "(${frequency[0]} - 4*${frequency[1]} + 3*${frequency[2]})/0.7")
 # ----------------------------------------------------------------------------
 # Z at each point includes the idle pump's output admittance, because the
 # pump currents are read on held lines. The filter alone is printed too.
-filter_deck() {   # vd link
-  echo "* spur bench, line transfer at VD = $1"
-  header
-  echo ".param vd=$1 link=$2"
-  echo ".include $DECKS/spur_filter.sp"
-  echo ".end"
+# One deck holds every point, and vd and link change between the .ac runs.
+filter_point() {   # vd link name
+  cat <<DECK
+alterparam vd=$1
+alterparam link=$2
+reset
+ac lin 3 200meg 400meg
+let zd = mag(v(vcpo)-v(vcno))
+let z_fref_$3 = zd[0]
+let z_2fref_$3 = zd[2]
+print z_fref_$3 z_2fref_$3
+DECK
 }
 
+{
+  echo "* spur bench, line transfer at each control point"
+  header
+  echo ".param vd=0 link=1m"
+  echo ".include $DECKS/spur_filter.sp"
+  echo ".control"
+  for k in 0 1 2; do filter_point ${vco_points[k]} 1m ${suffix[k]}; done
+  filter_point 0 1g alone
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > spur_filter.sp
+spice spur_filter.sp
 for k in 0 1 2; do
-  filter_deck ${vco_points[k]} 1m > spur_filter_${suffix[k]}.sp
-  spice spur_filter_${suffix[k]}.sp
-  z_fref[k]=$(value spur_filter_${suffix[k]}.log z_fref)
-  z_2fref[k]=$(value spur_filter_${suffix[k]}.log z_2fref)
+  z_fref[k]=$(value spur_filter.log z_fref_${suffix[k]})
+  z_2fref[k]=$(value spur_filter.log z_2fref_${suffix[k]})
 done
-filter_deck 0 1g > spur_filter_alone.sp
-spice spur_filter_alone.sp
 
 # ----------------------------------------------------------------------------
 # Pump deck
@@ -155,17 +176,32 @@ plan_probe() {
   plan=(0 0) measured=(1) first_measured=(1)
 }
 
-plan_conditions() {   # settle-periods
-  local s j
-  plan=(0) measured=() first_measured=()
-  for (( s = 0; s < n; s++ )); do
-    for (( j = 0; j < $1 + measure; j++ )); do
-      (( j == $1 )) && first_measured[s]=${#plan[@]}
-      (( j >= $1 )) && measured+=(${#plan[@]})
+# In the short schedule the start-up period settles the first condition.
+# The first pass reads only charge, so there a change of mode alone is not
+# settled either. At tt that moved q_d by 0.02 fC, but at slow by up to
+# 1.6 fC, and there the 0.7 V steps of the first pass left up to 0.9 fC, so
+# a slow run often adds a short pass. The measured pass settles every
+# change, because without it the fref line of inph_p035 moved by 3.7 dB.
+plan_conditions() {   # settle-periods condition...
+  local settle=$1 s j periods
+  shift
+  plan=($1) measured=() first_measured=()
+  for s in "$@"; do
+    periods=$settle
+    if [[ $schedule == short ]]; then
+      (( ${#plan[@]} == 1 && s == plan[0] )) && periods=0
+      (( searching )) && same_line $s ${plan[-1]} && periods=0
+    fi
+    for (( j = 0; j < periods + measure; j++ )); do
+      (( j == periods )) && first_measured[s]=${#plan[@]}
+      (( j >= periods )) && measured+=(${#plan[@]})
       plan+=($s)
     done
   done
 }
+
+# same VD and divb delay
+same_line() { [[ $(field ${conditions[$1]} 2):$(field ${conditions[$1]} 3) == $(field ${conditions[$2]} 2):$(field ${conditions[$2]} 3) ]]; }
 
 pwl_join() { fold -w 200 -s | sed 's/^/+ /'; }
 
@@ -238,8 +274,10 @@ gates() {
   echo "v(xcp.u1b) v(xcp.d1t) v(${second}.d2b) v(${second}.u2t)"
 }
 
+# The deck runs 50 ps past the last boundary, because a window that ended
+# on the last time point failed the check that it lies inside the data.
 pump_deck() {   # name
-  local stop=$(( ${#plan[@]} * period + boundary ))
+  local stop=$(( ${#plan[@]} * period + boundary + 50 ))
   local prst2="0 {vdd} 500p {vdd} 530p 0" prst1="0 {vdd} 500p {vdd} 530p 0"
   [[ $pumps == 1 ]] && prst2="0 {vdd}"
   [[ $pumps == 2 ]] && prst1="0 {vdd}"
@@ -416,14 +454,30 @@ for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 # the probe's Icp when the two charges are too close to give a slope. Up to
 # two passes are added while charge is left, because at slow the charge can
 # step by about 1 fC a pass (slow sample 8 needed both).
+#
+# The short schedule leaves the VD = 0 conditions out of the first pass and
+# gives each the mean charge and delay of its neighbours, the same mode at
+# -0.35 and +0.35 V. On the 24 samples of a whole CI run the solved delay at
+# VD = 0 lay within 8 ps of that mean, which is 0.5 fC at the pump current.
+# An added pass of the short schedule runs only the conditions that still
+# hold too much charge, and the others keep their measured periods.
 for (( pass = 1; pass <= passes + 2; pass++ )); do
-  plan_conditions $settle
+  searching=0 run=()
+  (( pass == 1 )) && [[ $schedule == short ]] && searching=1
+  for (( s = 0; s < n; s++ )); do
+    (( searching )) && [[ " ${middle[*]} " == *" $s "* ]] && continue
+    (( pass > passes )) && [[ $schedule == short ]] &&
+      (( $(calc "(${q_d[s]})^2 <= ($limit_fc*1e-15)^2") )) && continue
+    run+=($s)
+  done
+  plan_conditions $settle "${run[@]}"
   pump_deck spur_pass$pass > spur_pass$pass.sp
   spice spur_pass$pass.sp
   data=spur_pass$pass.dat
   worst=0
-  for (( s = 0; s < n; s++ )); do
+  for s in "${run[@]}"; do
     k=${first_measured[s]}
+    data_of[s]=$data k_of[s]=$k
     q_p[s]=$(charge_of $data ip $k)
     q_n[s]=$(charge_of $data in $k)
     q_d[s]=$(calc "(${q_p[s]} - ${q_n[s]})/2")
@@ -439,6 +493,12 @@ for (( pass = 1; pass <= passes + 2; pass++ )); do
     solved[s]=$(calc "${offset[s]} - ${q_d[s]}/($slope)")
     worst=$(calc "(${q_d[s]})^2 > ($worst)^2 ? sqrt((${q_d[s]})^2) : $worst")
   done
+  if (( ${#run[@]} < n )); then
+    for s in "${middle[@]}"; do
+      q_d[s]=$(calc "(${q_d[s-1]} + ${q_d[s+1]})/2")
+      solved[s]=$(calc "(${solved[s-1]} + ${solved[s+1]})/2")
+    done
+  fi
   (( pass >= passes )) && (( $(calc "$worst <= $limit_fc*1e-15") )) && break
   for (( s = 0; s < n; s++ )); do
     last_offset[s]=${offset[s]} last_charge[s]=${q_d[s]} offset[s]=${solved[s]}
@@ -453,7 +513,7 @@ fi
 # vcp and up2 sinks from vcn, so a later reference removes q_d from vcp at
 # the start of up1 and adds it to vcn at the start of up2.
 for (( s = 0; s < n; s++ )); do
-  k=${first_measured[s]}
+  data=${data_of[s]} k=${k_of[s]}
   t0=$(calc "$k*$period*1e-12 + $boundary*1e-12")
   second=xcp
   [[ $bias == split ]] && second=xcq
@@ -527,8 +587,8 @@ for k in 0 1 2; do
   figure z_fref_ohm_${suffix[k]} "${z_fref[k]}"
   figure z_2fref_ohm_${suffix[k]} "${z_2fref[k]}"
 done
-figure z_fref_filter_ohm "$(value spur_filter_alone.log z_fref)"
-figure z_2fref_filter_ohm "$(value spur_filter_alone.log z_2fref)"
+figure z_fref_filter_ohm "$(value spur_filter.log z_fref_alone)"
+figure z_2fref_filter_ohm "$(value spur_filter.log z_2fref_alone)"
 figure icp_ua "$(calc "$icp*1e6")"
 figure probe_delay_ps "$probe"
 

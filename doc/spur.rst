@@ -11,8 +11,8 @@ Reference spur
 
 The spur is computed from the pump output current in lock, the line
 transfer to the oscillator input and the oscillator gain, all from the same
-corner and mismatch sample. ``bench/spur.sh`` runs one oscillator deck, four
-``.ac`` decks and three to six pump decks.
+corner and mismatch sample. ``bench/spur.sh`` runs one oscillator deck, one
+``.ac`` deck and three to six pump decks.
 
 The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
 ``bias`` and ``cml_div2`` as load) is held at band code 3, the band nearest
@@ -49,12 +49,28 @@ was lowered, that sink gave 31.8 µA with a lead of 182 ps, 56.9 µA at
 381 ps and 59.1 µA at 580 ps (probe decks run outside the testbench in
 ``build/run-spurc/probe_slow``). The tt and fast runs keep the first deck,
 and ``probe_delay_ps`` prints the delay that was used. Each of the
-following decks walks through the six conditions listed below, changing
-only at period boundaries, settling after every change and measuring one
-whole period. The second runs every condition at the delay solved from
-the first with the probe's Icp, and the third at the delay solved from the
-second with the same Icp. Up to two more, by the secant through the last
-two, follow only while too much charge is left.
+following decks walks through the conditions listed below, changing only
+at period boundaries, settling after a change and measuring one whole
+period. The second deck runs every condition at the delay solved from the
+first with the probe's Icp, and the third at the delay solved from the
+second with the same Icp. The third is measured. Up to two more, by the
+secant through the last two, follow only while too much charge is left.
+
+At the CI settings the decks follow a short schedule. The start-up period
+settles the first condition. The second deck runs only the four
+conditions at VD = ±0.35 V, and each VD = 0 condition takes the mean
+charge and delay of its two neighbours of the same mode. On the 24 samples
+of a whole CI run the solved delay at VD = 0 lay within 8 ps (0.5 fC) of
+that mean. The second deck reads only charge, so it does not settle a
+change of mode alone. At tt that moved q_d by 0.02 fC in the first period,
+but at slow by up to 1.6 fC, and there the two 0.7 V steps of the second
+deck left up to 0.9 fC as well. The measured deck settles every change,
+because without a settling period the fref line of ``inph_p035`` moved by
+3.7 dB. The second deck therefore has 7 periods and the measured deck 12,
+against 13 each before. A deck added while charge is left runs only the
+conditions that still hold too much, starting with the first of them, and
+the others keep their measured periods. At slow such a deck followed on 4
+of 8 samples, with one to three conditions.
 
 .. list-table::
    :header-rows: 1
@@ -124,12 +140,20 @@ every condition. The figures that the rows use are listed below.
 ===========
 
 The CI settings are reltol 1e-3, the default chgtol, a largest step of
-100 ps, one settling period a condition and no breakpoint grid. The tight
-settings (``SPUR_METHOD=tight``, ``make spur-compare``) are reltol 1e-5,
-chgtol 1e-18, a breakpoint every 1 ps from 250 ps before to 720 ps after
-each firing reference edge, a largest step of 20 ps and two settling
-periods. ``make spur-tight`` tightens the tight settings tenfold again and
-has not been run.
+100 ps, one settling period a condition in the short schedule of section 1
+and no breakpoint grid. Their oscillator deck runs at reltol 1e-3. On tt
+sample 1 that moved Kvco by -1.5%, -0.6% and +0.4% at the three points
+against reltol 1e-4, and both stayed within 0.8% of a run at 1e-5 (decks
+in ``build/run-spur2/exp``). The tight settings (``SPUR_METHOD=tight``,
+``make spur-compare``) are reltol 1e-5, chgtol 1e-18, a breakpoint every
+1 ps from 250 ps before to 720 ps after each firing reference edge, a
+largest step of 20 ps and two settling periods after every change. They
+keep reltol 1e-4 in the oscillator deck and the full schedule. The tight
+run has changed only in that each pump deck runs 50 ps past its last
+boundary and the four transfers come from one ``.ac`` deck, which gave
+the same values to every printed digit on tt sample 1. ``make spur-tight`` tightens
+the tight settings tenfold again and has not been run. The comparison
+below was made before the short schedule.
 
 Both settings were run on one netlist, the nominal sample at tt: run
 ``build/run-spur/cmp_fast2`` at the CI settings and run
@@ -563,37 +587,150 @@ technique. A duty-cycle corrector is work beyond the specification.
 7. Run time
 ===========
 
-The CPU time of the runs on this machine, which was shared with other jobs,
-is listed below.
+Each run prints ``cpu_s``, the CPU seconds of the run and its finished
+children. Every run listed here was made on a machine shared with other
+jobs, and the CPU time of one deck grew by up to about 30% with the load,
+so figures from different runs compare only roughly. The decks of tt
+sample 1 are listed below in CPU seconds, with the earlier schedule (run
+``build/run-spur2/before_tt``, load about 3) and the short schedule (run
+``build/run-spur2/after_tt``, load about 5), on the schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - CPU
-   * - Oscillator gain (25 ns at 3.125 ps)
-     - 32 to 55 s
-   * - Current probe, CI settings
-     - 20 to 25 s
-   * - Repeated current probe at slow, CI settings
-     - 19 to 22 s
-   * - One pump deck of 13 periods, CI settings
-     - 77 to 103 s
-   * - Whole testbench, CI settings
-     - 222 to 283 s
-   * - Budget runs with separate bias copies, one pump alone
-     - 306 s, 269 s
-   * - Known-answer case, CI settings
-     - 133 to 178 s
-   * - Known-answer case, tight settings
-     - 1246 s
-   * - Samples of the CI batch at tt, wall time on a loaded machine
-     - 245 to 560 s
-   * - One pump deck of 18 periods, tight settings
-     - about 55 min
+   * - Deck
+     - Earlier schedule
+     - Short schedule
+   * - Oscillator gain
+     - 51.7 (reltol 1e-4)
+     - 23.8 (reltol 1e-3)
+   * - Line transfer
+     - 6.7 (four decks)
+     - 4.7 (one deck)
+   * - Current probe, 2 periods
+     - 25.3
+     - 20.3
+   * - Second pump deck
+     - 99.4 (13 periods)
+     - 56.5 (7 periods)
+   * - Measured pump deck
+     - 100.4 (13 periods)
+     - 91.8 (12 periods)
+   * - Whole run (``cpu_s``)
+     - 288.4
+     - 201.1
 
-The CI settings meet the 4 CPU minutes a run only on a quiet machine. The
-same run took 222 s, 239 s and 283 s depending on the load. On the present
-schematic the whole testbench took 266 s at tt (``tt3``), 280 s at slow
-(``slow3``), 309 s at fast (``fast3``) and 2548 s for the 8 slow samples
-together (``slow_mc8``, 318 s a sample), with other jobs on the machine.
+The whole runs are listed below with the figures of the same sample from
+the earlier schedule, which are those of the last whole CI run (the
+earlier schedule repeated them to every printed digit on tt samples 1 and
+2 and slow samples 1 and 2). CPU is in seconds and the figures in dBc and
+dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - CPU before, after
+     - ``diff_spur_dbc`` before, after
+     - ``inph_spur_dbc`` before, after
+     - ``spur_gain_db`` before, after
+   * - tt, nominal
+     - 293.6, 219.5
+     - -81.6, -83.1
+     - -85.0, -84.4
+     - -3.4, -1.3
+   * - tt, sample 1
+     - 288.4, 201.1
+     - -80.7, -79.6
+     - -86.3, -86.2
+     - -5.5, -6.6
+   * - tt, sample 2
+     - 293.2, 205.6
+     - -80.6, -79.9
+     - -83.6, -80.3
+     - -3.0, -0.4
+   * - fast, sample 1
+     - not run, 210.5
+     - -79.2, -79.5
+     - -85.4, -85.6
+     - -6.2, -6.1
+   * - fast, sample 2
+     - not run, 225.8
+     - -80.1, -80.3
+     - -84.7, -82.9
+     - -4.6, -2.7
+   * - slow, sample 1
+     - 225.6, 211.5
+     - -83.9, -83.6
+     - -83.2, -83.5
+     - 0.7, 0.1
+   * - slow, sample 2 (a)
+     - 237.6, 222.8
+     - -81.4, -81.8
+     - -82.6, -80.8
+     - -1.1, 1.0
+   * - slow, sample 3 (a)
+     - not run, 222.8
+     - -78.7, -79.9
+     - -81.5, -75.1
+     - -2.8, 4.8
+   * - slow, sample 4
+     - not run, 177.4
+     - -78.1, -80.4
+     - -82.1, -79.6
+     - -4.1, 0.8
+   * - slow, sample 5
+     - not run, 171.6
+     - -80.0, -80.5
+     - -80.2, -84.1
+     - -0.1, -3.6
+   * - slow, sample 6
+     - not run, 181.2
+     - -79.6, -79.9
+     - -82.4, -79.5
+     - -2.8, 0.5
+   * - slow, sample 7 (a)
+     - not run, 275.3
+     - -79.9, -79.6
+     - -81.8, -69.3
+     - -1.9, 10.3
+   * - slow, sample 8 (a)
+     - not run, 248.8
+     - -83.3, -83.3
+     - -83.3, -67.9
+     - 0.0, 15.5
+
+The runs are ``build/run-spur2/pair_before`` and ``pair_after`` (the
+nominal sample, both at once), ``before_tt``, ``before_slow``,
+``after_tt``, ``after_fast`` and ``after_slow``. The samples marked (a)
+needed a further pass. The batch ran it over all six conditions, and it
+was run again from the same second and measured decks with only the
+conditions left (runs ``build/run-spur2/off/p3`` and ``off/p3s*``), which
+gives the figures and the CPU listed. The slow batch ran with a load of 5
+to 6 on the machine, when one measured deck took up to 94 s against 68 s
+in ``before_slow``.
+
+At the CI settings the figures are good to about 1 dB in differential mode
+and a few dB in in-phase mode, so these changes do not come from the
+schedule alone. On tt sample 1 with the earlier schedule, a largest step
+of 99 ps in place of 100 ps moved ``diff_spur_dbc`` by +0.49 dB and the
+2 fref line of ``diff_0`` by 4.8 dB, and 200 ps moved ``inph_spur_dbc``
+by +2.2 dB. Run at the delays that the short schedule found, which lie
+within 1.25 ps of its own, the earlier measured deck moved
+``diff_spur_dbc`` by +0.57 dB and single fref lines by up to 2.5 dB
+(runs in ``build/run-spur2/off``). At slow the lines of one sample moved
+by up to 10 dB between two measured decks that both met the 1 fC limit.
+On slow sample 8 the measured deck gave an in-phase line at ``inph_0``
+of 247 nA (-67.9 dBc) where the added pass over all conditions gave
+31 nA, with q_d of 0.16 and -0.05 fC and delays 1.4 ps apart, and slow
+sample 7 behaved alike. The cause was not found, and the mode gains of
+10.3 and 15.5 dB on those samples rest on it. Every sample stays more than 35 dB inside
+``ref_spur``, and ``spur_gain`` stays missed on the worst sample at every
+corner.
+
+The known-answer case and ``make spur-compare`` run at the tight settings,
+which the short schedule leaves unchanged. The case passed again with the
+present testbench at +0.39 dB and a solved skew of 2.02 ps, in 1333 s of
+CPU (run ``build/run-spur2/case_tight``). A run that needs a further pass adds its own periods, about
+7 s each. A pump deck of 18 periods at the tight settings takes about
+55 minutes.

@@ -35,12 +35,3 @@ Vhp     hp      0 {vdd/2+vd/2}
 Vhn     hn      0 {vdd/2-vd/2}
 Lhp     hp      vcp 1
 Lhn     hn      vcn 1
-
-.control
-ac lin 3 200meg 400meg
-let zd = mag(v(vcpo)-v(vcno))
-let z_fref = zd[0]
-let z_2fref = zd[2]
-print z_fref z_2fref
-quit
-.endc
