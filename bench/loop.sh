@@ -5,21 +5,37 @@
 source bench/lib.sh
 source "$ROOT/bench/loop_common.sh"
 
-cpu_ticks() { awk '{ print $16 + $17 }' /proc/$$/stat; }
+# CPU of the finished children of the shell whose id is in cpu_pid. A
+# background subshell sets its own, because $$ is the parent's id there.
+cpu_pid=$$
+cpu_ticks() { awk '{ print $16 + $17 }' "/proc/$cpu_pid/stat"; }
 cpu_since() { calc "($(cpu_ticks) - $1) / $(getconf CLK_TCK)"; }
-mean_of() {   # file signal from cycles
-  local sum
-  sum=$("$MEAS" charge "$1" "$2" "$TREF" --from "$3" --cycles "$4" | sed -n 's/^mean = //p')
+mean_of() {   # file signal from cycles [width]
+  local sum width=${5:-$TREF}
+  sum=$("$MEAS" charge "$1" "$2" "$width" --from "$3" --cycles "$4" | sed -n 's/^mean = //p')
   need "$sum" "mean of $2 from $3"
-  calc "$sum / $TREF"
+  calc "$sum / $width"
 }
+
+# run a deck in a subshell of its own, so that a background run that ends
+# meanwhile is not counted, and print its CPU time
+timed_spice() {   # deck figure
+  (
+    cpu_pid=$BASHPID
+    start=$(cpu_ticks)
+    spice "$1" || exit 1
+    echo "$2 = $(cpu_since "$start")"
+  )
+}
+begin=$(date +%s)
 
 # ----------------------------------------------------------------------------
 # Block fits at the corner's temperature
 # ----------------------------------------------------------------------------
 # The fits write params.txt for the model comparison, and their oscillator
-# table gives the band and the settling run's oscillator. They run in a
-# subshell because fit.sh has its own helpers of the same names.
+# table gives the band and the settling run's oscillator. Only the table is
+# needed before the loop runs, so the other fits run later beside them. The
+# fits run in subshells because fit.sh has its own helpers of the same names.
 MODEL=$ROOT/build/bin/pll_model
 [ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
 [ -f "$ROOT/bench/fit.sh" ] || { echo "error: bench/fit.sh is missing" >&2; exit 1; }
@@ -30,13 +46,8 @@ start=$(cpu_ticks)
   MODEL_TEMPS=("$CORNER_TEMP")
   params_head
   fit_osc "$CORNER_TEMP"
-  fit_pump "$CORNER_TEMP"
-  fit_cmp "$CORNER_TEMP"
-  fit_pfd
-  choose_band
-  fit_filter
-) > fits.txt || { echo "error: block fits for the model failed" >&2; exit 1; }
-echo "cpu_params_s = $(cpu_since "$start")"
+) > fits.txt || { echo "error: oscillator fit for the model failed" >&2; exit 1; }
+cpu_osc=$(cpu_since "$start")
 
 # band nearest 6.4 GHz at VD = 0, then f0, Kvco and curvature from the
 # points either side
@@ -69,30 +80,225 @@ echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
 echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
 
 # ----------------------------------------------------------------------------
-# Settling run under the controller
+# Settling run and transistor run, side by side
 # ----------------------------------------------------------------------------
-# Behavioural oscillator and dividers, loop half on transistors. The
-# controller is set to the chosen band and the shortest lock window, so it
-# closes the loop in in-phase mode, declares lock from the count difference
-# and changes mode with the pumps held off. The divider's start phase puts
-# feedback SETTLE_PHASE early at the expected closure.
-iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o ctrl_cosim.vvp \
-  "$ROOT/bench/cosim/ctrl_cosim.sv" "$ROOT"/rtl/*.sv > ctrl_cosim.build.log 2>&1 ||
-  { tail -n 20 ctrl_cosim.build.log >&2; echo "error: the controller does not compile" >&2; exit 1; }
+# Each run takes the controller resumed just before closure (ctrl_resume),
+# built for its own closing edge. ctrl.sp names one build, so the settling
+# run has a folder of its own.
+mkdir -p settle
+cp .spiceinit settle/
+controller settle "$CODE" "$SETTLE_EDGE"
 
+# Settling run: behavioural oscillator and dividers, loop half on
+# transistors. The controller closes the loop in in-phase mode on the chosen
+# band, declares lock from the count difference at the shortest window and
+# changes mode with the pumps held off. The divider's start phase puts
+# feedback SETTLE_PHASE early at the expected closure.
 phase0=$(calc "($SETTLE_PHASE - ($F0 / 32 * $TREF - 1) * $CLOSE / $TREF) % 1")
 stop_settle=$(calc "$CLOSE + $LOCK_TIME + ($DIFF_CYCLES + 4) * $TREF")
-start=$(cpu_ticks)
-wrapper settle loop_settle.sp \
-  ".param f0=$F0 kvco=$KVCO k2=$K2 phase0=$phase0 trst=$RESET tstop=$stop_settle" \
-  ".param b0v=$B0 b1v=$B1 b2v=$B2" \
-  ".include $ROOT/bench/decks/ctrl.sp"
-spice settle.sp
-echo "cpu_settle_s = $(cpu_since "$start")"
+settle_deck() {   # tstop
+  wrapper settle/settle loop_settle.sp \
+    ".param f0=$F0 kvco=$KVCO k2=$K2 phase0=$phase0 tstop=$1" \
+    ".param b0v=$B0 b1v=$B1 b2v=$B2" \
+    ".include $ROOT/bench/decks/ctrl.sp"
+}
+
+# preset level, from the settling deck's operating point
+settle_deck 0.1e-9
+(cd settle && spice settle.sp) || exit 1
+VCM0=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
+  END { if (column["v(vcpo)"] && column["v(vcno)"]) print ($column["v(vcpo)"] + $column["v(vcno)"]) / 2 }' settle/settle.dat)
+need "$VCM0" "preset level"
+
+# The settling run, then the other block fits, run in the background. On
+# any exit the background run is stopped with its children.
+settle_deck "$stop_settle"
+(
+  cpu_pid=$BASHPID
+  (cd settle && timed_spice settle.sp cpu_settle_s) || exit 1
+
+  start=$(cpu_ticks)
+  (
+    source "$ROOT/bench/fit.sh"
+    MODEL_TEMPS=("$CORNER_TEMP")
+    fit_pump "$CORNER_TEMP"
+    fit_cmp "$CORNER_TEMP"
+    fit_pfd
+    while read -r _ code _ f_mid _; do OSC_CENTER[$code]=$f_mid; done < <(grep '^band' band.txt)
+    choose_band
+    fit_filter
+  ) >> fits.txt || { echo "error: block fits for the model failed" >&2; exit 1; }
+  echo "cpu_fits_s = $(cpu_since "$start")"
+) > background.txt 2>&1 &
+background=$!
+stop_tree() {   # pid
+  local child
+  for child in $(ps -o pid= --ppid "$1" 2> /dev/null); do stop_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+trap 'stop_tree "$background"; cpu_report' EXIT
+
+# ----------------------------------------------------------------------------
+# Transistor run: whole deck held, then closed in lock for ten periods
+# ----------------------------------------------------------------------------
+# Two passes of the whole deck from rest, with the tank kicked by 0.1 V and
+# the controller resumed in SETTLE, so the divider leaves reset at about
+# 0.35 ns and the preset and the phase detector reset stay asserted. Bench
+# switches hold the lines and the pump outputs until after closure. The
+# probe measures the oscillator and the divider's phase at HOLD. The last
+# pass holds the corrected VD and moves the reference edges after HOLD so
+# that feedback is PHASE0 late at the first compared edge. The sequencer
+# closes the loop on the clk100 edge of the reference edge before it.
+
+# The probe holds the VD where the fitted oscillator gives 6.4 GHz, and the
+# common mode at the preset level. VD is then moved by the fitted slope,
+# because the fit's own load differs from the core's.
+vd_linear=$(calc "(6.4e9 - $F0) / $KVCO")
+VD_FIT=$(calc "(6.4e9 - $F0 - $K2 * $vd_linear ** 2) / $KVCO")
+
+CYCLES=10
+NPULSE=$(calc "int($HOLD / $TREF) + 1")
+VECTORS="v(xcore.xloop.r1) v(xcore.xloop.d1) v(vcpo) v(vcno) v(xcore.xloop.xlf.zp) v(xcore.xloop.xlf.zn) i(vdd) v(clk100) v(pfd_rst)"
+edges() { "$MEAS" edges "$1" "$2" "$LEVEL" rise --from "$(calc "$HOLD - 2.5 * $TREF")" --to "$HOLD"; }
+held_params() {   # vd topen
+  echo ".param b0v=$B0 b1v=$B1 b2v=$B2 vcp0=$(calc "$VCM0 + $1 / 2") vcn0=$(calc "$VCM0 - $1 / 2")"
+  echo ".param npulse=$NPULSE topen=$2"
+  echo ".include $ROOT/bench/decks/ctrl.sp"
+}
+control() {   # data file
+  echo ".control"
+  echo "set xtrtol=7"
+  echo "run"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "wrdata $1 $VECTORS"
+  echo ".endc"
+}
+
+# The probe's controller never reaches its closing edge.
+controller . "$CODE" 64
+wrapper probe loop_tran.sp "$(held_params "$VD_FIT" 1)" \
+  ".param tshift=1 tstop=$HOLD" "$(control probe.dat)"
+timed_spice probe.sp cpu_probe_s
+
+mapfile -t probe_edges < <(edges probe.dat "v(xcore.xloop.d1)")
+t_r1=$(edges probe.dat "v(xcore.xloop.r1)" | tail -n 1)
+mapfile -t clock_edges < <("$MEAS" edges probe.dat "v(clk100)" "$LEVEL" rise --from 0 --to "$HOLD")
+[ "${#probe_edges[@]}" -ge 2 ] || { echo "error: fewer than two feedback edges in the probe" >&2; exit 1; }
+[ "${#clock_edges[@]}" -ge 1 ] || { echo "error: no clk100 edge in the probe" >&2; exit 1; }
+need "$t_r1" "reference edge"
+f_probe=$(calc "32 / (${probe_edges[-1]} - ${probe_edges[-2]})")
+VD_LOCK=$(calc "$VD_FIT + (6.4e9 - $f_probe) / ($KVCO + 2 * $K2 * $VD_FIT)")
+echo "tran_probe_ghz = $(calc "$f_probe / 1e9")"
+echo "tran_vcm_hold_v = $VCM0"
+echo "tran_vd_fit_v = $VD_FIT"
+echo "tran_vd_hold_v = $VD_LOCK"
+
+# At the corrected VD the divider runs at 6.4 GHz / 32 from the start, so its
+# last edge before HOLD comes earlier in proportion. The first compared
+# reference edge comes PHASE0 before a later predicted edge. The reference
+# edge before it must raise clk100, which rises on every other reference
+# edge, so the second source's first edge or the one after closes the loop.
+# The hold opens a quarter period before the first compared edge, after
+# closure, so the free lines never see the preset.
+t_d1=$(calc "${probe_edges[-1]} * $f_probe / 6.4e9")
+delay=$(calc "$t_r1 % $TREF")
+clock_parity=$(calc "int(${clock_edges[-1]} // $TREF) % 2")
+skip=$(calc "($clock_parity - $NPULSE) % 2")
+count=$(calc "max(1, ceil(($HOLD + 0.1e-9 + $delay + ($skip + 1) * $TREF + $PHASE0 - $t_d1) / $TREF))")
+first_ref=$(calc "$t_d1 + $count * $TREF - $PHASE0")
+source_edge=$(calc "$first_ref - $delay - ($skip + 1) * $TREF")
+topen=$(calc "$first_ref - $TREF / 4")
+stop=$(calc "$first_ref + ($CYCLES + 0.1) * $TREF")
+[ "$(calc "int($source_edge > $HOLD)")" = 1 ] || { echo "error: reference delay $delay too long" >&2; exit 1; }
+
+controller . "$CODE" "$(( ${#clock_edges[@]} + 1 ))"
+wrapper tran loop_tran.sp "$(held_params "$VD_LOCK" "$topen")" \
+  ".param tshift=$source_edge tstop=$stop" "$(control tran.dat)"
+timed_spice tran.sp cpu_tran_s
+
+# Closure must fall after the feedback edge before the first compared edge,
+# which the detectors must not see, and before the hold opens.
+t_close_tran=$({ "$MEAS" edges tran.dat "v(pfd_rst)" "$LEVEL" fall --from 0 2> /dev/null || true; } | sed -n 1p)
+need "$t_close_tran" "closure in the transistor run"
+t_d1_before=$("$MEAS" edges tran.dat "v(xcore.xloop.d1)" "$LEVEL" rise --from "$(calc "$first_ref - 1.5 * $TREF")" --to "$(calc "$first_ref - $TREF / 2")" | tail -n 1)
+need "$t_d1_before" "feedback edge before closure"
+echo "tran_close_ns = $(calc "$t_close_tran * 1e9")"
+[ "$(calc "int($t_d1_before < $t_close_tran < $topen)")" = 1 ] ||
+  { echo "error: closure at $t_close_tran s outside $t_d1_before to $topen s" >&2; exit 1; }
+
+# divider period over the last held period, for the drift below
+mapfile -t fb_edges < <(edges tran.dat "v(xcore.xloop.d1)")
+[ "${#fb_edges[@]}" -ge 2 ] || { echo "error: fewer than two held feedback edges" >&2; exit 1; }
+period=$(calc "${fb_edges[-1]} - ${fb_edges[-2]}")
+
+"$MEAS" lock tran.dat --ref "v(xcore.xloop.r1)" --fb "v(xcore.xloop.d1)" --level "$LEVEL" \
+  --from "$topen" --cycles "$CYCLES" > tran_lock.txt
+tr_difference=$(figure edge_difference tran_lock.txt)
+tr_first=$(figure phase_error_first tran_lock.txt)
+tr_last=$(figure phase_error_last tran_lock.txt)
+need "$tr_difference" "transistor edge difference"
+need "$tr_last" "transistor phase error"
+
+# correction: the error moves toward zero and C1 charges the way it asks
+C1="v(xcore.xloop.xlf.zp)-v(xcore.xloop.xlf.zn)"
+held_from=$(calc "$topen - $TREF")
+end_from=$(calc "$topen + ($CYCLES - 1) * $TREF")
+c1_before=$(mean_of tran.dat "$C1" "$held_from" 1)
+c1_end=$(mean_of tran.dat "$C1" "$end_from" 1)
+c1_step=$(calc "$c1_end - $c1_before")
+vd_before=$(mean_of tran.dat "v(vcpo)-v(vcno)" "$held_from" 1)
+vd_end=$(mean_of tran.dat "v(vcpo)-v(vcno)" "$end_from" 1)
+
+# Noise of both figures. The oscillator's remaining frequency offset moves
+# the error between the first and last quarter means (eight periods apart)
+# by 8 x (period - TREF), from the last held period. The lines are free
+# from topen, and the change of C1 over the eighth of a period either side
+# of it, before any pump pulse, is taken over the ten periods.
+drift=$(calc "8 * ($period - $TREF)")
+eighth=$(calc "$TREF / 8")
+c1_free=$(mean_of tran.dat "$C1" "$topen" 1 "$eighth")
+c1_held=$(mean_of tran.dat "$C1" "$(calc "$topen - $eighth")" 1 "$eighth")
+c1_drift=$(calc "$CYCLES * 8 * abs($c1_free - $c1_held)")
+
+supply=$("$MEAS" charge tran.dat "i(vdd)" "$TREF" --from "$topen" --cycles "$CYCLES" | sed -n 's/^mean = //p')
+need "$supply" "supply charge"
+power=$(calc "-$supply / $TREF * $VDD * 1e3")
+
+echo "tran_edge_difference = $tr_difference"
+echo "tran_phase_error_first_ps = $(calc "$tr_first * 1e12")"
+echo "tran_phase_error_last_ps = $(calc "$tr_last * 1e12")"
+echo "tran_hold_drift_ps = $(calc "$drift * 1e12")"
+echo "tran_c1_step_mv = $(calc "$c1_step * 1e3")"
+echo "tran_c1_noise_mv = $(calc "$c1_drift * 1e3")"
+echo "tran_vd_step_mv = $(calc "($vd_end - $vd_before) * 1e3")"
+echo "power_mw = $power"
+
+# Thresholds: the first error at least three times the hold's drift and at
+# least 10 ps, its fall toward zero larger than three times the drift, and
+# the C1 step of the first error's sign and three times its own noise. Both
+# pumps act on every compared edge in either mode, so closing in in-phase
+# mode leaves the charge a period and these thresholds as they were.
+tran_locked=$(calc "int($tr_difference == 0 and abs($tr_last) < $LOCK_LIMIT and abs($tr_first) >= max(3 * abs($drift), 10e-12) and copysign(1, $tr_first) * ($tr_first - $tr_last) > 3 * abs($drift) and $tr_first * $c1_step > 0 and abs($c1_step) > max(3 * $c1_drift, 0.1e-3))")
+echo "tran_locked = $tran_locked"
+
+# ----------------------------------------------------------------------------
+# Settling run figures
+# ----------------------------------------------------------------------------
+if ! wait "$background"; then
+  cat background.txt >&2
+  echo "error: the settling run or the block fits failed" >&2
+  exit 1
+fi
+trap cpu_report EXIT
+cat background.txt
+cpu_fits=$(sed -n 's/^cpu_fits_s = //p' background.txt)
+need "$cpu_fits" "CPU of the block fits"
+echo "cpu_params_s = $(calc "$cpu_osc + $cpu_fits")"
 
 # controller events, nothing when missing
 event() {   # signal rise|fall from
-  { "$MEAS" edges settle.dat "$1" "$LEVEL" "$2" --from "$3" 2> /dev/null || true; } | sed -n 1p
+  { "$MEAS" edges settle/settle.dat "$1" "$LEVEL" "$2" --from "$3" 2> /dev/null || true; } | sed -n 1p
 }
 t_close=$(event "v(pfd_rst)" fall 0)
 need "$t_close" "closure (pfd_rst release)"
@@ -124,7 +330,7 @@ echo "settle_events_seen = $events_seen"
 # band driven by the controller at the end
 band_driven=0
 for bit in 0 1 2; do
-  level=$(mean_of settle.dat "v(b$bit)" "$(calc "$stop_settle - 2 * $TREF")" 1)
+  level=$(mean_of settle/settle.dat "v(b$bit)" "$(calc "$stop_settle - 2 * $TREF")" 1)
   band_driven=$(( band_driven + $(calc "int($level > $VDD / 2)") * (1 << bit) ))
 done
 echo "settle_band = $band_driven"
@@ -133,7 +339,7 @@ echo "settle_band = $band_driven"
 switch_at=${t_switch:-$stop_settle}
 inphase_cycles=20
 from_inphase=$(calc "$switch_at - ($inphase_cycles + 4) * $TREF")
-"$MEAS" lock settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
+"$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
   --from "$from_inphase" --cycles "$inphase_cycles" > settle_inphase.txt
 inphase_difference=$(figure edge_difference settle_inphase.txt)
 inphase_first=$(figure phase_error_first settle_inphase.txt)
@@ -143,7 +349,7 @@ need "$inphase_error" "in-phase phase error"
 
 # differential: the periods after the pump hold-off
 from=$(calc "$stop_settle - ($DIFF_CYCLES + 1.5) * $TREF")
-"$MEAS" lock settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
+"$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
   --from "$from" --cycles "$DIFF_CYCLES" > settle_lock.txt
 edge_difference=$(figure edge_difference settle_lock.txt)
 error_first=$(figure phase_error_first settle_lock.txt)
@@ -152,8 +358,8 @@ need "$edge_difference" "settling edge difference"
 need "$error_last" "settling phase error"
 error_worst=$(awk 'NF == 2 && $1 ~ /^[0-9.e+-]+$/ { e = $2 < 0 ? -$2 : $2; if (e > w) w = e } END { print w + 0 }' settle_lock.txt)
 
-vcp_end=$(mean_of settle.dat "v(vcpo)" "$from" "$DIFF_CYCLES")
-vcn_end=$(mean_of settle.dat "v(vcno)" "$from" "$DIFF_CYCLES")
+vcp_end=$(mean_of settle/settle.dat "v(vcpo)" "$from" "$DIFF_CYCLES")
+vcn_end=$(mean_of settle/settle.dat "v(vcno)" "$from" "$DIFF_CYCLES")
 
 echo "settle_inphase_edge_difference = $inphase_difference"
 echo "settle_inphase_phase_error_first_ps = $(calc "$inphase_first * 1e12")"
@@ -178,121 +384,6 @@ fi
 settle_locked=$(calc "int($order == 1 and $band_driven == $CODE and $inphase_difference == 0 and $edge_difference == 0 and abs($inphase_error) < abs($inphase_first) and abs($inphase_error) < $LOCK_LIMIT and $error_worst < $LOCK_LIMIT)")
 echo "settle_locked = $settle_locked"
 
-# ----------------------------------------------------------------------------
-# Transistor run: whole deck held, then released in lock for ten periods
-# ----------------------------------------------------------------------------
-# Two passes of the whole deck from rest, with the tank kicked by 0.1 V, the
-# static divider leaving reset at 0.3 ns and the shared phase detector reset
-# asserted. Bench switches hold the line pins until one period before HOLD.
-# The probe measures the oscillator and the divider's phase at HOLD. The
-# last pass holds the corrected VD, moves the reference edges after HOLD so
-# that feedback is PHASE0 late at the first compared edge, and releases the
-# phase detectors a quarter period before it.
-
-# The settling run's VD still carries the doublet's tail, so the probe holds
-# the VD where the fitted oscillator gives 6.4 GHz. The common mode is that of
-# the settling run's end, or the preset's if that run did not lock. VD is
-# then moved by the fitted slope, because the fit's own load differs from
-# the core's.
-vd_linear=$(calc "(6.4e9 - $F0) / $KVCO")
-VD_FIT=$(calc "(6.4e9 - $F0 - $K2 * $vd_linear ** 2) / $KVCO")
-preset_from=$(calc "$t_close - $TREF")
-vcm_preset=$(calc "($(mean_of settle.dat "v(vcpo)" "$preset_from" 1) + $(mean_of settle.dat "v(vcno)" "$preset_from" 1)) / 2")
-VCM0=$(calc "($vcp_end + $vcn_end) / 2 if $settle_locked == 1 else $vcm_preset")
-
-CYCLES=10
-NPULSE=$(calc "int($HOLD / $TREF) + 1")
-TOPEN=$(calc "$HOLD - $TREF")
-VECTORS="v(xcore.xloop.r1) v(xcore.xloop.d1) v(vcpo) v(vcno) v(xcore.xloop.xlf.zp) v(xcore.xloop.xlf.zn) i(vdd)"
-edges() { "$MEAS" edges "$1" "$2" "$LEVEL" rise --from "$(calc "$HOLD - 2.5 * $TREF")" --to "$HOLD"; }
-held_params() {   # vd
-  echo ".param b0v=$B0 b1v=$B1 b2v=$B2 vcp0=$(calc "$VCM0 + $1 / 2") vcn0=$(calc "$VCM0 - $1 / 2")"
-  echo ".param npulse=$NPULSE topen=$TOPEN"
-}
-
-start=$(cpu_ticks)
-wrapper probe loop_tran.sp "$(held_params "$VD_FIT")" \
-  ".param tshift=1 trel=1 tstop=$HOLD" \
-  ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata probe.dat $VECTORS" ".endc"
-spice probe.sp
-echo "cpu_probe_s = $(cpu_since "$start")"
-
-mapfile -t probe_edges < <(edges probe.dat "v(xcore.xloop.d1)")
-t_r1=$(edges probe.dat "v(xcore.xloop.r1)" | tail -n 1)
-[ "${#probe_edges[@]}" -ge 2 ] || { echo "error: fewer than two feedback edges in the probe" >&2; exit 1; }
-need "$t_r1" "reference edge"
-f_probe=$(calc "32 / (${probe_edges[-1]} - ${probe_edges[-2]})")
-VD_LOCK=$(calc "$VD_FIT + (6.4e9 - $f_probe) / ($KVCO + 2 * $K2 * $VD_FIT)")
-echo "tran_probe_ghz = $(calc "$f_probe / 1e9")"
-echo "tran_vcm_hold_v = $VCM0"
-echo "tran_vd_fit_v = $VD_FIT"
-echo "tran_vd_hold_v = $VD_LOCK"
-
-# At the corrected VD the divider runs at 6.4 GHz / 32 from the start, so its
-# last edge before HOLD comes earlier in proportion. The first compared
-# reference edge comes PHASE0 before a later predicted edge, at least half a
-# period after HOLD.
-t_d1=$(calc "${probe_edges[-1]} * $f_probe / 6.4e9")
-delay=$(calc "$t_r1 % $TREF")
-count=$(calc "max(1, ceil(($HOLD + 0.1e-9 + $TREF / 2 + $PHASE0 - $t_d1) / $TREF))")
-first_ref=$(calc "$t_d1 + $count * $TREF - $PHASE0")
-release=$(calc "$first_ref - $TREF / 4")
-source_edge=$(calc "$first_ref - $delay")
-stop=$(calc "$first_ref + ($CYCLES + 0.1) * $TREF")
-[ "$(calc "int($source_edge > $HOLD)")" = 1 ] || { echo "error: reference delay $delay too long" >&2; exit 1; }
-
-start=$(cpu_ticks)
-wrapper tran loop_tran.sp "$(held_params "$VD_LOCK")" \
-  ".param tshift=$source_edge trel=$release tstop=$stop" \
-  ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata tran.dat $VECTORS" ".endc"
-spice tran.sp
-echo "cpu_tran_s = $(cpu_since "$start")"
-
-# divider period over the last held period, for the drift below
-mapfile -t fb_edges < <(edges tran.dat "v(xcore.xloop.d1)")
-[ "${#fb_edges[@]}" -ge 2 ] || { echo "error: fewer than two held feedback edges" >&2; exit 1; }
-period=$(calc "${fb_edges[-1]} - ${fb_edges[-2]}")
-
-"$MEAS" lock tran.dat --ref "v(xcore.xloop.r1)" --fb "v(xcore.xloop.d1)" --level "$LEVEL" \
-  --from "$release" --cycles "$CYCLES" > tran_lock.txt
-tr_difference=$(figure edge_difference tran_lock.txt)
-tr_first=$(figure phase_error_first tran_lock.txt)
-tr_last=$(figure phase_error_last tran_lock.txt)
-need "$tr_difference" "transistor edge difference"
-need "$tr_last" "transistor phase error"
-
-# correction: the error moves toward zero and C1 charges the way it asks
-c1_before=$(mean_of tran.dat "v(xcore.xloop.xlf.zp)-v(xcore.xloop.xlf.zn)" "$TOPEN" 1)
-c1_end=$(mean_of tran.dat "v(xcore.xloop.xlf.zp)-v(xcore.xloop.xlf.zn)" "$(calc "$release + ($CYCLES - 1) * $TREF")" 1)
-c1_step=$(calc "$c1_end - $c1_before")
-vd_before=$(mean_of tran.dat "v(vcpo)-v(vcno)" "$TOPEN" 1)
-vd_end=$(mean_of tran.dat "v(vcpo)-v(vcno)" "$(calc "$release + ($CYCLES - 1) * $TREF")" 1)
-
-# Noise of both figures, from the last held period. The
-# oscillator's remaining frequency offset moves the error between the first
-# and last quarter means (eight periods apart) by 8 x (period - TREF), and C1
-# drifts by its last-period change over each of the ten periods.
-drift=$(calc "8 * ($period - $TREF)")
-c1_drift=$(calc "$CYCLES * abs($c1_before - $(mean_of tran.dat "v(xcore.xloop.xlf.zp)-v(xcore.xloop.xlf.zn)" "$(calc "$TOPEN - $TREF")" 1))")
-
-supply=$("$MEAS" charge tran.dat "i(vdd)" "$TREF" --from "$release" --cycles "$CYCLES" | sed -n 's/^mean = //p')
-need "$supply" "supply charge"
-power=$(calc "-$supply / $TREF * $VDD * 1e3")
-
-echo "tran_edge_difference = $tr_difference"
-echo "tran_phase_error_first_ps = $(calc "$tr_first * 1e12")"
-echo "tran_phase_error_last_ps = $(calc "$tr_last * 1e12")"
-echo "tran_hold_drift_ps = $(calc "$drift * 1e12")"
-echo "tran_c1_step_mv = $(calc "$c1_step * 1e3")"
-echo "tran_c1_noise_mv = $(calc "$c1_drift * 1e3")"
-echo "tran_vd_step_mv = $(calc "($vd_end - $vd_before) * 1e3")"
-echo "power_mw = $power"
-
-# Thresholds: the first error at least three times the hold's drift and at
-# least 10 ps, its fall toward zero larger than three times the drift, and
-# the C1 step of the first error's sign and three times its own noise.
-tran_locked=$(calc "int($tr_difference == 0 and abs($tr_last) < $LOCK_LIMIT and abs($tr_first) >= max(3 * abs($drift), 10e-12) and copysign(1, $tr_first) * ($tr_first - $tr_last) > 3 * abs($drift) and $tr_first * $c1_step > 0 and abs($c1_step) > max(3 * $c1_drift, 0.1e-3))")
-echo "tran_locked = $tran_locked"
 echo "locked = $(calc "int($settle_locked == 1 and $tran_locked == 1)")"
 
 # ----------------------------------------------------------------------------
@@ -300,17 +391,17 @@ echo "locked = $(calc "int($settle_locked == 1 and $tran_locked == 1)")"
 # ----------------------------------------------------------------------------
 # phase error at every reference edge of in-phase mode, with VD there
 step_cycles=$(calc "int(($switch_at - $t_close) / $TREF) - 2")
-"$MEAS" lock settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
+"$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
   --from "$t_close" --cycles "$step_cycles" > settle_step.txt
 awk 'NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/) { t[++n] = $1; e[n] = $2 } next }
      FNR == 1 { next }
      { while (k < n && t[k + 1] <= $1) { k++; vd = $4 - $5
          if (FNR > 2) vd = pvd + (vd - pvd) * (t[k] - pt) / ($1 - pt)
          printf "%.10g %.10g %.10g\n", t[k], e[k], vd }
-       pt = $1; pvd = $4 - $5 }' settle_step.txt settle.dat > settle_step.dat
+       pt = $1; pvd = $4 - $5 }' settle_step.txt settle/settle.dat > settle_step.dat
 [ "$(wc -l < settle_step.dat)" -eq "$step_cycles" ] || { echo "error: settling records incomplete" >&2; exit 1; }
 step=$(head -n 1 settle_step.dat | awk '{ print $2 }')
-vd0=$(mean_of settle.dat "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1)
+vd0=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1)
 
 "$MODEL" step params.txt --code "$CODE" --vd0 "$vd0" --phase0 "$step" --close "$t_close" \
   --switch "$switch_at" --stop "$stop_settle" --out model_step.dat > model_step.txt ||
@@ -324,3 +415,4 @@ echo "agreement_rms_pct = $(figure agreement_rms_pct agree.txt)"
 echo "agreement_fall_pct = $(figure agreement_fall_pct agree.txt)"
 echo "agreement_pct = $agreement"
 echo "cpu_total_s = $(cpu_since 0)"
+echo "wall_s = $(( $(date +%s) - begin ))"

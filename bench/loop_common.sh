@@ -13,13 +13,14 @@ SEGMENT=4e-9
 SETTLE=1.5e-9
 HOLD=18.75e-9
 
-# Controller in the settling run: reset released at RESET, closure expected
-# at CLOSE, lock 32 clk periods later at the shortest window (LOCKWIN = 1).
-# Icarus sees no falling edge on a reset that is low from the start, so the
-# reset is held until both clocks have had a rising edge, which clears
-# their synchronisers. Otherwise the feedback count stays unknown.
-RESET=9.5e-9
-CLOSE=120.5e-9
+# Controller in the settling run: resumed in SETTLE so that it closes on
+# rising clk100 edge SETTLE_EDGE, expected at CLOSE, and declares lock 32
+# clk periods later at the shortest window (LOCKWIN = 1). clk100 rises just
+# after the reference edges at multiples of 10 ns. Three edges before
+# closure fill the feedback count's synchroniser, so the lock detector sees
+# a true count from the start.
+SETTLE_EDGE=4
+CLOSE=30.5e-9
 LOCK_TIME=320e-9
 DIFF_CYCLES=8
 
@@ -46,6 +47,16 @@ wrapper() {
     echo ".include $ROOT/bench/decks/$body"
     echo ".end"
   } > "$name.sp"
+}
+
+# controller NAME CODE EDGE: resumed controller build for one run folder
+controller() {
+  local folder=$1 code=$2 edge=$3
+  iverilog -g2012 -Wall -Wno-timescale -s ctrl_resume \
+    -P ctrl_resume.BAND="$code" -P ctrl_resume.CLOSE_EDGE="$edge" \
+    -o "$folder/ctrl_cosim.vvp" "$ROOT/bench/cosim/ctrl_resume.sv" "$ROOT"/rtl/*.sv \
+    > "$folder/ctrl_resume.build.log" 2>&1 ||
+    { tail -n 20 "$folder/ctrl_resume.build.log" >&2; echo "error: the controller does not compile" >&2; exit 1; }
 }
 
 # bits CODE: held band bit voltages

@@ -75,20 +75,28 @@ The controller drives every control line of the loop half. It runs as the
 ``d_cosim`` instance of ``bench/decks/ctrl.sp`` (Icarus, one input and one
 output vector, bridge delays set), whose outputs reach ``pfd_rst``,
 ``preset``, ``cp_en``, ``inphase`` and ``strobe`` through 1 kΩ and 200 µm
-of route. After reset its wrapper writes, as a user would over the
-register bus, the chosen code in manual mode, SETTLE = 2 and LOCKWIN = 1,
-the shortest lock window. The wrapper builds the controller with a
-settling unit of 2 ``clk`` periods in place of 64, so the wait before
-closure is 40 ns and not the 640 ns that the smallest register value gives
-in the product.
+of route.
 
-The reference runs from 0 and ``rst_n`` rises at 9.5 ns. The sequencer
-then releases ``pfd_rst`` and ``preset`` and turns the pumps on at about
-120.7 ns in in-phase mode. The behavioural divider starts so that feedback
-is 0.2 reference periods early at that time. Lock is declared 320 ns after
-closure, once the count difference has stayed within ±1 over four windows
-of 8 ``clk`` periods. The sequencer then holds the pumps off for one
-``clk`` period and changes to differential mode in its middle. The run
+The instance is built from ``bench/cosim/ctrl_resume.sv``, which holds the
+product's controller with its own settling unit of 64 ``clk`` periods and
+starts it from the state that it has just before closure (DR-24). At the
+start of the run the wrapper resets the controller and then sets, by
+hierarchical assignment, what a manual start leaves in place: the chosen
+code, SETTLE = 2, LOCKWIN = 1 (the shortest lock window) and CTRL = 0x09
+(enable and manual), both reset synchronisers released, the divider reset
+released and the sequencer in SETTLE with its timer a given number of
+``clk`` edges short of the end. The sequencer then leaves SETTLE by itself.
+Nothing in the logic's own sources is changed for this.
+
+``clk100`` rises just after the reference edges at multiples of 10 ns. The
+sequencer releases ``pfd_rst`` and ``preset`` and turns the pumps on in
+in-phase mode at the fourth rising edge, at about 30.7 ns. Three edges
+before closure fill the synchroniser of the feedback count, so the lock
+detector starts from a true count. The behavioural divider starts so that
+feedback is 0.2 reference periods early at closure. Lock is declared 320 ns
+after closure, once the count difference has stayed within ±1 over four
+windows of 8 ``clk`` periods. The sequencer then holds the pumps off for
+one ``clk`` period and changes to differential mode in its middle. The run
 stops 60 ns after the expected lock, which leaves 8 differential periods
 after the hold-off. The bench prints the time of each of these events from
 the deck's own waveforms, as listed below.
@@ -118,13 +126,9 @@ the same 250 ps. The differential window must start after the pumps are
 on again. The pole-zero doublet at 0.44 MHz leaves a slow tail, so the
 error is not yet zero at the end of the run.
 
-Icarus sees no falling edge on a reset that is low from the start, so the
-reset is held until both clocks have had a rising edge, which clears their
-synchronisers. With the reset released before the first feedback edge, the
-feedback count stayed unknown and lock was never declared. An XSPICE device
-also lowers ngspice's ``trtol`` to 1 for the whole circuit, which costs
-about 40% more time steps, so the deck sets ``xtrtol`` back to the default
-of 7.
+An XSPICE device lowers ngspice's ``trtol`` to 1 for the whole circuit,
+which costs about 40% more time steps, so every deck with the controller
+sets ``xtrtol`` back to the default of 7.
 
 The d_cosim outputs read 0 in the operating point, before the controller
 has run. The outputs that reset high (``preset``, ``pfd_rst``, ``inphase``
@@ -136,27 +140,41 @@ the preset defines the lines.
 ------------------
 
 The transistor run holds the whole core on transistors for ten reference
-periods started in lock. It is made of two ngspice runs of the same deck
-(``bench/decks/loop_tran.sp``), each from rest with the tank kicked by 0.1 V,
-the static divider leaving reset at 0.3 ns and the shared phase detector
-reset asserted.
+periods, closed in lock by the controller. It is made of two ngspice runs of
+the same deck (``bench/decks/loop_tran.sp``), each from rest with the tank
+kicked by 0.1 V. The controller is the resumed build of section 2.1. From
+its first output at about 0.35 ns it drives the band code, releases the
+static divider and holds ``preset``, ``pfd_rst`` and in-phase mode, as in
+SETTLE.
 
-Bench sources hold the line pins at VCM ± VD/2 through switches, because the
-oscillator's start pulls charge through the varactor bias resistors, which
-would otherwise stay on C1. VCM is the common mode at the end of the settling
-run, or the preset's if that run did not lock. The switches open one period
-before 18.75 ns.
+Bench sources hold the line pins and the pump outputs at VCM ± VD/2 through
+switches. The oscillator's start pulls charge through the varactor bias
+resistors, which would otherwise stay on C1, and the preset ties both pump
+outputs to ``vcm`` until closure. VCM is the preset level, the mean of
+``vcpo`` and ``vcno`` in the operating point of the settling deck, so the
+preset and the hold agree on the common mode. This level is known before
+either run starts, so the settling run and the transistor run can run side
+by side.
 
 1. The probe holds VD where the fitted oscillator gives 6.4 GHz and stops at
    18.75 ns. Its last divider period gives the core's own frequency, which
    differs from the fit because the fit's fixture loads the tank
-   differently, and the edges give the divider's phase and the reference
-   delay to the first phase detector.
+   differently, and the edges give the divider's phase, the reference
+   delay to the first phase detector and the reference edges on which
+   ``clk100`` rises. Its controller never reaches its closing edge.
 2. The second run holds VD moved by the fitted slope to the measured error.
    The divider then runs at 6.4 GHz / 32 from the start, so its edges are
    predicted by scaling the probe's. The reference edges after 18.75 ns are
-   moved so that feedback is 150 ps late at the first compared edge, and the
-   phase detectors are released a quarter period before it.
+   moved so that feedback is 150 ps late at the first compared edge. The
+   reference edge before it must raise ``clk100``, which rises on every
+   other edge, and the controller is built to close on that ``clk100``
+   edge. The sequencer then releases ``pfd_rst`` and ``preset`` and turns
+   the pumps on in in-phase mode, about 0.45 ns after that reference edge
+   and so after the feedback edge that follows it by 150 ps, which the
+   detectors must not see. The hold opens a quarter period before the first
+   compared edge, after closure, so the free lines never see the preset.
+   The bench fails when closure does not fall between that feedback edge
+   and the opening of the hold, and prints its time as ``tran_close_ns``.
 
 The figures are the edge counts of reference and feedback over ten periods,
 the phase error (the mean of the first and of the last two periods), and
@@ -168,9 +186,11 @@ Supply power is taken over the same window.
 The correction must be larger than what the run can produce without the
 loop. The last held divider period differs from a reference period by δ, so
 a remaining frequency offset moves the error between the first and last two
-periods by 8δ. C1 drifts after the switches open, and ten times its change
-over the first open period bounds that drift over the window. The thresholds
-are listed below.
+periods by 8δ. C1 drifts after the switches open. Only the quarter period
+between the opening and the first compared edge is free of both the hold
+and the pumps, so the change of C1 over the eighth of a period after the
+opening, against the eighth before it, is scaled to the ten periods as the
+bound of that drift. The thresholds are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -192,19 +212,21 @@ A factor of three keeps a noise figure of the same size as the signal from
 passing, and 10 ps keeps the start clear of the phase detectors' reset
 overlap. The row ``lock`` takes ``locked`` = 1 when both runs pass.
 
-The transistor run keeps bench sources on the control lines. It starts in
-lock with the lines held, which the controller cannot give, because its
-closure always follows a preset of the lines and starts in in-phase mode.
-Its one logic event, the release of ``pfd_rst`` a quarter period before the
-first compared edge, is therefore a source in the deck.
+The run used to start in differential mode with ``pfd_rst`` released from a
+source. It now closes in in-phase mode, as the product does. In in-phase
+mode both detectors compare the same edges, and in differential mode the
+second compares the complements half a period later. Each pump acts once a
+compared edge in either mode, so the charge a period is the same and the
+thresholds keep their meaning.
 
 2.3 Model agreement
 -------------------
 
-The bench first runs the model bench's block fits (``bench/fit.sh``) at the
+The bench runs the model bench's block fits (``bench/fit.sh``) at the
 corner's own temperature into ``params.txt``. These are the oscillator
-table of eight codes and five VD points, the pumps with their common-mode
-step, the comparators, the phase detectors and the filter.
+table of eight codes and five VD points, which comes first, and the pumps
+with their common-mode step, the comparators, the phase detectors and the
+filter, which follow the settling run beside the transistor run.
 ``pll_model step`` reads no noise keys and accepts a table at the corner's
 temperature alone, so the noise, timing and ISF fits and the tables at
 -40 and 105 °C are not run. The model bench still runs all of them.
@@ -220,10 +242,13 @@ comparison is between the model's loop and the loop half on transistors.
 ==========
 
 The figures below come from one run of the bench at each corner on the
-schematic, with the pump and filter of commit 19583b0 (before the change of
-the pump current), in the run folders ``build/run-loopc/tt2``, ``slow1`` and
-``fast1``. Phase errors are feedback less reference at the first phase
-detector's inputs, positive when feedback is late.
+schematic, with the controller resumed before closure in both loop runs,
+in the run folders ``build/run-loop2/r1`` (tt), ``build/run-loop2/r2``
+(slow) and ``build/run-loop2/r3`` (fast). Phase errors are feedback less
+reference at the first phase detector's inputs, positive when feedback is
+late. The settling run and the model comparison use the behavioural
+oscillator fitted at the corner, and the transistor run is the whole
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -233,126 +258,164 @@ detector's inputs, positive when feedback is late.
      - slow
      - fast
    * - Code, f0, Kvco from the oscillator table
-     - 4, 6.3903 GHz, 356.9 MHz/V
-     - 5, 6.4128 GHz, 404.7 MHz/V
-     - 2, 6.3804 GHz, 304.5 MHz/V
-   * - Closure, lock, pumps off, switch, pumps on (ns)
-     - 120.72, 440.71, 440.77, 445.73, 450.76
-     - 120.86, 440.85, 440.91, 445.87, 450.90
-     - 120.62, 440.62, 440.67, 445.64, 450.67
-   * - Settling run, in-phase error over the 20 periods before the switch,
-       first and last two periods
-     - +190.9 to +194.8 ps
-     - +11.8 to +31.9 ps
-     - +307.0 to +310.8 ps
-   * - Settling run, differential error, first and last two of eight
-       periods, largest
-     - +203.7 to +188.1 ps, 204.1 ps
-     - +41.2 to +38.1 ps, 41.4 ps
-     - +314.1 to +287.5 ps, 314.4 ps
-   * - Settling run, cycle slips in either window
-     - 0
-     - 0
-     - 0
+     - 4, 6.4006 GHz, 389.4 MHz/V
+     - 5, 6.3929 GHz, 450.4 MHz/V
+     - 2, 6.3889 GHz, 336.8 MHz/V
+   * - Settling run, closure, lock, pumps off, switch, pumps on (ns)
+     - 30.72, 350.71, 350.77, 355.73, 360.76
+     - 30.86, 350.86, 350.91, 355.87, 360.90
+     - 30.63, 350.62, 350.68, 355.64, 360.67
+   * - Settling run, in-phase error over the 20 periods before the switch, first and last two periods
+     - +132.5 to +159.0 ps
+     - +173.6 to +181.5 ps
+     - +254.9 to +272.2 ps
+   * - Settling run, differential error, first and last two of eight periods, largest
+     - +170.4 to +158.7 ps, 170.6 ps
+     - +192.6 to +177.5 ps, 193.1 ps
+     - +276.5 to +252.4 ps, 276.9 ps
    * - Settling run, VD and common mode at the end
-     - +0.034 V, 0.581 V
-     - -0.030 V, 0.562 V
-     - +0.080 V, 0.598 V
+     - +0.0035 V, 0.581 V
+     - +0.0212 V, 0.560 V
+     - +0.0463 V, 0.599 V
    * - ``settle_locked``
      - 0
      - 0
      - 0
    * - Probe, core frequency at the fitted VD
-     - 6.4175 GHz at +0.0273 V
-     - 6.4083 GHz at -0.0319 V
-     - 6.4171 GHz at +0.0646 V
+     - 6.4056 GHz at -0.0015 V
+     - 6.4110 GHz at +0.0158 V
+     - 6.4066 GHz at +0.0331 V
+   * - Transistor run, held VD and common mode
+     - -0.0159 V, 0.6016 V
+     - -0.0087 V, 0.5718 V
+     - +0.0133 V, 0.6316 V
+   * - Transistor run, closure (ns)
+     - 23.23
+     - 20.00
+     - 22.38
    * - Transistor run, first and last error of ten periods
-     - +156.0 to +134.4 ps
-     - +164.5 to +166.3 ps
-     - +154.2 to +129.1 ps
+     - +153.9 to +135.5 ps
+     - +159.5 to +166.9 ps
+     - +152.4 to +127.6 ps
    * - Transistor run, drift 8δ, C1 change and its noise bound
-     - 14.1 ps, +4.31 mV, 0.026 mV
-     - 5.2 ps, +3.59 mV, 0.018 mV
-     - 11.6 ps, +5.78 mV, 0.036 mV
+     - -0.5 ps, +4.44 mV, 0.016 mV
+     - +0.6 ps, +3.75 mV, 0.009 mV
+     - -1.6 ps, +5.86 mV, 0.025 mV
    * - ``tran_locked``, ``locked``
+     - 1, 0
      - 0, 0
-     - 0, 0
-     - 0, 0
+     - 1, 0
    * - Supply power in the window
      - 16.06 mW
      - 12.30 mW
-     - 19.66 mW
+     - 20.64 mW
    * - Model agreement (RMS, fall time)
-     - 6.7% (6.7%, 5.0%)
-     - 7.4% (7.4%, 5.3%)
-     - 6.5% (6.5%, 4.2%)
+     - 5.9% (5.9%, 0.3%)
+     - 9.4% (6.9%, 9.4%)
+     - 7.4% (6.5%, 7.4%)
+   * - Wall time of the bench
+     - 1440 s
+     - 1403 s
+     - 1754 s
 
-In every settling run the controller closed the loop, declared lock 320 ns
-later and changed mode inside the pump hold-off, with no slip in either
-window. At tt and slow the run fails only the check that the in-phase error
-still falls. With lock 320 ns after closure, the 20 periods before the
-switch lie on the overshoot of the pole-zero doublet, where the error is
-nearly flat. At fast the error is 307 to 314 ps, outside the 250 ps limit in
-both modes.
+In every settling run the controller closed the loop at about 30.8 ns,
+declared lock 320 ns later and changed mode inside the pump hold-off, with
+no slip in either window. At tt and slow the runs fail only the check that
+the in-phase error still falls, because it has settled near +159 ps and
++182 ps. At fast the error is also outside 250 ps in both modes. These are
+the levels of the runs that closed at 120.7 ns.
 
-In the transistor runs the count is right and C1 charges the way the first
-error asks by far more than its drift. At tt the error falls by 21.6 ps
-against the 42.3 ps that three times the drift asks, and at slow it does
-not fall in ten periods. At fast it falls by 25.1 ps against 34.7 ps.
+In the transistor runs the count is right, closure falls about 0.3 ns after
+the feedback edge that the detectors must not see, and C1 charges the way
+the first error asks by far more than its drift bound. At tt and fast the
+error falls by 18.5 and 24.8 ps, so ``tran_locked`` is 1. At slow it grows
+from +159.5 to +166.9 ps, as in the runs before, although C1 and VD rise.
 
-The fast run's bench stopped after its transistor run, because its script
-was edited while it ran. Its figures from the transistor run on were made
-by the same measurement code of ``bench/loop.sh``, run by hand on the saved
-waveforms and parameter file, and its transistor run's time is wall time.
+The divider period is not steady at 18.75 ns. In run r2 at slow it moves
+from 5012.3 to 5000.1 and then 5003.7 ps over the last held periods, and
+in the first period after closure it is 5008.5 ps, then falls by about
+1 ps a period as the loop pulls it in. The drift bound 8δ takes the last
+held period alone (δ = 0.07 ps at slow), so it understates how far the
+oscillator itself still moves when the loop closes.
 
 
 4. Run time
 ===========
 
-The CPU time of each part of the bench is listed below for the runs of the
-results table. The machine's load average was 8 to 10 on its 8 cores
-during these runs. A 30 ns trial of the settling deck under a lighter load
-took 41 CPU s including the operating point, against 1.4 to 1.7 CPU s a
-nanosecond here.
+The bench runs in two stages. The oscillator table comes first, because the
+band and the fitted oscillator feed both loop runs. Then two processes run
+side by side: the probe and the transistor run, which form the longer path,
+and the settling run followed by the other block fits. The bench waits for
+both and fails when either fails. It prints the CPU time of each part and
+of the whole bench, and its wall time (``wall_s``).
+
+The settling run closes at 30.7 ns in place of 120.7 ns, because its
+controller starts from the state before closure, so it lasts 410.5 ns in
+place of 500.5 ns. The transistor run lasts about 3 ns longer than before,
+because the reference edge that closes the loop must come after 18.75 ns
+and raise ``clk100``.
+
+The times are listed below for the clean-clone CI run of commit 2f12e8b
+at tt (run *CI*, parts in series) and for the runs ``build/run-loop2/r4``
+(tt), ``r2`` (slow) and ``r3`` (fast) of the present bench. In runs r2 and
+r3 the transistor run's figure also counted the background process, which
+ended during it, because of a fault in the bench's CPU bookkeeping, so the
+settling run and the other fits are subtracted from it below. The fault
+was fixed before run r4. The machine was shared with other runs
+throughout, most heavily during r3.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Simulated
-     - tt
-     - slow
-     - fast
-   * - Block fits at the corner's temperature
-     - oscillator table, pumps, comparators, detectors, filter
-     - 247 s
-     - 227 s
-     - 358 s
+     - CI, tt, CPU
+     - r4, tt, CPU
+     - r2, slow, CPU
+     - r3, fast, CPU
+   * - Oscillator table
+     - 8 codes at 5 VD points, 5 runs
+     - 482 s with the other fits
+     - 255 s
+     - 308 s
+     - 284 s
+   * - Other block fits
+     - pumps, comparators, detectors, filter
+     -
+     - 113 s
+     - 97 s
+     - 149 s
    * - Settling run
-     - 500.5 ns, loop half and controller
-     - 738 s
-     - 682 s
-     - 851 s
+     - 500.5 ns, now 410.5 ns, loop half and controller
+     - 775 s
+     - 620 s
+     - 572 s
+     - 690 s
    * - Probe
      - 18.75 ns, whole deck
-     - 286 s
-     - 227 s
-     - 259 s
+     - 280 s
+     - 232 s
+     - 223 s
+     - 264 s
    * - Transistor run
-     - 72 to 75 ns, whole deck
-     - 1038 s
-     - 978 s
-     - about 930 s (wall)
-   * - Whole bench
+     - 72 to 75 ns, now 75 to 78 ns, whole deck
+     - 921 s
+     - 899 s
+     - 811 s
+     - 1026 s
+   * - Whole bench, CPU
      -
-     - 2369 s
-     - 2149 s
-     - about 2400 s
+     - 2496 s
+     - 2158 s
+     - 2054 s
+     - 2453 s
+   * - Whole bench, wall
+     -
+     - about 2500 s
+     - 1451 s
+     - 1403 s
+     - 1754 s
 
-The bench took about 2300 CPU seconds a corner before the controller was
-in the deck. The block fits for the model comparison took about 650 s with
-the tables at -40 and 105 °C and the noise fits, and the loop's own band
-choice and oscillator fit about 130 s. Both are replaced by the fits at the
-corner's temperature. The settling run now lasts 500 ns in place of 220 ns,
-because the controller waits 320 ns for lock at its shortest window. The
-two whole-deck runs take about 1250 s, more than half of the bench.
+The wall time is now set by the oscillator table, the probe and the
+transistor run. The CPU time of the whole bench stays above 2000 s, because
+every part that remains feeds a printed figure.

@@ -2,7 +2,9 @@
 * ctrl.sp      Controller as a d_cosim instance for the loop decks
 * ----------------------------------------------------------------------------
 * The including deck sets vdd and the band code b0v b1v b2v (0 or vdd),
-* drives rst_n, and places ctrl_cosim.vvp (make cosim) in the run folder.
+* drives rst_n, and places ctrl_cosim.vvp in the run folder. That build
+* comes from bench/cosim/ctrl_cosim.sv (make cosim) or, in the loop bench,
+* from bench/cosim/ctrl_resume.sv, which has the same ports.
 
 * band code as logic levels
 vctrlc0 ctrl_c0 0 {b0v}
@@ -13,7 +15,7 @@ vctrlc2 ctrl_c2 0 {b2v}
 actrlin [clk100 rst_n fb_clk cmp_hi cmp_lo ctrl_c0 ctrl_c1 ctrl_c2]
 + [ctrl_clk ctrl_rstn ctrl_fb ctrl_hi ctrl_lo ctrl_d0 ctrl_d1 ctrl_d2] ctrl_adc
 
-* controller, ports in the order of bench/cosim/ctrl_cosim.sv
+* controller, ports in the order of both wrappers
 actrl [ctrl_clk ctrl_rstn ctrl_fb ctrl_hi ctrl_lo ctrl_d0 ctrl_d1 ctrl_d2]
 + [ctrl_b0 ctrl_b1 ctrl_b2 ctrl_inph ctrl_cpen ctrl_pre ctrl_drst ctrl_stb
 + ctrl_prst ctrl_lck] ctrl_logic

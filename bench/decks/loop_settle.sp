@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * loop_settle.sp      Closed-loop settling under the controller
 * ----------------------------------------------------------------------------
-* The wrapper deck sets f0, kvco, k2, phase0, trst and tstop and the band
-* code (b0v, b1v, b2v), and includes ctrl.sp before this body.
+* The wrapper deck sets f0, kvco, k2, phase0 and tstop and the band code
+* (b0v, b1v, b2v), and includes ctrl.sp before this body.
 
 * supply
 vdd vdd 0 {vdd}
@@ -12,8 +12,8 @@ vss vss 0 0
 vrefin refsrc 0 pulse(0 {vdd} 0 30p 30p {2.5n-30p} 5n)
 rrefin refsrc refin 50
 
-* reset and enable at the IP's edge
-vrst rstsrc 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+* enable at the IP's edge, controller reset pin unused by the resumed build
+vrst rstsrc 0 {vdd}
 ven  ensrc  0 {vdd}
 rrst rstsrc rst_n 1k
 ren  ensrc  en    1k

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * loop_tran.sp      Whole transistor loop, held and released in lock
 * ----------------------------------------------------------------------------
-* The wrapper deck sets the band bits, the held lines (vcp0, vcn0), npulse,
-* tshift, topen, trel and tstop before including this body.
+* The wrapper deck sets the band code (b0v, b1v, b2v), the held lines (vcp0,
+* vcn0), npulse, tshift, topen and tstop, and includes ctrl.sp before this
+* body.
 
 * supply
 vdd vdd 0 {vdd}
@@ -16,27 +17,22 @@ vrefa refsrc refmid pulse(0 {vdd} 0 30p 30p {2.5n-30p} 5n {npulse})
 vrefb refmid 0      pulse(0 {vdd} {tshift} 30p 30p {2.5n-30p} 5n)
 rrefin refsrc refin 50
 
-* held register values, as logic outputs
-vb0   b0src   0 {b0v}
-vb1   b1src   0 {b1v}
-vb2   b2src   0 {b2v}
-ven   ensrc   0 {vdd}
-vstb  stbsrc  0 0
-vinph inphsrc 0 0
-vcpen cpensrc 0 {vdd}
-vpre  presrc  0 0
-vprst prstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
-vdrst drstsrc 0 pwl(0 0 200p 0 300p {vdd})
-rb0   b0src   b0      1k
-rb1   b1src   b1      1k
-rb2   b2src   b2      1k
-ren   ensrc   en      1k
-rstb  stbsrc  strobe  1k
-rinph inphsrc inphase 1k
-rcpen cpensrc cp_en   1k
-rpre  presrc  preset  1k
-rprst prstsrc pfd_rst 1k
-rdrst drstsrc div_rst_n 1k
+* enable at the IP's edge, controller reset pin unused by the resumed build
+ven  ensrc  0 {vdd}
+vrst rstsrc 0 {vdd}
+ren  ensrc  en    1k
+rrst rstsrc rst_n 1k
+
+* controller outputs, 200 um of route each
+cwb0   b0        0 40f
+cwb1   b1        0 40f
+cwb2   b2        0 40f
+cwinph inphase   0 40f
+cwcpen cp_en     0 40f
+cwpre  preset    0 40f
+cwdrst div_rst_n 0 40f
+cwstb  strobe    0 40f
+cwprst pfd_rst   0 40f
 
 * core
 xcore vdd vss refin clkout clk100 fb_clk b0 b1 b2 inphase en cp_en preset
@@ -62,12 +58,17 @@ xc100 c100l clk100 vddl vss sg13g2_buf_1
 * line hold
 * The oscillator's start pulls charge through the varactor bias resistors.
 * Bench sources hold the line pins at the settled values through switches
-* until topen, so that this charge does not stay on C1.
+* until topen, so that this charge does not stay on C1. The pump outputs are
+* held as well, because the controller presets them to vcm until closure,
+* and the hold opens only after closure, so the free lines never see the
+* preset.
 vholdp holdp 0 {vcp0}
 vholdn holdn 0 {vcn0}
 vhold  hold  0 pwl(0 {vdd} {topen} {vdd} {topen+100p} 0)
 shp    vcpo  holdp hold 0 linehold
 shn    vcno  holdn hold 0 linehold
+shpi   vcp   holdp hold 0 linehold
+shni   vcn   holdn hold 0 linehold
 .model linehold sw vt={vdd/2} vh=0 ron=10 roff=1e12
 
 * lines preset in lock, tank kicked to start

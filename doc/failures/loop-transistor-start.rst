@@ -76,3 +76,42 @@ nodes where the error is read, and the next attempt must find which before
 the lock check is changed. The figure ``lock_offset_ps`` of the ``clk``
 bench (+13.8, +111.8 and -57.2 ps at tt, slow and fast) does not follow
 the same trend over the corners.
+
+6. Ten-period run closed by the resumed controller
+--------------------------------------------------
+
+The ten-period run now takes ``pfd_rst``, ``preset``, ``cp_en`` and
+``inphase`` from the controller through ``d_cosim``. The controller is
+reset and then placed in SETTLE just short of closure, with the registers
+of a manual start, so the sequencer itself closes the loop in in-phase mode
+on the ``clk100`` edge that follows the reference edge before the first
+compared one. The hold now also covers the pump outputs, which the preset
+ties to ``vcm`` until closure, and it opens a quarter period before the
+first compared edge, after closure. The settling run starts from the same
+state and closes at 30.7 ns in place of 120.7 ns.
+
+In run ``build/run-loop2/r1`` at tt the ten-period run passed: closure at
+23.23 ns, error +153.9 to +135.5 ps against a drift of -0.45 ps, C1 change
++4.44 mV against a bound of 0.016 mV, 16.06 mW. The settling run gave the
+same figures as before with the earlier closure: in-phase error +132.5 to
++159.0 ps over the last 20 periods, differential error +170.4 to +158.7 ps,
+so ``settle_locked`` stays 0 and the ``lock`` and ``lock_typical`` rows stay
+unmet. Over the in-phase part the error runs from -1173 ps at closure
+through zero at about 170 ns and then levels off near +159 ps. The cause of
+that level was not looked into further.
+
+In run ``build/run-loop2/r2`` at slow the ten-period run failed as before:
+error +159.5 to +166.9 ps against a drift of +0.56 ps, C1 change +3.75 mV.
+Its divider periods show why. Over the last held periods they move from
+5012.3 to 5000.1 and then 5003.7 ps, in the first period after closure the
+period is 5008.5 ps, and it then falls by about 1 ps a period as C1
+charges. The error therefore grows for about six periods before the
+correction turns it. The oscillator is still settling at 18.75 ns, and the
+drift bound taken from the last held period (δ = 0.07 ps) does not show it.
+A bound from the spread of the last few held periods, or a longer hold,
+would be the next step for the ten-period check.
+
+In run ``build/run-loop2/r3`` at fast the ten-period run passed (error
++152.4 to +127.6 ps against a drift of -1.58 ps, C1 change +5.86 mV), and
+the settling run failed as before, with the in-phase error at +254.9 to
++272.2 ps and the largest differential error 276.9 ps, both over 250 ps.
