@@ -32,7 +32,8 @@ cd "$SIGNOFF_DIR"
 # measure's old value.
 spice() {
   local deck=$1 log=${1%.sp}.log
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
+  # Line-buffered, so that a note on stderr never lands inside a printed line.
+  if ! stdbuf -oL ngspice -b "$deck" > "$log" 2>&1; then
     echo "error: ngspice failed on $deck" >&2
     tail -n 20 "$log" >&2
     return 1

@@ -208,7 +208,8 @@ table gives the nine cases found and the run that now covers each.
        acts on the spur on transistors, compared once with the tight run.
      - ``spur`` bench in sign-off at 8 samples and 3 corners; the
        comparison with the tight run is recorded in the spur section and
-       agrees within 1 dB in differential mode only
+       agreed within 1 dB in differential mode only, on the bench's
+       earlier schedule; it has not been repeated on the shortened one
    * - DR-20
      - A reference 1% off 50% duty reverses the mode gain.
      - Product risk
@@ -242,8 +243,9 @@ table gives the nine cases found and the run that now covers each.
      - The ten-cycle transistor run at fast starts with the oscillator
        still settling, so the sign check fails.
      - Breaks the lock row at fast
-     - Start the transistor run from a held, settled state and release
-       the detectors a quarter period before the first compared edge.
+     - Start the transistor run from a held, settled state, with the
+       controller resumed in its state just before closure, so that the
+       sequencer releases the detectors before the first compared edge.
      - ``loop`` bench rows ``lock`` and ``lock_typical``; the loop
        transistor start note
    * - DR-25

@@ -10,7 +10,7 @@ Loop filter
 =========
 
 The filter is floating and differential, built from rppd resistors and
-cap_cmim capacitors only. Rz is split into two 10 kΩ halves, one in each line.
+cap_cmim capacitors only. Rz is split into two 8.2 kΩ halves, one in each line.
 C1 is made of two 9 pF halves in anti-parallel between the inner nodes, so each
 line carries one bottom plate. A 1 pF capacitor from each inner node to vss
 sets the common-mode capacitance and adds 0.5 pF across the lines, in
@@ -31,8 +31,8 @@ The component values are listed below.
      - Value
      - Device
    * - Rz, each half
-     - 10 kΩ
-     - rppd, w = 1 µm, l = 38.7 µm
+     - 8.2 kΩ
+     - rppd, w = 1 µm, l = 31.7 µm
    * - C1, each half
      - 9 pF
      - cap_cmim, 77.4 µm square
@@ -40,11 +40,16 @@ The component values are listed below.
      - 1 pF
      - cap_cmim, 25.8 µm square
    * - First pole section
-     - 15 kΩ, 20 fF
-     - rppd l = 58 µm, cap_cmim 3.6 µm square
+     - 7.5 kΩ, 20 fF
+     - rppd l = 29 µm, cap_cmim 3.6 µm square
    * - Second pole section
-     - 13.5 kΩ, 10 fF
-     - rppd l = 52.2 µm, cap_cmim 2.5 µm square, plus the 40 fF route
+     - 6.75 kΩ, 10 fF
+     - rppd l = 26.1 µm, cap_cmim 2.5 µm square, plus the 40 fF route
+
+Rz and both pole resistors were shortened from a first sizing of 10 kΩ,
+15 kΩ and 13.5 kΩ to hold the bandwidth and margin rows over every band
+code (loop bandwidth window note). Sections 2 and 3 below were worked and
+run on that first sizing and have not been repeated on the present values.
 
 2. Hand-worked impedance
 ========================
@@ -127,3 +132,43 @@ The transfer from the lines to the oscillator inputs is given below.
 An RC ladder cannot place two equal real poles, so the sections were sized to
 match the phase of two 150 MHz poles at the crossover. The attenuation at
 2 fref is then 3.6 dB less than that of the ideal pair.
+
+4. Filter bench
+===============
+
+The ``filter`` bench runs the model bench's filter fit alone: every inner
+node is forced 5 mV off its neighbours, each resistor is read from its DC
+current and each capacitor from the drive current of one ``.ac`` point at
+10 MHz. It prints the zero 1/(2π Rz C1), which row ``filter_zero`` holds
+between 0.39 and 0.74 MHz. That window is the spread of rppd and cap_cmim
+over the three corners with 10% to spare on each side, so a resistor or
+capacitor drawn at the wrong size leaves it. The figures below are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rz
+     - C1
+     - Zero
+   * - tt
+     - 16.43 kΩ
+     - 18.00 pF
+     - 0.538 MHz
+   * - slow
+     - 18.33 kΩ
+     - 19.80 pF
+     - 0.438 MHz
+   * - fast
+     - 14.67 kΩ
+     - 16.20 pF
+     - 0.670 MHz
+
+The tt figures are from ``signoff sim`` of the bench (run
+``build/run-coord2/filter_tt``). The slow and fast figures are the same fit
+inside the ``model`` bench of the clean-clone CI run of commit 2f12e8b,
+with the zero worked from its Rz and C1. With both Rz halves drawn half as
+long (fault ``rz_half_length``) the bench read 0.871 MHz at slow and
+1.326 MHz at fast.
+
