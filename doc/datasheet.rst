@@ -86,7 +86,7 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit 2f12e8b, are listed below.
+the clean-clone ``.ci/run`` of commit c8413a2, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +101,22 @@ the clean-clone ``.ci/run`` of commit 2f12e8b, are listed below.
      - 164% of a step
      - ``vco``, schematic
    * - Common-mode ratio
-     - 0.048 (0.037 to 0.081 over 8 samples)
+     - 0.047 (0.039 to 0.067 over 8 samples)
      - ``vcocm``, schematic
    * - Pump current, each pump
      - 73 to 77 µA (70 µA nominal)
      - ``cp`` and ``model`` fits, schematic
    * - Closed-loop bandwidth
-     - 3.04 to 4.60 MHz over codes, VD and modes
+     - 3.07 to 4.51 MHz over codes, VD and modes
      - ``model``, model
    * - Phase margin, least
-     - 61.5°
+     - 61.6°
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz
      - 1.06 ps (estimate from simulated sensitivities and device noise)
      - ``model``, model
    * - Worst differential reference spur, 8 samples
-     - -80.6 dBc
+     - -79.6 dBc
      - ``spur``, schematic
    * - Supply power in lock
      - 16.1 mW
@@ -131,11 +131,11 @@ than 1% to keep any advantage.
 3. Bench run time
 =================
 
-The run time of the benches whose CPU is printed by the bench itself is
-listed below, from the clean-clone ``.ci/run`` of commit 2f12e8b on an
-8-core machine. Every run is one single-threaded ngspice or model process.
-The other benches were not timed a run in that CI run. Their figures come
-from the single-bench runs made while working and are marked so.
+Every command bench prints its own CPU seconds (``cpu_s``, the run and its
+finished child processes). The table below lists them from the clean-clone
+``.ci/run`` of commit c8413a2 on an 8-core machine. Every ngspice run is
+single-threaded, and the ``loop`` bench runs its settling run beside its
+transistor runs, so it holds two processes at once.
 
 .. list-table::
    :header-rows: 1
@@ -143,47 +143,64 @@ from the single-bench runs made while working and are marked so.
    * - Bench
      - Runs in CI
      - CPU a run (s)
-     - Source
    * - ``loop``
      - 3 corners
-     - 2438 to 2590
-     - CI run
+     - 2110 to 2311
    * - ``model``
-     - 3 corners, and 3 more for a fault
-     - 979 to 1398 (fits only)
-     - CI run
+     - 3 corners
+     - 837 to 1114
    * - ``spur``
      - 8 samples at 3 corners
-     - 270 to 350, up to 500 with a fourth pump deck
-     - single runs
+     - 200 to 262
    * - ``vcocm``
      - 3 corners and 8 samples at tt
-     - about 284
-     - single runs
+     - 145 to 188
    * - ``vco``
      - 3 corners
-     - 300 to 361
-     - earlier CI run
-   * - ``clk``, ``div``, ``cp``, ``cmp``, ``behav``, ``vcostart``, ``logic``
-     - 3 corners, or once
-     - 24 to 335
-     - earlier CI run
+     - 250 to 315
+   * - ``clk``
+     - 3 corners
+     - 260 to 268
+   * - ``div``
+     - 3 corners
+     - 219 to 225
+   * - ``cp``
+     - 3 corners, and 3 more for a fault
+     - 116 to 133
+   * - ``cmp``
+     - 3 corners
+     - 60 to 67
+   * - ``filter``
+     - 3 corners, and 3 more for a fault
+     - 32 to 42
+   * - ``behav``
+     - once
+     - 155
+   * - ``vcostart``
+     - once, at slow and -40 °C
+     - 79
+   * - ``logic``
+     - once, and once more for a fault
+     - 17
    * - spur known-answer case
      - once, beside sign-off
-     - about 1250
-     - earlier CI run
+     - 1315
 
-The specification's rows are judged in the order of the limits file, so
-the ``loop`` runs started 25 minutes after sign-off and set the wall time.
-The sign-off of the rows took 4076 s (68 minutes). The three faults
-started after it. The ``model`` bench of ``rz_half_length`` ran past its
-25-minute time-out at tt, so that fault was not judged and the run ended in
-SIGNOFF FAIL after 107 minutes, well over the 60 minutes that the plan
-allows (DR-25 stays open). The bench's time-out was raised to 45 minutes
-after that run, which was not repeated. The oscillator fit that
-reads the settled Kvco added about 90 s a temperature to the ``model`` and
-``loop`` benches, and the controller's lock detection added about 280 ns to
-the settling run.
+Sign-off holds at most eight runs at once and queues them in the order of
+the limits file's rows, so the ``loop`` runs start after every ``vco``,
+``vcocm``, ``spur`` and ``model`` run has started. The rows took 2982 s,
+the three faults 456 s after them, and the drawn pump's configuration
+127 s after that. The whole ``.ci/run`` took 3636 s (60.6 minutes), still just over
+the 60 minutes that the plan allows, so DR-25 stays open. Three changes
+brought it down from 107 minutes: the Rz fault is aimed at
+the ``filter`` bench in place of the ``model`` bench, the oscillator runs
+start from settled varactor levels (a ``vcocm`` run fell from 284 to about
+155 s and the oscillator fit by about a quarter), and the ``spur`` bench's
+CI schedule was shortened (from about 290 to 200 to 262 s a run; three
+slow and fast runs of this CI run took over 240 s under the full load,
+against 165 to 222 s in the clean-clone run of the commit before it). The
+``loop`` bench's settling run now closes at 30.7 ns in place of 120.7 ns
+and runs beside the transistor runs.
 
 4. Crossing runs
 ================
@@ -234,9 +251,8 @@ the figures above were compared with the limits by reading them.
 The open rows, cells and faults are listed with their reasons in
 ``signoff/pending``, which CI prints. In short: lock on transistors, the
 mode gain of the differential mode, the OpenROAD flow of the logic, the
-drawn charge pump with its fault and its extracted row, the release of the
-detectors' reset in the ten-cycle transistor run, which still comes from a
-source, and the slow recovery of vbp, which the ``vco`` bench still reads.
+drawn charge pump with its fault and its extracted row, and the slow
+recovery of vbp, which the ``vco`` bench still reads.
 The mode gain has three recorded attempts and an estimate of its reach in
 the spur mode gain note, which finds no route to 10 dB with a pump no
 worse than the present one.

@@ -141,9 +141,14 @@ on for 3.4% of each reference period (169 ps). The bias term, almost all of
 it from vbp - vbn, is the largest VD noise above about 100 kHz. The model
 integrates these estimates to 0.95 ps of jitter at 3.2 GHz from 10 kHz to
 100 MHz at tt, which is a model estimate and not a transient result. The
-same bench gives 1.04 ps at slow and 0.73 ps at fast. The phase noise by
-source at tt is plotted in ``doc/img/noise.png`` (``make plots``, from
-``pll_model noise`` on the parameter case of the same run).
+same bench gives 1.04 ps at slow and 0.73 ps at fast. After the pump
+current, the loop resistors and the oscillator fit were changed, the
+clean-clone CI run of commit c8413a2 gave 1.06 ps at tt, 1.15 ps at slow and
+0.81 ps at fast, again estimates. The table above was not repeated on that
+design. The phase noise by source at tt is plotted in ``doc/img/noise.png``
+(``make plots``, from ``pll_model noise`` on the parameter case in
+``tests/cases``, which ``make model-params`` regenerated on the present
+design).
 
 6. Caveats
 ==========

@@ -64,7 +64,9 @@ def tuning(run, out):
 def lock(run, out, meas):
     import subprocess
 
-    table = read_table(run / "settle.dat")
+    # the loop bench runs its settling run in a folder of its own
+    settle = run / "settle" / "settle.dat"
+    table = read_table(settle)
     events = {}
     for line in (run / "command.log").read_text().split("\n"):
         match = re.match(r"^settle_(close|switch)_ns = (\S+)$", line)
@@ -74,7 +76,7 @@ def lock(run, out, meas):
         sys.exit(f"error: {run}: no closure or mode change in command.log")
     cycles = int((table["time"][-1] - events["close"]) / 5e-9) - 2
     result = subprocess.run(
-        [meas, "lock", str(run / "settle.dat"), "--ref", "v(xloop.r1)", "--fb", "v(xloop.d1)",
+        [meas, "lock", str(settle), "--ref", "v(xloop.r1)", "--fb", "v(xloop.d1)",
          "--level", "0.6", "--from", str(events["close"]), "--cycles", str(cycles)],
         capture_output=True, text=True, check=True)
     edges = [line.split() for line in result.stdout.split("\n") if line and "=" not in line]

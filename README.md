@@ -62,11 +62,9 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner, from one clean-clone `.ci/run` of commit 2f12e8b on an 8-core
-machine (run *CI*). Every row below was judged in that run, which ended in
-`SIGNOFF FAIL` only because the `model` bench under the Rz fault ran past
-its 25-minute time-out; the time-out is now 45 minutes, and the run was not
-repeated. Every figure is from the schematic (hand-written
+corner, from one clean-clone `.ci/run` of commit c8413a2 on an 8-core
+machine (run *CI*), which took 3636 s (60.6 minutes) and ended in
+`SIGNOFF OPEN` for both configurations. Every figure is from the schematic (hand-written
 transistor netlists with estimated wire loads), and the *model* rows are the
 phase-domain model run on parameters fitted from the schematic at that
 corner. No figure comes from an extracted layout yet. Jitter is an estimate
@@ -78,21 +76,21 @@ from simulated sensitivities and device noise. A row listed in
 | band_low | ≤ 6.24 GHz | 6.001 | 6.036 | 5.895 | CI, `vco`, schematic | met |
 | band_high | ≥ 6.56 GHz | 6.958 | 7.150 | 6.680 | CI, `vco`, schematic | met |
 | band_overlap | ≥ 30 % | 164 | 171 | 167 | CI, `vco`, schematic | met |
-| cm_ratio | ≤ 0.1 | 0.048 | 0.051 | 0.050 | CI, `vcocm`, schematic | met |
-| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.037 to 0.081 | | | CI, `vcocm`, schematic | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -80.6 worst | -78.1 worst | -79.2 worst | CI, `spur`, schematic | met |
-| spur_gain | ≥ 10 dB, 8 samples | -5.5 worst | -4.1 worst | -6.2 worst | CI, `spur`, schematic | unmet, pending |
+| cm_ratio | ≤ 0.1 | 0.047 | 0.039 | 0.069 | CI, `vcocm`, schematic | met |
+| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.039 to 0.067 | | | CI, `vcocm`, schematic | met |
+| ref_spur | ≤ -42 dBc, 8 samples | -79.6 worst | -79.7 worst | -79.5 worst | CI, `spur`, schematic | met |
+| spur_gain | ≥ 10 dB, 8 samples | -6.6 worst | -3.6 worst | -6.1 worst | CI, `spur`, schematic | unmet, pending |
 | spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
 | jitter | ≤ 1.5 ps | 1.06 | 1.15 | 0.81 | CI, `model`, model (estimate) | met |
 | jitter_stretch | ≤ 1.2 ps | 1.06 | 1.15 | 0.81 | CI, `model`, model (estimate) | stretch, met |
-| bandwidth_low | ≥ 2.8 MHz | 3.04 | 3.11 | 2.99 | CI, `model`, model | met |
-| bandwidth_high | ≤ 5.2 MHz | 4.60 | 4.74 | 4.87 | CI, `model`, model | met |
-| phase_margin | ≥ 55° | 61.5 | 60.4 | 61.3 | CI, `model`, model | met |
+| bandwidth_low | ≥ 2.8 MHz | 3.07 | 3.14 | 3.00 | CI, `model`, model | met |
+| bandwidth_high | ≤ 5.2 MHz | 4.51 | 4.65 | 4.71 | CI, `model`, model | met |
+| phase_margin | ≥ 55° | 61.6 | 60.5 | 61.3 | CI, `model`, model | met |
 | drift_hold | 1 | 1 | 1 | 1 | CI, `model`, model | met |
 | lock_typical | 1 | 0 | | | CI, `loop`, settling run and transistor run | unmet, pending |
 | lock | 1 | 0 | 0 | 0 | CI, `loop`, settling run and transistor run | unmet, pending |
 | power | ≤ 36 mW | 16.1 | | | CI, `loop`, transistor run | met |
-| model_agreement | ≤ 20 % | 6.0 | 8.7 | 7.6 | CI, `loop`, model against the settling run | met |
+| model_agreement | ≤ 20 % | 6.0 | 8.5 | 7.4 | CI, `loop`, model against the settling run | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
@@ -102,20 +100,21 @@ from simulated sensitivities and device noise. A row listed in
 | cp_current_shift | ≤ 2 % | 0.73 | 1.19 | 0.82 | CI, `cp`, schematic | met |
 | drift_trip_high | 0.32 to 0.38 V | 0.353 | 0.335 | 0.370 | CI, `cmp`, schematic | met |
 | drift_trip_low | -0.38 to -0.32 V | -0.352 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
+| filter_zero | 0.39 to 0.74 MHz | 0.538 | 0.439 | 0.670 | CI, `filter`, schematic | met |
 | div_ratio | 7.99 to 8.01 | 7.9995 | 7.9995 | 7.9996 | CI, `div`, schematic | met |
 | div_fmax | ≥ 6.8 GHz | 8.8 | 7.0 | 10.6 | CI, `div`, schematic | met |
 | pfd_gain | 45 to 55 ps | 50.2 | 50.0 | 50.3 | CI, `clk`, schematic | met |
 | div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | CI, `clk`, schematic | met |
 | logic_clock | 99.9 to 100.1 MHz | 99.99 | 99.99 | 100.00 | CI, `clk`, schematic | met |
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
-| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 0.8 | 7.0 | CI, the `cp` bench's same measurement; the drawn pump's own configuration had not finished when this table was written | met on the schematic, pending until drawn |
+| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 0.8 | 7.0 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
 
 The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
-`tuning.png` comes from the `vco` bench at tt and `noise.png` from
-`pll_model noise` on the tt parameter case, both of commit 7c70def.
-`lock.png` is the settling run of the `loop` bench at tt under the
-controller, from `signoff sim` of commit 6afc759 (run
-`build/run-coord/loop_tt`).
+`tuning.png` comes from the `vco` bench at tt and `lock.png` from the
+settling run of the `loop` bench at tt under the controller, both of the CI
+run above. `noise.png` comes from `pll_model noise` on the tt parameter
+case in `tests/cases`, which `make model-params` regenerated on the same
+design; it is an estimate.
 
 ## Use
 
