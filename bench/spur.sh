@@ -136,7 +136,6 @@ kvco[2]=$(calc "(${frequency[0]} - 4*${frequency[1]} + 3*${frequency[2]})/0.7")
 # Z at each point includes the idle pump's output admittance, because the
 # pump currents are read on held lines. The filter alone is printed too.
 # One deck holds every point, and vd and link change between the .ac runs.
-# The values go to a file of their own, away from the notes in the log.
 filter_point() {   # vd link name
   cat <<DECK
 alterparam vd=$1
@@ -146,7 +145,7 @@ ac lin 3 200meg 400meg
 let zd = mag(v(vcpo)-v(vcno))
 let z_fref_$3 = zd[0]
 let z_2fref_$3 = zd[2]
-print z_fref_$3 z_2fref_$3 >> spur_filter.values
+print z_fref_$3 z_2fref_$3
 DECK
 }
 
@@ -162,11 +161,10 @@ DECK
   echo ".endc"
   echo ".end"
 } > spur_filter.sp
-rm -f spur_filter.values
 spice spur_filter.sp
 for k in 0 1 2; do
-  z_fref[k]=$(value spur_filter.values z_fref_${suffix[k]})
-  z_2fref[k]=$(value spur_filter.values z_2fref_${suffix[k]})
+  z_fref[k]=$(value spur_filter.log z_fref_${suffix[k]})
+  z_2fref[k]=$(value spur_filter.log z_2fref_${suffix[k]})
 done
 
 # ----------------------------------------------------------------------------
@@ -589,8 +587,8 @@ for k in 0 1 2; do
   figure z_fref_ohm_${suffix[k]} "${z_fref[k]}"
   figure z_2fref_ohm_${suffix[k]} "${z_2fref[k]}"
 done
-figure z_fref_filter_ohm "$(value spur_filter.values z_fref_alone)"
-figure z_2fref_filter_ohm "$(value spur_filter.values z_2fref_alone)"
+figure z_fref_filter_ohm "$(value spur_filter.log z_fref_alone)"
+figure z_2fref_filter_ohm "$(value spur_filter.log z_2fref_alone)"
 figure icp_ua "$(calc "$icp*1e6")"
 figure probe_delay_ps "$probe"
 
