@@ -160,13 +160,24 @@ settle() {   # tag vd: leaves the offset in settled and the last log in last_log
   return 1
 }
 
+# The three searches run side by side, because sign-off reruns this bench
+# under a fault after every other row has ended.
+searches=()
+for point in $points; do
+  (
+    settle "${point%%:*}" "${point#*:}"
+    echo "$settled $last_log" > "settled_${point%%:*}.txt"
+  ) &
+  searches+=($!)
+done
+for search in "${searches[@]}"; do
+  wait "$search" || { echo "error: a common-mode search failed" >&2; exit 1; }
+done
+
 declare -A current cm residual
 for point in $points; do
   tag=${point%%:*}
-  vd=${point#*:}
-
-  settle "$tag" "$vd"
-  log=$last_log
+  read -r settled log < "settled_$tag.txt"
   cm[$tag]=$(awk -v e=$settled -v v="$(value $log vcm_level)" -v s="$SIGNOFF_VDD" 'BEGIN { printf "%.6f", e + s / 2 - v }')
   if [ "$tag" = 0 ]; then
     idd=$(value $log idd)

@@ -20,6 +20,10 @@ OSC_START=6
 OSC_CODE_SETTLE=3
 OSC_WINDOW=0.5
 
+# control points simulated at once; the loop bench raises it, because its
+# oscillator table comes before both loop runs
+OSC_JOBS=1
+
 # oscillator temperatures: both ends and the corner's own
 MODEL_TEMPS=(-40)
 case $CORNER_TEMP in -40|105) ;; *) MODEL_TEMPS+=("$CORNER_TEMP") ;; esac
@@ -78,7 +82,7 @@ deck() {
 
 # run a deck and check that it ran at the asked temperature
 simulate() {   # name temp
-  spice "$1.sp"
+  spice "$1.sp" || exit 1
   grep -q "TEMP = $(printf '%.6f' "$2")" "$1.log" || {
     echo "error: $1 did not run at $2 C" >&2
     exit 1
@@ -97,7 +101,7 @@ temp_tag() { echo "t$1"; }
 # settled varactor levels of vco_settle.sp, so code 0 is read 6 ns after
 # that start. make model-settle bounds what is left.
 fit_osc() {   # temp
-  local temp=$1 tag name=osc_$(temp_tag "$1") index run
+  local temp=$1 tag name=osc_$(temp_tag "$1") index run job running=()
   tag=$(temp_tag "$temp")
   : > "$name.plan"
   for index in 0 1 2 3 4; do
@@ -125,10 +129,22 @@ fit_osc() {   # temp
     }' > "$run.plan"
 
     mapfile -t sources < <(sed -n 's/^source //p' "$run.plan")
-    deck "$run" "$temp" model_osc.sp ".param tstop=$(sed -n 's/^stop //p' "$run.plan")" "${sources[@]}"
-    simulate "$run" "$temp"
-    mv osc.dat "$run.dat"
     grep '^window' "$run.plan" >> "$name.plan"
+
+    # a folder for each run, because the deck writes osc.dat
+    (
+      mkdir -p "$run" && cp .spiceinit "$run/" && cd "$run" || exit 1
+      deck "$run" "$temp" model_osc.sp ".param tstop=$(sed -n 's/^stop //p' "../$run.plan")" "${sources[@]}"
+      simulate "$run" "$temp"
+      mv osc.dat "../$run.dat"
+    ) &
+    running+=($!)
+    if [ "${#running[@]}" -ge "$OSC_JOBS" ] || [ "$index" = 4 ]; then
+      for job in "${running[@]}"; do
+        wait "$job" || { echo "error: oscillator run failed at $temp C" >&2; exit 1; }
+      done
+      running=()
+    fi
   done
 
   declare -A freq

@@ -34,8 +34,9 @@ begin=$(date +%s)
 # ----------------------------------------------------------------------------
 # The fits write params.txt for the model comparison, and their oscillator
 # table gives the band and the settling run's oscillator. Only the table is
-# needed before the loop runs, so the other fits run later beside them. The
-# fits run in subshells because fit.sh has its own helpers of the same names.
+# needed before the loop runs, so its five runs go side by side and the
+# other fits run later beside the loop runs. The fits run in subshells
+# because fit.sh has its own helpers of the same names.
 MODEL=$ROOT/build/bin/pll_model
 [ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
 [ -f "$ROOT/bench/fit.sh" ] || { echo "error: bench/fit.sh is missing" >&2; exit 1; }
@@ -44,6 +45,7 @@ start=$(cpu_ticks)
 (
   source "$ROOT/bench/fit.sh"
   MODEL_TEMPS=("$CORNER_TEMP")
+  OSC_JOBS=5
   params_head
   fit_osc "$CORNER_TEMP"
 ) > fits.txt || { echo "error: oscillator fit for the model failed" >&2; exit 1; }

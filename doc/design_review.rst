@@ -265,3 +265,84 @@ table gives the nine cases found and the run that now covers each.
        settling time doubled.
      - ``vcocm`` prints ``base_drift_mhz`` and the settling of each shift;
        ``make vcocm-settle`` moved the ratio by 0.0024 (oscillator section)
+
+4. Review of the logic, model and corners
+=========================================
+
+The committed netlists, benches, sequencer, open items and failure notes
+were read, a whole CI run was made with a DC probe of the control lines,
+and the settling runs' waveforms were read. The table gives the seven cases
+found. None is closed yet, and each names the part of the design that will
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - In differential mode the fref residue in VD is a source pulse less a
+       sink pulse of the same timing, and the source and sink line switches
+       are driven through different numbers of stages, couple different
+       charges and change their shape with the line voltage.
+     - Breaks the mode gain row
+     - Mirror-image pumps: source and sink switches through the same
+       number of stages with edges aligned within 1 ps, feedthrough nulled
+       by dummies, stack settling within a tenth of the overlap over the
+       line range, and an overlap chosen from the measured residues.
+     - The mirror-image pump, not built yet; row ``spur_gain`` open with
+       its three attempts
+   * - DR-28
+     - The settling run ends at the peak of the pole-zero doublet's tail
+       after a closure about -1.1 ns off, so its check that the error
+       still falls fails, and the controller changes mode inside the tail.
+     - Breaks the lock rows
+     - Start the loop near its lock point and run the settling run until
+       the error has turned and falls inside 5% of a period; print the
+       closure, peak and mode-change errors.
+     - The near-lock start of the loop, not built yet; rows ``lock`` and
+       ``lock_typical`` open (loop transistor start note, section 7)
+   * - DR-29
+     - ``vbp`` recovers over about 100 ns from a step of VCN and its noise
+       is most of the jitter estimate at tt.
+     - Costs jitter and ``vco`` accuracy
+     - Hold ``vbp`` and ``vbn`` at the oscillator with an rppd and cap_cmim
+       section well below the loop's zero, or a buffer.
+     - The quiet varactor bias, not built yet; item ``vbp_recovery`` open
+   * - DR-30
+     - The agreement row compares the model with a settling run whose
+       oscillator is behavioural, and the whole-transistor run closes
+       further off with a hump 2.6 times larger.
+     - Agreement not measured as the specification asks
+     - Compare the model with the whole-transistor run from the same
+       closure state, outside CI, and fit the oscillator as the core
+       loads it.
+     - The whole-transistor agreement run, not built yet; the CI row
+       ``model_agreement`` keeps its settling run
+   * - DR-31
+     - The CI spur settings missed their own 1 dB comparison in in-phase
+       mode.
+     - Mode gain not measured to the accuracy it needs
+     - List the miss, and confirm the worst sample of each corner with a
+       tight run once the gain is near its limit.
+     - Item ``spur_compare_inphase`` open; the confirmation comes with the
+       mirror-image pump
+   * - DR-32
+     - The spur bench's ``.ac`` transfer leaves out the oscillator's
+       control port, 0.54 pF at tt against 50 fF in the deck.
+     - Spur rows computed on the wrong line
+     - Hold the biased ``lc_vco`` control port in the transfer deck and
+       print |Z| at fref and 2 fref with and without it.
+     - Comes with the mirror-image pump's spur bench
+   * - DR-33
+     - The lines' common mode in the settling runs is 19, 10 and 31 mV
+       under VDD/2, where the ``cp`` bench reports 3.8, 0.8 and 7.0 mV.
+     - Pump row not measured in the loop's condition
+     - More DC gain in the common-mode feedback, and the pump row taken
+       with pulses of the loop's widths.
+     - Comes with the mirror-image pump; the ``cp`` bench still holds
+       the lines at DC

@@ -115,3 +115,24 @@ In run ``build/run-loop2/r3`` at fast the ten-period run passed (error
 +152.4 to +127.6 ps against a drift of -1.58 ps, C1 change +5.86 mV), and
 the settling run failed as before, with the in-phase error at +254.9 to
 +272.2 ps and the largest differential error 276.9 ps, both over 250 ps.
+
+7. The level is the tail of the doublet
+---------------------------------------
+
+The design review of the logic, model and corners (DR-28) read the settling
+runs' waveforms of the CI run of commit 6741f04 and found that the mean VD
+at the oscillator inputs was still moving when the controller changed mode,
+so the "constant" of section 5 is the tail of the pole-zero doublet (Rz·C1
+about 300 ns) after a closure about -1.1 ns off, and not a static error. A
+DC probe of the lines in that review read 10 pA at VD = 0.
+
+Run ``build/run-dev/loop_tt`` (tt, schematic, the bench of this section)
+shows the same. The error runs from -1178 ps at closure through zero near
+175 ns to a peak of +163.2 ps at 315 ns, and the controller changes mode
+at 355.7 ns. The mean VD over successive 40 ns windows is -47.9, -25.3,
+-11.7, -3.2 and -0.9 mV up to 360 ns and +2.4 mV from 360 to 400 ns, so the
+loop is still in its tail when it is judged. The in-phase check reads
++137.0 to +162.9 ps over the last 20 periods, and ``settle_locked`` is 0.
+The fix that DR-28 gives, a start near the lock point and a settling run
+that lasts until the error has turned and falls inside 5% of a period, is
+not built yet, and the ``lock`` and ``lock_typical`` rows stay open.

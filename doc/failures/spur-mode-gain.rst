@@ -286,3 +286,18 @@ and their resistors were halved to raise it. This route keeps a deliberate
 current error across VD in the pump, and it was neither built nor run. The
 estimate therefore finds no route to 10 dB with a pump no worse than the
 present one.
+
+This estimate treats each pump's residue as one current error on its own
+line. The design review of the logic, model and corners (DR-27) showed that
+it leaves out the part that decides the row. With pump 2's up and down
+swapped, the devices that raise VD are pump 1's source and pump 2's sink,
+so in differential mode the residue in VD is a source pulse less a sink
+pulse of the same timing, and a DC current error of either kind cancels to
+first order. What is left is pulse shape. In the present ``cp_dual`` the
+source line switch is driven by the NAND alone and the sink line switch by
+the NAND and an inverter with a weak pull-up, so their edges are a stage
+apart, the two switches couple different charges onto the lines, and the
+source stack still settles within the overlap at 0.775 V. None of the
+three attempts touched these. The conclusion above is therefore withdrawn,
+the row is not claimed out of reach, and the next attempt is a pump whose
+source and sink switching are mirror images.
