@@ -86,7 +86,8 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit c8413a2, are listed below.
+the clean-clone ``.ci/run`` of commit e1ddcdf, are listed below. They equal
+those of commit c8413a2 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +134,11 @@ than 1% to keep any advantage.
 
 Every command bench prints its own CPU seconds (``cpu_s``, the run and its
 finished child processes). The table below lists them from the clean-clone
-``.ci/run`` of commit c8413a2 on an 8-core machine. Every ngspice run is
-single-threaded, and the ``loop`` bench runs its settling run beside its
-transistor runs, so it holds two processes at once.
+``.ci/run`` of commit e1ddcdf on an 8-core machine. Every ngspice run is
+single-threaded. Three benches run some of their decks side by side: the
+``loop`` bench runs the five control points of its oscillator table at
+once and then its settling run beside its transistor runs, and the ``cp``
+bench runs its three common-mode searches at once.
 
 .. list-table::
    :header-rows: 1
@@ -145,62 +148,67 @@ transistor runs, so it holds two processes at once.
      - CPU a run (s)
    * - ``loop``
      - 3 corners
-     - 2110 to 2311
+     - 1593 to 1771
    * - ``model``
      - 3 corners
-     - 837 to 1114
+     - 594 to 794
    * - ``spur``
      - 8 samples at 3 corners
-     - 200 to 262
+     - 121 to 188
    * - ``vcocm``
      - 3 corners and 8 samples at tt
-     - 145 to 188
+     - 84 to 134
    * - ``vco``
      - 3 corners
-     - 250 to 315
+     - 171 to 209
    * - ``clk``
      - 3 corners
-     - 260 to 268
+     - 183 to 206
    * - ``div``
      - 3 corners
-     - 219 to 225
+     - 148 to 170
    * - ``cp``
-     - 3 corners, and 3 more for a fault
-     - 116 to 133
+     - 3 corners, 3 more under a fault and 3 for the drawn pump's
+       configuration
+     - 72 to 84, 145 to 158 under the fault, 75 to 81
    * - ``cmp``
      - 3 corners
-     - 60 to 67
+     - 40 to 48
    * - ``filter``
      - 3 corners, and 3 more for a fault
-     - 32 to 42
+     - 29 to 31
    * - ``behav``
      - once
-     - 155
+     - 109
    * - ``vcostart``
      - once, at slow and -40 °C
-     - 79
+     - 55
    * - ``logic``
      - once, and once more for a fault
-     - 17
+     - 15
    * - spur known-answer case
      - once, beside sign-off
-     - 1315
+     - 933
 
 Sign-off holds at most eight runs at once and queues them in the order of
 the limits file's rows, so the ``loop`` runs start after every ``vco``,
-``vcocm``, ``spur`` and ``model`` run has started. The rows took 2982 s,
-the three faults 456 s after them, and the drawn pump's configuration
-127 s after that. The whole ``.ci/run`` took 3636 s (60.6 minutes), still just over
-the 60 minutes that the plan allows, so DR-25 stays open. Three changes
-brought it down from 107 minutes: the Rz fault is aimed at
-the ``filter`` bench in place of the ``model`` bench, the oscillator runs
-start from settled varactor levels (a ``vcocm`` run fell from 284 to about
-155 s and the oscillator fit by about a quarter), and the ``spur`` bench's
-CI schedule was shortened (from about 290 to 200 to 262 s a run; three
-slow and fast runs of this CI run took over 240 s under the full load,
-against 165 to 222 s in the clean-clone run of the commit before it). The
-``loop`` bench's settling run now closes at 30.7 ns in place of 120.7 ns
-and runs beside the transistor runs.
+``vcocm``, ``spur`` and ``model`` run has started, about 13 minutes into
+sign-off in this run. The rows took 2149 s, the three faults 132 s after
+them, and the drawn pump's configuration 32 s after that. The whole
+``.ci/run`` took 2375 s (39.6 minutes), under the 60 minutes that the plan
+allows.
+
+In the clean-clone run of commit c8413a2 the same stages took 2982, 456
+and 127 s and the whole run 3636 s. Every bench used 20 to 40% less CPU in
+this run, the unchanged ones too, so most of the fall in the rows' time does
+not come from the changes between the two commits. Whether the machine or
+its load made it was not looked into. The fault stage and the drawn pump's
+configuration fell by the ``cp`` bench's side-by-side searches, because
+sign-off reruns a fault's row with two runs at once. In a run of the
+``loop`` bench at tt outside CI (``build/run-dev/loop_tt``, 868 s of wall
+time for the whole bench) the oscillator table took 35 s of wall time for
+about 170 s of CPU, which the serial table took as wall time, so the
+transistor runs start earlier by about two minutes.
 
 4. Crossing runs
 ================

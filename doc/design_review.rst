@@ -254,8 +254,8 @@ table gives the nine cases found and the run that now covers each.
      - Costs margin
      - A recorded CPU budget a bench, the known-answer case beside
        sign-off, shorter ``vcocm`` and ``loop`` benches.
-     - The datasheet's run-time table from one whole ``.ci/run``; open,
-       because the clean-clone run of commit c8413a2 took 60.6 minutes
+     - The datasheet's run-time table from one whole ``.ci/run``; the
+       clean-clone run of commit e1ddcdf took 39.6 minutes
    * - DR-26
      - The ``vcocm`` base point drifts as much as the common shifts it
        corrects.

@@ -343,7 +343,8 @@ oscillator itself still moves when the loop closes.
 ===========
 
 The bench runs in two stages. The oscillator table comes first, because the
-band and the fitted oscillator feed both loop runs. Then two processes run
+band and the fitted oscillator feed both loop runs, and its five control
+points run as five processes at once. Then two processes run
 side by side: the probe and the transistor run, which form the longer path,
 and the settling run followed by the other block fits. The bench waits for
 both and fails when either fails. It prints the CPU time of each part and
@@ -357,7 +358,8 @@ and raise ``clk100``.
 
 The times are listed below for the clean-clone CI run of commit 2f12e8b
 at tt (run *CI*, parts in series) and for the runs ``build/run-loop2/r4``
-(tt), ``r2`` (slow) and ``r3`` (fast) of the present bench. In runs r2 and
+(tt), ``r2`` (slow) and ``r3`` (fast) of the bench as it was before its
+oscillator table ran side by side. In runs r2 and
 r3 the transistor run's figure also counted the background process, which
 ended during it, because of a fault in the bench's CPU bookkeeping, so the
 settling run and the other fits are subtracted from it below. The fault
@@ -416,6 +418,10 @@ throughout, most heavily during r3.
      - 1403 s
      - 1754 s
 
-The wall time is now set by the oscillator table, the probe and the
-transistor run. The CPU time of the whole bench stays above 2000 s, because
-every part that remains feeds a printed figure.
+The wall time was then set by the oscillator table, the probe and the
+transistor run. With the table's five runs at once, the probe and the
+transistor run set it. In run ``build/run-dev/loop_tt`` (tt, outside CI)
+the table took 35 s of wall time, and the whole bench 868 s of wall time
+and 1502 s of CPU. In the clean-clone CI run of commit e1ddcdf the bench
+took 1246 to 1353 s of wall time and 1593 to 1771 s of CPU at the three
+corners. Every part that remains feeds a printed figure.
