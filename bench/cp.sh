@@ -170,9 +170,7 @@ for point in $points; do
   ) &
   searches+=($!)
 done
-for search in "${searches[@]}"; do
-  wait "$search" || { echo "error: a common-mode search failed" >&2; exit 1; }
-done
+wait_runs "a common-mode search failed" "${searches[@]}"
 
 declare -A current cm residual
 for point in $points; do

@@ -101,7 +101,7 @@ temp_tag() { echo "t$1"; }
 # settled varactor levels of vco_settle.sp, so code 0 is read 6 ns after
 # that start. make model-settle bounds what is left.
 fit_osc() {   # temp
-  local temp=$1 tag name=osc_$(temp_tag "$1") index run job running=()
+  local temp=$1 tag name=osc_$(temp_tag "$1") index run running=()
   tag=$(temp_tag "$temp")
   : > "$name.plan"
   for index in 0 1 2 3 4; do
@@ -139,13 +139,12 @@ fit_osc() {   # temp
       mv osc.dat "../$run.dat"
     ) &
     running+=($!)
-    if [ "${#running[@]}" -ge "$OSC_JOBS" ] || [ "$index" = 4 ]; then
-      for job in "${running[@]}"; do
-        wait "$job" || { echo "error: oscillator run failed at $temp C" >&2; exit 1; }
-      done
+    if [ "${#running[@]}" -ge "$OSC_JOBS" ]; then
+      wait_runs "oscillator run failed at $temp C" "${running[@]}"
       running=()
     fi
   done
+  wait_runs "oscillator run failed at $temp C" "${running[@]}"
 
   declare -A freq
   local code index from to f

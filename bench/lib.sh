@@ -45,6 +45,15 @@ spice() {
   fi
 }
 
+# Wait for background runs, and fail on the first that failed
+wait_runs() {   # message pid...
+  local message=$1 pid
+  shift
+  for pid in "$@"; do
+    wait "$pid" || { echo "error: $message" >&2; exit 1; }
+  done
+}
+
 # Corner as ngspice lines: models, seed, temperature and supply
 header() {
   echo ".include $SIGNOFF_HEADER"
