@@ -66,7 +66,8 @@ corner, from one clean-clone `.ci/run` of commit e1ddcdf on an 8-core
 machine (run *CI*), which took 2375 s (39.6 minutes) and ended in
 `SIGNOFF OPEN` for both configurations. Every figure equals that of the
 clean-clone run of commit c8413a2 to the digits shown, since the commits
-between them changed only how the benches schedule their runs. Every figure is from the schematic (hand-written
+between them changed only how the benches schedule their runs. Every
+figure is from the schematic (hand-written
 transistor netlists with estimated wire loads), and the *model* rows are the
 phase-domain model run on parameters fitted from the schematic at that
 corner. No figure comes from an extracted layout yet. Jitter is an estimate
@@ -114,7 +115,8 @@ from simulated sensitivities and device noise. A row listed in
 The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
 `tuning.png` comes from the `vco` bench at tt and `lock.png` from the
 settling run of the `loop` bench at tt under the controller, both of the
-clean-clone run of commit c8413a2. `noise.png` comes from `pll_model noise` on the tt parameter
+clean-clone run of commit c8413a2. `noise.png` comes from `pll_model noise`
+on the tt parameter
 case in `tests/cases`, which `make model-params` regenerated on the same
 design; it is an estimate.
 
