@@ -372,6 +372,7 @@ echo "settle_phase_error_last_ps = $(calc "$error_last * 1e12")"
 echo "settle_phase_error_worst_ps = $(calc "$error_worst * 1e12")"
 echo "settle_vd_v = $(calc "$vcp_end - $vcn_end")"
 echo "settle_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
+echo "settle_cm_error_mv = $(calc "(($vcp_end + $vcn_end) / 2 - $VCM0) * 1e3")"
 
 # Lock: the controller closed, declared lock and kept it, and changed mode
 # between pump hold-off and release, on the chosen band. No slip in either

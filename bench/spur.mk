@@ -2,7 +2,7 @@
 # spur.mk      Spur known-answer case and one-off checks
 # ----------------------------------------------------------------------------
 
-.PHONY: test-spur-case spur spur-compare spur-tight spur-budget spur-duty
+.PHONY: test-spur-case spur spur-compare spur-tight spur-confirm spur-budget spur-duty
 
 SPUR_SIM = signoff sim bench/spur.toml spur --corner tt --samples 0
 SPUR_OUT = build/spur
@@ -35,6 +35,27 @@ spur-compare: meas
 # every tolerance of the tight run tightened tenfold
 spur-tight: meas
 	SPUR_TIGHTEN=1 $(SPUR_SIM) --out $(SPUR_OUT)/tighten
+
+# All 8 mismatch samples of one corner at the tight settings, beside the
+# same samples of the last CI run, to confirm the worst sample of a corner
+# (make spur-confirm CORNER=slow). A sample takes one to three CPU hours.
+SPUR_JOBS ?= 4
+SPUR_CI   ?= build/signoff/amidrift
+
+spur-confirm: meas
+	@test -n "$(CORNER)" || { echo "error: name the corner, as in CORNER=slow" >&2; exit 1; }
+	SPUR_METHOD=tight signoff sim bench/spur.toml spur --corner $(CORNER) --samples 8 \
+	  -j $(SPUR_JOBS) --out $(SPUR_OUT)/confirm_$(CORNER)
+	@printf '%-8s %-6s %9s %9s %9s %9s\n' sample run diff_dbc inph_dbc gain_db center_db; \
+	for sample in 1 2 3 4 5 6 7 8; do \
+	  for run in tight:$(SPUR_OUT)/confirm_$(CORNER) ci:$(SPUR_CI); do \
+	    file=$${run#*:}/spec/spur/$(CORNER)_sample_$$sample/spur_figures.txt; \
+	    [ -f $$file ] || continue; \
+	    awk -v sample=$$sample -v run=$${run%%:*} '$$2 == "=" { v[$$1] = $$3 } END { \
+	      printf "%-8s %-6s %9.1f %9.1f %9.1f %9.1f\n", sample, run, v["diff_spur_dbc"], \
+	      v["inph_spur_dbc"], v["spur_gain_db"], v["spur_gain_center_db"] }' $$file; \
+	  done; \
+	done
 
 # Spur budget by mechanism, tt nominal sample. Each fixture variant is one
 # bench run, and the table collects the line parts of every condition.

@@ -21,6 +21,7 @@ probe=200        # ps, first reference delay of the current probe
 least_gap=140    # ps, least gap from dn to up that the probe accepts
 aim_gap=380      # ps, gap that a repeated probe aims at
 code=3           # oscillator band, b2 b1 b0
+cm_step=-0.002   # V, common-mode step of the second deck of the first pass
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # numerical settings
@@ -86,6 +87,13 @@ vco_start=8000   # ps
 vco_settle=7000
 vco_window=1000
 
+code_bits() {
+  local bit
+  for bit in 0 1 2; do
+    printf 'Vb%d     b%d  0 {vdd*%d}\n' $bit $bit $(( (code >> bit) & 1 ))
+  done
+}
+
 vco_deck() {
   local pwl_p="0 {vdd/2+(${vco_points[0]})/2}" pwl_n="0 {vdd/2-(${vco_points[0]})/2}"
   local k t stop
@@ -100,9 +108,7 @@ vco_deck() {
 $(header)
 Vcp     vcp 0 pwl($pwl_p)
 Vcn     vcn 0 pwl($pwl_n)
-Vb0     b0  0 {vdd*$(( code & 1 ))}
-Vb1     b1  0 {vdd*$(( (code >> 1) & 1 ))}
-Vb2     b2  0 {vdd*$(( (code >> 2) & 1 ))}
+$(code_bits)
 .include $DECKS/spur_vco.sp
 .options method=trap reltol=$vco_reltol klu
 .control
@@ -134,38 +140,31 @@ kvco[2]=$(calc "(${frequency[0]} - 4*${frequency[1]} + 3*${frequency[2]})/0.7")
 # Line transfer
 # ----------------------------------------------------------------------------
 # Z at each point includes the idle pump's output admittance, because the
-# pump currents are read on held lines. The filter alone is printed too.
-# One deck holds every point, and vd and link change between the .ac runs.
-filter_point() {   # vd link name
+# pump currents are read on held lines, and the biased oscillator's control
+# port. The spurs take Z to the voltage across the varactors, sa of the body
+# pair less gb of the gate pair, behind their 2 kOhm feeds, with both pairs
+# weighted alike. Z at the port, Z without the oscillator and the filter
+# alone are printed too. One deck holds every point, and the held lines and
+# the links change between the .ac runs. It runs after the pump decks, at
+# their common mode.
+filter_point() {   # vd link oscillator-link name
   cat <<DECK
-alterparam vd=$1
-alterparam link=$2
-reset
+alter vhp dc = $(calc "$cm + ($1)/2")
+alter vhn dc = $(calc "$cm - ($1)/2")
+alter rpp = $2
+alter rpn = $2
+alter rop = $3
+alter ron = $3
 ac lin 3 200meg 400meg
 let zd = mag(v(vcpo)-v(vcno))
-let z_fref_$3 = zd[0]
-let z_2fref_$3 = zd[2]
-print z_fref_$3 z_2fref_$3
+let zv = mag(v(xosc.xvco.sa)-v(xosc.xvco.gb))
+let z_fref_$4 = zd[0]
+let z_2fref_$4 = zd[2]
+let z_fref_var_$4 = zv[0]
+let z_2fref_var_$4 = zv[2]
+print z_fref_$4 z_2fref_$4 z_fref_var_$4 z_2fref_var_$4
 DECK
 }
-
-{
-  echo "* spur bench, line transfer at each control point"
-  header
-  echo ".param vd=0 link=1m"
-  echo ".include $DECKS/spur_filter.sp"
-  echo ".control"
-  for k in 0 1 2; do filter_point ${vco_points[k]} 1m ${suffix[k]}; done
-  filter_point 0 1g alone
-  echo "quit"
-  echo ".endc"
-  echo ".end"
-} > spur_filter.sp
-spice spur_filter.sp
-for k in 0 1 2; do
-  z_fref[k]=$(value spur_filter.log z_fref_${suffix[k]})
-  z_2fref[k]=$(value spur_filter.log z_2fref_${suffix[k]})
-done
 
 # ----------------------------------------------------------------------------
 # Pump deck
@@ -231,8 +230,8 @@ stepped_pwl() {   # expression-of-condition
   done
   echo "$out"
 }
-vcp_of() { echo "vdd/2+($(field ${conditions[$1]} 2))/2"; }
-vcn_of() { echo "vdd/2-($(field ${conditions[$1]} 2))/2"; }
+vcp_of() { echo "$cm+($(field ${conditions[$1]} 2))/2"; }
+vcn_of() { echo "$cm-($(field ${conditions[$1]} 2))/2"; }
 inphase_of() { echo "vdd*$(field ${conditions[$1]} 1)"; }
 
 # edge starts within a period: the reference carries the condition's delay,
@@ -276,7 +275,7 @@ gates() {
 
 # The deck runs 50 ps past the last boundary, because a window that ended
 # on the last time point failed the check that it lies inside the data.
-pump_deck() {   # name
+pump_deck() {   # name [pump-fixture]
   local stop=$(( ${#plan[@]} * period + boundary + 50 ))
   local prst2="0 {vdd} 500p {vdd} 530p 0" prst1="0 {vdd} 500p {vdd} 530p 0"
   [[ $pumps == 1 ]] && prst2="0 {vdd}"
@@ -341,6 +340,7 @@ DECK
   fi
   local cp=spur_cp.sp
   [[ $bias == split ]] && cp=spur_cp_split.sp
+  cp=${2:-$cp}
   cat <<DECK
 .include $DECKS/spur_pump.sp
 .include $DECKS/$cp
@@ -351,7 +351,7 @@ let ip = i(vhp)
 let in = i(vhn)
 set wr_singlescale
 set wr_vecnames
-wrdata $1.dat ip in v(up1) v(dn1) v(up2) v(dn2) $(gates)
+wrdata $1.dat ip in v(up1) v(dn1) v(up2) v(dn2) v(vcm) $(gates)
 quit
 .endc
 .end
@@ -393,6 +393,7 @@ phasor_of() {   # file signal harmonic period-index: amplitude and phase
 # slow the sink on the low line settles over about 300 ps.
 firing=(1 2)
 [[ $pumps == both ]] || firing=($pumps)
+cm=$half
 probe_name=spur_probe
 for (( attempt = 1; attempt <= 3; attempt++ )); do
   for (( s = 0; s < n; s++ )); do offset[s]=$probe; done
@@ -437,6 +438,10 @@ q_probe=$(calc "($(charge_of $probe_name.dat ip $k) - $(charge_of $probe_name.da
 [[ $pumps == both ]] || q_probe=$(calc "2*$q_probe")
 start_delay=$(calc "$probe + $q_probe/$icp*1e12")
 
+# The common-mode search starts at the bias level of the operating point.
+cm=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vcm)") column = i }
+          NR == 2 { print $column }' $probe_name.dat)
+
 # ----------------------------------------------------------------------------
 # Conditions near lock
 # ----------------------------------------------------------------------------
@@ -461,8 +466,19 @@ for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 # VD = 0 lay within 8 ps of that mean, which is 0.5 fC at the pump current.
 # An added pass of the short schedule runs only the conditions that still
 # hold too much charge, and the others keep their measured periods.
+#
+# Every deck holds one common mode, cm, which its operating point sets in
+# the pump's averager. The averager takes the lines through about 10 MOhm,
+# so a step of the held lines inside a deck reaches the common-mode
+# amplifier only through its capacitors, about a fifth of the step at tt.
+# The first pass holds vcm, and a deck beside it repeats its first
+# condition cm_step lower, which gives dq_c/dV_cm on the sample. The step
+# is small, so that a steeper common-mode loop stays linear over it. The
+# mean q_c of the first pass sets the common mode of the second, and later
+# passes keep it, so every measured period and the swapped deck share one.
+# Each condition's own zero is printed from its q_c and that slope.
 for (( pass = 1; pass <= passes + 2; pass++ )); do
-  searching=0 run=()
+  searching=0 run=() decks=()
   (( pass == 1 )) && [[ $schedule == short ]] && searching=1
   for (( s = 0; s < n; s++ )); do
     (( searching )) && [[ " ${middle[*]} " == *" $s "* ]] && continue
@@ -470,14 +486,27 @@ for (( pass = 1; pass <= passes + 2; pass++ )); do
       (( $(calc "(${q_d[s]})^2 <= ($limit_fc*1e-15)^2") )) && continue
     run+=($s)
   done
+  if (( pass == 1 )); then
+    plan_conditions $settle ${run[0]}
+    step_k=${first_measured[${run[0]}]}
+    ( cm=$(calc "$cm + $cm_step"); pump_deck spur_cmstep ) > spur_cmstep.sp
+    decks+=(spur_cmstep)
+  fi
   plan_conditions $settle "${run[@]}"
   pump_deck spur_pass$pass > spur_pass$pass.sp
-  spice spur_pass$pass.sp
+  decks+=(spur_pass$pass)
+  running=()
+  for deck in "${decks[@]}"; do
+    spice $deck.sp &
+    running+=($!)
+  done
+  wait_runs "a pump deck of pass $pass failed" "${running[@]}"
+
   data=spur_pass$pass.dat
   worst=0
   for s in "${run[@]}"; do
     k=${first_measured[s]}
-    data_of[s]=$data k_of[s]=$k
+    data_of[s]=$data k_of[s]=$k offset_of[s]=${offset[s]}
     q_p[s]=$(charge_of $data ip $k)
     q_n[s]=$(charge_of $data in $k)
     q_d[s]=$(calc "(${q_p[s]} - ${q_n[s]})/2")
@@ -496,13 +525,31 @@ for (( pass = 1; pass <= passes + 2; pass++ )); do
   if (( ${#run[@]} < n )); then
     for s in "${middle[@]}"; do
       q_d[s]=$(calc "(${q_d[s-1]} + ${q_d[s+1]})/2")
+      q_c[s]=$(calc "(${q_c[s-1]} + ${q_c[s+1]})/2")
       solved[s]=$(calc "(${solved[s-1]} + ${solved[s+1]})/2")
     done
   fi
+
+  # The common charge must fall as the common mode rises, or the pump's
+  # common-mode loop has no lock point to find. A slope flatter than
+  # 0.01 fC/mV means a loop without gain, or one saturated at both common
+  # modes, and its step would throw the lines far off.
+  if (( pass == 1 )); then
+    q_step=$(calc "($(charge_of spur_cmstep.dat ip $step_k) + $(charge_of spur_cmstep.dat in $step_k))/2")
+    cm_slope=$(calc "($q_step - ${q_c[${run[0]}]})/($cm_step)")
+    if (( $(calc "$cm_slope > -0.01e-12") )); then
+      echo "error: common charge moves by $(calc "$cm_slope*1e12") fC/mV with the common mode" >&2
+      exit 1
+    fi
+  fi
+
   (( pass >= passes )) && (( $(calc "$worst <= $limit_fc*1e-15") )) && break
   for (( s = 0; s < n; s++ )); do
     last_offset[s]=${offset[s]} last_charge[s]=${q_d[s]} offset[s]=${solved[s]}
   done
+  if (( pass < passes )); then
+    cm=$(printf '%s\n' "${q_c[@]}" | awk -v cm=$cm -v m=$cm_slope '{ q += $1 } END { printf "%.10g", cm - q / NR / m }')
+  fi
 done
 if (( $(calc "$worst > $limit_fc*1e-15") )); then
   echo "error: $(calc "$worst*1e15") fC of differential charge left in the last pass" >&2
@@ -564,6 +611,83 @@ for (( s = 0; s < n; s++ )); do
 done
 
 # ----------------------------------------------------------------------------
+# Pump residues
+# ----------------------------------------------------------------------------
+# As its effect on VD, pump 1 puts g1 = P1(up1) - N1(dn1) on vcp and pump 2
+# g2 = N2(up2) - P2(dn2) on vcn, P a source pulse and N a sink pulse. With
+# each pump's inputs swapped, at the measured delays and common mode, pump 1
+# gives g1s = P1(dn1) - N1(up1). Then g1 + g1s is a source pulse less a sink
+# pulse of the same timing, the differential-mode residue, and g1 - g1s an
+# up pulse less a down pulse, the in-phase residue. Pump 2 is read alike.
+# The line transfer runs beside the swapped deck.
+swapped=() running=()
+if [[ $mode == bench && $pumps == both && $bias == shared ]]; then
+  for (( s = 0; s < n; s++ )); do
+    (( $(field ${conditions[s]} 1) == 0 )) && swapped+=($s) offset[s]=${offset_of[s]}
+  done
+fi
+if (( ${#swapped[@]} )); then
+  searching=0
+  plan_conditions $settle "${swapped[@]}"
+  pump_deck spur_swap spur_cp_swap.sp > spur_swap.sp
+  spice spur_swap.sp &
+  running+=($!)
+fi
+
+{
+  echo "* spur bench, line transfer at each control point"
+  header
+  code_bits
+  echo ".include $DECKS/spur_filter.sp"
+  echo ".control"
+  for k in 0 1 2; do
+    filter_point ${vco_points[k]} 1e-3 1e-3 ${suffix[k]}
+    filter_point ${vco_points[k]} 1e-3 1e9 nosc_${suffix[k]}
+  done
+  filter_point 0 1e9 1e9 alone
+  echo "quit"
+  echo ".endc"
+  echo ".end"
+} > spur_filter.sp
+spice spur_filter.sp &
+running+=($!)
+wait_runs "the swapped pump deck or the line transfer failed" "${running[@]}"
+
+for k in 0 1 2; do
+  z_fref[k]=$(value spur_filter.log z_fref_var_${suffix[k]})
+  z_2fref[k]=$(value spur_filter.log z_2fref_var_${suffix[k]})
+done
+
+# fref phasor of a line, real and imaginary part, with the line's net
+# charge taken out at the centre of the pump's two switch windows
+residue_phasor() {   # file line pump period-index
+  local file=$1 line=$2 k=$4 source=xcp.u1b sink=xcp.d1t edge crossing centre=0 amplitude phase
+  (( $3 == 2 )) && source=xcp.d2b sink=xcp.u2t
+  for edge in "$source fall" "$source rise" "$sink rise" "$sink fall"; do
+    crossing=$(edge_of $file "v(${edge% *})" ${edge#* } $k)
+    centre=$(calc "$centre + $crossing/4")
+  done
+  read -r amplitude phase < <(phasor_of $file $line 1 $k)
+  awk -v a=$amplitude -v p=$phase -v q=$(charge_of $file $line $k) -v t=$centre -v f=$fref \
+      -v t0=$(calc "$k*$period*1e-12 + $boundary*1e-12") 'BEGIN {
+    pi = atan2(0, -1); w = 2 * pi * f
+    printf "%.10g %.10g\n", a * cos(p * pi / 180) - 2 * f * q * cos(w * (t - t0)),
+                            a * sin(p * pi / 180) + 2 * f * q * sin(w * (t - t0)) }'
+}
+
+declare -A residue
+for s in "${swapped[@]}"; do
+  point=${labels[s]#diff_}
+  for pump in 1 2; do
+    line=ip; (( pump == 2 )) && line=in
+    read -r p_re p_im < <(residue_phasor ${data_of[s]} $line $pump ${k_of[s]})
+    read -r s_re s_im < <(residue_phasor spur_swap.dat $line $pump ${first_measured[s]})
+    residue[pn${pump}_$point]=$(calc "sqrt(($p_re + $s_re)^2 + ($p_im + $s_im)^2)*1e9")
+    residue[ud${pump}_$point]=$(calc "sqrt(($p_re - $s_re)^2 + ($p_im - $s_im)^2)*1e9")
+  done
+done
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 figures=spur_figures.txt
@@ -586,11 +710,17 @@ done
 for k in 0 1 2; do
   figure z_fref_ohm_${suffix[k]} "${z_fref[k]}"
   figure z_2fref_ohm_${suffix[k]} "${z_2fref[k]}"
+  figure z_fref_port_ohm_${suffix[k]} "$(value spur_filter.log z_fref_${suffix[k]})"
+  figure z_2fref_port_ohm_${suffix[k]} "$(value spur_filter.log z_2fref_${suffix[k]})"
+  figure z_fref_nosc_ohm_${suffix[k]} "$(value spur_filter.log z_fref_nosc_${suffix[k]})"
+  figure z_2fref_nosc_ohm_${suffix[k]} "$(value spur_filter.log z_2fref_nosc_${suffix[k]})"
 done
 figure z_fref_filter_ohm "$(value spur_filter.log z_fref_alone)"
 figure z_2fref_filter_ohm "$(value spur_filter.log z_2fref_alone)"
 figure icp_ua "$(calc "$icp*1e6")"
 figure probe_delay_ps "$probe"
+figure cm_held_mv "$(calc "($cm - $half)*1e3")"
+figure cm_slope_fc_per_mv "$(calc "$cm_slope*1e12")"
 
 declare -A spur
 for (( s = 0; s < n; s++ )); do
@@ -606,6 +736,16 @@ for (( s = 0; s < n; s++ )); do
   figure residual_fc_${labels[s]} "$(calc "${q_d[s]}*1e15")"
   figure mismatch_fc_${labels[s]} "$(calc "${q_c[s]}*1e15")"
   figure delay_ps_${labels[s]} "${solved[s]}"
+  figure cm_offset_mv_${labels[s]} "$(calc "($cm - ${q_c[s]}/$cm_slope - $half)*1e3")"
+done
+
+for s in "${swapped[@]}"; do
+  point=${labels[s]#diff_}
+  for kind in pn ud; do
+    figure ${kind}_residue1_na_$point "${residue[${kind}1_$point]}"
+    figure ${kind}_residue2_na_$point "${residue[${kind}2_$point]}"
+    figure ${kind}_residue_na_$point "$(calc "${residue[${kind}1_$point]} > ${residue[${kind}2_$point]} ? ${residue[${kind}1_$point]} : ${residue[${kind}2_$point]}")"
+  done
 done
 
 if [[ $mode == case ]]; then

@@ -17,7 +17,7 @@ drives ``vcn`` with the roles swapped, sinking on ``up2`` and sourcing on
 unity-gain follower holds at the line voltage, so the cascode nodes keep
 their voltage between pulses.
 
-The common mode is sensed by two 10 MΩ rhigh resistors from the lines to an
+The common mode is sensed by two 2 MΩ rhigh resistors from the lines to an
 averaging node, each bypassed by 50 fF. An NMOS pair compares that node with
 ``vcm`` and returns the signed difference of its halves into the sink
 reference, which trims both sink currents by up to ±100 %. ``preset`` closes
@@ -69,16 +69,19 @@ over the corners, and the common-mode feedback removes it.
 ==========
 
 The ``cp`` testbench holds both lines at VDD/2 plus an offset, ±VD/2, and
-fires both phase detectors as in lock with a 150 ps overlap in differential
-mode. The loop filter is left out, because the lines are held at DC from the
-start and it carries no current. The same script runs as the ``pump``
+drives the pumps from both phase detectors through their route loads. The
+detectors' inputs come from sources behind 50 Ω with 30 ps edges, and both
+detectors fire as in lock, the second half a period later, so every pulse
+has the loop's width and edges (169.6, 233.9 and 126.1 ps at tt, slow and
+fast). The loop filter is left out, because the lines are held at DC from
+the start and it carries no current. The same script runs as the ``pump``
 testbench of the drawn pump's own configuration, which lists ``cp_dual``
-alone, and then brings the bias schematic as part of its fixture. The common-mode error is the offset,
-less ``vcm``, at which the common charge of one period is zero. The pump
-currents are read at that offset with each switch on alone for 3 ns. The
-bias block supplies ``ibias`` and ``vcm``. The results of
-``signoff sim`` of the 70 µA pump (commit 7c70def) at each corner are listed
-below.
+alone, and then brings the bias and detector schematics as its fixture. The
+common-mode error is the offset, less ``vcm``, at which the common charge of
+one lock period is zero. At that offset each switch is then held on for 3 ns
+by a leading detector input, and its current is read over the flat top. The
+results of ``signoff sim`` of the pump with its 2 MΩ averager (runs
+``build/run-pump4/cp_tt``, ``cp_slow`` and ``cp_fast``) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -91,37 +94,78 @@ below.
      - Power
    * - tt
      - 73.3 µA
-     - 3.7 mV
-     - 0.67 %
-     - 1.4 %
-     - 397 µW
+     - 4.0 mV
+     - 0.86 %
+     - 0.9 %
+     - 396 µW
    * - slow
-     - 62.0 µA
-     - 0.8 mV
-     - 1.19 %
-     - 1.6 %
-     - 325 µW
+     - 61.9 µA
+     - 2.0 mV
+     - 0.90 %
+     - 0.3 %
+     - 323 µW
    * - fast
-     - 86.7 µA
-     - 7.0 mV
-     - 0.82 %
-     - 1.1 %
-     - 488 µW
+     - 86.8 µA
+     - 6.8 mV
+     - 1.28 %
+     - 1.2 %
+     - 489 µW
 
 The rows ``cp_cm_error`` and ``cp_current_shift`` of the project allow 20 mV
-of common-mode error and a 2 % current shift. The pump current follows the bias current, which scales with
-VDD over the rppd resistance, so Icp·Rz moves much less than Icp alone.
+of common-mode error and a 2 % current shift. The pump current follows the
+bias current, which scales with VDD over the rppd resistance, so Icp·Rz
+moves much less than Icp alone.
+
+The same testbench then fires each switch alone for 170 ps from a source
+behind 50 Ω in place of its detector, at the settled common mode, and then
+the source and sink of each pump together from one source. It prints the
+charge of each lone pulse and its first moment about the centre of its
+input (``q_<input>_fc_<point>``, ``t_<input>_ps_<point>``), and for the
+joint pulses the moment of the residue, less its net charge taken out as a
+scaled sink pulse, over the source pulse's charge (``pn_skew1_ps_<point>``,
+``pn_skew2_ps_<point>``). In differential mode the skews of the two pumps,
+one on each line, add. Note that a lone pulse also moves the dump node,
+which a pulse pair in lock does not, so the lone moments carry about 40 ps
+of the follower's recovery. The figures at VD = 0 and ±0.35 V are listed
+below in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew of pump 1, pump 2 at VD = 0
+     - Sum of the two at VD = -0.35, +0.35 V
+   * - tt
+     - 3.3, 3.5
+     - 11.3, 11.2
+   * - slow
+     - -2.6, -2.5
+     - 1.9, 1.4
+   * - fast
+     - 7.4, 7.6
+     - 17.2, 17.5
 
 4. Common-mode settling
 =======================
 
-The averaging node has a time constant of about 1 µs, so a free-running
-transient needs several microseconds to reach the final common mode. A
-1.5 µs transient at fast with VD = +0.35 V, 1 ns overlap pulses and a 30 mV
-start error showed an overdamped recovery with no ringing. The testbench
-therefore finds the balance point with held lines rather than by waiting for
-the loop.
+The averager's two 2 MΩ rhigh halves carry their own distributed
+capacitance, so a common-mode step reaches the amplifier at once only
+through the 50 fF bypass capacitors, and the rest follows with the
+averaging node's time constant. The amplifier's own offset is about 4 mV at
+tt, which the pump bench reads as its common-mode error. In a loop run
+shorter than that time constant the lines must move by that offset over
+the capacitive share before the amplifier sees it. With 10 MΩ halves the
+share was about a fifth and the time constant 2.4 µs, and the settling runs
+of the loop ended 19, 10 and 31 mV under VDD/2 at tt, slow and fast
+(design review, DR-33). Doubling the amplifier's tail current doubled its
+gain and left the pump bench's error at 4.5 mV against 4.0 mV at tt (run
+``build/run-pump4/cmfb_tt``), because the error is the offset and not the
+trim over the gain. The 2 MΩ halves carry a fifth of the capacitance, and
+the loop bench now prints the common-mode error at the end of its settling
+run (``settle_cm_error_mv``). At fast it reads -11.8 mV against 31 mV before
+(run ``build/run-pump4/loop_fast``). The other corners are read in CI.
 
-The rhigh averager places about 17 nA across the lines at VD = 0.35 V, and
-together with its bypass capacitors it adds about 0.1 pF across the lines,
-which is part of C2.
+The averager places about 87 nA across the lines at VD = 0.35 V, which the
+loop supplies as a static differential current, and together with its
+bypass capacitors it adds about 25 fF across the lines, which is part of
+C2.

@@ -294,8 +294,12 @@ cover it.
        number of stages with edges aligned within 1 ps, feedthrough nulled
        by dummies, stack settling within a tenth of the overlap over the
        line range, and an overlap chosen from the measured residues.
-     - The mirror-image pump, not built yet; row ``spur_gain`` open with
-       its three attempts
+     - Attempt 4 of the spur mode gain note: mirror-image drivers reached
+       9.9 to 14.2 dB on 8 samples at tt but broke ``cp_current_shift``
+       and drifted at slow, so they were not taken; row ``spur_gain``
+       open with four attempts. The pump bench prints lone-pulse moments
+       and joint-pulse skews at every corner, and the spur bench each
+       pump's residues
    * - DR-28
      - The settling run ends at the peak of the pole-zero doublet's tail
        after a closure about -1.1 ns off, so its check that the error
@@ -329,20 +333,27 @@ cover it.
      - Mode gain not measured to the accuracy it needs
      - List the miss, and confirm the worst sample of each corner with a
        tight run once the gain is near its limit.
-     - Item ``spur_compare_inphase`` open; the confirmation comes with the
-       mirror-image pump
+     - Item ``spur_compare_inphase`` open. The tight confirmation target
+       (``spur-confirm``) is built and was not run to its end, because
+       the drawn pump's gain is not near its limit
    * - DR-32
      - The spur bench's ``.ac`` transfer leaves out the oscillator's
        control port, 0.54 pF at tt against 50 fF in the deck.
      - Spur rows computed on the wrong line
      - Hold the biased ``lc_vco`` control port in the transfer deck and
        print |Z| at fref and 2 fref with and without it.
-     - Comes with the mirror-image pump's spur bench
+     - The spur transfer holds the biased oscillator control port and
+       reads VD across the varactors, and prints \|Z\| with and without
+       the oscillator (spur section 1)
    * - DR-33
      - The lines' common mode in the settling runs is 19, 10 and 31 mV
        under VDD/2, where the ``cp`` bench reports 3.8, 0.8 and 7.0 mV.
      - Pump row not measured in the loop's condition
      - More DC gain in the common-mode feedback, and the pump row taken
        with pulses of the loop's widths.
-     - Comes with the mirror-image pump; the ``cp`` bench still holds
-       the lines at DC
+     - The pump bench takes its row from both detectors' own pulses. The
+       loop's error was the amplifier's 4 mV offset over the averager's
+       capacitive share, not a lack of gain (a doubled gain left it at
+       4.5 mV), so the averager halves are 2 MΩ instead of 10 MΩ, and the
+       loop bench prints ``settle_cm_error_mv``: -11.8 mV at fast against
+       31 mV before (run ``build/run-pump4/loop_fast``)

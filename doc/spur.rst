@@ -12,7 +12,7 @@ Reference spur
 The spur is computed from the pump output current in lock, the line
 transfer to the oscillator input and the oscillator gain, all from the same
 corner and mismatch sample. ``bench/spur.sh`` runs one oscillator deck, one
-``.ac`` deck and three to six pump decks.
+``.ac`` deck and four to nine pump decks.
 
 The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
 ``bias`` and ``cml_div2`` as load) is held at band code 3, the band nearest
@@ -21,21 +21,62 @@ The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
 parabola through the three. Kvco changes by about 3% a code, so a
 neighbouring band would move a spur by about 0.3 dB.
 
-The line transfer |Z(f)| from a floating 1 A test current (into ``vcp``, out
-of ``vcn``) to VD at the oscillator input (``vcpo`` - ``vcno``) comes from
-``.ac`` on ``loop_filter`` with its wire loads and the idle ``cp_dual`` on its
-bias. The pump is included because its currents are read on held lines, so
-its own output admittance belongs to the transfer. The drift comparators'
-inputs are not included, so |Z| is somewhat high and the spurs somewhat
-pessimistic.
+The line transfer \|Z(f)\| from a floating 1 A test current (into ``vcp``, out
+of ``vcn``) comes from ``.ac`` on ``loop_filter`` with its wire loads, the
+idle ``cp_dual`` on its bias and the control port of the shared oscillator
+fixture, biased and at band code 3 as in the oscillator deck. The ``.ac``
+runs at the DC operating point of each VD point, with the lines at the
+common mode that the pump decks hold. The pump is included because its
+currents are read on held lines, so its own output admittance belongs to
+the transfer. The oscillator is included because its varactor feeds load
+``vcpo`` and ``vcno`` enough to place a pole below fref (design review,
+DR-32). The varactors sit behind 2 kΩ feeds inside ``lc_vco``, so the
+spurs take the transfer to the voltage across them, ``sa`` (the body side
+of the pair on ``vcp``) less ``gb`` (the gate of the pair on ``vcn``), with
+Kvco from the oscillator deck. That weights both varactor pairs alike,
+which holds at VD = 0, where their slopes are equal, and only roughly at
+±0.35 V. The testbench also prints the transfer to the control port
+(``vcpo`` - ``vcno``), the transfer without the oscillator and the filter
+alone. The drift comparators' inputs are not included, so \|Z\| is
+somewhat high and the spurs somewhat pessimistic. The transfers of the
+nominal sample at tt with the drawn pump (run ``build/run-pump4/spur_drawn_tt``)
+are listed below in Ω.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transfer
+     - fref, VD = -0.35, 0, +0.35 V
+     - 2 fref, VD = -0.35, 0, +0.35 V
+   * - To the varactors (``z_fref_ohm_<point>``)
+     - 408, 590, 854
+     - 106, 155, 230
+   * - To the control port (``z_fref_port_ohm_<point>``)
+     - 717, 822, 1020
+     - 321, 333, 367
+   * - Without the oscillator (``z_fref_nosc_ohm_<point>``)
+     - 3158, 3165, 3158
+     - 1069, 1070, 1069
+   * - Filter alone (``z_fref_filter_ohm``)
+     - 7392
+     - 3824
+
+At the control port the oscillator lowers the transfer by 9.8 to 12.9 dB at
+fref and by 9.3 to 10.4 dB at 2 fref. The feeds take a further 1.6 to
+4.9 dB at fref and 3.9 to 9.6 dB at 2 fref. At VD = 0 a 2 fref line
+therefore falls 17.6 dB below a fref line of the same current at the
+varactors (11.6 dB from the transfer and 6.0 dB from the 1/(2 f_m) factor),
+against 13.9 dB at the port and 15.4 dB without the oscillator.
 
 The pump decks hold ``ref_buf`` (``refin`` from 50 Ω with 30 ps edges at
 50.0% duty), ``static_div`` clocked from an 800 MHz source through 50 Ω,
 ``pfd_mux``, both ``pfd``, ``cp_dual`` and ``bias`` on transistors, with the
-wire loads of ``pll_core.sp``. Every block whose mismatch acts on the spur is
-therefore in the same deck and on the same sample. The lines are held by
-ideal sources at VCP = VDD/2 + VD/2 and VCN = VDD/2 - VD/2, so each source
-current is the pump's short-circuit output current.
+wire loads of ``pll_core.sp``. Every block whose mismatch acts on the spur
+is therefore in the same deck and on the same sample. The lines are held by
+ideal sources at VCP = V_cm + VD/2 and VCN = V_cm - VD/2, so each source
+current is the pump's short-circuit output current. V_cm is the common mode
+that the pump's common-mode feedback produces in lock (see below), and the
+current probe alone holds VDD/2.
 
 The first deck runs two periods with the reference 200 ps late. With dn
 leading, the flat part of each sink pulse gives Icp on the sample, and the
@@ -87,16 +128,44 @@ of 8 samples, with one to three conditions.
 
 In lock each line takes no net charge in a period. The reference delay sets
 the differential part q_d = (q_p - q_n)/2, and the common-mode feedback sets
-the common part q_c = (q_p + q_n)/2 by trimming both sinks. Held lines
-cannot show the second, and the first is solved only as well as the delay,
-so the charge left in the measured deck is removed to first order. Each
-line's phasor at fref and 2 fref loses its share of q_d as an impulse at the
-turn-on of its reference-driven switch (``up1`` source, ``up2`` sink), which
-is where a later reference adds charge, and q_c as an impulse at the centre
-of its sink window. The testbench fails when more q_d is left after the
-last deck than the correction can treat as small, 0.4 fC at the tight
-settings and 1 fC at the CI settings, whose integration error alone moves
-the charge by about 0.5 fC from one deck to the next.
+the common part q_c = (q_p + q_n)/2 by trimming both sinks, so the common
+mode in lock is where q_c is zero (design review, DR-33). The testbench
+solves V_cm in the same passes as the delay. The first pump deck of the
+search holds the bias block's ``vcm``, read at the operating point of the
+current probe. A second deck runs beside it and repeats its first condition
+2 mV lower, and the two give the slope dq_c/dV_cm of the sample
+(``cm_slope_fc_per_mv``). The mean q_c of that first search deck then sets
+V_cm of the following deck by one step, and every later deck keeps it, so
+that every measured period and the swapped deck below share one common mode
+(``cm_held_mv``). A slope flatter than -0.01 fC/mV stops the testbench,
+because the feedback would then have no gain, or be saturated at both common
+modes, and one step would throw the lines far off.
+
+Each deck holds a single common mode, set in the pump's averager at the
+operating point. The averager takes the lines through 10 MΩ a side, with a
+time constant of about 2.4 µs at tt, so a step of the held lines inside a
+deck reaches the common-mode amplifier only through the averager
+capacitors. In a hand-run deck at tt (nominal sample, decks in
+``build/run-spurh/exp_cm``) a 20 mV step moved the averager by 4.35 mV at
+once and by a further 0.16 mV over the next 25 ns. The conditions differ in
+q_c by up to about 1 fC, a few millivolts of common mode at the present
+slope, and the common mode at which each condition alone takes no common
+charge, V_cm less its q_c over the slope, is printed as
+``cm_offset_mv_<condition>``. In hand-run decks of the first condition at
+five common modes from 10 mV below to 5 mV above VDD/2 (same folder), q_c
+lay within 0.003 fC of a line of -0.188 fC/mV. The 2 mV step is kept small
+so that a common-mode feedback of more DC gain, and a steeper slope, stays
+linear over it.
+
+The delay is solved only as well as the search allows, and the common mode
+by one step, so the charge left in the measured deck is removed to first
+order. Each line's phasor at fref and 2 fref loses its share of q_d as an
+impulse at the turn-on of its reference-driven switch (``up1`` source,
+``up2`` sink), which is where a later reference adds charge, and q_c as an
+impulse at the centre of its sink window. The testbench fails when more q_d
+is left after the last deck than the correction can treat as small, 0.4 fC
+at the tight settings and 1 fC at the CI settings, whose integration error
+alone moves the charge by about 0.5 fC from one deck to the next.
 
 The line amplitude I_m of i_d = (i_p - i_n)/2 at fref and 2 fref then gives
 
@@ -108,7 +177,33 @@ with Kvco at the condition's VD. Note that in differential mode the fref
 line of i_d is the part that both pumps share (the common part), because
 pump 2 fires half a period later, and in in-phase mode it is the part in
 which they differ (the antisymmetric part). Both parts are printed for
-every condition. The figures that the rows use are listed below.
+every condition.
+
+The testbench also separates the residue of each pump in lock (architecture,
+section 5). As its effect on VD, pump 1 puts g1 = P1(up1) - N1(dn1) on
+``vcp`` and pump 2 puts g2 = N2(up2) - P2(dn2) on ``vcn``, where P(x) is a
+source pulse and N(x) a sink pulse driven by detector output x. One more
+pump deck runs the three differential conditions with each pump's two
+inputs swapped at ``cp_dual`` (``up1`` drives the ``dn1`` input and ``dn1``
+the ``up1`` input, and likewise for pump 2), at the delays and common mode
+of the measured deck and with the same loads on the detector outputs. It
+gives g1s = P1(dn1) - N1(up1) and g2s = N2(dn2) - P2(up2). The sum
+g1 + g1s = (P1 - N1)(up1) + (P1 - N1)(dn1) is a source pulse less a sink
+pulse of the same timing, which differential mode leaves, and the
+difference g1 - g1s = (P1 + N1)(up1) - (P1 + N1)(dn1) is an up pulse less a
+down pulse, which in-phase mode leaves. Pump 2 is read in the same way.
+Each line's net charge in the period is removed as an impulse at the centre
+of its pump's two switch windows before the fref phasor is taken. The
+residues are printed only, and no row uses them. With matched pumps the
+differential fref line of i_d is half the mean of the two pumps' source
+less sink residues. At VD = 0 on the nominal sample at tt it was 34.0 nA
+against 35.4 nA (run ``build/run-spurh/final2_tt``). The swapped deck needs
+both pumps on one bias, so it is left out of the known-answer case and of
+the spur budget's split-bias and single-pump variants.
+
+The worst sample of each corner can be confirmed at the tight settings
+with ``make spur-confirm`` (section 2). The figures of the testbench are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -128,32 +223,46 @@ every condition. The figures that the rows use are listed below.
        on the held lines before the correction
    * - ``residual_fc_<condition>``, ``mismatch_fc_<condition>``
      - q_d and q_c left in the measured deck
+   * - ``cm_offset_mv_<condition>``
+     - common mode at which the condition takes no common charge, less
+       VDD/2, in mV
+   * - ``cm_held_mv``, ``cm_slope_fc_per_mv``
+     - common mode held in the measured deck less VDD/2, and dq_c/dV_cm
+   * - ``pn_residue<pump>_na_<point>``, ``ud_residue<pump>_na_<point>``
+     - fref line of g + gs (source less sink) and g - gs (up less down) of
+       pump 1 or 2
+   * - ``pn_residue_na_<point>``, ``ud_residue_na_<point>``
+     - the larger of the two pumps
    * - ``skew_ps``
      - twice the solved delay in differential mode less that in in-phase
        mode at VD = 0
-   * - ``icp_ua``, ``kvco_mhz_per_v_<point>``, ``z_fref_ohm_<point>``
-     - pump current, oscillator gain and line transfer
+   * - ``icp_ua``, ``kvco_mhz_per_v_<point>``
+     - pump current and oscillator gain
+   * - ``z_<f>_ohm_<point>``, ``z_<f>_nosc_ohm_<point>``,
+       ``z_<f>_filter_ohm``
+     - line transfer with the oscillator (used by the spurs), without it,
+       and of the filter alone
    * - ``probe_delay_ps``
      - reference delay of the probe deck that gave Icp
 
 2. Settings
 ===========
 
-The CI settings are reltol 1e-3, the default chgtol, a largest step of
-100 ps, one settling period a condition in the short schedule of section 1
-and no breakpoint grid. Their oscillator deck runs at reltol 1e-3. On tt
-sample 1 that moved Kvco by -1.5%, -0.6% and +0.4% at the three points
-against reltol 1e-4, and both stayed within 0.8% of a run at 1e-5 (decks
-in ``build/run-spur2/exp``). The tight settings (``SPUR_METHOD=tight``,
-``make spur-compare``) are reltol 1e-5, chgtol 1e-18, a breakpoint every
-1 ps from 250 ps before to 720 ps after each firing reference edge, a
-largest step of 20 ps and two settling periods after every change. They
-keep reltol 1e-4 in the oscillator deck and the full schedule. The tight
-run has changed only in that each pump deck runs 50 ps past its last
-boundary and the four transfers come from one ``.ac`` deck, which gave
-the same values to every printed digit on tt sample 1. ``make spur-tight`` tightens
-the tight settings tenfold again and has not been run. The comparison
-below was made before the short schedule.
+The CI settings are reltol 1e-3, the default chgtol, a largest step of 100
+ps, one settling period a condition in the short schedule of section 1 and
+no breakpoint grid. Their oscillator deck runs at reltol 1e-3. On tt sample
+1 that moved Kvco by -1.5%, -0.6% and +0.4% at the three points against
+reltol 1e-4, and both stayed within 0.8% of a run at 1e-5 (decks in
+``build/run-spur2/exp``). The tight settings (``SPUR_METHOD=tight``, ``make
+spur-compare``) are reltol 1e-5, chgtol 1e-18, a breakpoint every 1 ps from
+250 ps before to 720 ps after each firing reference edge, a largest step of
+20 ps and two settling periods after every change. They keep reltol 1e-4 in
+the oscillator deck and the full schedule. The tight run has changed only in
+that each pump deck runs 50 ps past its last boundary and the four transfers
+come from one ``.ac`` deck, which gave the same values to every printed
+digit on tt sample 1. ``make spur-tight`` tightens the tight settings
+tenfold again and has not been run. The comparison below was made before the
+short schedule.
 
 Both settings were run on one netlist, the nominal sample at tt: run
 ``build/run-spur/cmp_fast2`` at the CI settings and run
@@ -204,6 +313,23 @@ run. The 2 fref lines differ by up to 2.3 dB at the outer points and by
 are therefore good for ``ref_spur``, which has about 45 dB of margin, but
 not to 1 dB for ``spur_gain``. A CI run at the tight settings would need
 about two CPU hours.
+
+``make spur-confirm CORNER=<corner>`` therefore runs the testbench at the
+tight settings on the 8 mismatch samples of one corner, four at a time
+unless ``SPUR_JOBS`` is set, and lists each sample's ``diff_spur_dbc``,
+``inph_spur_dbc``, ``spur_gain_db`` and ``spur_gain_center_db`` beside those
+of the same sample in the last CI run (``build/signoff/amidrift``). It is
+meant to confirm the worst sample of each corner once the CI settings put
+the gain near its limit (design review, DR-31). A tight run of the full
+fixture has about 55 pump periods, plus up to 38 in added passes. A period
+took about one CPU minute in the start of the target described below and
+about three in the tight run above, so a sample takes one to three CPU
+hours, and the configuration of the make targets allows a run 360 minutes.
+The target was started at tt with ``SPUR_JOBS=1`` to check that it runs (run
+``build/spur/confirm_tt``). Sample 2, the first that it started, ran the
+oscillator deck, the current probe and the common-mode step deck (4 periods
+in 245 s) and was stopped in its first pass. No tight sample has been run to
+its end with the present testbench.
 
 3. Known-answer case
 ====================
@@ -412,12 +538,12 @@ figures of each sample are listed below in dBc, dB and ps.
      - -17.3
      - 0.5
 
-Every sample is more than 40 dB inside the -42 dBc of ``ref_spur``. The
-mode gain lies between -3.3 and +2.8 dB against the 10 dB of
-``spur_gain``, so the row is missed on every sample. The gain at VD = 0
-spreads from -22 to -0.5 dB, because there the antisymmetric part is set by the sample's
-mismatch while the common part is the pumps' pulse shape. Note that the
-CI settings give these figures to about 2 dB only (section 2).
+Every sample is more than 40 dB inside the -42 dBc of ``ref_spur``. The mode
+gain lies between -3.3 and +2.8 dB against the 10 dB of ``spur_gain``, so
+the row is missed on every sample. The gain at VD = 0 spreads from -22 to
+-0.5 dB, because there the antisymmetric part is set by the sample's
+mismatch while the common part is the pumps' pulse shape. Note that the CI
+settings give these figures to about 2 dB only (section 2).
 
 The nominal sample at each corner and the 8 samples at slow were run on
 the present schematic, with the pump at 70 µA and the halved extra-pole
@@ -506,8 +632,8 @@ ps.
      - 66.8
      - 514
 
-The varactor bias replicas and Rz were trimmed after these runs. The
-nominal samples were then run once more with the present testbench (runs
+The varactor bias replicas and Rz were trimmed after these runs. The nominal
+samples were then run once more with the testbench of that time (runs
 ``build/run-spurc/tt_final``, ``slow_final`` and ``fast_final``) and gave
 ``diff_spur_dbc`` of -81.5, -80.5 and -80.6 dBc and ``spur_gain_db`` of
 -3.4, -1.7 and -5.3 dB at tt, slow and fast, each within 0.6 dB of the
@@ -525,6 +651,119 @@ same sample run outside ``signoff sim`` with it (run
 ``build/run-spurc/s8_four``) gave -83.1 dBc, -83.6 dBc, -0.6 dB, -2.4 dB,
 3.5 ps and 506 ps in the columns above, with 0.75 fC of q_d left (see
 "Reference spur: the current probe held no sink pulse at slow").
+
+Every table above predates the oscillator load on the transfer, the held
+common mode and the swapped deck. The nominal samples at tt and slow were
+then run with them at the CI settings (runs ``build/run-spurh/final2_tt``
+and ``final2_slow``), and with the testbench before them on the same
+schematic (runs ``build/run-spurh/base4_tt`` and ``base4_slow``). These
+runs took the transfer to the control port. The spurs now take it to the
+varactors, which lowers every spur in the table by the ratio of the two
+transfers in section 1. That leaves the gain at tt as it is, because there
+the worst spurs of both modes are fref lines at +0.35 V, and changes it at
+slow, where they lie at different points. The figures are listed below in
+dBc, dB, mV and fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt
+     - slow, before
+     - slow
+   * - ``diff_spur_dbc``
+     - -83.1
+     - -94.0
+     - -80.7
+     - -92.2
+   * - ``inph_spur_dbc``
+     - -84.4
+     - -93.7
+     - -78.4
+     - -88.0
+   * - ``spur_gain_db``
+     - -1.3
+     - 0.3
+     - 2.4
+     - 4.2
+   * - ``spur_gain_center_db``
+     - -14.5
+     - -14.5
+     - -5.8
+     - -6.3
+   * - ``cm_held_mv``
+     - 0
+     - -1.3
+     - 0
+     - 0.2
+   * - ``cm_offset_mv`` over the conditions
+     - not printed
+     - -2.7 to -0.8
+     - not printed
+     - -3.8 to 1.8
+   * - ``cm_slope_fc_per_mv``
+     - not printed
+     - -0.188
+     - not printed
+     - -0.189
+   * - ``mismatch_fc`` over the conditions
+     - -0.51 to -0.14
+     - -0.26 to 0.09
+     - -0.89 to 0.32
+     - -0.76 to 0.30
+
+The pump residues of the same two runs are listed below in nA, for pump 1
+and pump 2 at each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residue
+     - tt, -0.35 V
+     - tt, 0
+     - tt, +0.35 V
+     - slow, -0.35 V
+     - slow, 0
+     - slow, +0.35 V
+   * - Source less sink (``pn_residue``)
+     - 37.3, 144.9
+     - 66.0, 75.8
+     - 144.5, 24.2
+     - 105.7, 73.0
+     - 113.2, 156.3
+     - 29.4, 170.0
+   * - Up less down (``ud_residue``)
+     - 8.7, 14.1
+     - 3.7, 3.2
+     - 23.1, 13.1
+     - 34.0, 17.3
+     - 1.7, 25.8
+     - 71.8, 68.0
+
+The worst spurs fell by 9 to 12 dB, mostly through the oscillator load, and
+``ref_spur`` keeps about 50 dB of margin on these samples. The gain rose by
+1.6 dB at tt and 1.8 dB at slow, which the CI settings do not resolve
+(section 2), and stays far from 10 dB. The residues show the cause that the
+design review names in DR-27. Each pump leaves a source pulse less a sink
+pulse of 24 to 170 nA, which differential mode keeps, against an up pulse
+less a down pulse of 2 to 72 nA, which in-phase mode keeps. At tt the
+source less sink residue is largest on the line at 0.775 V (145 nA for
+either pump), where the source stack has the least headroom, and at slow on
+the line at 0.395 V (170 nA for pump 2), where the sink settles slowly.
+
+The held common mode lay 1.3 mV under VDD/2 at tt and 0.2 mV over it at
+slow, and the zero of every condition within 4 mV of VDD/2. Holding it cut
+the q_c left at tt from between -0.51 and -0.14 fC to between -0.26 and
++0.09 fC. The settling runs of the loop ended 19 mV (tt) and 10 mV (slow)
+under VDD/2 (design review, DR-33). The testbench finds where the pump's
+feedback settles in lock, not how fast the loop gets there, and the
+averager's time constant of about 2.4 µs is longer than those runs. Whether
+their common mode had settled was not checked. The fast corner and the
+mismatch samples were not run with the present testbench. The spur budget's
+split-bias and single-pump fixtures were run once at tt, only to check that
+they still run (runs ``build/run-spurh/var_split`` and ``var_pump1``), and
+the budget of section 4 was not run again.
 
 6. Reference duty
 =================
@@ -712,25 +951,70 @@ in ``before_slow``.
 
 At the CI settings the figures are good to about 1 dB in differential mode
 and a few dB in in-phase mode, so these changes do not come from the
-schedule alone. On tt sample 1 with the earlier schedule, a largest step
-of 99 ps in place of 100 ps moved ``diff_spur_dbc`` by +0.49 dB and the
-2 fref line of ``diff_0`` by 4.8 dB, and 200 ps moved ``inph_spur_dbc``
-by +2.2 dB. Run at the delays that the short schedule found, which lie
-within 1.25 ps of its own, the earlier measured deck moved
-``diff_spur_dbc`` by +0.57 dB and single fref lines by up to 2.5 dB
-(runs in ``build/run-spur2/off``). At slow the lines of one sample moved
-by up to 10 dB between two measured decks that both met the 1 fC limit.
-On slow sample 8 the measured deck gave an in-phase line at ``inph_0``
-of 247 nA (-67.9 dBc) where the added pass over all conditions gave
-31 nA, with q_d of 0.16 and -0.05 fC and delays 1.4 ps apart, and slow
-sample 7 behaved alike. The cause was not found, and the mode gains of
-10.3 and 15.5 dB on those samples rest on it. Every sample stays more than 35 dB inside
-``ref_spur``, and ``spur_gain`` stays missed on the worst sample at every
-corner.
+schedule alone. On tt sample 1 with the earlier schedule, a largest step of
+99 ps in place of 100 ps moved ``diff_spur_dbc`` by +0.49 dB and the 2 fref
+line of ``diff_0`` by 4.8 dB, and 200 ps moved ``inph_spur_dbc`` by +2.2 dB.
+Run at the delays that the short schedule found, which lie within 1.25 ps of
+its own, the earlier measured deck moved ``diff_spur_dbc`` by +0.57 dB and
+single fref lines by up to 2.5 dB (runs in ``build/run-spur2/off``). At slow
+the lines of one sample moved by up to 10 dB between two measured decks that
+both met the 1 fC limit. On slow sample 8 the measured deck gave an in-phase
+line at ``inph_0`` of 247 nA (-67.9 dBc) where the added pass over all
+conditions gave 31 nA, with q_d of 0.16 and -0.05 fC and delays 1.4 ps
+apart, and slow sample 7 behaved alike. The cause was not found, and the
+mode gains of 10.3 and 15.5 dB on those samples rest on it. Every sample
+stays more than 35 dB inside ``ref_spur``, and ``spur_gain`` stays missed on
+the worst sample at every corner.
+
+The present testbench adds the common-mode step deck (2 periods at the CI
+settings) beside the first pump deck, the swapped deck (6 periods) beside
+the ``.ac`` deck, and the oscillator in the ``.ac`` deck, whose seven runs
+change the held lines and links with ``alter`` rather than rebuilding the
+circuit. The decks of the nominal tt sample, rerun two at a time on the
+shared machine (decks in ``build/run-spurh/exp_cpu``), took the CPU seconds
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU (s)
+   * - Oscillator gain
+     - 11.9
+   * - Current probe, 2 periods
+     - 8.7
+   * - First pump deck, 7 periods
+     - 21.4
+   * - Common-mode step deck, 2 periods
+     - 10.9
+   * - Measured pump deck, 12 periods
+     - 33.1
+   * - Swapped deck, 6 periods
+     - 17.6
+   * - Line transfer, seven ``.ac`` runs
+     - 4.5 (2.4 with the four runs before)
+
+Each whole run was made right after a run of the testbench before the
+change, from a copy of the committed tree, on the same netlist. The last
+pairs took 80.0 and 107.1 s at tt (runs ``build/run-spurh/base4_tt`` and
+``final2_tt``) and 84.2 and 109.3 s at slow (``base4_slow`` and
+``final2_slow``), with a load of 3 to 9 on the machine. Earlier pairs gave
+74.2 and 108.6 s and 83.2 and 114.5 s at tt, and 87.2 and 103.7 s and 83.1
+and 139.1 s at slow (runs ``base3_*``, ``final_*``, ``base2_*`` and
+``t2_*``, whose testbench lacked only the check of a flat slope and gave the
+same figures). The growth lay between 19% and 67% with the load, about 40%
+on average, and the decks above add about 30 s.
 
 The known-answer case and ``make spur-compare`` run at the tight settings,
 which the short schedule leaves unchanged. The case passed again with the
-present testbench at +0.39 dB and a solved skew of 2.02 ps, in 1333 s of
-CPU (run ``build/run-spur2/case_tight``). A run that needs a further pass adds its own periods, about
-7 s each. A pump deck of 18 periods at the tight settings takes about
-55 minutes.
+short schedule at +0.39 dB and a solved skew of 2.02 ps, in 1333 s of CPU
+(run ``build/run-spur2/case_tight``). A run that needs a further pass adds
+its own periods, about 7 s each. A pump deck of 18 periods at the tight
+settings takes about 55 minutes.
+
+The case also runs the common-mode step deck (3 periods at the tight
+settings, beside its first pump deck) and the oscillator in the ``.ac``
+deck, but not the swapped deck. With the present testbench it passed at
++0.30 dB with a solved skew of 2.02 ps and the lines held 2.6 mV under
+VDD/2, in 584.5 s of CPU and 8 minutes on a lightly loaded machine (run
+``build/run-spurh/case_tight``).

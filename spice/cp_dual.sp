@@ -41,8 +41,8 @@ XCbsc  sbc   vss   cap_cmim w=14u l=14u
 * Common-mode feedback
 * ----------------------------------------------------------------------------
 * averager
-XRa1   vcp   avg   vss  rhigh w=0.5u l=3400u b=0              ; 10 MOhm a side at tt, 17 nA across 0.35 V
-XRa2   vcn   avg   vss  rhigh w=0.5u l=3400u b=0
+XRa1   vcp   avg   vss  rhigh w=0.5u l=680u b=0               ; 2 MOhm a side at tt, 87 nA across 0.35 V
+XRa2   vcn   avg   vss  rhigh w=0.5u l=680u b=0
 XCa1   vcp   avg   cap_cmim w=5.7u l=5.7u                     ; 50 fF, bypasses the averager pole
 XCa2   vcn   avg   cap_cmim w=5.7u l=5.7u
 

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * spur_filter.sp      Line transfer from pump current to VD
 * ----------------------------------------------------------------------------
-* The wrapper sets vd and the pump link, 1 mOhm or 1 GOhm for the filter
-* alone.
+* The wrapper drives the code bits b0 to b2, and alters the held line
+* voltages and the pump and oscillator links (1 mOhm, or 1 GOhm to leave a
+* part out) between its .ac runs.
 
 xlf     vcp vcn vcpo vcno 0 loop_filter
 
@@ -19,19 +20,19 @@ Iac     vcn     vcp dc 0 ac 1
 * admittance belongs to this transfer. The pump sits idle on its bias with
 * the lines held at DC through 1 H, which is open at 200 MHz.
 Vdd     vdd     0 {vdd}
-Ven     en      0 {vdd}
 Voff    off     0 0
 Vpre    cp_pre  0 0
-xbias   vdd 0 en ib_cp ib_div1 ib_div2 ib_buf1 ib_buf2 vcm vbp vbn thp thn bias
-XMl1    ib_div1 ib_div1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XMl2    ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XMl3    ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XMl4    ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-Cwvcm   vcm     0 20f
+.include pump_bias.sp
 xcp     vdd 0 off off off off pvcp pvcn vcm ib_cp en cp_pre cp_dual
-Rpp     pvcp    vcp {link}
-Rpn     pvcn    vcn {link}
-Vhp     hp      0 {vdd/2+vd/2}
-Vhn     hn      0 {vdd/2-vd/2}
+Rpp     pvcp    vcp 1m
+Rpn     pvcn    vcn 1m
+Vhp     hp      0 {vdd/2}
+Vhn     hn      0 {vdd/2}
 Lhp     hp      vcp 1
 Lhn     hn      vcn 1
+
+* oscillator control port on its own bias, band code from the wrapper
+.include osc_fixture.sp
+xosc    vdd 0 ovcp ovcn b0 b1 b2 tp tn osc_fixture
+Rop     vcpo    ovcp 1m
+Ron     vcno    ovcn 1m

@@ -127,6 +127,117 @@ part at VD = 0 by 4.3 dB but left it at the outer points, where the fixture
 had shown a 3 to 4 dB drop. The gain did not improve, so the change was not
 taken and ``cp_dual`` is unchanged. The pump rows were not rerun for it.
 
+Attempt 4, mirror-image switch drivers
+--------------------------------------
+
+The design review of the logic, model and corners (DR-27) showed that in
+differential mode the fref residue in VD is a source pulse less a sink
+pulse of the same timing. This attempt rebuilt the switch drivers of
+``cp_dual`` to that rule and left the current sources, cascodes, dumps and
+common-mode feedback as they are. Every pump input drove the same driver:
+the NAND with ``en``, a complementary pair from an inverter and a pass gate
+tied by weak cross-coupled inverters, and a last stage of two equal
+inverters, again cross-coupled, giving ``sc`` (low while on) and ``st``
+(high while on). A source pair took ``sc`` on its line switch and ``st`` on
+its dump switch and a sink pair the reverse, so both pairs steer at the
+crossing of the same two edges at any line voltage. The weak pull-up was
+removed, and each line and dump switch had a half-size dummy of its own
+type on the opposite phase. Every figure below is from the schematic. The
+runs are kept in ``build/run-pump4``.
+
+The pump bench's joint pulses (a source and a sink of one pump fired by the
+same input) give the source-less-sink skew of each pump, the moment of the
+residue over the source pulse's charge. In differential mode the skews of
+the pump on VDD/2 + VD/2 and the pump on VDD/2 - VD/2 add. The table lists,
+at tt, the skew of each pump at VD = 0, the sum of the two at VD = -0.35
+and +0.35 V, and the pump bench's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump (run)
+     - Skew at VD = 0 (ps)
+     - Sum at -0.35, +0.35 V (ps)
+     - ``cp_current_shift``
+     - ``cp_cm_error``
+   * - Drawn pump (``drawn_tt``)
+     - 3.3, 3.5
+     - 11.3, 11.2
+     - 0.83 %
+     - 4.0 mV
+   * - New drivers, PMOS and NMOS switches 8 µm (``mid_tt``)
+     - 12.6, 12.9
+     - 19.9, 19.7
+     - 3.34 %
+     - 7.2 mV
+   * - PMOS 12 µm, NMOS 3.2 µm, 0.13 V cascode offsets (``b2_tt``)
+     - 0.5, 0.8
+     - -1.4, -1.6
+     - 2.51 %
+     - 6.3 mV
+   * - PMOS 12 µm, NMOS 3.6 µm, 0.2 V offsets (``b10_tt``)
+     - 0.1, 0.3
+     - -2.1, -2.3
+     - 2.17 %
+     - 2.1 mV
+   * - As above, NMOS 5 µm (``b15_tt``)
+     - -0.8, -0.6
+     - -5.5, -5.7
+     - 2.22 %
+     - 3.0 mV
+   * - As ``b10``, PMOS cascodes 84 µm (``casc84_tt``)
+     - 2.6, 2.7
+     - 2.0, 1.8
+     - 2.28 %
+     - 1.8 mV
+
+With 8 µm switches of both types the PMOS pair turns about 12 ps later than
+the NMOS pair, because at a mid-supply crossing both PMOS switches are off
+until the common source node has risen by most of a threshold. Switch
+widths that carry the pump current at equal gate drive removed that lag at
+tt. A NOR and NAND latch in place of the last stage, so that each pair
+makes before it breaks, gave a 1.22 % current shift but a 50 ps skew and
+20.1 mV of common-mode error before any resizing, and was left there.
+
+In the spur testbench (tt, nominal sample, lines at the solved common mode,
+transfer to the varactors) the drawn pump gives a gain of 0.3 dB (run
+``spur_drawn_tt``) and the ``b2`` pump 12.8 dB (run ``spur_b2_tt``), with
+the differential fref line at 9.3, 9.5 and 1.8 nA against 42.1, 34.0 and
+44.6 nA for the drawn pump. On 8 samples at tt (run ``spur8_tt``) the
+``b10`` pump gives 9.9 to 14.2 dB, with 7 of 8 samples at 10 dB or more,
+and ``ref_spur`` at -103.8 dBc or lower.
+
+The drivers were not taken, for two reasons.
+
+- ``cp_current_shift`` is 2.17 % at tt and 3.79 % at slow (run
+  ``b10_slow``), and every variant with aligned moments lay between 2.2 and
+  3.7 % at tt, against 2 %. The common-mode feedback trims both sinks to
+  the lock pulses, and that trim changes with VD, because the source
+  pulse's width follows the line more than the sink pulse's: the lone
+  pulses of ``b10_tt`` carry the charge of 185, 180 and 165 ps of source
+  current on lines at 0.425, 0.6 and 0.775 V, and of 174, 169 and 166 ps of
+  sink current. On the high line the source's common node rises at each
+  crossing until the PMOS cascode leaves saturation. Wider PMOS cascodes
+  (84 and 112 µm) and a lower source cascode offset did not change the
+  current shift by more than 0.1 %.
+- At slow the source pulse lags the sink pulse by 6.5 ps a pump at VD = 0
+  (``b10_slow``), against 0.2 ps at tt, so the balance of PMOS and NMOS
+  pairs drifts with the corner. On 8 samples at slow the spur testbench's
+  lock search did not converge (245 fC of differential charge left in its
+  last pass, run ``spur8_slow``). That failure was not traced. At fast the
+  pump bench's lone-pulse deck stopped on a time step too small at its
+  first point (run ``b10_fast``), which was not traced either.
+
+``cp_dual`` therefore keeps its drivers. A fifth attempt would keep the
+identical drivers and equal-drive switch widths, which settle the skew at
+tt, and change three things: pairs that make before they break, so that
+neither common node starves at the crossing, with the source pair's
+crossing low and the sink pair's high, both taken from the one
+complementary pair so that they stay mirror images; more source headroom on
+the high line, so that the source pulse's width stops following the line;
+and a check of the skew at slow and fast in the pump bench before any spur
+run.
+
 Analysis
 --------
 
@@ -300,4 +411,5 @@ apart, the two switches couple different charges onto the lines, and the
 source stack still settles within the overlap at 0.775 V. None of the
 three attempts touched these. The conclusion above is therefore withdrawn,
 the row is not claimed out of reach, and the next attempt is a pump whose
-source and sink switching are mirror images.
+source and sink switching are mirror images. Attempt 4 above is that
+pump.

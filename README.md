@@ -151,6 +151,7 @@ sections, and are not part of CI.
 | `make spur-budget` | Spur budget by mechanism in both modes |
 | `make spur-duty` | Reference duty at 49%, 49.8%, 50.2% and 51% |
 | `make spur-compare` | Spur bench against the tight full run at the nominal tt sample |
+| `make spur-confirm CORNER=tt` | Tight spur runs of all 8 samples of one corner beside the last CI run, one to three hours a sample |
 | `make vcocm-settle` | Common-mode ratio with every settling time doubled |
 | `make model-params` | Regenerates `tests/cases/model_tt.params` from the model bench at tt |
 | `make crossings` (or `crossings-osc`, `crossings-div`, `crossings-pump`) | Shortest benches at the four crossings of process, supply, temperature and passives |
