@@ -81,7 +81,8 @@ common-mode error is the offset, less ``vcm``, at which the common charge of
 one lock period is zero. At that offset each switch is then held on for 3 ns
 by a leading detector input, and its current is read over the flat top. The
 results of ``signoff sim`` of the pump with its 2 MΩ averager (runs
-``build/run-pump4/cp_tt``, ``cp_slow`` and ``cp_fast``) are listed below.
+``build/run-pump4/cp_tt``, ``cp_slow`` and ``cp_fast``, and the same
+figures in the clean-clone CI run of commit 5dabd1c) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +163,12 @@ gain and left the pump bench's error at 4.5 mV against 4.0 mV at tt (run
 ``build/run-pump4/cmfb_tt``), because the error is the offset and not the
 trim over the gain. The 2 MΩ halves carry a fifth of the capacitance, and
 the loop bench now prints the common-mode error at the end of its settling
-run (``settle_cm_error_mv``). At fast it reads -11.8 mV against 31 mV before
-(run ``build/run-pump4/loop_fast``). The other corners are read in CI.
+run (``settle_cm_error_mv``). In the clean-clone CI run of commit 5dabd1c it
+reads -7.4, -5.5 and -11.8 mV at tt, slow and fast, against 19, 10 and
+31 mV before.
 
 The averager places about 87 nA across the lines at VD = 0.35 V, which the
-loop supplies as a static differential current, and together with its
-bypass capacitors it adds about 25 fF across the lines, which is part of
-C2.
+loop supplies as a static differential current. In in-phase mode that
+charge shows as a fref line, which differential mode cancels (spur mode
+gain note). Together with its bypass capacitors the averager adds about
+25 fF across the lines, which is part of C2.

@@ -35,7 +35,7 @@ share a reset input, which holds them idle until the loop is closed.
 
 The pumps feed a floating differential filter of rppd and cap_cmim with two
 extra poles toward the oscillator. The common-mode feedback senses both
-lines through 10 MΩ rhigh resistors and trims both sink currents, holding
+lines through 2 MΩ rhigh resistors and trims both sink currents, holding
 the lines at VDD/2. Two clocked comparators watch VD against ±0.35 V for the
 drift monitor. One rppd divider and one rppd-defined current feed every
 block, so the pump current times the filter's resistor holds over process
@@ -86,8 +86,7 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit e1ddcdf, are listed below. They equal
-those of commit c8413a2 to the digits shown.
+the clean-clone ``.ci/run`` of commit 5dabd1c, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -108,16 +107,16 @@ those of commit c8413a2 to the digits shown.
      - 73 to 77 µA (70 µA nominal)
      - ``cp`` and ``model`` fits, schematic
    * - Closed-loop bandwidth
-     - 3.07 to 4.51 MHz over codes, VD and modes
+     - 3.04 to 4.46 MHz over codes, VD and modes
      - ``model``, model
    * - Phase margin, least
-     - 61.6°
+     - 62.5°
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz
-     - 1.06 ps (estimate from simulated sensitivities and device noise)
+     - 1.05 ps (estimate from simulated sensitivities and device noise)
      - ``model``, model
    * - Worst differential reference spur, 8 samples
-     - -79.6 dBc
+     - -90.3 dBc (-81.6 dBc at slow)
      - ``spur``, schematic
    * - Supply power in lock
      - 16.1 mW
@@ -134,11 +133,13 @@ than 1% to keep any advantage.
 
 Every command bench prints its own CPU seconds (``cpu_s``, the run and its
 finished child processes). The table below lists them from the clean-clone
-``.ci/run`` of commit e1ddcdf on an 8-core machine. Every ngspice run is
-single-threaded. Three benches run some of their decks side by side: the
+``.ci/run`` of commit 5dabd1c on an 8-core machine. Every ngspice run is
+single-threaded. Four benches run some of their decks side by side: the
 ``loop`` bench runs the five control points of its oscillator table at
-once and then its settling run beside its transistor runs, and the ``cp``
-bench runs its three common-mode searches at once.
+once and then its settling run beside its transistor runs, the ``cp``
+bench runs its three common-mode searches at once, and the ``spur`` bench
+runs its common-mode step deck beside its first pass and its line
+transfer beside its swapped deck.
 
 .. list-table::
    :header-rows: 1
@@ -148,67 +149,56 @@ bench runs its three common-mode searches at once.
      - CPU a run (s)
    * - ``loop``
      - 3 corners
-     - 1593 to 1771
+     - 934 to 1025
    * - ``model``
      - 3 corners
-     - 594 to 794
+     - 372 to 478
    * - ``spur``
      - 8 samples at 3 corners
-     - 121 to 188
+     - 133 to 167
    * - ``vcocm``
      - 3 corners and 8 samples at tt
-     - 84 to 134
+     - 71 to 87
    * - ``vco``
      - 3 corners
-     - 171 to 209
+     - 111 to 143
    * - ``clk``
      - 3 corners
-     - 183 to 206
+     - 97 to 105
    * - ``div``
      - 3 corners
-     - 148 to 170
+     - 88 to 94
    * - ``cp``
      - 3 corners, 3 more under a fault and 3 for the drawn pump's
        configuration
-     - 72 to 84, 145 to 158 under the fault, 75 to 81
+     - 378 to 397, 454 to 476 under the fault, 343 to 348
    * - ``cmp``
      - 3 corners
-     - 40 to 48
+     - 26 to 32
    * - ``filter``
      - 3 corners, and 3 more for a fault
-     - 29 to 31
+     - 16 to 20
    * - ``behav``
      - once
-     - 109
+     - 62
    * - ``vcostart``
      - once, at slow and -40 °C
-     - 55
+     - 37
    * - ``logic``
      - once, and once more for a fault
-     - 15
+     - 9
    * - spur known-answer case
      - once, beside sign-off
-     - 933
+     - 734
 
-Sign-off holds at most eight runs at once and queues them in the order of
-the limits file's rows, so the ``loop`` runs start after every ``vco``,
-``vcocm``, ``spur`` and ``model`` run has started, about 13 minutes into
-sign-off in this run. The rows took 2149 s, the three faults 132 s after
-them, and the drawn pump's configuration 32 s after that. The whole
-``.ci/run`` took 2375 s (39.6 minutes), under the 60 minutes that the plan
-allows.
-
-In the clean-clone run of commit c8413a2 the same stages took 2982, 456
-and 127 s and the whole run 3636 s. Every bench used 20 to 40% less CPU in
-this run, the unchanged ones too, so most of the fall in the rows' time does
-not come from the changes between the two commits. Whether the machine or
-its load made it was not looked into. The fault stage and the drawn pump's
-configuration fell by the ``cp`` bench's side-by-side searches, because
-sign-off reruns a fault's row with two runs at once. In a run of the
-``loop`` bench at tt outside CI (``build/run-dev/loop_tt``, 868 s of wall
-time for the whole bench) the oscillator table took 35 s of wall time for
-about 170 s of CPU, which the serial table took as wall time, so the
-transistor runs start earlier by about two minutes.
+The ``cp`` bench now takes about five times its earlier CPU, because its
+lone-pulse deck runs 61 ns at a 1 ps step and reltol 1e-5. Sign-off holds
+at most eight runs at once and queues them in the order of the limits
+file's rows. The rows took 1530 s, the three faults 359 s after them, and
+the drawn pump's configuration 132 s after that. The whole ``.ci/run`` took
+2071 s (34.5 minutes), under the 60 minutes that the plan allows. Every
+bench took less CPU than in the run of commit e1ddcdf except ``cp`` and
+``spur``, and whether the machine's load caused that was not looked into.
 
 4. Crossing runs
 ================
@@ -261,6 +251,7 @@ The open rows, cells and faults are listed with their reasons in
 mode gain of the differential mode, the OpenROAD flow of the logic, the
 drawn charge pump with its fault and its extracted row, and the slow
 recovery of vbp, which the ``vco`` bench still reads.
-The mode gain has three recorded attempts and an estimate of its reach in
-the spur mode gain note, which finds no route to 10 dB with a pump no
-worse than the present one.
+The mode gain has four recorded attempts in the spur mode gain note. The
+fourth, mirror-image switch drivers, met the row on 7 of 8 samples at tt
+but broke the pump's current-shift row and drifted at slow, so the drawn
+pump keeps its drivers.

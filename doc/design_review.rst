@@ -297,7 +297,8 @@ cover it.
      - Attempt 4 of the spur mode gain note: mirror-image drivers reached
        9.9 to 14.2 dB on 8 samples at tt but broke ``cp_current_shift``
        and drifted at slow, so they were not taken; row ``spur_gain``
-       open with four attempts. The pump bench prints lone-pulse moments
+       open with four attempts (worst 8.8, 0.2 and 7.0 dB at tt, slow and
+       fast in the clean-clone CI run of commit 5dabd1c). The pump bench prints lone-pulse moments
        and joint-pulse skews at every corner, and the spur bench each
        pump's residues
    * - DR-28
@@ -355,5 +356,6 @@ cover it.
        loop's error was the amplifier's 4 mV offset over the averager's
        capacitive share, not a lack of gain (a doubled gain left it at
        4.5 mV), so the averager halves are 2 MΩ instead of 10 MΩ, and the
-       loop bench prints ``settle_cm_error_mv``: -11.8 mV at fast against
-       31 mV before (run ``build/run-pump4/loop_fast``)
+       loop bench prints ``settle_cm_error_mv``: -7.4, -5.5 and -11.8 mV
+       at tt, slow and fast against 19, 10 and 31 mV before (clean-clone
+       CI run of commit 5dabd1c)

@@ -142,12 +142,13 @@ because the feedback would then have no gain, or be saturated at both common
 modes, and one step would throw the lines far off.
 
 Each deck holds a single common mode, set in the pump's averager at the
-operating point. The averager takes the lines through 10 MΩ a side, with a
-time constant of about 2.4 µs at tt, so a step of the held lines inside a
-deck reaches the common-mode amplifier only through the averager
-capacitors. In a hand-run deck at tt (nominal sample, decks in
-``build/run-spurh/exp_cm``) a 20 mV step moved the averager by 4.35 mV at
-once and by a further 0.16 mV over the next 25 ns. The conditions differ in
+operating point. With 10 MΩ a side the averager had a time constant of
+about 2.4 µs at tt, so a step of the held lines inside a deck reached the
+common-mode amplifier only through the averager capacitors. In a hand-run
+deck at tt (nominal sample, decks in ``build/run-spurh/exp_cm``) a 20 mV
+step moved the averager by 4.35 mV at once and by a further 0.16 mV over
+the next 25 ns. The averager now has 2 MΩ a side, which shortens the time
+constant about fivefold, and still holds one common mode a deck. The conditions differ in
 q_c by up to about 1 fC, a few millivolts of common mode at the present
 slope, and the common mode at which each condition alone takes no common
 charge, V_cm less its q_c over the slope, is printed as
@@ -765,6 +766,32 @@ split-bias and single-pump fixtures were run once at tt, only to check that
 they still run (runs ``build/run-spurh/var_split`` and ``var_pump1``), and
 the budget of section 4 was not run again.
 
+The clean-clone CI run of commit 5dabd1c ran the present testbench on 8
+samples at each corner, with the transfer to the varactors and the pump's
+2 MΩ averager. The worst samples are listed below. The gain of every
+sample is listed in the spur mode gain note, which also explains why the
+averager's 87 nA leak at ±0.35 V now sets the in-phase spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``diff_spur_dbc``, worst
+     - ``spur_gain_db``, worst
+     - Samples at 10 dB or more
+   * - tt
+     - -90.3
+     - 8.8
+     - 7 of 8
+   * - slow
+     - -81.6
+     - 0.2
+     - 5 of 8
+   * - fast
+     - -88.1
+     - 7.0
+     - 0 of 8
+
 6. Reference duty
 =================
 
@@ -827,12 +854,13 @@ technique. A duty-cycle corrector is work beyond the specification.
 ===========
 
 Each run prints ``cpu_s``, the CPU seconds of the run and its finished
-children. Every run listed here was made on a machine shared with other
-jobs, and the CPU time of one deck grew by up to about 30% with the load,
-so figures from different runs compare only roughly. The decks of tt
-sample 1 are listed below in CPU seconds, with the earlier schedule (run
-``build/run-spur2/before_tt``, load about 3) and the short schedule (run
-``build/run-spur2/after_tt``, load about 5), on the schematic.
+children. In the clean-clone CI run of commit 5dabd1c a run of the present
+testbench took 133 to 167 s. Every run listed here was made on a machine
+shared with other jobs, and the CPU time of one deck grew by up to about 30%
+with the load, so figures from different runs compare only roughly. The
+decks of tt sample 1 are listed below in CPU seconds, with the earlier
+schedule (run ``build/run-spur2/before_tt``, load about 3) and the short
+schedule (run ``build/run-spur2/after_tt``, load about 5), on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -238,6 +238,59 @@ the high line, so that the source pulse's width stops following the line;
 and a check of the skew at slow and fast in the pump bench before any spur
 run.
 
+State after the averager change
+------------------------------
+
+After attempt 4 the halves of the pump's common-mode averager were
+shortened from 10 to 2 MΩ, so that the loop's common mode follows within
+its settling run (see "cp_dual: common mode of the loop held off by the
+averager"). The averager then carries 87 nA across the lines at
+VD = ±0.35 V instead of 17 nA, and in lock the pumps replace that charge
+each period. Differential mode cancels such net-charge ripple at fref,
+in-phase mode does not, so the in-phase fref line at ±0.35 V rose from 29
+to 46 nA to 149 to 153 nA with the drawn pump (tt, nominal sample, runs
+``build/run-pump4/spur_drawn_tt`` and ``spur_tt``), and the worst
+differential spur from -95.6 to -92.4 dBc. The gain of the drawn pump on
+that sample rose from 0.3 to 11.1 dB. It now measures how well
+differential mode cancels the averager's leak, and at VD = 0, where there
+is no leak, the gain is still set by the pump's pulse shape
+(``spur_gain_center_db``).
+
+The clean-clone CI run of commit 5dabd1c (8 samples a corner, the drawn
+pump with the 2 MΩ averager, transfer to the varactors) gives the gains
+listed below in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples 1 to 8
+     - Worst
+   * - tt
+     - 8.8, 10.2, 12.9, 12.6, 10.6, 10.7, 10.8, 10.9
+     - 8.8
+   * - slow
+     - 12.9, 11.1, 0.2, 6.9, 9.2, 10.3, 10.4, 16.5
+     - 0.2
+   * - fast
+     - 7.0, 8.6, 9.0, 8.7, 8.6, 8.1, 8.4, 7.9
+     - 7.0
+
+The row holds on two residues. At slow, sample 3, the differential fref
+line at VD = 0 reads -81.6 dBc against an in-phase fref line of -81.3 dBc
+at +0.35 V. There the solved reference delays of the two modes differ by
+7.6 ps (``skew_ps`` 15.3 ps), a skew between the paths of the two
+detectors on that sample, and the source-less-sink residue of the drawn
+pump adds to it. At fast every sample lies between 7.0 and 9.0 dB. There the worst
+differential spur is the fref line at +0.35 V (-88.1 dBc on sample 1)
+against the in-phase line of -81.1 dBc, and the pump bench puts the drawn
+pump's source-less-sink skew at 7.4 and 7.6 ps a pump at VD = 0 and 17.2
+and 17.5 ps for the two together at ±0.35 V (run
+``build/run-pump4/cp_fast``), against 3.3 to 3.5 ps and 11.2 ps at tt.
+The mirror-image drivers of attempt 4 removed that skew at tt. A fifth
+attempt is the one named at the end of attempt 4, and it is to be judged
+with the 2 MΩ averager in place.
+
 Analysis
 --------
 

@@ -62,17 +62,15 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner, from one clean-clone `.ci/run` of commit e1ddcdf on an 8-core
-machine (run *CI*), which took 2375 s (39.6 minutes) and ended in
-`SIGNOFF OPEN` for both configurations. Every figure equals that of the
-clean-clone run of commit c8413a2 to the digits shown, since the commits
-between them changed only how the benches schedule their runs. Every
-figure is from the schematic (hand-written
-transistor netlists with estimated wire loads), and the *model* rows are the
-phase-domain model run on parameters fitted from the schematic at that
-corner. No figure comes from an extracted layout yet. Jitter is an estimate
-from simulated sensitivities and device noise. A row listed in
-`signoff/pending` is printed by sign-off but not yet met or not yet built.
+corner, from one clean-clone `.ci/run` of commit 5dabd1c on an 8-core
+machine (run *CI*), which took 2071 s (34.5 minutes) and ended in
+`SIGNOFF OPEN` for both configurations. Every figure is from the schematic
+(hand-written transistor netlists with estimated wire loads), and the
+*model* rows are the phase-domain model run on parameters fitted from the
+schematic at that corner. No figure comes from an extracted layout yet.
+Jitter is an estimate from simulated sensitivities and device noise. A row
+listed in `signoff/pending` is printed by sign-off but not yet met or not
+yet built.
 
 | Row | Limit | tt | slow | fast | Run, source | Status |
 |---|---|---|---|---|---|---|
@@ -81,26 +79,26 @@ from simulated sensitivities and device noise. A row listed in
 | band_overlap | ≥ 30 % | 164 | 171 | 167 | CI, `vco`, schematic | met |
 | cm_ratio | ≤ 0.1 | 0.047 | 0.039 | 0.069 | CI, `vcocm`, schematic | met |
 | cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.039 to 0.067 | | | CI, `vcocm`, schematic | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -79.6 worst | -79.7 worst | -79.5 worst | CI, `spur`, schematic | met |
-| spur_gain | ≥ 10 dB, 8 samples | -6.6 worst | -3.6 worst | -6.1 worst | CI, `spur`, schematic | unmet, pending |
+| ref_spur | ≤ -42 dBc, 8 samples | -90.3 worst | -81.6 worst | -88.1 worst | CI, `spur`, schematic | met |
+| spur_gain | ≥ 10 dB, 8 samples | 8.8 worst (7 of 8 met) | 0.2 worst (5 of 8 met) | 7.0 worst (none met) | CI, `spur`, schematic | unmet, pending |
 | spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
-| jitter | ≤ 1.5 ps | 1.06 | 1.15 | 0.81 | CI, `model`, model (estimate) | met |
-| jitter_stretch | ≤ 1.2 ps | 1.06 | 1.15 | 0.81 | CI, `model`, model (estimate) | stretch, met |
-| bandwidth_low | ≥ 2.8 MHz | 3.07 | 3.14 | 3.00 | CI, `model`, model | met |
-| bandwidth_high | ≤ 5.2 MHz | 4.51 | 4.65 | 4.71 | CI, `model`, model | met |
-| phase_margin | ≥ 55° | 61.6 | 60.5 | 61.3 | CI, `model`, model | met |
+| jitter | ≤ 1.5 ps | 1.05 | 1.13 | 0.81 | CI, `model`, model (estimate) | met |
+| jitter_stretch | ≤ 1.2 ps | 1.05 | 1.13 | 0.81 | CI, `model`, model (estimate) | stretch, met |
+| bandwidth_low | ≥ 2.8 MHz | 3.04 | 3.10 | 2.98 | CI, `model`, model | met |
+| bandwidth_high | ≤ 5.2 MHz | 4.46 | 4.60 | 4.65 | CI, `model`, model | met |
+| phase_margin | ≥ 55° | 62.5 | 61.6 | 62.0 | CI, `model`, model | met |
 | drift_hold | 1 | 1 | 1 | 1 | CI, `model`, model | met |
 | lock_typical | 1 | 0 | | | CI, `loop`, settling run and transistor run | unmet, pending |
 | lock | 1 | 0 | 0 | 0 | CI, `loop`, settling run and transistor run | unmet, pending |
 | power | ≤ 36 mW | 16.1 | | | CI, `loop`, transistor run | met |
-| model_agreement | ≤ 20 % | 6.0 | 8.5 | 7.4 | CI, `loop`, model against the settling run | met |
+| model_agreement | ≤ 20 % | 7.1 | 6.8 | 11.9 | CI, `loop`, model against the settling run | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow | not built, pending |
 | startup_cold | ≥ 2.5 | | 2.63 (at -40 °C) | | CI, `vcostart`, schematic | met |
-| cp_cm_error | ≤ 20 mV | 3.8 | 0.8 | 7.0 | CI, `cp`, schematic | met |
-| cp_current_shift | ≤ 2 % | 0.73 | 1.19 | 0.82 | CI, `cp`, schematic | met |
+| cp_cm_error | ≤ 20 mV | 4.0 | 2.0 | 6.8 | CI, `cp`, schematic | met |
+| cp_current_shift | ≤ 2 % | 0.86 | 0.90 | 1.28 | CI, `cp`, schematic | met |
 | drift_trip_high | 0.32 to 0.38 V | 0.353 | 0.335 | 0.370 | CI, `cmp`, schematic | met |
 | drift_trip_low | -0.38 to -0.32 V | -0.352 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
 | filter_zero | 0.39 to 0.74 MHz | 0.538 | 0.439 | 0.670 | CI, `filter`, schematic | met |
@@ -110,7 +108,7 @@ from simulated sensitivities and device noise. A row listed in
 | div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | CI, `clk`, schematic | met |
 | logic_clock | 99.9 to 100.1 MHz | 99.99 | 99.99 | 100.00 | CI, `clk`, schematic | met |
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
-| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 3.8 | 0.8 | 7.0 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
+| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 4.0 | 2.0 | 6.8 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
 
 The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
 `tuning.png` comes from the `vco` bench at tt and `lock.png` from the
