@@ -184,23 +184,27 @@ The testbench also separates the residue of each pump in lock (architecture,
 section 5). As its effect on VD, pump 1 puts g1 = P1(up1) - N1(dn1) on
 ``vcp`` and pump 2 puts g2 = N2(up2) - P2(dn2) on ``vcn``, where P(x) is a
 source pulse and N(x) a sink pulse driven by detector output x. One more
-pump deck runs the three differential conditions with each pump's two
-inputs swapped at ``cp_dual`` (``up1`` drives the ``dn1`` input and ``dn1``
-the ``up1`` input, and likewise for pump 2), at the delays and common mode
-of the measured deck and with the same loads on the detector outputs. It
-gives g1s = P1(dn1) - N1(up1) and g2s = N2(dn2) - P2(up2). The sum
-g1 + g1s = (P1 - N1)(up1) + (P1 - N1)(dn1) is a source pulse less a sink
-pulse of the same timing, which differential mode leaves, and the
-difference g1 - g1s = (P1 + N1)(up1) - (P1 + N1)(dn1) is an up pulse less a
-down pulse, which in-phase mode leaves. Pump 2 is read in the same way.
-Each line's net charge in the period is removed as an impulse at the centre
-of its pump's two switch windows before the fref phasor is taken. The
-residues are printed only, and no row uses them. With matched pumps the
-differential fref line of i_d is half the mean of the two pumps' source
-less sink residues. At VD = 0 on the nominal sample at tt it was 34.0 nA
-against 35.4 nA (run ``build/run-spurh/final2_tt``). The swapped deck needs
-both pumps on one bias, so it is left out of the known-answer case and of
-the spur budget's split-bias and single-pump variants.
+pump deck runs the three differential conditions with each pump's two inputs
+swapped at ``cp_dual`` (``up1`` drives the ``dn1`` input and ``dn1`` the
+``up1`` input, and likewise for pump 2), at the delays and common mode of
+the measured deck and with the same loads on the detector outputs. It gives
+g1s = P1(dn1) - N1(up1) and g2s = N2(dn2) - P2(up2). The sum g1 + g1s =
+(P1 - N1)(up1) + (P1 - N1)(dn1) is a source pulse less a sink pulse of the same
+timing, which differential mode leaves, and the difference g1 - g1s = (P1 +
+N1)(up1) - (P1 + N1)(dn1) is an up pulse less a down pulse, which in-phase
+mode leaves. Pump 2 is read in the same way. Each line's net charge in the
+period is removed as an impulse at the centre of its pump's two switch
+windows before the fref phasor is taken. The residues are printed only, and
+no row uses them. With matched pumps the differential fref line of i_d is
+half the mean of the two pumps' source less sink residues. At VD = 0 on the
+nominal sample at tt it was 34.0 nA against 35.4 nA (run
+``build/run-spurh/final2_tt``). Note that at VD = ±0.35 V the pumps also
+replace, as net charge each period, what the averager takes across the lines
+as DC (87 nA with its present 2 MΩ halves), and that pulse charge counts in
+both residues there, since the held source's current includes the
+averager's. The swapped deck needs both pumps on one bias, so it is left out
+of the known-answer case and of the spur budget's split-bias and single-pump
+variants.
 
 The worst sample of each corner can be confirmed at the tight settings
 with ``make spur-confirm`` (section 2). The figures of the testbench are
