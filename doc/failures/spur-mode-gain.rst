@@ -197,7 +197,8 @@ until the common source node has risen by most of a threshold. Switch
 widths that carry the pump current at equal gate drive removed that lag at
 tt. A NOR and NAND latch in place of the last stage, so that each pair
 makes before it breaks, gave a 1.22 % current shift but a 50 ps skew and
-20.1 mV of common-mode error before any resizing, and was left there.
+20.1 mV of common-mode error before any resizing (run ``latch_tt``), and
+was left there.
 
 In the spur testbench (tt, nominal sample, lines at the solved common mode,
 transfer to the varactors) the drawn pump gives a gain of 0.3 dB (run
