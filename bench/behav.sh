@@ -20,7 +20,7 @@ $(header)
 vdd vdd 0 1.2
 vcp vcp 0 {0.6 + $VD / 2}
 vcn vcn 0 {0.6 - $VD / 2}
-xosc vdd 0 vcp vcn div divb fb_clk vco_div_behav f0=$F0 kvco=$KVCO k2=0 phase0=0.25
+xosc vdd 0 vcp vcn vdd div divb fb_clk vco_div_behav f0=$F0 kvco=$KVCO k2=0 phase0=0.25
 
 * loads: the phase detector mux, and 200 um of route to the logic
 xmux vdd 0 0 vdd div divb 0 r1 d1 r2 d2 pfd_mux

@@ -11,7 +11,8 @@ STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 # Deck
 # ----------------------------------------------------------------------------
 # The 800 MHz clock is delayed so that div reaches the PFDs close to ref, as
-# in lock. Edges are read after 5 ns, once the divider has left reset.
+# in lock. Its first edge takes the divider's release and the second starts
+# the count. Edges are read after 5 ns, once the divider runs.
 
 # figures of the differential run alone
 extra() {
@@ -43,7 +44,7 @@ $(header)
 .include $STDCELL
 
 .param period=5n edge=30p
-.param fast=1.25n fastdelay=0.7605n
+.param fast=1.25n fastdelay=4.5105n
 .param offset=50p
 
 * supplies
@@ -59,13 +60,15 @@ Rref    refs  refin 50
 Vfast   fasts 0 pulse(0 {vdd} {fastdelay} {edge} {edge} {fast/2-edge} {fast})
 Rfast   fasts fastin 50
 
-* divider reset, then the shared PFD reset as at loop closure
+* divider reset, then the shared PFD reset as at loop closure, once the
+* divider runs
 Vrst    rst_n 0 pwl(0 0 0.27n 0 0.3n {vdd})
-Vprst   prst  0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
+Vprst   prst  0 pwl(0 {vdd} 4.5n {vdd} 4.53n 0)
 
 * chain under test
-Xbuf    vdd 0 refin ref refb clk100 ref_buf
+Xbuf    vdd 0 refin ref refb clk100 rst_n dstart ref_buf
 Xdiv    vdd 0 fastin rst_n div divb fb_clk static_div
+Cdstart dstart 0 40f
 Xmux    vdd 0 ref refb div divb inph r1 d1 r2 d2 pfd_mux
 Xpfd1   vdd 0 r1 d1 prst up1 dn1 pfd
 Xpfd2   vdd 0 r2 d2 prst up2 dn2 pfd

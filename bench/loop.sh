@@ -41,6 +41,29 @@ MODEL=$ROOT/build/bin/pll_model
 [ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
 [ -f "$ROOT/bench/fit.sh" ] || { echo "error: bench/fit.sh is missing" >&2; exit 1; }
 
+# Divider release window, beside the oscillator fit. Sixteen dividers are
+# released 40 to 340 ps ahead of an 800 MHz edge. Those released too late
+# for it start one period later, and the latest start of all is the late end
+# of the window that the settling run closes at.
+release_deck() {
+  local index u
+  echo "* divider release"
+  header
+  echo ".include $STDCELL"
+  for index in $(seq 0 15); do
+    u=$(( 40 + 20 * index ))
+    echo "vrst$index rsts$index 0 pwl(0 0 $(( 2025 - u - 15 ))p 0 $(( 2025 - u + 15 ))p {vdd})"
+    echo "xrel$index vdd c08s rsts$index div$index release_fixture"
+    echo ".meas tran release$index when v(xrel$index.rst_n)=$LEVEL rise=1"
+    echo ".meas tran first$index when v(div$index)=$LEVEL rise=1"
+  done
+  echo ".include $ROOT/bench/decks/div_release.sp"
+  echo ".end"
+}
+release_deck > release.sp
+(cpu_pid=$BASHPID; start=$(cpu_ticks); spice release.sp && echo "cpu_release_s = $(cpu_since "$start")") > release.txt &
+release_run=$!
+
 start=$(cpu_ticks)
 (
   source "$ROOT/bench/fit.sh"
@@ -50,6 +73,23 @@ start=$(cpu_ticks)
   fit_osc "$CORNER_TEMP"
 ) > fits.txt || { echo "error: oscillator fit for the model failed" >&2; exit 1; }
 cpu_osc=$(cpu_since "$start")
+
+wait "$release_run" || { echo "error: divider release run failed" >&2; exit 1; }
+read -r RELEASE_EARLY RELEASE_LATE <<< "$(awk '
+  $1 ~ /^release[0-9]+$/ { release[substr($1, 8)] = $3 }
+  $1 ~ /^first[0-9]+$/   { first[substr($1, 6)] = $3 }
+  END {
+    for (k in release) {
+      if (!(k in first)) exit
+      delay = first[k] - release[k]
+      if (first[k] < 4.4e-9) { if (early == "" || delay < early) early = delay }
+      else if (late == "" || delay > late) late = delay
+    }
+    if (early != "" && late != "") print early, late
+  }' release.log)"
+need "$RELEASE_LATE" "divider release window (both ends inside the sweep)"
+echo "div_release_early_ns = $(calc "$RELEASE_EARLY * 1e9")"
+echo "div_release_late_ns = $(calc "$RELEASE_LATE * 1e9")"
 
 # band nearest 6.4 GHz at VD = 0, then f0, Kvco and curvature from the
 # points either side
@@ -92,15 +132,16 @@ cp .spiceinit settle/
 controller settle "$CODE" "$SETTLE_EDGE"
 
 # Settling run: behavioural oscillator and dividers, loop half on
-# transistors. The controller closes the loop in in-phase mode on the chosen
-# band, declares lock from the count difference at the shortest window and
-# changes mode with the pumps held off. The divider's start phase puts
-# feedback SETTLE_PHASE early at the expected closure.
-phase0=$(calc "($SETTLE_PHASE - ($F0 / 32 * $TREF - 1) * $CLOSE / $TREF) % 1")
-stop_settle=$(calc "$CLOSE + $LOCK_TIME + ($DIFF_CYCLES + 4) * $TREF")
+# transistors. The controller holds the divider in reset for one clk period
+# and closes the loop in in-phase mode on the chosen band as it releases it.
+# The behavioural divider starts at the late end of the release window, the
+# larger closure error. The controller declares lock from the count
+# difference at the shortest window and changes mode with the pumps held
+# off, and the run goes on until the doublet's tail has turned.
+stop_settle=$(calc "$CLOSE + $SETTLE_RUN")
 settle_deck() {   # tstop
   wrapper settle/settle loop_settle.sp \
-    ".param f0=$F0 kvco=$KVCO k2=$K2 phase0=$phase0 tstop=$1" \
+    ".param f0=$F0 kvco=$KVCO k2=$K2 tfirst=$RELEASE_LATE tstop=$1" \
     ".param b0v=$B0 b1v=$B1 b2v=$B2" \
     ".include $ROOT/bench/decks/ctrl.sp"
 }
@@ -144,9 +185,11 @@ trap 'stop_tree "$background"; cpu_report' EXIT
 # Transistor run: whole deck held, then closed in lock for ten periods
 # ----------------------------------------------------------------------------
 # Two passes of the whole deck from rest, with the tank kicked by 0.1 V and
-# the controller resumed in SETTLE, so the divider leaves reset at about
-# 0.35 ns and the preset and the phase detector reset stay asserted. Bench
-# switches hold the lines and the pump outputs until after closure. The
+# the controller resumed in SETTLE, so the preset and the phase detector
+# reset stay asserted. A bench source releases the divider at 0.3 ns and
+# keeps the controller's reset before closure off the core, because this run
+# starts in lock. Bench switches hold the lines and the pump outputs until
+# after closure. The
 # probe measures the oscillator and the divider's phase at HOLD. The last
 # pass holds the corrected VD and moves the reference edges after HOLD so
 # that feedback is PHASE0 late at the first compared edge. The sequencer
@@ -337,54 +380,64 @@ for bit in 0 1 2; do
 done
 echo "settle_band = $band_driven"
 
-# in-phase: the step response over the last 20 periods before the switch
+# every compared edge from closure to the end of the run
 switch_at=${t_switch:-$stop_settle}
-inphase_cycles=20
-from_inphase=$(calc "$switch_at - ($inphase_cycles + 4) * $TREF")
+all_cycles=$(calc "int(($stop_settle - $t_close) / $TREF) - 2")
 "$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$from_inphase" --cycles "$inphase_cycles" > settle_inphase.txt
-inphase_difference=$(figure edge_difference settle_inphase.txt)
-inphase_first=$(figure phase_error_first settle_inphase.txt)
-inphase_error=$(figure phase_error_last settle_inphase.txt)
-need "$inphase_difference" "in-phase edge difference"
-need "$inphase_error" "in-phase phase error"
+  --from "$t_close" --cycles "$all_cycles" > settle_all.txt
+all_difference=$(figure edge_difference settle_all.txt)
+need "$all_difference" "settling edge difference"
 
-# differential: the periods after the pump hold-off
-from=$(calc "$stop_settle - ($DIFF_CYCLES + 1.5) * $TREF")
+# closure error, peak and its time after closure
+read -r closure_error peak_error peak_time <<< "$(hump settle_all.txt "$t_close")"
+need "$peak_time" "closure and peak errors"
+
+# error at the mode change, and the worst after the pumps return
+read -r switch_error diff_worst <<< "$(awk -v switch="$switch_at" -v on="${t_on:-$stop_settle}" '
+  NF == 2 && $1 ~ /^[0-9]/ {
+    if ($1 < switch) before = $2
+    if ($1 > on) { e = $2 < 0 ? -$2 : $2; if (e > worst) worst = e }
+  }
+  END { if (before != "") print before, worst + 0 }' settle_all.txt)"
+need "$diff_worst" "mode-change error"
+
+# the tail: the last TAIL_CYCLES periods
+from=$(calc "$stop_settle - ($TAIL_CYCLES + 1.5) * $TREF")
 "$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$from" --cycles "$DIFF_CYCLES" > settle_lock.txt
-edge_difference=$(figure edge_difference settle_lock.txt)
+  --from "$from" --cycles "$TAIL_CYCLES" > settle_lock.txt
 error_first=$(figure phase_error_first settle_lock.txt)
 error_last=$(figure phase_error_last settle_lock.txt)
-need "$edge_difference" "settling edge difference"
 need "$error_last" "settling phase error"
-error_worst=$(awk 'NF == 2 && $1 ~ /^[0-9.e+-]+$/ { e = $2 < 0 ? -$2 : $2; if (e > w) w = e } END { print w + 0 }' settle_lock.txt)
 
-vcp_end=$(mean_of settle/settle.dat "v(vcpo)" "$from" "$DIFF_CYCLES")
-vcn_end=$(mean_of settle/settle.dat "v(vcno)" "$from" "$DIFF_CYCLES")
+half=$(( TAIL_CYCLES / 2 ))
+vcp_end=$(mean_of settle/settle.dat "v(vcpo)" "$from" "$TAIL_CYCLES")
+vcn_end=$(mean_of settle/settle.dat "v(vcno)" "$from" "$TAIL_CYCLES")
+vd_early=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$from" "$half")
+vd_late=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$(calc "$from + $half * $TREF")" "$half")
 
-echo "settle_inphase_edge_difference = $inphase_difference"
-echo "settle_inphase_phase_error_first_ps = $(calc "$inphase_first * 1e12")"
-echo "settle_inphase_phase_error_ps = $(calc "$inphase_error * 1e12")"
-echo "settle_edge_difference = $edge_difference"
+echo "settle_edge_difference = $all_difference"
+echo "settle_closure_error_ps = $(calc "$closure_error * 1e12")"
+echo "settle_peak_error_ps = $(calc "$peak_error * 1e12")"
+echo "settle_peak_time_ns = $(calc "$peak_time * 1e9")"
+echo "settle_switch_error_ps = $(calc "$switch_error * 1e12")"
 echo "settle_phase_error_first_ps = $(calc "$error_first * 1e12")"
 echo "settle_phase_error_last_ps = $(calc "$error_last * 1e12")"
-echo "settle_phase_error_worst_ps = $(calc "$error_worst * 1e12")"
+echo "settle_phase_error_worst_ps = $(calc "$diff_worst * 1e12")"
 echo "settle_vd_v = $(calc "$vcp_end - $vcn_end")"
+echo "settle_vd_move_mv = $(calc "($vd_late - $vd_early) * 1e3")"
 echo "settle_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
 echo "settle_cm_error_mv = $(calc "(($vcp_end + $vcn_end) / 2 - $VCM0) * 1e3")"
 
 # Lock: the controller closed, declared lock and kept it, and changed mode
-# between pump hold-off and release, on the chosen band. No slip in either
-# mode, the step response still falling at the end of in-phase mode and
-# inside 5% of a reference period there, and every differential edge after
-# the hold-off inside the same limit. The pole-zero doublet leaves a slow
-# tail, so the error is not yet zero.
+# between pump hold-off and release, on the chosen band. No slip from
+# closure to the end, the hump inside 5% of a reference period and before
+# the tail, the error still falling over the tail and inside the same limit
+# there, and every differential edge inside it.
 order=0
 if [ "$events_seen" = 1 ]; then
   order=$(calc "int($t_close < $t_lock and $t_off < $t_switch < $t_on < $from)")
 fi
-settle_locked=$(calc "int($order == 1 and $band_driven == $CODE and $inphase_difference == 0 and $edge_difference == 0 and abs($inphase_error) < abs($inphase_first) and abs($inphase_error) < $LOCK_LIMIT and $error_worst < $LOCK_LIMIT)")
+settle_locked=$(calc "int($order == 1 and $band_driven == $CODE and $all_difference == 0 and abs($peak_error) < $LOCK_LIMIT and $t_close + $peak_time < $from and abs($error_last) < abs($error_first) and abs($error_last) < $LOCK_LIMIT and $diff_worst < $LOCK_LIMIT)")
 echo "settle_locked = $settle_locked"
 
 echo "locked = $(calc "int($settle_locked == 1 and $tran_locked == 1)")"
@@ -413,6 +466,10 @@ vd0=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1
   { cat agree.txt >&2; echo "error: pll_model agree failed" >&2; exit 1; }
 agreement=$(figure agreement_pct agree.txt)
 need "$agreement" "model agreement"
+read -r _ model_peak model_peak_time <<< "$(hump model_step.dat "$t_close")"
+need "$model_peak_time" "model peak"
+echo "model_peak_error_ps = $(calc "$model_peak * 1e12")"
+echo "model_peak_time_ns = $(calc "$model_peak_time * 1e9")"
 echo "agreement_step_ps = $(calc "$step * 1e12")"
 echo "agreement_rms_pct = $(figure agreement_rms_pct agree.txt)"
 echo "agreement_fall_pct = $(figure agreement_fall_pct agree.txt)"

@@ -21,18 +21,32 @@ HOLD=18.75e-9
 # a true count from the start.
 SETTLE_EDGE=4
 CLOSE=30.5e-9
-LOCK_TIME=320e-9
+SETTLE_RUN=500e-9
 DIFF_CYCLES=8
+TAIL_CYCLES=20
 
 # loop figures
 FIT_VD=0.2
 PHASE0=150e-12
-SETTLE_PHASE=0.2
 LOCK_LIMIT=250e-12
 
 calc() { python3 -c "from math import *; print($1)"; }
 figure() { sed -n "s/^$1 = //p" "$2"; }
 need() { [ -n "$1" ] || { echo "error: $2 was not measured" >&2; exit 1; }; }
+
+# hump RECORDS CLOSE: closure error, peak and the peak's time after CLOSE,
+# from records of time and error. The peak is the largest error after the
+# error first changes sign, which is the doublet's hump, and the closure
+# error where it never does.
+hump() {
+  awk -v close="$2" '
+    NF >= 2 && $1 ~ /^[0-9]/ {
+      if (n++ == 0) { first = $2; peak = $2; at = $1 }
+      if (!crossed && $2 * first < 0) { crossed = 1; peak = 0 }
+      if (crossed && ($2 < 0 ? -$2 : $2) > (peak < 0 ? -peak : peak)) { peak = $2; at = $1 }
+    }
+    END { if (n > 0) print first, peak, at - close }' "$1"
+}
 
 # wrapper NAME BODY LINES...: deck with the corner, the cells and the top level
 wrapper() {

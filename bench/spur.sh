@@ -332,8 +332,11 @@ Cwdivb  divb  0 20f
 DECK
     else
       cat <<DECK
-Vc08    c08s  0 pulse(0 {vdd} 760.5p ${edge}p ${edge}p $(( 625 - edge ))p 1250p)
-Vrst    rst_n 0 pwl(0 0 270p 0 300p {vdd})
+* One early 800 MHz edge takes the divider's release, so that the divider
+* starts on the first regular edge.
+Vc08    c08m  0 pulse(0 {vdd} 760.5p ${edge}p ${edge}p $(( 625 - edge ))p 1250p)
+Vc08e   c08s  c08m pulse(0 {vdd} 300p ${edge}p ${edge}p 200p 1u)
+Vrst    rst_n 0 pwl(0 0 30p 0 60p {vdd})
 .include $DECKS/spur_div.sp
 DECK
     fi

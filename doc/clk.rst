@@ -14,13 +14,27 @@ Reference, divider, mux and PFDs
 complement branch of a pass gate and one inverter. A cross-coupled pair
 aligns the crossings of the two branches, and equal output drivers give
 ``ref`` and ``refb``. A kit flip-flop (``sg13g2_dfrbp_1``) on ``ref`` divides
-by 2 for ``clk100``, and a second one on ``refb`` is placed only as a load.
+by 2 for ``clk100``. A second one on ``refb`` takes the logic's divider
+release (``div_rst_n``) again on the falling reference edge and passes it to
+the divider as ``div_start_n``. A low ``div_rst_n`` resets it at once. It
+also gives ``refb`` the same clock pin as ``ref``.
+
+The logic releases the divider on the ``clk100`` edge that closes the loop,
+a flip-flop delay after a rising reference edge. Taken again on ``refb``, the
+release reaches the divider half a reference period later, at a delay set by
+``ref_buf`` and not by the logic's clock tree. ``static_div`` takes it once
+more on an 800 MHz edge and gives its first rising ``div`` edge on the next
+800 MHz edge, so that edge falls within one 800 MHz period (1.25 ns) of the
+next rising reference edge. The loop therefore closes near its lock point
+(see the loop section).
 
 ``static_div`` divides the 800 MHz TSPC output by 2 in a kit flip-flop. An
 inverter pair drives the 400 MHz net into four ``skew_dff`` stages, each
-toggling on its own ``qb``. ``div`` and ``fb_clk`` start low and ``divb``
-starts high, so every rising edge of ``div`` and ``divb`` comes from the same
-clock-to-q path. The fourth stage starts high and drives a dummy load, so two
+toggling on its own ``qb``. A kit flip-flop clocked by the 800 MHz input
+holds the reset of both until an 800 MHz edge, so that a release close to an
+edge never starts the 400 MHz stage and the matched stages a period apart.
+``div`` and ``fb_clk`` start low and ``divb`` starts high, so every rising
+edge of ``div`` and ``divb`` comes from the same clock-to-q path. The fourth stage starts high and drives a dummy load, so two
 stages rise and two fall on every clock edge.
 
 ``skew_dff`` is a positive-edge TSPC flip-flop with an asynchronous reset (to
@@ -55,6 +69,12 @@ The ports are listed below.
    * - ``ref_buf``
      - ``clk100``
      - 100 MHz logic clock
+   * - ``ref_buf``
+     - ``div_rst_n``
+     - Divider reset from the logic, low resets at once
+   * - ``ref_buf``
+     - ``div_start_n``
+     - ``div_rst_n`` taken on the falling reference edge, to ``static_div``
    * - ``static_div``
      - ``clk``, ``rst_n``
      - 800 MHz input, reset while low (``div`` low, ``divb`` high)
@@ -81,8 +101,11 @@ The ``clk`` testbench drives ``refin`` from a 50 Ω source with 30 ps edges at
 50.0 % duty and ``static_div`` from an 800 MHz, 50 Ω source with 30 ps edges.
 It holds ``ref_buf``, ``static_div``, ``pfd_mux`` and two ``pfd`` instances,
 each ``up`` and ``dn`` loaded by 30 fF (switch gate and route), and runs once
-in each mode. Two further PFDs are driven directly with phase offsets of 0
-and 50 ps. The figures are listed below. Edge times are taken at VDD/2.
+in each mode. The divider is released at 0.3 ns, the 800 MHz source starts
+at 4.51 ns, so that the divider's first edge falls 160 ps after a reference
+edge as in lock, and the shared PFD reset is released at 4.5 ns. Two
+further PFDs are driven directly with phase offsets of 0 and 50 ps. The
+figures are listed below. Edge times are taken at VDD/2.
 
 .. list-table::
    :header-rows: 1

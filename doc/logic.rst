@@ -223,10 +223,13 @@ The state codes read from STATE are listed below.
      - Loop closed in the requested mode
    * - 9
      - Reclose
-     - PFDs reset and in-phase mode for one ``clk`` period
+     - PFDs and divider reset and in-phase mode for one ``clk`` period
    * - 10
      - Fail
      - As search, stopped
+   * - 11
+     - Align
+     - As final wait, divider reset, for one ``clk`` period before closure
 
 4. Start-up and band search
 ===========================
@@ -249,8 +252,16 @@ reset values calibration ends about 184 µs after enable.
 5. Closure and lock detection
 =============================
 
-The loop is always closed in in-phase mode. ``preset`` and ``pfd_rst`` fall
-and ``cp_en`` rises on the same ``clk`` edge, so both PFDs start together.
+The loop is always closed in in-phase mode. Before closure ``div_rst_n`` is
+held low for one ``clk`` period (state 11, or state 9 after a loss of lock or
+a band step). ``preset`` and ``pfd_rst`` fall, ``cp_en`` rises and
+``div_rst_n`` rises on the same ``clk`` edge, so both PFDs start together.
+The reference buffer takes the release again on the falling reference edge,
+and the divider's first edge comes within one 800 MHz period of the next
+rising reference edge (reference, divider, mux and PFDs section), so the
+loop closes near its lock point. The first compared count of the lock
+detector is then short, which clears the difference once, as described
+below.
 From closure the difference of the reference count and the feedback count is
 kept, adding 2 reference edges and the feedback edges of each ``clk`` period.
 Lock is declared when the difference stays within ±1 over four consecutive
@@ -310,7 +321,8 @@ The checks and their commands are listed below.
    * - Reset test
      - ``make rtl-reset``
      - Icarus, 24000 ``clk`` periods after reset with ``fb_clk`` at
-       200 MHz, every output read 100 ps after each ``clk`` edge
+       200 MHz, every output read 100 ps after each ``clk`` edge, and
+       every closure preceded by one ``clk`` period of divider reset
    * - Cosimulation
      - ``logic`` bench
      - The loop decks' controller fixture driving ``pfd_mux`` on
@@ -319,9 +331,10 @@ The checks and their commands are listed below.
      - ``logic`` bench
      - The Verilated controller around the phase-domain model
 
-Synthesis gives 1001 cells (180 flip-flops), 16979 µm² at the typical
-Liberty, with Yosys 0.69 and no latch. The reset test counts 0 unknown
-outputs, and the sequencer reaches the locked state in it. The logic bench
+Synthesis gives 1009 cells (180 flip-flops), 16981 µm² at the typical
+Liberty, with Yosys 0.69 and no latch.
+The reset test counts 0 unknown outputs, and the sequencer reaches the
+locked state in it after one aligned closure. The logic bench
 needs the model's parameter file of the typical corner, so its checks are
 not given here.
 

@@ -89,17 +89,25 @@ released and the sequencer in SETTLE with its timer a given number of
 Nothing in the logic's own sources is changed for this.
 
 ``clk100`` rises just after the reference edges at multiples of 10 ns. The
-sequencer releases ``pfd_rst`` and ``preset`` and turns the pumps on in
-in-phase mode at the fourth rising edge, at about 30.7 ns. Three edges
-before closure fill the synchroniser of the feedback count, so the lock
-detector starts from a true count. The behavioural divider starts so that
-feedback is 0.2 reference periods early at closure. Lock is declared 320 ns
+sequencer holds the divider in reset from the third rising edge and, at the
+fourth, at about 30.7 ns, releases it together with ``pfd_rst`` and
+``preset`` and turns the pumps on in in-phase mode. ``ref_buf`` takes the
+release on the next falling reference edge, and the behavioural divider
+gives its first rising edge a fixed time after it. That time is the late
+end of the transistor divider's release window at the corner, which the
+bench measures first in ``bench/decks/div_release.sp``: sixteen
+``static_div`` instances on one 800 MHz source are released 40 to 340 ps
+ahead of an edge, and the first ``div`` edge of each is read. Those released
+too late for the edge start one 800 MHz period later, so the window is the
+shortest and the longest delay of the sweep, printed as
+``div_release_early_ns`` and ``div_release_late_ns``. The late end gives
+the larger closure error, with feedback late. Lock is declared about 320 ns
 after closure, once the count difference has stayed within ±1 over four
 windows of 8 ``clk`` periods. The sequencer then holds the pumps off for
 one ``clk`` period and changes to differential mode in its middle. The run
-stops 60 ns after the expected lock, which leaves 8 differential periods
-after the hold-off. The bench prints the time of each of these events from
-the deck's own waveforms, as listed below.
+lasts 500 ns from the expected closure, so that the hump of the pole-zero
+doublet's tail has passed. The bench prints the time of each of these events
+from the deck's own waveforms, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +125,36 @@ the deck's own waveforms, as listed below.
    * - ``settle_on_ns``
      - ``cp_en`` rises after the switch
 
+The error at every compared edge from closure to the end gives the figures
+of the tail, listed below. The peak is the largest error after the error
+first changes sign, which is the doublet's hump, or the closure error where
+it never does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``settle_closure_error_ps``
+     - Error at the first compared edge
+   * - ``settle_peak_error_ps``, ``settle_peak_time_ns``
+     - The peak and its time after closure
+   * - ``settle_switch_error_ps``
+     - Error at the last compared edge before the mode change
+   * - ``settle_phase_error_first_ps``, ``settle_phase_error_last_ps``
+     - Error at the start and the end of the last 20 periods
+   * - ``settle_phase_error_worst_ps``
+     - Largest error after the pumps are on again in differential mode
+   * - ``settle_vd_move_mv``
+     - Mean VD of the last 10 periods less that of the 10 before
+
 Lock is taken as every event seen in that order, ``lock`` never dropped, the
-chosen code on the band outputs at the end, no cycle slip in the last 20
-periods of in-phase mode and in the 8 periods of differential mode, an
-in-phase error that still falls and lies inside 250 ps (5% of a reference
-period) at the end of in-phase mode, and every differential error inside
-the same 250 ps. The differential window must start after the pumps are
-on again. The pole-zero doublet at 0.44 MHz leaves a slow tail, so the
-error is not yet zero at the end of the run.
+chosen code on the band outputs at the end, no cycle slip from closure to
+the end, the peak inside 250 ps (5% of a reference period) and before the
+last 20 periods, the error over those periods still falling and inside
+250 ps at their end, and every differential error inside the same 250 ps.
+The last 20 periods must start after the pumps are on again. The doublet
+leaves a slow tail, so the error is not yet zero at the end of the run.
 
 An XSPICE device lowers ngspice's ``trtol`` to 1 for the whole circuit,
 which costs about 40% more time steps, so every deck with the controller
@@ -143,9 +173,10 @@ The transistor run holds the whole core on transistors for ten reference
 periods, closed in lock by the controller. It is made of two ngspice runs of
 the same deck (``bench/decks/loop_tran.sp``), each from rest with the tank
 kicked by 0.1 V. The controller is the resumed build of section 2.1. From
-its first output at about 0.35 ns it drives the band code, releases the
-static divider and holds ``preset``, ``pfd_rst`` and in-phase mode, as in
-SETTLE.
+its first output at about 0.35 ns it drives the band code and holds
+``preset``, ``pfd_rst`` and in-phase mode, as in SETTLE. This run starts in
+lock, so a bench source releases the divider at 0.3 ns, and the
+controller's divider reset before closure is kept off the core.
 
 Bench sources hold the line pins and the pump outputs at VCM ± VD/2 through
 switches. The oscillator's start pulls charge through the varactor bias
@@ -237,6 +268,9 @@ closure, first measured error and the measured closure and switch times.
 error at each reference edge of in-phase mode over the first 150 ns and
 prints ``agreement_pct``. The oscillator of both is the same table, so the
 comparison is between the model's loop and the loop half on transistors.
+The model's own hump, found over its whole run by the rule of section 2.1,
+is printed as ``model_peak_error_ps`` and ``model_peak_time_ns`` beside the
+settling run's.
 
 3. Results
 ==========

@@ -17,8 +17,12 @@ pump switching instants and the comparator decisions. Between two events the
 pump currents are constant, the filter state is propagated exactly and the
 oscillator phase is integrated in closed form.
 
-The divider toggles each time the oscillator phase advances by N/2 = 16
-cycles after ``div_rst_n`` is released. A rising toggle is a ``div`` and
+A release of ``div_rst_n`` takes effect on the next falling reference edge,
+as in ``ref_buf``. The divider's first toggle is then a rising one on the
+second 800 MHz edge, where the oscillator phase reaches the second multiple
+of N/4 = 8 cycles, and it toggles each time the phase advances by N/2 = 16
+cycles after that. Latches and the 800 MHz recovery time are left out. A
+rising toggle is a ``div`` and
 ``fb_clk`` edge, and a falling toggle is a ``divb`` edge. Each toggle time is
 found by Newton iteration on the exact phase within the interval.
 
@@ -222,12 +226,16 @@ starts from reset. The checks are listed below.
      - Case and condition
    * - ``cold_start``
      - Calibrates to the code nearest 6.4 GHz, locks and enters differential mode
+   * - ``close_aligned``
+     - The first compared error after the closure lies within one 800 MHz period (1.25 ns)
    * - ``nearer_upper``, ``nearer_lower``
      - 6.4 GHz placed 30 % and 70 % of a step below one code, the nearer code is chosen
    * - ``slip_lock_dropped``
      - With the pumps held off, a 10 MHz oscillator step drops lock within 10 µs
    * - ``slip_relock_inphase``
      - With the pumps back, the loop relocks through in-phase mode
+   * - ``slip_reclose_aligned``
+     - The first compared error after that reclosure lies within 1.25 ns
    * - ``drift_flag_high``, ``drift_flag_low``
      - An oscillator drift of 2 MHz/µs down (up) raises ``drift_hi`` (``drift_lo``)
    * - ``drift_step_high``, ``drift_step_low``

@@ -63,6 +63,12 @@ void Loop::set_vd(double vd) {
 }
 
 void Loop::align_divider(double time) {
+  if (release_pending_) {
+    release_pending_ = false;
+    divider_running_ = true;
+    div_ = false;
+    next_toggle_ = phase_ + 0.5 * params_.divide;
+  }
   if (!divider_running_)
     return;
   double rise = div_ ? next_toggle_ + 0.5 * params_.divide : next_toggle_;
@@ -157,13 +163,13 @@ void Loop::apply_lines(const ControlLines &next) {
     held_ = false;
   }
 
+  // The release is taken again on the next falling reference edge.
   if (!next.div_rst_n) {
     divider_running_ = false;
+    release_pending_ = false;
     div_ = false;
-  } else if (!previous.div_rst_n || !divider_running_) {
-    divider_running_ = true;
-    div_ = false;
-    next_toggle_ = phase_ + 0.5 * params_.divide;
+  } else if (!previous.div_rst_n || (!divider_running_ && !release_pending_)) {
+    release_pending_ = true;
   }
 
   if (next.pfd_rst && !previous.pfd_rst) {
@@ -241,8 +247,17 @@ void Loop::reference_edge(bool rising) {
     evaluate_controller(clk_);
     if (clk_ && on_clock)
       on_clock(*this);
-  } else if (!lines_.inphase) {
-    pfd_edge(1, true);
+  } else {
+    // first rising edge on the second 800 MHz edge after the release
+    if (release_pending_) {
+      double fast_period = 0.25 * params_.divide;
+      release_pending_ = false;
+      divider_running_ = true;
+      div_ = false;
+      next_toggle_ = fast_period * (std::floor(phase_ / fast_period) + 2.0);
+    }
+    if (!lines_.inphase)
+      pfd_edge(1, true);
   }
 }
 

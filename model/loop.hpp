@@ -110,6 +110,7 @@ private:
 
   // divider, one toggle every divide/2 cycles
   bool divider_running_ = false;
+  bool release_pending_ = false;
   bool div_ = false;
   double next_toggle_ = 0.0;
 

@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -389,11 +390,32 @@ std::string describe(const ControlLines &l) {
 void check_cold_start(const Params &p, std::vector<Check> &checks) {
   Session s(p);
   int expected = s.bench.loop().oscillator.nearest_code(s.target, s.temperature);
+
+  // first compared pair after the closure that follows calibration
+  double closed_at = -1.0;
+  double first_error = std::numeric_limits<double>::quiet_NaN();
+  s.bench.hook = [&closed_at](Loop &l) {
+    if (closed_at < 0.0 && l.lines().cal_done && !l.lines().pfd_rst)
+      closed_at = l.time();
+  };
+  s.bench.loop().on_pair = [&closed_at, &first_error](const PairRecord &record) {
+    if (closed_at >= 0.0 && std::isnan(first_error) && record.time > closed_at)
+      first_error = record.error;
+  };
+
   bool calibrated = s.calibrate();
   bool locked = calibrated && s.lock();
   bool right_code = s.bench.lines().band == expected;
   checks.push_back({"cold_start", calibrated && locked && right_code,
                     describe(s.bench.lines()) + ", expected band " + std::to_string(expected)});
+
+  // The divider restarts with the closure, so the first error is less than
+  // one 800 MHz period.
+  double fast_period = 0.25 * p.divide / target_frequency(p);
+  char text[96];
+  std::snprintf(text, sizeof text, "first error %.1f ps after closure at %.3f us",
+                first_error * 1e12, closed_at * 1e6);
+  checks.push_back({"close_aligned", std::fabs(first_error) < fast_period, text});
 }
 
 // Target between code and code + 1, nearer to the one named
@@ -418,7 +440,22 @@ void check_slip(const Params &p, std::vector<Check> &checks) {
   s.bench.run_for(5e-6);
   s.bench.clear_watch();
 
+  // first compared pair after the reclosure
   Loop &loop = s.bench.loop();
+  double reclosed_at = -1.0;
+  double first_error = std::numeric_limits<double>::quiet_NaN();
+  bool was_open = false;
+  s.bench.hook = [&](Loop &l) {
+    if (l.lines().pfd_rst)
+      was_open = true;
+    else if (was_open && reclosed_at < 0.0)
+      reclosed_at = l.time();
+  };
+  loop.on_pair = [&](const PairRecord &record) {
+    if (reclosed_at >= 0.0 && std::isnan(first_error) && record.time > reclosed_at)
+      first_error = record.error;
+  };
+
   double begin = loop.time();
   loop.pumps_blocked = true;
   loop.oscillator.shift_hz += 10e6;
@@ -426,13 +463,20 @@ void check_slip(const Params &p, std::vector<Check> &checks) {
       s.bench.run_until([](const ControlLines &l) { return l.lol || !l.lock; }, 10e-6);
   double drop_time = loop.time() - begin;
   loop.pumps_blocked = false;
-  char text[64];
+  char text[96];
   std::snprintf(text, sizeof text, ", dropped after %.2f us", drop_time * 1e6);
   checks.push_back({"slip_lock_dropped", ready && dropped, describe(s.bench.lines()) + text});
 
   bool relocked = dropped && s.bench.run_until(locked_differential, lock_limit);
   checks.push_back({"slip_relock_inphase", relocked && s.bench.watch.inphase_seen,
                     describe(s.bench.lines())});
+
+  // The divider restarts with the reclosure as well.
+  double fast_period = 0.25 * p.divide / target_frequency(p);
+  std::snprintf(text, sizeof text, ", first error %.1f ps after reclosure",
+                first_error * 1e12);
+  checks.push_back({"slip_reclose_aligned", relocked && std::fabs(first_error) < fast_period,
+                    describe(s.bench.lines()) + text});
 }
 
 // Drift of the oscillator until VD passes a comparator, then the band step

@@ -65,6 +65,7 @@ module ctrl_sequencer #(
   localparam logic [3:0] LOCKED       = 4'd8;
   localparam logic [3:0] RECLOSE      = 4'd9;
   localparam logic [3:0] FAIL         = 4'd10;
+  localparam logic [3:0] ALIGN        = 4'd11;
 
   localparam logic [13:0] UNIT       = 14'd1 << SETTLE_SHIFT;
   localparam logic [13:0] WINDOW_END = 14'd1023;
@@ -131,7 +132,7 @@ module ctrl_sequencer #(
           band_next = band_manual;
           if (init_done) begin
             if (manual) begin
-              state_next = ACQUIRE;
+              state_next = ALIGN;
               done_next  = 1'b1;
             end else begin
               state_next = SEARCH_WAIT;
@@ -166,9 +167,12 @@ module ctrl_sequencer #(
 
         FINAL_WAIT:
           if (settle_done) begin
-            state_next = ACQUIRE;
+            state_next = ALIGN;
             done_next  = 1'b1;
           end
+
+        ALIGN:
+          state_next = ACQUIRE;
 
         ACQUIRE, SWITCH, LOCKED: begin
           if (slip) begin
@@ -257,7 +261,8 @@ module ctrl_sequencer #(
       cp_en     <= (state_next == ACQUIRE) || (state_next == LOCKED);
       preset    <= !closed_next && (state_next != RECLOSE);
       div_rst_n <= !((state_next == IDLE)
-                     || ((state_next == SETTLE) && (timer_next < UNIT)));
+                     || ((state_next == SETTLE) && (timer_next < UNIT))
+                     || (state_next == ALIGN) || (state_next == RECLOSE));
       pfd_rst   <= !closed_next;
       lock      <= (state_next == SWITCH) || (state_next == LOCKED);
       lol       <= lol_next;
@@ -265,6 +270,11 @@ module ctrl_sequencer #(
       cal_fail  <= fail_next;
     end
   end
+
+  // The divider is held in reset for the clk period before every closure
+  // and released on the closing edge, which follows a reference edge. Its
+  // first feedback edge then comes one reference period later, within one
+  // 800 MHz period, so the loop closes near its lock point (DR-28).
 
   // The mux select moves on the falling edge, in the middle of the clk
   // period in which the pumps are held off, so neither pump sees the

@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 .subckt pll_loop vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst
 + strobe cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1
-+ ib_buf2
++ ib_buf2 div_rst_n div_start_n
 
 * bias
 xbias vdd vss en ib_cp ib_div1 ib_div2 ib_buf1 ib_buf2 vcm vbp vbn thp thn bias
@@ -23,12 +23,13 @@ Cwvbp   vbp    vss 10f    ; 50 um to the varactor bias
 Cwvbn   vbn    vss 10f
 
 * reference, mux and phase detectors
-xref  vdd vss refin ref refb clk100 ref_buf
+xref  vdd vss refin ref refb clk100 div_rst_n div_start_n ref_buf
 xmux  vdd vss ref refb div divb inphase r1 d1 r2 d2 pfd_mux
 xpfd1 vdd vss r1 d1 pfd_rst up1 dn1 pfd
 xpfd2 vdd vss r2 d2 pfd_rst up2 dn2 pfd
 
 Cwref   ref    vss 20f    ; 100 um to the mux, equal on both phases
+Cwdst   div_start_n vss 40f  ; 200 um to the static divider
 Cwrefb  refb   vss 20f
 Cwr1    r1     vss 6f     ; 30 um, mux to phase detectors
 Cwd1    d1     vss 6f
@@ -93,8 +94,8 @@ Cwfb    fb_clk vss 40f    ; 200 um to the logic
 
 xloop  vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst strobe
 + cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1 ib_buf2
-+ pll_loop
++ div_rst_n div_start_n pll_loop
 xclock vdd vss vcpo vcno vbp vbn b0 b1 b2 ib_div1 ib_div2 ib_buf1 ib_buf2
-+ div_rst_n clkout div divb fb_clk pll_clock
++ div_start_n clkout div divb fb_clk pll_clock
 
 .ends pll_core

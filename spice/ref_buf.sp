@@ -2,7 +2,7 @@
 * ref_buf.sp      Balanced reference buffer and 100 MHz logic clock
 * ----------------------------------------------------------------------------
 
-.subckt ref_buf vdd vss refin ref refb clk100
+.subckt ref_buf vdd vss refin ref refb clk100 div_rst_n div_start_n
 
 * input stage
 XMI0N   x     refin vss vss sg13_lv_nmos w=2.0u  l=0.13u ng=1   ; about 10 fF on the 50 ohm line
@@ -36,9 +36,14 @@ XMOBN   refb  b2    vss   vss sg13_lv_nmos w=4.0u  l=0.15u ng=2   ; as XMORN
 XMOBP   refb  b2    vdd   vdd sg13_lv_pmos w=8.0u  l=0.15u ng=4   ; as XMORP
 
 * 100 MHz logic clock
-* A second flip-flop on refb is placed only as a load, so ref and refb see
-* the same clock pin.
 XFF100  clk100 c100n ref  c100n vdd vdd vss sg13g2_dfrbp_1
-XFFDUM  dumq   dumn  refb dumn  vdd vdd vss sg13g2_dfrbp_1
+
+* divider release on the falling reference edge
+* The logic releases div_rst_n a clk100 edge after a rising reference edge.
+* Taken again on refb, the release reaches the divider half a period later at
+* a delay set here rather than by the logic, and the first feedback edge
+* falls near the next rising reference edge. The flip-flop also gives refb
+* the same clock pin as ref.
+XFFREL  div_start_n relb refb div_rst_n div_rst_n vdd vss sg13g2_dfrbp_1
 
 .ends ref_buf

@@ -4,8 +4,14 @@
 
 .subckt static_div vdd vss clk rst_n div divb fb_clk
 
+* reset release taken on an 800 MHz edge
+* A release that lands on a clock edge would otherwise leave the 400 MHz
+* stage and the matched stages to start a period apart. The first div edge
+* then comes on the second 800 MHz edge after the release.
+XSYNC   rsync rsyncn clk vdd rst_n vdd vss sg13g2_dfrbp_1
+
 * 800 to 400 MHz
-XFF400  c400q c400n clk c400n rst_n vdd vss sg13g2_dfrbp_1
+XFF400  c400q c400n clk c400n rsync vdd vss sg13g2_dfrbp_1
 
 * 400 MHz clock driver
 * The matched stages share this net. Its edge must stay near 25 ps, because
@@ -17,8 +23,8 @@ XMC2N   c400  c400a vss vss sg13_lv_nmos w=10.0u l=0.13u ng=5    ; about 150 fF 
 XMC2P   c400  c400a vdd vdd sg13_lv_pmos w=20.0u l=0.13u ng=10   ; about 150 fF of matched clock pins
 
 * reset to the matched stages
-XMRN    rst   rst_n vss vss sg13_lv_nmos w=1.0u  l=0.13u ng=1    ; not timing critical
-XMRP    rst   rst_n vdd vdd sg13_lv_pmos w=2.0u  l=0.13u ng=1    ; not timing critical
+XMRN    rst   rsync vss vss sg13_lv_nmos w=1.0u  l=0.13u ng=1    ; not timing critical
+XMRP    rst   rsync vdd vdd sg13_lv_pmos w=2.0u  l=0.13u ng=1    ; not timing critical
 
 * matched stages, 200 MHz
 * div and divb toggle on the same 400 MHz edges from opposite start states,

@@ -35,7 +35,7 @@ module ctrl_resume #(
   localparam int          SETTLE_SHIFT = 6;
   localparam logic [3:0]  STATE_SETTLE = 4'd1;
   localparam logic [13:0] SETTLE_END   = (14'(SETTLE) << SETTLE_SHIFT) - 14'd1;
-  localparam logic [13:0] TIMER_START  = SETTLE_END - 14'(CLOSE_EDGE - 1);
+  localparam logic [13:0] TIMER_START  = SETTLE_END - 14'(CLOSE_EDGE - 2);
 
   logic       start_n;
   logic [7:0] reg_rdata;
@@ -57,12 +57,13 @@ module ctrl_resume #(
   // The controller is reset, then placed where a manual start would be just
   // before closure: registers written (manual band, SETTLE, LOCKWIN, CTRL =
   // 0x09), both reset synchronisers released, and the sequencer in SETTLE
-  // with its timer CLOSE_EDGE clk edges short of the end. The sequencer then
-  // leaves SETTLE for ACQUIRE by itself on rising clk100 edge CLOSE_EDGE,
-  // which releases pfd_rst and preset and turns the pumps on in in-phase
-  // mode. The divider reset is already released in that part of SETTLE, so
-  // its register is set to match. Every other register keeps its reset
-  // value, which is the value it holds in SETTLE.
+  // with its timer CLOSE_EDGE - 1 clk edges short of the end. The sequencer
+  // then leaves SETTLE for ALIGN by itself on rising clk100 edge CLOSE_EDGE - 1,
+  // which resets the divider, and enters ACQUIRE on edge CLOSE_EDGE, which
+  // releases the divider, pfd_rst and preset and turns the pumps on in
+  // in-phase mode. The divider reset is already released in that part of
+  // SETTLE, so its register is set to match. Every other register keeps its
+  // reset value, which is the value it holds in SETTLE.
   initial begin
     start_n = 1'b1;
     #1 start_n = 1'b0;

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * loop_settle.sp      Closed-loop settling under the controller
 * ----------------------------------------------------------------------------
-* The wrapper deck sets f0, kvco, k2, phase0 and tstop and the band code
+* The wrapper deck sets f0, kvco, k2, tfirst and tstop and the band code
 * (b0v, b1v, b2v), and includes ctrl.sp before this body.
 
 * supply
@@ -33,11 +33,11 @@ cwprst pfd_rst   0 40f
 * loop half on transistors
 xloop vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst strobe
 + cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1 ib_buf2
-+ pll_loop
++ div_rst_n div_start_n pll_loop
 
 * behavioural oscillator and divider chain, with the chain's bias loads
-xosc vdd vss vcpo vcno div divb fb_clk vco_div_behav f0={f0} kvco={kvco}
-+ k2={k2} phase0={phase0}
+xosc vdd vss vcpo vcno div_start_n div divb fb_clk vco_div_behav f0={f0}
++ kvco={kvco} k2={k2} tfirst={tfirst}
 xld1 ib_div1 ib_div1 vss vss sg13_lv_nmos w=2u l=1u
 xld2 ib_div2 ib_div2 vss vss sg13_lv_nmos w=2u l=1u
 xld3 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=1u
@@ -57,5 +57,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(xloop.r1) v(xloop.d1) v(vcpo) v(vcno) v(vcp) v(vcn)
 + i(vdd) v(cmp_hi) v(cmp_lo) v(pfd_rst) v(inphase) v(cp_en) v(ctrl_lock)
-+ v(b0) v(b1) v(b2)
++ v(b0) v(b1) v(b2) v(div_start_n)
 .endc

@@ -34,9 +34,16 @@ cwdrst div_rst_n 0 40f
 cwstb  strobe    0 40f
 cwprst pfd_rst   0 40f
 
+* divider reset
+* This run starts in lock, so the divider is released once at the start and
+* the controller's reset before closure is left off the core.
+vdrst  drstsrc 0 pwl(0 0 200p 0 300p {vdd})
+rdrst  drstsrc div_rst_core 1k
+cwdrc  div_rst_core 0 40f
+
 * core
 xcore vdd vss refin clkout clk100 fb_clk b0 b1 b2 inphase en cp_en preset
-+ pfd_rst div_rst_n strobe cmp_hi cmp_lo vcp vcn vcpo vcno pll_core
++ pfd_rst div_rst_core strobe cmp_hi cmp_lo vcp vcn vcpo vcno pll_core
 
 * spine: 500 um of route and four clock buffers, on their own supply so that
 * the core's power is measured alone

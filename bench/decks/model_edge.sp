@@ -8,9 +8,10 @@ vdd   vdd     0 {vdd}
 vinph inphase 0 {vdd}
 vprst prst    0 {vdd}
 
-xref  vdd 0 refin ref refb clk100 ref_buf
+xref  vdd 0 refin ref refb clk100 rst_n dstart ref_buf
 xsdiv vdd 0 clk rst_n div divb fb_clk static_div
 Cc100 clk100 0 25f
+Cdst  dstart 0 40f
 Cwfb  fb_clk 0 40f
 Cwref  ref  0 20f
 Cwrefb refb 0 20f

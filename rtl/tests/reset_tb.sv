@@ -79,6 +79,26 @@ module reset_tb;
     end
   end
 
+  // Every closure releases the divider on the same clk edge, after holding
+  // it in reset for the period before.
+  logic pfd_rst_seen   = 1'b1;
+  logic div_rst_n_seen = 1'b0;
+  int   closures       = 0;
+  int   misaligned     = 0;
+
+  always @(posedge clk) begin
+    if (released) begin
+      #100;
+      if (pfd_rst_seen && !pfd_rst) begin
+        closures++;
+        if (div_rst_n_seen || !div_rst_n)
+          misaligned++;
+      end
+      pfd_rst_seen   = pfd_rst;
+      div_rst_n_seen = div_rst_n;
+    end
+  end
+
   // reset off the clk edges, then the run
   initial begin
     #21700 rst_n = 1'b0;
@@ -89,8 +109,12 @@ module reset_tb;
     $display("reset_final_state = %0d", dut.state);
     $display("reset_lock = %0d", lock);
     $display("reset_unknowns = %0d", unknowns);
+    $display("reset_closures = %0d", closures);
+    $display("reset_closures_misaligned = %0d", misaligned);
     if (unknowns != 0)
       $fatal(1, "unknown outputs after reset");
+    if (closures == 0 || misaligned != 0)
+      $fatal(1, "closure without the divider held the period before");
     $finish;
   end
 
