@@ -34,14 +34,30 @@ XB2C  vdd vss tp tn b2 lc_vco_unit
 XB2D  vdd vss tp tn b2 lc_vco_unit
 
 * ----------------------------------------------------------------------------
+* Varactor bias filter
+* ----------------------------------------------------------------------------
+* A VD step carries charge through the varactors onto their bias nodes,
+* opposite on the two pairs. The floating capacitors hold vbp - vbn, which
+* is what the tank sees, at a quarter of the area of grounded ones, and the
+* grounded pair takes the common charge that the swing moves at start-up.
+XRQP  vbp vbp_quiet vss rppd w=0.5u l=77.6u b=0          ; 40 kOhm, 44 kHz with the capacitors below
+XRQN  vbn vbn_quiet vss rppd w=0.5u l=77.6u b=0
+XCQP  vbp_quiet vss cap_cmim w=81.6u l=81.6u             ; 10 pF, common corner 280 kHz
+XCQN  vbn_quiet vss cap_cmim w=81.6u l=81.6u
+XCQ1  vbp_quiet vbn_quiet cap_cmim w=81.6u l=81.6u       ; 4 x 10 pF floating, 1.3 mV of vbp - vbn a 0.35 V step
+XCQ2  vbn_quiet vbp_quiet cap_cmim w=81.6u l=81.6u       ; halves anti-parallel, one bottom plate a node
+XCQ3  vbp_quiet vbn_quiet cap_cmim w=81.6u l=81.6u
+XCQ4  vbn_quiet vbp_quiet cap_cmim w=81.6u l=81.6u
+
+* ----------------------------------------------------------------------------
 * Varactor A, control on the body side
 * ----------------------------------------------------------------------------
 * The shared node sa is a virtual ground for the tank swing, so vcp drives
 * it through a small resistor and the control input has no low pole.
 XCA1  tp  ga1 cap_cmim w=31.6u l=31.6u                   ; coupling, small series loss of tuning
 XCA2  tn  ga2 cap_cmim w=31.6u l=31.6u
-XRA1  ga1 vbn vss rppd w=0.5u l=10u b=0                  ; 5 kOhm, 10 ns bias settling, 8% of coil loss
-XRA2  ga2 vbn vss rppd w=0.5u l=10u b=0
+XRA1  ga1 vbn_quiet vss rppd w=0.5u l=10u b=0            ; 5 kOhm, 10 ns bias settling, 8% of coil loss
+XRA2  ga2 vbn_quiet vss rppd w=0.5u l=10u b=0
 XRA   sa  vcp vss rppd w=0.5u l=4u b=0                   ; 2 kOhm, control pole far above the loop
 XVA1  sa  ga1 sa  sa  sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1 ; sets Kvco with XVB1
 XVA2  sa  ga2 sa  sa  sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1
@@ -54,8 +70,8 @@ XISA  sa  vdd vss isolbox w=24u l=14u                    ; two 20-finger devices
 * ----------------------------------------------------------------------------
 XCB1  tp  sb1 cap_cmim w=31.6u l=31.6u
 XCB2  tn  sb2 cap_cmim w=31.6u l=31.6u
-XRB1  sb1 vbp vss rppd w=0.5u l=10u b=0
-XRB2  sb2 vbp vss rppd w=0.5u l=10u b=0
+XRB1  sb1 vbp_quiet vss rppd w=0.5u l=10u b=0
+XRB2  sb2 vbp_quiet vss rppd w=0.5u l=10u b=0
 XRB   gb  vcn vss rppd w=0.5u l=4u b=0
 XVB1  sb1 gb  sb1 sb1 sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1 ; identical to XVA1
 XVB2  sb2 gb  sb2 sb2 sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1
