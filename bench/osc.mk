@@ -2,7 +2,7 @@
 # osc.mk      Oscillator settling check
 # ----------------------------------------------------------------------------
 
-.PHONY: vcocm-settle
+.PHONY: vcocm-settle vco-split
 
 OSC_OUT ?= $(BUILD)/osc
 
@@ -20,3 +20,19 @@ vcocm-settle:
 	    if (a == "" || b == "") { print "error: cm_ratio missing"; exit 1 } \
 	    d = a - b; if (d < 0) d = -d; printf "cm_ratio %.4f, doubled %.4f, change %.4f\n", a, b, d; exit !(d < 0.005) }' \
 	  $(OSC_OUT)/settle1.txt $(OSC_OUT)/settle2.txt
+
+# ----------------------------------------------------------------------------
+# Stepped and one-level-a-run vco figures
+# ----------------------------------------------------------------------------
+# The vco bench at one corner as CI runs it, with VD stepped inside one
+# transient, and with each VD level a run of its own. The check fails when
+# band_low, band_high or any Kvco of the two differ by 1% or more, or when a
+# figure is missing from either.
+VCO_CORNER ?= tt
+
+vco-split: meas
+	@mkdir -p $(OSC_OUT)
+	signoff sim signoff/amidrift.toml vco --corner $(VCO_CORNER) --out $(OSC_OUT)/stepped | tee $(OSC_OUT)/stepped.txt
+	VCO_SPLIT=1 signoff sim signoff/amidrift.toml vco --corner $(VCO_CORNER) --out $(OSC_OUT)/split | tee $(OSC_OUT)/split.txt
+	@awk -f bench/vco_split.awk $(OSC_OUT)/stepped/spec/vco/$(VCO_CORNER)/command.log \
+	  $(OSC_OUT)/split/spec/vco/$(VCO_CORNER)/command.log | tee $(OSC_OUT)/compare.txt

@@ -5,33 +5,41 @@
 source bench/lib.sh
 
 # Every code is visited in one transient. VD is held while the code walks
-# up or down one step at a time, and it changes only at the two turns, where
-# the varactor gate nodes need the longer settling.
+# up or down one step at a time, and it changes only at the two turns.
+# A VD step moves the varactor coupling nodes, which come back through
+# 5 kOhm with a time constant near 8 ns, so a turn waits five of them.
+# With VCO_SPLIT=1 each VD level is a run of its own from its own operating
+# point, which is the reference for the stepped figures (make vco-split).
 levels=(-0.35 0 0.35)
-t_start=18       # ns, start-up
-t_code=4         # ns, settling after a code step
-t_level=12       # ns, settling after a VD step, five gate-node time constants
+t_start=6        # ns, after the settled start of vco_settle.sp
+t_code=3         # ns, settling after a code step
+t_level=40       # ns, settling after a VD step
 t_window=2       # ns, holds the timed cycles
 cycles=10
+split=${VCO_SPLIT:-0}
 
 # ----------------------------------------------------------------------------
 # Schedule
 # ----------------------------------------------------------------------------
-codes=() vds=() starts=() froms=()
-t=$t_start
+# Segment s holds codes[s] at vds[s] in run runs[s], from starts[s] on, and
+# is timed from froms[s]. Times restart at each run.
+codes=() vds=() starts=() froms=() runs=()
+run=0 t=$t_start first=1
 for level in 0 1 2; do
+  if (( split && level > 0 )); then
+    run=$(( run + 1 )) t=$t_start first=1
+  fi
   for i in 0 1 2 3 4 5 6 7; do
     code=$i; (( level % 2 )) && code=$(( 7 - i ))
-    s=${#codes[@]}
-    if (( s == 0 )); then from=$t_start
+    if (( first )); then from=$t_start
     elif (( i == 0 )); then from=$(( t + t_level ))
     else from=$(( t + t_code )); fi
-    codes+=($code) vds+=(${levels[level]}) starts+=($t) froms+=($from)
-    t=$(( from + t_window ))
+    codes+=($code) vds+=(${levels[level]}) starts+=($t) froms+=($from) runs+=($run)
+    t=$(( from + t_window )) first=0
   done
 done
 n=${#codes[@]}
-t_stop=$t
+run_count=$(( run + 1 ))
 
 value_of() {   # source segment
   local code=${codes[$2]} vd=${vds[$2]}
@@ -45,41 +53,52 @@ value_of() {   # source segment
 }
 
 # 50 ps edges at the end of each segment's window
-stepped() {
-  local out="0 {$(value_of $1 0)}" s
-  for (( s = 1; s < n; s++ )); do
-    out+=" ${starts[s]}n {$(value_of $1 $(( s - 1 )))} ${starts[s]}.05n {$(value_of $1 $s)}"
+stepped() {   # source run
+  local out="" s last=""
+  for (( s = 0; s < n; s++ )); do
+    (( runs[s] == $2 )) || continue
+    if [ -z "$last" ]; then out="0 {$(value_of $1 $s)}"
+    else out+=" ${starts[s]}n {$(value_of $1 $last)} ${starts[s]}.05n {$(value_of $1 $s)}"; fi
+    last=$s
   done
   echo "$out"
 }
 
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
-{
-  echo "* vco bench, all codes"
-  header
-  for source in vcp vcn b0 b1 b2; do
-    echo "v$source $source 0 pwl($(stepped $source))" | fold -w 200 -s | sed '2,$s/^/+ /'
-  done
-  echo ".include $ROOT/bench/decks/vco.sp"
-  echo ".control"
-  echo "tran 3.125p ${t_stop}n 0 3.125p"
-  echo "let vdf = v(tp)-v(tn)"
+for (( run = 0; run < run_count; run++ )); do
+  t_stop=0
   for (( s = 0; s < n; s++ )); do
-    echo "meas tran ta$s when vdf=0 rise=1 td=${froms[s]}n"
-    echo "meas tran tp$s trig vdf val=0 rise=1 td=${froms[s]}n targ vdf val=0 rise=$(( cycles + 1 )) td=${froms[s]}n"
-    echo "let tb$s = ta$s+tp$s"
-    echo "meas tran ic$s avg i(v.xosc.vcore) from=ta$s to=tb$s"
-    echo "let f$s = $cycles/tp$s"
-    echo "let p$s = ic$s*$SIGNOFF_VDD"
-    echo "print f$s p$s"
+    (( runs[s] == run )) && t_stop=$(( froms[s] + t_window ))
   done
-  echo ".endc"
-  echo ".end"
-} > vco.sp
-
-spice vco.sp
+  {
+    echo "* vco bench, run $run of $run_count"
+    header
+    for source in vcp vcn b0 b1 b2; do
+      echo "v$source $source 0 pwl($(stepped $source $run))" | fold -w 200 -s | sed '2,$s/^/+ /'
+    done
+    echo ".include $ROOT/bench/decks/vco.sp"
+    echo ".control"
+    echo "source $ROOT/bench/decks/vco_settle.sp"
+    echo "tran 3.125p ${t_stop}n 0 3.125p"
+    echo "let vdf = v(tp)-v(tn)"
+    for (( s = 0; s < n; s++ )); do
+      (( runs[s] == run )) || continue
+      echo "meas tran ta$s when vdf=0 rise=1 td=${froms[s]}n"
+      echo "meas tran tp$s trig vdf val=0 rise=1 td=${froms[s]}n targ vdf val=0 rise=$(( cycles + 1 )) td=${froms[s]}n"
+      echo "let tb$s = ta$s+tp$s"
+      echo "meas tran ic$s avg i(v.xosc.vcore) from=ta$s to=tb$s"
+      echo "let f$s = $cycles/tp$s"
+      echo "let p$s = ic$s*$SIGNOFF_VDD"
+      echo "print f$s p$s"
+    done
+    echo ".endc"
+    echo ".end"
+  } > vco_$run.sp
+  spice vco_$run.sp
+done
+cat vco_*.log > vco.log
 
 # ----------------------------------------------------------------------------
 # Figures
