@@ -336,7 +336,9 @@ fit_filter() {
 # noise is weighted by the time it spends in that state. In lock the pumps
 # are on for pfd_reset_s of each reference period. The static phase error
 # is taken as zero, because the common-mode loop removes the net charge.
-# The varactor biases are read as VD through VD = vbp - vbn.
+# The varactor biases are read as VD through VD = vbp - vbn, at the filter
+# nodes inside the oscillator. The oscillator there is the fixture's, with
+# its own bias block, so both bias instances and the filter resistors count.
 noise_run() {   # name on
   deck "$1" "$CORNER_TEMP" model_line.sp \
     "vrefin refin 0 0 ac 1" "vdiv div 0 0" "vdivb divb 0 {vdd}" \
@@ -347,7 +349,8 @@ noise_run() {   # name on
     "Vfu2 xloop.up2 0 {vdd*$2}" "Vfd2 xloop.dn2 0 {vdd*$2}" \
     ".options klu=0" ".control" "set filetype=ascii" \
     "noise v(vcpo,vcno) vrefin $NOISE_SWEEP 1" "setplot previous" "write $1_vd.raw all" \
-    "noise v(vbp,vbn) vrefin $NOISE_SWEEP 1" "setplot previous" "write $1_vb.raw all" \
+    "noise v(xosc.xvco.vbp_quiet,xosc.xvco.vbn_quiet) vrefin $NOISE_SWEEP 1" "setplot previous" \
+    "write $1_vb.raw all" \
     ".endc"
   simulate "$1" "$CORNER_TEMP"
 }
@@ -365,7 +368,8 @@ noise_groups() {   # raw
         last = name
         if (name ~ /^onoise_n\.xloop\.xcp\./)                 group[column] = "cp"
         else if (name ~ /^onoise_n\.xloop\.(xlf|xcmphi|xcmplo)\./) group[column] = "lf"
-        else if (name ~ /^onoise_n\.xloop\.xbias\./)          group[column] = "bias"
+        else if (name ~ /^onoise_n\.(xloop|xosc)\.xbias\./)    group[column] = "bias"
+        else if (name ~ /^onoise_n\.xosc\.xvco\.xrq[pn]\./)     group[column] = "bias"
       }
       if (name == "frequency") fcol = column
       count = column + 1
@@ -408,7 +412,12 @@ fit_noise_vd() {
   grep -q '^noise_vd_bias_v2hz = ' noise_vd.keys || { echo "error: VD noise keys missing" >&2; exit 1; }
   cat noise_vd.keys >> "$PARAMS"
   echo "noise_duty = $duty"
-  awk '{ printf "%s_1mhz = %s\n", $1, $14 }' noise_vd.keys | grep -v '^noise_freq'
+
+  # values at 1 MHz, the varactor bias part on its own too
+  awk '$1 == "noise_freq" { for (i = 3; i <= NF; i++) if ($i > 0.99e6 && $i < 1.01e6) column = i; next }
+    column { printf "%s_1mhz = %s\n", $1, $column }
+    END { if (!column) { print "error: no 1 MHz point on the noise grid" > "/dev/stderr"; exit 1 } }' noise_vd.keys
+  awk '$1 > 0.99e6 && $1 < 1.01e6 { printf "noise_vd_bias_varactor_v2hz_1mhz = %.4e\n", $4 }' noise_vb.txt
 }
 
 # ----------------------------------------------------------------------------
