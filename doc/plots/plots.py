@@ -116,14 +116,20 @@ def noise(path, figures, out):
     if jitter is None:
         sys.exit(f"error: {figures}: no jitter_ps")
 
+    # the varactor bias falls steeply above its filter corner, so the axis
+    # reaches low enough to show it across the grid
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, name in enumerate(names[1:], start=1):
-        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 0.9}
+        style = {"linewidth": 0.9}
+        if name == "total":
+            style = {"color": "black", "linewidth": 1.6}
+        elif name == "bias":
+            style = {"color": "tab:red", "linewidth": 1.4, "linestyle": "--"}
         axis.semilogx(data[:, 0], data[:, index], label=name, **style)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise at 3.2 GHz (dBc/Hz)")
     axis.set_title(f"Phase noise by source at tt, estimate, {jitter:.2f} ps rms")
-    axis.set_ylim(-170, -80)
+    axis.set_ylim(max(-220, 10 * np.floor(data[:, 1:].min() / 10)), -80)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -138,12 +144,18 @@ def main():
     parser.add_argument("--noise-figures", default="build/plots/noise_tt.out")
     parser.add_argument("--meas", default="build/bin/meas")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--only", action="append", choices=["tuning", "lock", "noise"],
+                        help="make only this plot, may be repeated")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning(Path(args.vco), out / "tuning.png")
-    lock(Path(args.loop), out / "lock.png", args.meas)
-    noise(args.noise, args.noise_figures, out / "noise.png")
+    wanted = args.only or ["tuning", "lock", "noise"]
+    if "tuning" in wanted:
+        tuning(Path(args.vco), out / "tuning.png")
+    if "lock" in wanted:
+        lock(Path(args.loop), out / "lock.png", args.meas)
+    if "noise" in wanted:
+        noise(args.noise, args.noise_figures, out / "noise.png")
 
 
 if __name__ == "__main__":

@@ -151,9 +151,10 @@ sections, and are not part of CI.
 | `make spur-compare` | Spur bench against the tight full run at the nominal tt sample |
 | `make spur-confirm CORNER=tt` | Tight spur runs of all 8 samples of one corner beside the last CI run, one to three hours a sample |
 | `make vcocm-settle` | Common-mode ratio with every settling time doubled |
+| `make vco-split VCO_CORNER=tt` | `vco` bench stepped as in CI and with each VD level a run of its own, fails on a 1% difference |
 | `make model-params` | Regenerates `tests/cases/model_tt.params` from the model bench at tt |
 | `make crossings` (or `crossings-osc`, `crossings-div`, `crossings-pump`) | Shortest benches at the four crossings of process, supply, temperature and passives |
-| `make plots` | Remakes the plots in `doc/img/`; `PLOTS_RUNS='--vco DIR --loop DIR'` names the runs |
+| `make plots` | Remakes the plots in `doc/img/` with Python and matplotlib; `PLOTS_RUNS='--vco DIR --loop DIR'` names the runs, `--only noise` makes one |
 
 ## Repository
 
