@@ -118,9 +118,11 @@ def noise(path, figures, out):
 
     # the varactor bias falls steeply above its filter corner, so the axis
     # reaches low enough to show it across the grid
+    colours = {"vco": "tab:blue", "pump": "tab:orange", "filter": "tab:green",
+               "reference": "tab:purple", "divider": "tab:brown"}
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, name in enumerate(names[1:], start=1):
-        style = {"linewidth": 0.9}
+        style = {"color": colours.get(name, "tab:gray"), "linewidth": 0.9}
         if name == "total":
             style = {"color": "black", "linewidth": 1.6}
         elif name == "bias":
