@@ -39,7 +39,8 @@ The noise sources and the way each is estimated are listed below.
        isolation resistors
    * - Bias
      - The same runs, the parts of the bias block, plus the noise of
-       vbp - vbn at the varactor bias outputs
+       vbp_quiet - vbn_quiet at the varactor bias filter inside the
+       oscillator
    * - Reference buffer, divider
      - Output noise of the last stage with its input held at the crossing,
        over the slew rate of that crossing
@@ -87,8 +88,11 @@ lines held at VDD/2 through large inductors, once with the four pump
 switches held on and once held off. Each device's part of the VD noise is
 weighted by the share of the period it spends in each state. The varactor
 biases reach the tank in opposite senses to the control lines, so their
-noise is counted as a VD noise of vbp - vbn, unfiltered by the varactor
-coupling networks.
+noise is counted as a VD noise of vbp_quiet - vbn_quiet, read at the
+filter nodes inside the oscillator (oscillator section 1) and unfiltered
+by the 5 kΩ coupling networks. The oscillator of that run is the testbench
+fixture's, which has a bias block of its own, so the parts of both bias
+blocks and of the filter's two resistors are counted.
 
 4. Reference and divider
 ========================
@@ -104,7 +108,7 @@ figure counts the output stage alone.
 ==========
 
 The estimates below come from the ``model`` bench at tt on the schematic
-of commit 7c70def (``make model-params``, run ``build/run-model/v3/tt``),
+of commit 8f8dc87 (``make model-params``, run ``build/run-bias/params/tt``),
 band code 4, the code nearest 6.4 GHz at VD = 0. They are estimates from
 simulated sensitivities and device noise.
 
@@ -116,17 +120,17 @@ simulated sensitivities and device noise.
      - At 10 kHz
      - At 1 MHz
    * - Free-running phase noise at 6.4 GHz
-     - -72.1 dBc/Hz
-     - -112.3 dBc/Hz
+     - -70.4 dBc/Hz
+     - -111.8 dBc/Hz
    * - Open-loop VD noise, pumps
-     - 2.6e-11 V²/Hz
-     - 4.9e-16 V²/Hz
+     - 2.2e-11 V²/Hz
+     - 3.8e-16 V²/Hz
    * - Open-loop VD noise, filter resistors
-     - 7.6e-16 V²/Hz
-     - 7.6e-16 V²/Hz
+     - 7.1e-16 V²/Hz
+     - 7.2e-16 V²/Hz
    * - Open-loop VD noise, bias
-     - 3.1e-13 V²/Hz
-     - 1.5e-14 V²/Hz
+     - 2.9e-13 V²/Hz
+     - 1.9e-17 V²/Hz
    * - Reference buffer timing noise
      - 3.2e-32 s²/Hz
      - 3.4e-34 s²/Hz
@@ -134,21 +138,58 @@ simulated sensitivities and device noise.
      - 7.6e-33 s²/Hz
      - 8.1e-35 s²/Hz
 
-The measured ISF has an RMS value of 9.7e11 per coulomb (Γ/q_max) and a mean
-of -1.7e8 per coulomb, so the low-frequency term stays below the white term
-across the grid and the phase noise falls at 20 dB a decade. The pumps are
-on for 3.4% of each reference period (169 ps). The bias term, almost all of
-it from vbp - vbn, is the largest VD noise above about 100 kHz. The model
-integrates these estimates to 0.95 ps of jitter at 3.2 GHz from 10 kHz to
-100 MHz at tt, which is a model estimate and not a transient result. The
-same bench gives 1.04 ps at slow and 0.73 ps at fast. After the pump
-current, the loop resistors and the oscillator fit were changed, the
-clean-clone CI run of commit c8413a2 gave 1.06 ps at tt, 1.15 ps at slow and
-0.81 ps at fast, again estimates. The table above was not repeated on that
-design. The phase noise by source at tt is plotted in ``doc/img/noise.png``
-(``make plots``, from ``pll_model noise`` on the parameter case in
-``tests/cases``, which ``make model-params`` regenerated on the present
-design).
+The measured ISF has an RMS value of 1.03e12 per coulomb (Γ/q_max) and a
+mean of 2.6e10 per coulomb. The pumps are on for 3.4% of each reference
+period (169 ps). Above the bias filter's corner (33 kHz) the bias term
+falls by about 20 dB a decade. At 1 MHz it is 1.9e-17 V²/Hz, almost all of
+it from vbp_quiet - vbn_quiet, against 1.5e-14 V²/Hz at the unfiltered
+bias outputs before the filter. The oscillator's own noise at that offset
+is worth about 9e-17 V²/Hz of VD at the fitted Kvco.
+
+The jitter from 10 kHz to 100 MHz at 3.2 GHz, integrated by the model, is
+listed below for each corner. Every figure is a model estimate from the
+schematic's block fits, not a transient result. Before the filter the
+figures come from the model bench at tt on the schematic of commit
+016a2b3 and, at slow and fast, from the clean-clone CI run of commit
+5dabd1c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 44
+
+   * - Corner
+     - Jitter (ps)
+     - Before the filter (ps)
+     - Run
+   * - tt
+     - 0.304
+     - 1.049
+     - ``build/run-bias/params/tt`` (before, ``build/run-bias/base_model_tt``)
+   * - slow
+     - 0.394
+     - 1.13
+     - ``build/run-bias/model2_slow``
+   * - fast
+     - 0.233
+     - 0.81
+     - ``build/run-bias/model2_fast``
+
+At tt the closed-loop phase noise by source integrates, by hand from the
+table of ``pll_model noise``, to 0.23 ps from the filter resistors,
+0.17 ps from the pumps, 0.085 ps from the oscillator, 0.047 ps from the
+reference buffer, 0.039 ps from the bias and 0.023 ps from the divider.
+Before the filter the bias alone gave 1.0 ps. The bias lies under the
+oscillator's own noise above about 0.5 MHz and at least 10 dB under the
+total at every offset. The phase noise by source at tt is plotted in
+``doc/img/noise.png`` (``make plots PLOTS_RUNS='--only noise'``, from
+``pll_model noise`` on the parameter case in ``tests/cases``, which
+``make model-params`` regenerated in the run above).
+
+On the same design the oscillator's own estimate is 0.5 dB higher at 1 MHz
+and 1.7 dB higher at 10 kHz than before the filter (-112.3 and
+-72.1 dBc/Hz in run ``build/run-bias/base_model_tt``), because the ISF's
+RMS rose from 9.7e11 and its mean from -1.7e8 per coulomb. The ISF testbench
+starts from a kicked tank, and the cause of the change was not isolated.
 
 6. Caveats
 ==========

@@ -40,7 +40,7 @@ XB2D  vdd vss tp tn b2 lc_vco_unit
 * opposite on the two pairs. The floating capacitors hold vbp - vbn, which
 * is what the tank sees, at a quarter of the area of grounded ones, and the
 * grounded pair takes the common charge that the swing moves at start-up.
-XRQP  vbp vbp_quiet vss rppd w=0.5u l=77.6u b=0          ; 40 kOhm, 44 kHz with the capacitors below
+XRQP  vbp vbp_quiet vss rppd w=0.5u l=77.6u b=0          ; 40 kOhm, 33 kHz with the capacitors and the bias outputs
 XRQN  vbn vbn_quiet vss rppd w=0.5u l=77.6u b=0
 XCQP  vbp_quiet vss cap_cmim w=81.6u l=81.6u             ; 10 pF, common corner 280 kHz
 XCQN  vbn_quiet vss cap_cmim w=81.6u l=81.6u

@@ -83,15 +83,6 @@ then nearly the same in every run and cancels. Four runs of 37 ns replace
 one of 118.5 ns, and a run at tt takes 284 s of CPU time against 218 s
 before.
 
-Open
-----
-
-The circuit was not changed. A unity-gain stage on vbp, like the one on
-vbn, would shorten the recovery and has not been tried. The ``vco``
-testbench holds each VD level across eight codes, so its first codes after
-a change of VD may also read part of the vbp disturbance. This was not
-checked.
-
 Start of the runs
 -----------------
 
@@ -174,3 +165,46 @@ earliest. At code 0, VD = -0.175 V and -40 °C a kicked-start run fell by
 2.1 MHz from 34 ns to 100 ns (deck ``R1`` in ``build/run-osc2/probe``),
 against 2.2 MHz between the two fits at that point. The other entries were
 not checked against long runs.
+
+Fix in the circuit
+------------------
+
+The biases now reach the coupling resistors through a filter inside the
+oscillator (oscillator section 1). Each of vbp and vbn passes a 40 kOhm
+rppd to its filter node, which has 10 pF to ground, and 40 pF of cap_cmim
+floats between the two nodes. A step of VD moves the two coupling networks
+in opposite directions, so most of its charge lands on the floating
+capacitor.
+
+Two hand-run decks at tt, code 4, stepped VD from -0.35 to 0 V at 60 ns
+after a kicked start (``step_base.sp`` on the circuit before the filter and
+``step_final.sp`` on the present one, in ``build/probe-bias``, schematic).
+Before the filter, vbp fell by 11.7 mV and vbn rose by 6.5 mV on the step,
+and vbp was still 2.0 mV low 100 ns later. With the filter the bias
+block's own vbp and vbn moved by less than 0.1 mV, vbn_quiet rose by
+1.45 mV and vbp_quiet by 0.1 mV, so vbp - vbn at the varactors moved by
+0.39% of the step. The frequency then came back with the coupling nodes
+alone, through their 5 kOhm with a time constant near 8 ns. It was 3.4 MHz
+below its final value 13 ns after the step, 0.19 MHz below at 38 ns and
+within 0.01 MHz from 60 ns on.
+
+A unity-gain stage on vbp, like the one on vbn, would have held vbp but
+not its noise, which was most of the jitter estimate at tt (noise
+section 5), so the filter was chosen.
+
+VD steps in the vco testbench
+-----------------------------
+
+The ``vco`` testbench read the first code after each change of VD 12 ns
+later, which its comment counted as five time constants of the control
+nodes sa and gb. The coupling nodes ga1, ga2, sb1 and sb2 are moved by the
+same step and settle through 5 kOhm, so 12 ns left about 3 MHz on that code
+even with the filter in place. The testbench now starts from the settled
+start of ``vco_settle.sp``, waits 40 ns after each change of VD and 3 ns
+after each code step, and has a mode with each VD level a run of its own
+(``VCO_SPLIT=1``). The two modes are compared by ``make vco-split``
+(oscillator section 4). At tt every Kvco of the stepped run lies 0.23 to
+0.48% below that of the separate runs, and band_low and band_high agree
+within 0.02%. At slow the largest difference is 0.59%. The common offset
+is the charge that each step leaves on the filter, about 0.35% of the step
+in vbp - vbn, which decays over microseconds.
