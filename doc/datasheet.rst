@@ -249,8 +249,9 @@ the figures above were compared with the limits by reading them.
 The open rows, cells and faults are listed with their reasons in
 ``signoff/pending``, which CI prints. In short: lock on transistors, the
 mode gain of the differential mode, the OpenROAD flow of the logic, the
-drawn charge pump with its fault and its extracted row, and the slow
-recovery of vbp, which the ``vco`` bench still reads.
+drawn charge pump with its fault and its extracted row, and the recovery
+of vbp, for which the varactor bias filter is in place and the stepped and
+split ``vco`` figures are recorded in the oscillator section.
 The mode gain has four recorded attempts in the spur mode gain note. The
 fourth, mirror-image switch drivers, met the row on 7 of 8 samples at tt
 but broke the pump's current-shift row and drifted at slow, so the drawn

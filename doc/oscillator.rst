@@ -45,6 +45,39 @@ same divider gives ``vcm`` at VDD/2 and the drift thresholds ``thp`` and
 ``vbp``, so that both pairs sit at the same gate-to-body voltage at
 VD = 0 over process and temperature.
 
+The varactor biases reach the 5 kΩ coupling resistors through a filter
+inside ``lc_vco``. A step of VD carries charge through both varactor pairs
+onto their bias nodes, with opposite signs on the two, and without the
+filter the unbuffered ``vbp`` took it back over about 100 ns. The filter
+holds the difference ``vbp_quiet`` - ``vbn_quiet``, which is what the tank
+sees, on a floating capacitor. For the same hold that needs a quarter of
+the area of grounded capacitors. The filter devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Device
+     - Size
+     - Purpose
+   * - ``XRQP``, ``XRQN``
+     - rppd, 0.5 µm by 77.6 µm, 40 kΩ
+     - Series resistors from ``vbp`` and ``vbn`` to the filter nodes
+   * - ``XCQP``, ``XCQN``
+     - cap_cmim, 81.6 µm square, 10 pF
+     - Filter node to ground, for the common charge of start-up
+   * - ``XCQ1`` to ``XCQ4``
+     - cap_cmim, 81.6 µm square, 10 pF each
+     - Between the filter nodes, two in each direction so that each node
+       carries two bottom plates
+
+With the bias block's output resistance the difference of the two nodes
+settles with a time constant of 4.8 µs, a corner of 33 kHz, more than a
+decade below the loop filter's zero near 0.5 MHz. Their common mode has its
+corner near 200 kHz with the coupling networks' own capacitance. A step of
+VD moves ``vbp_quiet`` - ``vbn_quiet`` by about 0.35% of the step. The
+filter holds 60 pF of cap_cmim, about 0.040 mm².
+
 2. Ports
 ========
 
@@ -74,10 +107,19 @@ supply passes through a 0 V source, so the core current can be read alone.
 Every run uses trap integration with a largest step of 3.125 ps (50 steps a
 cycle).
 
-``vco`` visits all codes in one transient. VD is held at -0.35, 0 and
-+0.35 V in turn while the code walks one step at a time, and each point is
-timed over 10 cycles. Kvco at each point is the slope of the parabola
-through the three points of its code.
+``vco`` visits all codes in one transient, from the settled start
+described below. VD is held at -0.35, 0 and +0.35 V in turn while the code
+walks one step at a time, and each point is timed over 10 cycles. Code 0 is
+timed 6 ns after the start, every later code 3 ns after its step, and the
+first code after each change of VD 40 ns after it. A step of VD moves the
+varactor coupling nodes as well as the control nodes, and the coupling
+nodes settle through 5 kΩ with a time constant near 8 ns. Kvco at each
+point is the slope of the parabola through the three points of its code.
+With ``VCO_SPLIT=1`` each VD level is a run of its own, started settled at
+that level, with the same code schedule. ``make vco-split`` runs the
+testbench both ways at one corner (``VCO_CORNER``, tt by default) and
+fails when band_low, band_high or any Kvco of the two differs by 1% or
+more.
 
 ``vcocm`` first counts codes 0 and 7 at VD = 0 and keeps the code whose
 predicted frequency is nearest 6.4 GHz, because 1/f² is linear in the code
@@ -90,25 +132,24 @@ shift. The bench also prints how far each shift moved since the window
 3 ns earlier (``cm_settle_p_mhz``, ``cm_settle_n_mhz``, ``dm_settle_mhz``)
 and the base run's own drift over that time (``base_drift_mhz``).
 
-A common step inside one transient is not used, because vbp needs about
-100 ns to recover from a step of VCN. The design failure note
-``lc_vco-vbp-recovery`` gives the step response.
+A common step inside one transient is not used, because it leaves charge on
+the varactor bias filter that decays over microseconds. The design failure
+note ``lc_vco-vbp-recovery`` gives the step response.
 
-Every run of ``vcocm`` and of the model bench's oscillator fit starts from
-the deck ``vco_settle.sp``. Under the full swing the varactors move the
-mean level of their coupling nodes (ga1, ga2, sb1, sb2) by up to 12 mV from
-the operating point, and those nodes reach vbn and vbp only through
-5 kΩ. After a kick of the tank alone the frequency therefore drifts with
-vbn over about 16 ns and with vbp over about 100 ns, and at tt, code 4, it
-was still 1.5 MHz above its final value 34 ns after start-up. The deck
-finds the operating point and kicks the tank by 50 mV either side of its
-own level. Two trial starts of 2.2 ns then read the mean of each coupling
-node and of the varactor control nodes (sa, gb) over eight whole cycles and
-move that node's start level by its error. A third trial of 5.5 ns, read once sa and gb have
-settled, moves sb1, sb2 and vbp together by the error left on vbp, and ga1
-and ga2 by their own. The run itself starts from these levels, which the
-testbench sets with ``.ic`` by hierarchical node name. The circuit is not
-changed. The trials add 9.9 ns to each run.
+Every run of ``vco``, ``vcocm`` and of the model bench's oscillator fit
+starts from the deck ``vco_settle.sp``. Under the full swing the varactors
+move the mean level of their coupling nodes (ga1, ga2, sb1, sb2) by up to
+12 mV from the operating point, and those nodes reach the filter nodes
+through 5 kΩ. After a kick of the tank alone the charge that brings them
+back lands on the filter and stays there for microseconds. The deck finds
+the operating point, starts the filter nodes there and kicks the tank by
+50 mV either side of its own level. Two trial starts of 2.2 ns then read
+the mean of each coupling node and of the varactor control nodes (sa, gb)
+over eight whole cycles and move that node's start level by its error. A
+third trial of 5.5 ns, read once sa and gb have settled, moves each
+coupling node by the error left on it. The run itself starts from these
+levels, which the testbench sets with ``.ic`` by hierarchical node name.
+The circuit is not changed. The trials add 9.9 ns to each run.
 
 The figures of the settled start and of the earlier kicked start are
 compared in the design failure note ``lc_vco-vbp-recovery``.
@@ -120,9 +161,126 @@ records the start-up transient.
 4. Results
 ==========
 
-The figures of the present design at the three corners are those of the
-project's results table, from the sign-off run named there, except for the
-common-mode ratio. The ratio below comes from the four-run ``vcocm``
+The varactor bias filter was added after the sign-off run named in the
+project's results table. On the filtered design each oscillator row was
+run again at one corner, on the schematic of commit 855f1a3, and every row
+met its limit. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 12 28
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Run under ``build/run-bias``
+   * - band_low
+     - ≤ 6.24 GHz
+     - 6.0024 GHz (6.0381 at slow)
+     - tt
+     - ``split1_tt/stepped``, ``split1_slow/stepped``
+   * - band_high
+     - ≥ 6.56 GHz
+     - 6.9680 GHz (7.1620 at slow)
+     - tt
+     - as above
+   * - band_overlap
+     - ≥ 30%
+     - 175.1% (181.4% at slow)
+     - tt
+     - as above
+   * - cm_ratio
+     - ≤ 0.1
+     - 0.0474
+     - tt
+     - ``vcocm1_tt``
+   * - startup_cold
+     - ≥ 2.5
+     - 2.629
+     - slow, -40 °C
+     - ``vcostart1_slow``
+
+In ``vcocm1_tt`` the code was 4 and the shifts were -0.917 MHz (+50 mV
+common), +0.213 MHz (-50 mV common) and 19.324 MHz (+50 mV on VD). The
+start-up run gave an amplitude of 1.062 V and 2.93 ns to half amplitude,
+the same as before the filter (run ``base_vcostart_slow``), because both
+start from the operating point, where the filter nodes already sit at
+their levels.
+
+The stepped ``vco`` figures and those with each VD level a run of its own
+(``make vco-split``) are compared below at tt, Kvco in MHz/V as stepped
+and split. band_low is 6.0024 GHz in both, and band_high is 6.9680 GHz
+stepped and 6.9693 GHz split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Code
+     - Kvco at -0.35 V
+     - Kvco at 0 V
+     - Kvco at +0.35 V
+   * - 0
+     - 498.8 / 500.4
+     - 448.3 / 450.0
+     - 397.7 / 399.6
+   * - 1
+     - 481.2 / 482.7
+     - 432.7 / 434.3
+     - 384.3 / 385.8
+   * - 2
+     - 463.4 / 464.9
+     - 418.1 / 419.5
+     - 372.8 / 374.2
+   * - 3
+     - 449.3 / 450.9
+     - 404.1 / 405.5
+     - 359.0 / 360.1
+   * - 4
+     - 431.5 / 432.9
+     - 391.0 / 392.3
+     - 350.5 / 351.6
+   * - 5
+     - 418.5 / 419.8
+     - 378.6 / 379.8
+     - 338.7 / 339.9
+   * - 6
+     - 404.2 / 405.3
+     - 366.8 / 367.9
+     - 329.3 / 330.6
+   * - 7
+     - 391.2 / 392.1
+     - 355.6 / 356.7
+     - 320.0 / 321.3
+
+Every stepped Kvco at tt lies 0.23 to 0.48% below its split value (runs
+``split1_tt/stepped`` and ``split1_tt/split``). At slow the differences
+are -0.59 to +0.14%, and band_low and band_high agree within 0.02% (runs
+under ``split1_slow``). The common offset is the charge that each VD step
+leaves on the filter. In the stepped run at tt, read again by hand with its
+waveforms written (``build/probe-bias/wave1``), vbp_quiet - vbn_quiet fell
+by 1.29 mV at the first change of VD and 1.15 mV at the second, while the
+bias block's own vbp and vbn moved by less than 0.3 mV over the whole run.
+
+The same testbench on the oscillator before the filter (runs under
+``oldsplit_tt``, with the settled start of that design) gave split figures
+within 0.8% of the filtered design's, with the same band_low and
+band_high. Its stepped figures were up to 4.9% off their split values
+(Kvco of code 7 at -0.35 V), because vbp was still recovering from each
+change of VD. The longer wait at each change of VD alone would therefore
+not have met the 1% agreement.
+
+Before the filter the stepped testbench, with 12 ns after each change of
+VD and a kicked start, read Kvco from 351.4 to 478.7 MHz/V at tt and a
+band_high of 6.9577 GHz (run ``base_vco_tt``). The wider spread of the
+filtered design, 320.0 to 498.8 MHz/V, is that of the split runs too. The
+Kvco at VD = 0 of every code agrees within 0.8% with the model bench's
+oscillator fit at tt (run ``params/tt``), which runs each control point on
+its own.
+
+The common-mode ratio at the three corners before the filter is listed
+below. It comes from the four-run ``vcocm``
 testbench with the settled start, on the schematic, with the varactor bias
 replicas at their zero temperature coefficient (runs ``final_tt``,
 ``final_slow`` and ``final_fast`` under ``build/run-osc2``).
@@ -308,15 +466,61 @@ and 149 s at slow and 196 s at fast. The oscillator fit of the model bench
 simulates 41 ns a run in place of 59 ns, and the fit alone at tt took 750 s
 against 1011 s (runs ``fit_final`` and ``fit_base``).
 
+With the bias filter the ``vco`` testbench simulates 207 ns, trials
+included, in place of 174 ns. The runs below were made side by side at tt,
+each against a copy of commit 016a2b3, the design before the filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Testbench
+     - Before (s)
+     - With the filter (s)
+     - Runs under ``build/run-bias``
+   * - ``vco``
+     - 130.5
+     - 142.3
+     - ``cpu_vco_base_tt``, ``cpu_vco_new_tt``
+   * - ``vcocm``
+     - 64.0
+     - 64.3
+     - ``cpu_vcocm_base_tt``, ``cpu_vcocm_new_tt``
+   * - ``model``
+     - 545.4
+     - 568.7
+     - ``cpu_model_base_tt``, ``cpu_model_new_tt``
+
+``make vco-split`` runs the stepped testbench and three separate runs,
+which took 157.3 s and 113.5 s at tt (runs under ``split1_tt``).
+
 7. Known limits
 ===============
 
 Both common steps lower the frequency at tt and slow, because the two pairs
 work on the curved side of their C-V curves and face the tank with opposite
-terminals. vbp is not buffered and recovers
-from a step of VCN over about 100 ns, which is why the common-mode ratio is
-measured from separate runs. Kvco varies over codes and VD by a ratio of
-about 1.6 at tt. The design failure notes ``lc_vco-common-mode-fast``,
+terminals. Kvco varies over codes and VD by a ratio of about 1.6 at tt.
+The design failure notes ``lc_vco-common-mode-fast``,
 ``lc_vco-kvco-flatness`` and ``lc_vco-vbp-recovery`` record the attempts.
-The tuning figure ``doc/img/tuning.png`` was made from an earlier run of the
-present design and has not been generated again.
+The tuning figure ``doc/img/tuning.png`` was made from a run before the
+bias filter and has not been generated again.
+
+A step of VD leaves about 0.35% of itself on vbp_quiet - vbn_quiet, which
+decays with a time constant of 4.8 µs, so the oscillator's gain above about
+33 kHz is lower than its static Kvco by that much. A testbench that steps VD
+inside one run must wait about 40 ns for the coupling nodes. The spur bench
+reads its oscillator gain 7 ns after each step of VD. It was not changed
+and has not been run on the filtered design.
+
+While ``en`` is low the bias block holds vbp near 1.10 V and vbn near
+0.06 V, so after the enable vbp_quiet - vbn_quiet starts 1.6 V from its
+final value. At tt it comes within 10 mV 23 µs after the enable and within
+1 mV after 34 µs (hand-run deck ``powerup.sp`` in ``build/probe-bias``,
+with the bias block on transistors, the filter as in the oscillator and
+each coupling network as 5 kΩ and 2 pF). If the band search starts with
+the enable and the sequencer's default settle time of 16 units (10.24 µs),
+code 0 is counted from 20 to 31 µs after the enable, while the error falls
+from 23 to 2.7 mV. Its mean of 9.3 mV is worth about 4 MHz, a little over
+one count high. Every later code is counted from 41 µs on, when the error
+is 0.3 mV or less. The start-up with the controller was not simulated on
+transistors.

@@ -42,7 +42,7 @@ XB2D  vdd vss tp tn b2 lc_vco_unit
 * grounded pair takes the common charge that the swing moves at start-up.
 XRQP  vbp vbp_quiet vss rppd w=0.5u l=77.6u b=0          ; 40 kOhm, 33 kHz with the capacitors and the bias outputs
 XRQN  vbn vbn_quiet vss rppd w=0.5u l=77.6u b=0
-XCQP  vbp_quiet vss cap_cmim w=81.6u l=81.6u             ; 10 pF, common corner 280 kHz
+XCQP  vbp_quiet vss cap_cmim w=81.6u l=81.6u             ; 10 pF, common corner near 200 kHz
 XCQN  vbn_quiet vss cap_cmim w=81.6u l=81.6u
 XCQ1  vbp_quiet vbn_quiet cap_cmim w=81.6u l=81.6u       ; 4 x 10 pF floating, 1.3 mV of vbp - vbn a 0.35 V step
 XCQ2  vbn_quiet vbp_quiet cap_cmim w=81.6u l=81.6u       ; halves anti-parallel, one bottom plate a node
