@@ -35,4 +35,5 @@ vco-split: meas
 	signoff sim signoff/amidrift.toml vco --corner $(VCO_CORNER) --out $(OSC_OUT)/stepped | tee $(OSC_OUT)/stepped.txt
 	VCO_SPLIT=1 signoff sim signoff/amidrift.toml vco --corner $(VCO_CORNER) --out $(OSC_OUT)/split | tee $(OSC_OUT)/split.txt
 	@awk -f bench/vco_split.awk $(OSC_OUT)/stepped/spec/vco/$(VCO_CORNER)/command.log \
-	  $(OSC_OUT)/split/spec/vco/$(VCO_CORNER)/command.log | tee $(OSC_OUT)/compare.txt
+	  $(OSC_OUT)/split/spec/vco/$(VCO_CORNER)/command.log > $(OSC_OUT)/compare.txt; \
+	  status=$$?; cat $(OSC_OUT)/compare.txt; exit $$status

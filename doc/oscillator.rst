@@ -164,7 +164,8 @@ records the start-up transient.
 The varactor bias filter was added after the sign-off run named in the
 project's results table. On the filtered design each oscillator row was
 run again at one corner, on the schematic of commit 855f1a3, and every row
-met its limit. The figures are listed below.
+met its limit. Runs named without a folder in this section and in section 6
+are under ``build/run-bias``. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +266,8 @@ bias block's own vbp and vbn moved by less than 0.3 mV over the whole run.
 
 The same testbench on the oscillator before the filter (runs under
 ``oldsplit_tt``, with the settled start of that design) gave split figures
-within 0.8% of the filtered design's, with the same band_low and
-band_high. Its stepped figures were up to 4.9% off their split values
+within 0.8% of the filtered design's, with the same band_high and a
+band_low 0.3 MHz lower. Its stepped figures were up to 4.9% off their split values
 (Kvco of code 7 at -0.35 V), because vbp was still recovering from each
 change of VD. The longer wait at each change of VD alone would therefore
 not have met the 1% agreement.
