@@ -190,7 +190,9 @@ within 0.01 MHz from 60 ns on.
 
 A unity-gain stage on vbp, like the one on vbn, would have held vbp but
 not its noise, which was most of the jitter estimate at tt (noise
-section 5), so the filter was chosen.
+section 5), so the filter was chosen. Its cost is 0.040 mm² of cap_cmim
+and a settling of 34 µs from the bias block's enable to within 1 mV
+(oscillator section 7).
 
 VD steps in the vco testbench
 -----------------------------
