@@ -202,6 +202,13 @@ are under ``build/run-bias``. The figures are listed below.
      - slow, -40 °C
      - ``vcostart1_slow``
 
+The ``loop`` bench was run once at tt on the same design (run
+``loop1_tt``, 1200 s of CPU). Its ten-cycle transistor run passed, with a
+phase error from +152.9 to +122.1 ps. The settling run, whose oscillator is
+behavioural, ended in the pole-zero doublet's tail as before, so the lock
+rows stay unmet for the reason given in ``signoff/pending``. The power was
+16.05 mW and the model agreement 7.0%.
+
 In ``vcocm1_tt`` the code was 4 and the shifts were -0.917 MHz (+50 mV
 common), +0.213 MHz (-50 mV common) and 19.324 MHz (+50 mV on VD). The
 start-up run gave an amplitude of 1.062 V and 2.93 ns to half amplitude,
