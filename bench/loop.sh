@@ -393,9 +393,9 @@ read -r closure_error peak_error peak_time <<< "$(hump settle_all.txt "$t_close"
 need "$peak_time" "closure and peak errors"
 
 # error at the mode change, and the worst after the pumps return
-read -r switch_error diff_worst <<< "$(awk -v switch="$switch_at" -v on="${t_on:-$stop_settle}" '
+read -r switch_error diff_worst <<< "$(awk -v change="$switch_at" -v on="${t_on:-$stop_settle}" '
   NF == 2 && $1 ~ /^[0-9]/ {
-    if ($1 < switch) before = $2
+    if ($1 < change) before = $2
     if ($1 > on) { e = $2 < 0 ? -$2 : $2; if (e > worst) worst = e }
   }
   END { if (before != "") print before, worst + 0 }' settle_all.txt)"

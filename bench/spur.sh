@@ -76,15 +76,14 @@ calc() { awk "BEGIN { printf \"%.10g\", ($1) }"; }
 # ----------------------------------------------------------------------------
 # Code 3 is the band nearest 6.4 GHz at tt. Kvco changes by about 3% a code,
 # which moves a spur by 0.3 dB, so the code is not searched at each corner.
-# The control input settles with a time constant of about 2 ns, so 7 ns
-# after each step leaves about 3% of it, which moves a spur by 0.3 dB.
-# The CI settings run this deck at reltol 1e-3, which takes about 40% of
-# the CPU of 1e-4 and moves Kvco by 1.5% or less. Both stayed within 0.8% of
-# a run at 1e-5 on tt sample 1.
+# Each control point is a run of its own, held from the operating point,
+# because the varactor coupling nodes settle over about 8 ns after a step
+# through their bias resistors. The CI settings run this deck at reltol
+# 1e-3, which took about 40% of the CPU of 1e-4 and moved Kvco by 1.5% or
+# less when the points were stepped in one run.
 vco_points=(-0.35 0 0.35)
 suffix=(m035 0 p035)
 vco_start=8000   # ps
-vco_settle=7000
 vco_window=1000
 
 code_bits() {
@@ -94,41 +93,30 @@ code_bits() {
   done
 }
 
-vco_deck() {
-  local pwl_p="0 {vdd/2+(${vco_points[0]})/2}" pwl_n="0 {vdd/2-(${vco_points[0]})/2}"
-  local k t stop
-  for (( k = 1; k < 3; k++ )); do
-    t=$(( vco_start + vco_window + (k - 1) * (vco_settle + vco_window) ))
-    pwl_p+=" ${t}p {vdd/2+(${vco_points[k-1]})/2} $(( t + 50 ))p {vdd/2+(${vco_points[k]})/2}"
-    pwl_n+=" ${t}p {vdd/2-(${vco_points[k-1]})/2} $(( t + 50 ))p {vdd/2-(${vco_points[k]})/2}"
-  done
-  stop=$(( t + 50 + vco_settle + vco_window ))
+vco_deck() {   # point
   cat <<DECK
-* spur bench, oscillator gain at code $code
+* spur bench, oscillator gain at code $code, VD = ${vco_points[$1]} V
 $(header)
-Vcp     vcp 0 pwl($pwl_p)
-Vcn     vcn 0 pwl($pwl_n)
+Vcp     vcp 0 {vdd/2+(${vco_points[$1]})/2}
+Vcn     vcn 0 {vdd/2-(${vco_points[$1]})/2}
 $(code_bits)
 .include $DECKS/spur_vco.sp
 .options method=trap reltol=$vco_reltol klu
 .control
-tran 3.125p ${stop}p 0 3.125p
+tran 3.125p $(( vco_start + vco_window ))p 0 3.125p
 set wr_singlescale
 set wr_vecnames
-wrdata spur_vco.dat v(tp) v(tn)
+wrdata spur_vco$1.dat v(tp) v(tn)
 quit
 .endc
 .end
 DECK
 }
 
-vco_deck > spur_vco.sp
-spice spur_vco.sp
-
 for k in 0 1 2; do
-  from=$vco_start
-  (( k > 0 )) && from=$(( vco_start + vco_window + (k - 1) * (vco_settle + vco_window) + 50 + vco_settle ))
-  frequency[k]=$("$MEAS" freq spur_vco.dat "v(tp)-v(tn)" 0 --from ${from}e-12 --to $(( from + vco_window ))e-12)
+  vco_deck $k > spur_vco$k.sp
+  spice spur_vco$k.sp
+  frequency[k]=$("$MEAS" freq spur_vco$k.dat "v(tp)-v(tn)" 0 --from ${vco_start}e-12 --to $(( vco_start + vco_window ))e-12)
 done
 
 # slope of the parabola through the three points, Hz/V

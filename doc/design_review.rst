@@ -320,7 +320,7 @@ cover it.
      - The varactor bias filter in ``lc_vco`` (oscillator section 1); the
        stepped and split ``vco`` figures within 0.48% at tt and 0.59% at
        slow (oscillator section 4); the jitter estimate by source at three
-       corners (noise section 5); item ``vbp_recovery`` still listed
+       corners (noise section 5); item ``vbp_recovery`` closed
    * - DR-30
      - The agreement row compares the model with a settling run whose
        oscillator is behavioural, and the whole-transistor run closes

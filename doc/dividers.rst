@@ -214,6 +214,15 @@ on a capacitor, so its value stays at a few cycles over microseconds. The
 ``div``, ``divb`` and ``fb_clk`` outputs are tanh-shaped edges of 30 ps at CMOS
 levels behind 200 Ω, with ``divb`` the complement of ``div``.
 
+The model has a reset input (``rst_n``). While it is low, the integrator
+cancels the nominal ramp and pulls the phase to a fixed value within about
+100 ps, and ``div`` is held low. After release the phase runs from that
+value, so the first rising edge comes ``tfirst`` after the release, and the
+output stays low until then. The settling run sets ``tfirst`` to the late
+end of the transistor divider's release window at the corner (loop section
+2.1). A release 30 ns into a standalone run gives the first edge within
+4 ps of ``tfirst``.
+
 The ``behav`` testbench holds VD at 0.1 V for 0.52 µs with ``div`` and
 ``divb`` loading the real ``pfd_mux``, and compares the frequency over 90
 output cycles with (f0 + kvco·VD)/32. The error must stay within 1e-5. The

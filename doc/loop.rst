@@ -105,7 +105,7 @@ the larger closure error, with feedback late. Lock is declared about 320 ns
 after closure, once the count difference has stayed within ±1 over four
 windows of 8 ``clk`` periods. The sequencer then holds the pumps off for
 one ``clk`` period and changes to differential mode in its middle. The run
-lasts 500 ns from the expected closure, so that the hump of the pole-zero
+lasts 600 ns from the expected closure, so that the hump of the pole-zero
 doublet's tail has passed. The bench prints the time of each of these events
 from the deck's own waveforms, as listed below.
 

@@ -11,14 +11,16 @@ Reference spur
 
 The spur is computed from the pump output current in lock, the line
 transfer to the oscillator input and the oscillator gain, all from the same
-corner and mismatch sample. ``bench/spur.sh`` runs one oscillator deck, one
+corner and mismatch sample. ``bench/spur.sh`` runs three oscillator decks, one
 ``.ac`` deck and four to nine pump decks.
 
 The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
 ``bias`` and ``cml_div2`` as load) is held at band code 3, the band nearest
 6.4 GHz at tt. The frequency is timed over 1 ns at VD = -0.35, 0 and
-+0.35 V, 7 ns after each step, and Kvco at each point is the slope of the
-parabola through the three. Kvco changes by about 3% a code, so a
++0.35 V, 8 ns into a run of its own for each point, because the varactor
+coupling nodes settle over about 8 ns after a step through their bias
+resistors. Kvco at each point is the slope of the parabola through the
+three. Kvco changes by about 3% a code, so a
 neighbouring band would move a spur by about 0.3 dB.
 
 The line transfer \|Z(f)\| from a floating 1 A test current (into ``vcp``, out
@@ -69,7 +71,9 @@ varactors (11.6 dB from the transfer and 6.0 dB from the 1/(2 f_m) factor),
 against 13.9 dB at the port and 15.4 dB without the oscillator.
 
 The pump decks hold ``ref_buf`` (``refin`` from 50 Ω with 30 ps edges at
-50.0% duty), ``static_div`` clocked from an 800 MHz source through 50 Ω,
+50.0% duty), ``static_div`` clocked from an 800 MHz source through 50 Ω
+(with one early edge that takes the divider's release, so that the divider
+counts from the first regular edge),
 ``pfd_mux``, both ``pfd``, ``cp_dual`` and ``bias`` on transistors, with the
 wire loads of ``pll_core.sp``. Every block whose mismatch acts on the spur
 is therefore in the same deck and on the same sample. The lines are held by

@@ -85,6 +85,8 @@ def lock(run, out, meas):
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=100)
     top.plot(times * 1e9, errors * 1e12, marker=".", linewidth=0.8)
+    for limit in (-250, 250):
+        top.axhline(limit, color="0.6", linestyle=":", linewidth=0.8)
     top.set_ylabel("phase error (ps)")
     top.grid(alpha=0.3)
     time = table["time"]
@@ -94,7 +96,7 @@ def lock(run, out, meas):
     bottom.grid(alpha=0.3)
     for axis in (top, bottom):
         axis.axvline(events["switch"] * 1e9, color="0.5", linestyle="--", linewidth=0.8)
-    top.set_title(f"Lock transient, settling run, {run.name}, mode change dashed")
+    top.set_title(f"Lock transient, settling run, {run.name}, mode change dashed", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
