@@ -8,7 +8,7 @@ VDD=$SIGNOFF_VDD
 CORNER_TEMP=$(printf '%g' "$SIGNOFF_TEMP")
 PARAMS=$SIGNOFF_DIR/params.txt
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-FIXTURE=$ROOT/bench/decks/osc_fixture.sp
+FIXTURE=$ROOT/bench/decks/osc_core_fixture.sp
 FREF=200e6
 DIVIDE=32
 VD_POINTS=(-0.35 -0.175 0 0.175 0.35)
@@ -21,7 +21,8 @@ OSC_CODE_SETTLE=3
 OSC_WINDOW=0.5
 
 # control points simulated at once; the loop bench raises it, because its
-# oscillator table comes before both loop runs
+# oscillator table comes before both loop runs. OSC_JOBS_MAX caps it on a
+# shared machine.
 OSC_JOBS=1
 
 # oscillator temperatures: both ends and the corner's own
@@ -101,8 +102,9 @@ temp_tag() { echo "t$1"; }
 # settled varactor levels of vco_settle.sp, so code 0 is read 6 ns after
 # that start. make model-settle bounds what is left.
 fit_osc() {   # temp
-  local temp=$1 tag name=osc_$(temp_tag "$1") index run running=()
+  local temp=$1 tag name=osc_$(temp_tag "$1") index run running=() jobs=$OSC_JOBS
   tag=$(temp_tag "$temp")
+  if [ -n "${OSC_JOBS_MAX:-}" ] && [ "$OSC_JOBS_MAX" -lt "$jobs" ]; then jobs=$OSC_JOBS_MAX; fi
   : > "$name.plan"
   for index in 0 1 2 3 4; do
     run=${name}_v$index
@@ -139,7 +141,7 @@ fit_osc() {   # temp
       mv osc.dat "../$run.dat"
     ) &
     running+=($!)
-    if [ "${#running[@]}" -ge "$OSC_JOBS" ]; then
+    if [ "${#running[@]}" -ge "$jobs" ]; then
       wait_runs "oscillator run failed at $temp C" "${running[@]}"
       running=()
     fi

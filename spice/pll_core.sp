@@ -60,24 +60,15 @@ Cwvcno  vcno   vss 40f
 + ib_buf2 div_rst_n clkout div divb fb_clk
 
 * oscillator
-xcoil tp tn vss coil
-xvco  vdd vss tp tn vcpo vcno vbp vbn b0 b1 b2 lc_vco
-
-Cwtp    tp     vss 10f    ; 50 um from the tank to the first divider
-Cwtn    tn     vss 10f
+xcoil  tp tn vss coil
+xvco   vdd vss tp tn vcpo vcno vbp vbn b0 b1 b2 lc_vco
 
 * divider chain
-xdiv1 vdd vss tp tn d1p d1n ib_div1 cml_div2 scale=1
-xdiv2 vdd vss d1p d1n d2p d2n ib_div2 cml_div2 scale=0.8
-xbuf1 vdd vss d1p d1n clkout ib_buf1 cml2cmos scale=1
-xbuf2 vdd vss d2p d2n c16 ib_buf2 cml2cmos scale=0.25
-xtspc vdd vss c16 c08 tspc_div2
-xsdiv vdd vss c08 div_rst_n div divb fb_clk static_div
+xfront vdd vss tp tn ib_div1 ib_div2 ib_buf1 d2p d2n clkout clock_front
+xbuf2  vdd vss d2p d2n c16 ib_buf2 cml2cmos scale=0.25
+xtspc  vdd vss c16 c08 tspc_div2
+xsdiv  vdd vss c08 div_rst_n div divb fb_clk static_div
 
-Cwd1p   d1p    vss 8f     ; 40 um to the second divider and spine buffer
-Cwd1n   d1n    vss 8f
-Cwd2p   d2p    vss 6f     ; 30 um to the 1.6 GHz buffer
-Cwd2n   d2n    vss 6f
 Cwc16   c16    vss 6f     ; 30 um to the TSPC stage
 Cwc08   c08    vss 6f     ; 30 um to the static divider
 Cwdiv   div    vss 20f    ; 100 um to the mux, equal on both phases
@@ -85,6 +76,26 @@ Cwdivb  divb   vss 20f
 Cwfb    fb_clk vss 40f    ; 200 um to the logic
 
 .ends pll_clock
+
+* ----------------------------------------------------------------------------
+* Tank load: first divider, second divider and spine buffer
+* ----------------------------------------------------------------------------
+* The model's oscillator fits load the tank with this same subcircuit
+* (bench/decks/osc_core_fixture.sp).
+.subckt clock_front vdd vss tp tn ib_div1 ib_div2 ib_buf1 d2p d2n clkout
+
+xdiv1 vdd vss tp tn d1p d1n ib_div1 cml_div2 scale=1
+xdiv2 vdd vss d1p d1n d2p d2n ib_div2 cml_div2 scale=0.8
+xbuf1 vdd vss d1p d1n clkout ib_buf1 cml2cmos scale=1
+
+Cwtp    tp     vss 10f    ; 50 um from the tank to the first divider
+Cwtn    tn     vss 10f
+Cwd1p   d1p    vss 8f     ; 40 um to the second divider and spine buffer
+Cwd1n   d1n    vss 8f
+Cwd2p   d2p    vss 6f     ; 30 um to the 1.6 GHz buffer
+Cwd2n   d2n    vss 6f
+
+.ends clock_front
 
 * ----------------------------------------------------------------------------
 * Whole core

@@ -7,7 +7,7 @@
 vdd  vdd 0 {vdd}
 vcp  vcp 0 {vdd/2}
 vcn  vcn 0 {vdd/2}
-xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_fixture
+xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_core_fixture
 
 .ic v(tp)={vdd/2+0.05} v(tn)={vdd/2-0.05}
 .options method=trap reltol=1e-3

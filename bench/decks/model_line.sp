@@ -26,4 +26,4 @@ XMl3  ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1     ; buffer tail mirror
 XMl4  ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 
 * oscillator on the filter outputs, band set by the wrapper
-xosc  vdd 0 vcpo vcno b0 b1 b2 tp tn osc_fixture
+xosc  vdd 0 vcpo vcno b0 b1 b2 tp tn osc_core_fixture

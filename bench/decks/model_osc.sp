@@ -4,7 +4,7 @@
 * The wrapper deck sets the stepped line and band bit sources and tstop.
 
 vdd  vdd 0 {vdd}
-xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_fixture
+xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_core_fixture
 
 .include vco_ic.sp
 

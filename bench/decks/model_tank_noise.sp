@@ -8,7 +8,7 @@
 vdd  vdd 0 {vdd}
 vcp  vcp 0 {vdd/2} ac 1
 vcn  vcn 0 {vdd/2}
-xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_fixture
+xosc vdd 0 vcp vcn b0 b1 b2 tp tn osc_core_fixture
 
 Vtp    tp    0 {vdd/2}
 Vtn    tn    0 {vdd/2}
