@@ -10,12 +10,6 @@ source "$ROOT/bench/loop_common.sh"
 cpu_pid=$$
 cpu_ticks() { awk '{ print $16 + $17 }' "/proc/$cpu_pid/stat"; }
 cpu_since() { calc "($(cpu_ticks) - $1) / $(getconf CLK_TCK)"; }
-mean_of() {   # file signal from cycles [width]
-  local sum width=${5:-$TREF}
-  sum=$("$MEAS" charge "$1" "$2" "$width" --from "$3" --cycles "$4" | sed -n 's/^mean = //p')
-  need "$sum" "mean of $2 from $3"
-  calc "$sum / $width"
-}
 
 # run a deck in a subshell of its own, so that a background run that ends
 # meanwhile is not counted, and print its CPU time
@@ -91,35 +85,7 @@ need "$RELEASE_LATE" "divider release window (both ends inside the sweep)"
 echo "div_release_early_ns = $(calc "$RELEASE_EARLY * 1e9")"
 echo "div_release_late_ns = $(calc "$RELEASE_LATE * 1e9")"
 
-# band nearest 6.4 GHz at VD = 0, then f0, Kvco and curvature from the
-# points either side
-tag=t$(printf '%g' "$SIGNOFF_TEMP")
-awk -v tag="_$tag" '
-  $1 == "vco_vd" { step = $6 - $5 }
-  $1 ~ "^vco_f_c[0-7]" tag "$" && NF == 7 {
-    code = substr($1, 8, 1); printf "band %d %s %s %s\n", code, $4, $5, $6 }
-  END { printf "step %s\n", step }' params.txt > band.txt
-[ "$(grep -c '^band' band.txt)" -eq 8 ] || { echo "error: oscillator table incomplete" >&2; exit 1; }
-FIT_STEP=$(awk '$1 == "step" { print $2 }' band.txt)
-need "$FIT_STEP" "oscillator table step"
-best_error=1e99
-for code in 0 1 2 3 4 5 6 7; do
-  read -r f_low f_mid f_high <<< "$(awk -v c="$code" '$1 == "band" && $2 == c { print $3, $4, $5 }' band.txt)"
-  need "$f_mid" "band $code"
-  echo "band_c${code}_ghz = $(calc "$f_mid / 1e9")"
-  if [ "$(calc "int(abs($f_mid - 6.4e9) < $best_error)")" = 1 ]; then
-    best_error=$(calc "abs($f_mid - 6.4e9)")
-    CODE=$code
-    F0=$f_mid
-    KVCO=$(calc "($f_high - $f_low) / (2 * $FIT_STEP)")
-    K2=$(calc "($f_high + $f_low - 2 * $f_mid) / (2 * $FIT_STEP ** 2)")
-  fi
-done
-read -r B0 B1 B2 <<< "$(bits "$CODE")"
-echo "code = $CODE"
-echo "fit_f0_ghz = $(calc "$F0 / 1e9")"
-echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
-echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
+table_fit
 
 # ----------------------------------------------------------------------------
 # Settling run and transistor run, side by side
@@ -197,7 +163,7 @@ trap 'stop_tree "$background"; cpu_report' EXIT
 
 # The probe holds the VD where the fitted oscillator gives 6.4 GHz, and the
 # common mode at the preset level. VD is then moved by the fitted slope,
-# because the fit's own load differs from the core's.
+# because at HOLD the core has not settled from its kicked start.
 vd_linear=$(calc "(6.4e9 - $F0) / $KVCO")
 VD_FIT=$(calc "(6.4e9 - $F0 - $K2 * $vd_linear ** 2) / $KVCO")
 
@@ -235,6 +201,7 @@ need "$t_r1" "reference edge"
 f_probe=$(calc "32 / (${probe_edges[-1]} - ${probe_edges[-2]})")
 VD_LOCK=$(calc "$VD_FIT + (6.4e9 - $f_probe) / ($KVCO + 2 * $K2 * $VD_FIT)")
 echo "tran_probe_ghz = $(calc "$f_probe / 1e9")"
+echo "tran_probe_offset_mhz = $(calc "($f_probe - 6.4e9) / 1e6")"
 echo "tran_vcm_hold_v = $VCM0"
 echo "tran_vd_fit_v = $VD_FIT"
 echo "tran_vd_hold_v = $VD_LOCK"
@@ -341,138 +308,14 @@ cpu_fits=$(sed -n 's/^cpu_fits_s = //p' background.txt)
 need "$cpu_fits" "CPU of the block fits"
 echo "cpu_params_s = $(calc "$cpu_osc + $cpu_fits")"
 
-# controller events, nothing when missing
-event() {   # signal rise|fall from
-  { "$MEAS" edges settle/settle.dat "$1" "$LEVEL" "$2" --from "$3" 2> /dev/null || true; } | sed -n 1p
-}
-t_close=$(event "v(pfd_rst)" fall 0)
-need "$t_close" "closure (pfd_rst release)"
-t_lock=$(event "v(ctrl_lock)" rise "$t_close")
-t_off=$(event "v(cp_en)" fall "$t_close")
-t_switch=$(event "v(inphase)" fall "$t_close")
-t_on=""
-lock_drop=""
-if [ -n "$t_switch" ]; then t_on=$(event "v(cp_en)" rise "$t_switch"); fi
-if [ -n "$t_lock" ]; then lock_drop=$(event "v(ctrl_lock)" fall "$t_lock"); fi
-
-events_seen=1
-echo "settle_close_ns = $(calc "$t_close * 1e9")"
-for name in lock off switch on; do
-  value=t_$name
-  if [ -n "${!value}" ]; then
-    echo "settle_${name}_ns = $(calc "${!value} * 1e9")"
-  else
-    echo "warning: no $name event in the settling run" >&2
-    events_seen=0
-  fi
-done
-if [ -n "$lock_drop" ]; then
-  echo "settle_lock_drop_ns = $(calc "$lock_drop * 1e9")"
-  events_seen=0
-fi
-echo "settle_events_seen = $events_seen"
-
-# band driven by the controller at the end
-band_driven=0
-for bit in 0 1 2; do
-  level=$(mean_of settle/settle.dat "v(b$bit)" "$(calc "$stop_settle - 2 * $TREF")" 1)
-  band_driven=$(( band_driven + $(calc "int($level > $VDD / 2)") * (1 << bit) ))
-done
-echo "settle_band = $band_driven"
-
-# every compared edge from closure to the end of the run
-switch_at=${t_switch:-$stop_settle}
-all_cycles=$(calc "int(($stop_settle - $t_close) / $TREF) - 2")
-"$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$t_close" --cycles "$all_cycles" > settle_all.txt
-all_difference=$(figure edge_difference settle_all.txt)
-need "$all_difference" "settling edge difference"
-
-# closure error, peak and its time after closure
-read -r closure_error peak_error peak_time <<< "$(hump settle_all.txt "$t_close")"
-need "$peak_time" "closure and peak errors"
-
-# error at the mode change, and the worst after the pumps return
-read -r switch_error diff_worst <<< "$(awk -v switch="$switch_at" -v on="${t_on:-$stop_settle}" '
-  NF == 2 && $1 ~ /^[0-9]/ {
-    if ($1 < switch) before = $2
-    if ($1 > on) { e = $2 < 0 ? -$2 : $2; if (e > worst) worst = e }
-  }
-  END { if (before != "") print before, worst + 0 }' settle_all.txt)"
-need "$diff_worst" "mode-change error"
-
-# the tail: the last TAIL_CYCLES periods
-from=$(calc "$stop_settle - ($TAIL_CYCLES + 1.5) * $TREF")
-"$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$from" --cycles "$TAIL_CYCLES" > settle_lock.txt
-error_first=$(figure phase_error_first settle_lock.txt)
-error_last=$(figure phase_error_last settle_lock.txt)
-need "$error_last" "settling phase error"
-
-half=$(( TAIL_CYCLES / 2 ))
-vcp_end=$(mean_of settle/settle.dat "v(vcpo)" "$from" "$TAIL_CYCLES")
-vcn_end=$(mean_of settle/settle.dat "v(vcno)" "$from" "$TAIL_CYCLES")
-vd_early=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$from" "$half")
-vd_late=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$(calc "$from + $half * $TREF")" "$half")
-
-echo "settle_edge_difference = $all_difference"
-echo "settle_closure_error_ps = $(calc "$closure_error * 1e12")"
-echo "settle_peak_error_ps = $(calc "$peak_error * 1e12")"
-echo "settle_peak_time_ns = $(calc "$peak_time * 1e9")"
-echo "settle_switch_error_ps = $(calc "$switch_error * 1e12")"
-echo "settle_phase_error_first_ps = $(calc "$error_first * 1e12")"
-echo "settle_phase_error_last_ps = $(calc "$error_last * 1e12")"
-echo "settle_phase_error_worst_ps = $(calc "$diff_worst * 1e12")"
-echo "settle_vd_v = $(calc "$vcp_end - $vcn_end")"
-echo "settle_vd_move_mv = $(calc "($vd_late - $vd_early) * 1e3")"
-echo "settle_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
-echo "settle_cm_error_mv = $(calc "(($vcp_end + $vcn_end) / 2 - $VCM0) * 1e3")"
-
-# Lock: the controller closed, declared lock and kept it, and changed mode
-# between pump hold-off and release, on the chosen band. No slip from
-# closure to the end, the hump inside 5% of a reference period and before
-# the tail, the error still falling over the tail and inside the same limit
-# there, and every differential edge inside it.
-order=0
-if [ "$events_seen" = 1 ]; then
-  order=$(calc "int($t_close < $t_lock and $t_off < $t_switch < $t_on < $from)")
-fi
-settle_locked=$(calc "int($order == 1 and $band_driven == $CODE and $all_difference == 0 and abs($peak_error) < $LOCK_LIMIT and $t_close + $peak_time < $from and abs($error_last) < abs($error_first) and abs($error_last) < $LOCK_LIMIT and $diff_worst < $LOCK_LIMIT)")
-echo "settle_locked = $settle_locked"
+tail_figures settle settle/settle.dat "v(xloop.r1)" "v(xloop.d1)" "$stop_settle"
+settle_locked=$TAIL_LOCKED
 
 echo "locked = $(calc "int($settle_locked == 1 and $tran_locked == 1)")"
 
 # ----------------------------------------------------------------------------
 # Model agreement on the settling run's phase step
 # ----------------------------------------------------------------------------
-# phase error at every reference edge of in-phase mode, with VD there
-step_cycles=$(calc "int(($switch_at - $t_close) / $TREF) - 2")
-"$MEAS" lock settle/settle.dat --ref "v(xloop.r1)" --fb "v(xloop.d1)" --level "$LEVEL" \
-  --from "$t_close" --cycles "$step_cycles" > settle_step.txt
-awk 'NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/) { t[++n] = $1; e[n] = $2 } next }
-     FNR == 1 { next }
-     { while (k < n && t[k + 1] <= $1) { k++; vd = $4 - $5
-         if (FNR > 2) vd = pvd + (vd - pvd) * (t[k] - pt) / ($1 - pt)
-         printf "%.10g %.10g %.10g\n", t[k], e[k], vd }
-       pt = $1; pvd = $4 - $5 }' settle_step.txt settle/settle.dat > settle_step.dat
-[ "$(wc -l < settle_step.dat)" -eq "$step_cycles" ] || { echo "error: settling records incomplete" >&2; exit 1; }
-step=$(head -n 1 settle_step.dat | awk '{ print $2 }')
-vd0=$(mean_of settle/settle.dat "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1)
-
-"$MODEL" step params.txt --code "$CODE" --vd0 "$vd0" --phase0 "$step" --close "$t_close" \
-  --switch "$switch_at" --stop "$stop_settle" --out model_step.dat > model_step.txt ||
-  { cat model_step.txt >&2; echo "error: pll_model step failed" >&2; exit 1; }
-"$MODEL" agree model_step.dat settle_step.dat --step "$step" > agree.txt ||
-  { cat agree.txt >&2; echo "error: pll_model agree failed" >&2; exit 1; }
-agreement=$(figure agreement_pct agree.txt)
-need "$agreement" "model agreement"
-read -r _ model_peak model_peak_time <<< "$(hump model_step.dat "$t_close")"
-need "$model_peak_time" "model peak"
-echo "model_peak_error_ps = $(calc "$model_peak * 1e12")"
-echo "model_peak_time_ns = $(calc "$model_peak_time * 1e9")"
-echo "agreement_step_ps = $(calc "$step * 1e12")"
-echo "agreement_rms_pct = $(figure agreement_rms_pct agree.txt)"
-echo "agreement_fall_pct = $(figure agreement_fall_pct agree.txt)"
-echo "agreement_pct = $agreement"
+agreement_figures settle settle/settle.dat "v(xloop.r1)" "v(xloop.d1)" "$stop_settle" ""
 echo "cpu_total_s = $(cpu_since 0)"
 echo "wall_s = $(( $(date +%s) - begin ))"

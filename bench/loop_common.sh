@@ -80,78 +80,192 @@ bits() {
     awk -v v="$VDD" '{ printf "%g %g %g", $1 * v, $2 * v, $3 * v }'
 }
 
-# ----------------------------------------------------------------------------
-# Band choice and oscillator fit of the whole run
-# ----------------------------------------------------------------------------
-# Eight codes at VD = 0 stand in for the logic's band search, which holds
-# both lines at VDD/2 and keeps the code nearest 6.4 GHz. Three points at
-# the chosen code then give f0, Kvco and the curvature.
-band_and_fit() {
-  local bit code level start end list index f vd
-  local pwl_b=("" "" "")
-  for bit in 0 1 2; do
-    list="0 0"
-    for code in 0 1 2 3 4 5 6 7; do
-      level=$(( (code >> bit) & 1 ))
-      start=$(calc "$code * $SEGMENT + 1e-12")
-      end=$(calc "($code + 1) * $SEGMENT")
-      list="$list $start $(calc "$level * $VDD") $end $(calc "$level * $VDD")"
-    done
-    pwl_b[$bit]=$list
-  done
-  wrapper band loop_fit.sp \
-    ".param tstop=$(calc "8 * $SEGMENT")" \
-    "vb0 b0 0 pwl(${pwl_b[0]})" "vb1 b1 0 pwl(${pwl_b[1]})" "vb2 b2 0 pwl(${pwl_b[2]})" \
-    "vvcp vcpo 0 $(calc "$VDD / 2")" "vvcn vcno 0 $(calc "$VDD / 2")"
-  spice band.sp
-  mv fit.dat band.dat
+mean_of() {   # file signal from cycles [width]
+  local sum width=${5:-$TREF}
+  sum=$("$MEAS" charge "$1" "$2" "$width" --from "$3" --cycles "$4" | sed -n 's/^mean = //p')
+  need "$sum" "mean of $2 from $3"
+  calc "$sum / $width"
+}
 
-  local best_code=-1 best_error=1e99 error
+# controller event, nothing when missing
+event() {   # file signal rise|fall from
+  { "$MEAS" edges "$1" "$2" "$LEVEL" "$3" --from "$4" 2> /dev/null || true; } | sed -n 1p
+}
+
+# ----------------------------------------------------------------------------
+# Band and oscillator from the oscillator table
+# ----------------------------------------------------------------------------
+# table_fit: the code nearest 6.4 GHz at VD = 0 in params.txt, and f0, Kvco
+# and curvature there from the points either side
+table_fit() {
+  tag=t$(printf '%g' "$SIGNOFF_TEMP")
+  awk -v tag="_$tag" '
+    $1 == "vco_vd" { step = $6 - $5 }
+    $1 ~ "^vco_f_c[0-7]" tag "$" && NF == 7 {
+      code = substr($1, 8, 1); printf "band %d %s %s %s\n", code, $4, $5, $6 }
+    END { printf "step %s\n", step }' params.txt > band.txt
+  [ "$(grep -c '^band' band.txt)" -eq 8 ] || { echo "error: oscillator table incomplete" >&2; exit 1; }
+  FIT_STEP=$(awk '$1 == "step" { print $2 }' band.txt)
+  need "$FIT_STEP" "oscillator table step"
+  best_error=1e99
   for code in 0 1 2 3 4 5 6 7; do
-    start=$(calc "$code * $SEGMENT + $SETTLE")
-    end=$(calc "($code + 1) * $SEGMENT")
-    f=$("$MEAS" freq band.dat "v(tp)-v(tn)" 0 --from "$start" --to "$end")
-    need "$f" "band $code"
-    echo "band_c${code}_ghz = $(calc "$f / 1e9")"
-    error=$(calc "abs($f - 6.4e9)")
-    if [ "$(calc "int($error < $best_error)")" = 1 ]; then
-      best_error=$error
-      best_code=$code
+    read -r f_low f_mid f_high <<< "$(awk -v c="$code" '$1 == "band" && $2 == c { print $3, $4, $5 }' band.txt)"
+    need "$f_mid" "band $code"
+    echo "band_c${code}_ghz = $(calc "$f_mid / 1e9")"
+    if [ "$(calc "int(abs($f_mid - 6.4e9) < $best_error)")" = 1 ]; then
+      best_error=$(calc "abs($f_mid - 6.4e9)")
+      CODE=$code
+      F0=$f_mid
+      KVCO=$(calc "($f_high - $f_low) / (2 * $FIT_STEP)")
+      K2=$(calc "($f_high + $f_low - 2 * $f_mid) / (2 * $FIT_STEP ** 2)")
     fi
   done
-  CODE=$best_code
-  echo "code = $CODE"
   read -r B0 B1 B2 <<< "$(bits "$CODE")"
-
-  local vcp_pwl vcn_pwl
-  vcp_pwl="0 $(calc "$VDD / 2 - $FIT_VD / 2")"
-  vcn_pwl="0 $(calc "$VDD / 2 + $FIT_VD / 2")"
-  index=0
-  for vd in -$FIT_VD 0 $FIT_VD; do
-    start=$(calc "$index * $SEGMENT + 1e-12")
-    end=$(calc "($index + 1) * $SEGMENT")
-    vcp_pwl="$vcp_pwl $start $(calc "$VDD / 2 + $vd / 2") $end $(calc "$VDD / 2 + $vd / 2")"
-    vcn_pwl="$vcn_pwl $start $(calc "$VDD / 2 - $vd / 2") $end $(calc "$VDD / 2 - $vd / 2")"
-    index=$(( index + 1 ))
-  done
-  wrapper fit loop_fit.sp \
-    ".param tstop=$(calc "3 * $SEGMENT")" \
-    "vb0 b0 0 $B0" "vb1 b1 0 $B1" "vb2 b2 0 $B2" \
-    "vvcp vcpo 0 pwl($vcp_pwl)" "vvcn vcno 0 pwl($vcn_pwl)"
-  spice fit.sp
-
-  local points=()
-  for index in 0 1 2; do
-    start=$(calc "$index * $SEGMENT + $SETTLE")
-    end=$(calc "($index + 1) * $SEGMENT")
-    f=$("$MEAS" freq fit.dat "v(tp)-v(tn)" 0 --from "$start" --to "$end")
-    need "$f" "fit point $index"
-    points+=("$f")
-  done
-  F0=${points[1]}
-  KVCO=$(calc "(${points[2]} - ${points[0]}) / (2 * $FIT_VD)")
-  K2=$(calc "(${points[2]} + ${points[0]} - 2 * ${points[1]}) / (2 * $FIT_VD ** 2)")
+  echo "code = $CODE"
   echo "fit_f0_ghz = $(calc "$F0 / 1e9")"
   echo "fit_kvco_mhz_per_v = $(calc "$KVCO / 1e6")"
   echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
+}
+
+# ----------------------------------------------------------------------------
+# Settling figures and lock
+# ----------------------------------------------------------------------------
+# tail_figures PREFIX DATA REF FB STOP: controller events, closure error,
+# hump, mode-change error and tail of a run closed by the controller, with
+# figures named PREFIX_*. Sets t_close, switch_at and TAIL_LOCKED.
+tail_figures() {
+  local prefix=$1 data=$2 ref=$3 fb=$4 stop=$5 bit name value
+  t_close=$(event "$data" "v(pfd_rst)" fall 0)
+  need "$t_close" "closure (pfd_rst release)"
+  t_lock=$(event "$data" "v(ctrl_lock)" rise "$t_close")
+  t_off=$(event "$data" "v(cp_en)" fall "$t_close")
+  t_switch=$(event "$data" "v(inphase)" fall "$t_close")
+  t_on=""
+  lock_drop=""
+  if [ -n "$t_switch" ]; then t_on=$(event "$data" "v(cp_en)" rise "$t_switch"); fi
+  if [ -n "$t_lock" ]; then lock_drop=$(event "$data" "v(ctrl_lock)" fall "$t_lock"); fi
+
+  events_seen=1
+  echo "${prefix}_close_ns = $(calc "$t_close * 1e9")"
+  for name in lock off switch on; do
+    value=t_$name
+    if [ -n "${!value}" ]; then
+      echo "${prefix}_${name}_ns = $(calc "${!value} * 1e9")"
+    else
+      echo "warning: no $name event in the $prefix run" >&2
+      events_seen=0
+    fi
+  done
+  if [ -n "$lock_drop" ]; then
+    echo "${prefix}_lock_drop_ns = $(calc "$lock_drop * 1e9")"
+    events_seen=0
+  fi
+  echo "${prefix}_events_seen = $events_seen"
+
+  # band driven by the controller at the end
+  band_driven=0
+  for bit in 0 1 2; do
+    level=$(mean_of "$data" "v(b$bit)" "$(calc "$stop - 2 * $TREF")" 1)
+    band_driven=$(( band_driven + $(calc "int($level > $VDD / 2)") * (1 << bit) ))
+  done
+  echo "${prefix}_band = $band_driven"
+
+  # every compared edge from closure to the end of the run
+  switch_at=${t_switch:-$stop}
+  all_cycles=$(calc "int(($stop - $t_close) / $TREF) - 2")
+  "$MEAS" lock "$data" --ref "$ref" --fb "$fb" --level "$LEVEL" \
+    --from "$t_close" --cycles "$all_cycles" > ${prefix}_all.txt
+  all_difference=$(figure edge_difference ${prefix}_all.txt)
+  need "$all_difference" "settling edge difference"
+
+  # closure error, peak and its time after closure
+  read -r closure_error peak_error peak_time <<< "$(hump ${prefix}_all.txt "$t_close")"
+  need "$peak_time" "closure and peak errors"
+
+  # error at the mode change, and the worst after the pumps return
+  read -r switch_error diff_worst <<< "$(awk -v switch="$switch_at" -v on="${t_on:-$stop}" '
+    NF == 2 && $1 ~ /^[0-9]/ {
+      if ($1 < switch) before = $2
+      if ($1 > on) { e = $2 < 0 ? -$2 : $2; if (e > worst) worst = e }
+    }
+    END { if (before != "") print before, worst + 0 }' ${prefix}_all.txt)"
+  need "$diff_worst" "mode-change error"
+
+  # the tail: the last TAIL_CYCLES periods
+  from=$(calc "$stop - ($TAIL_CYCLES + 1.5) * $TREF")
+  "$MEAS" lock "$data" --ref "$ref" --fb "$fb" --level "$LEVEL" \
+    --from "$from" --cycles "$TAIL_CYCLES" > ${prefix}_lock.txt
+  error_first=$(figure phase_error_first ${prefix}_lock.txt)
+  error_last=$(figure phase_error_last ${prefix}_lock.txt)
+  need "$error_last" "settling phase error"
+
+  half=$(( TAIL_CYCLES / 2 ))
+  vcp_end=$(mean_of "$data" "v(vcpo)" "$from" "$TAIL_CYCLES")
+  vcn_end=$(mean_of "$data" "v(vcno)" "$from" "$TAIL_CYCLES")
+  vd_early=$(mean_of "$data" "v(vcpo)-v(vcno)" "$from" "$half")
+  vd_late=$(mean_of "$data" "v(vcpo)-v(vcno)" "$(calc "$from + $half * $TREF")" "$half")
+
+  echo "${prefix}_edge_difference = $all_difference"
+  echo "${prefix}_closure_error_ps = $(calc "$closure_error * 1e12")"
+  echo "${prefix}_peak_error_ps = $(calc "$peak_error * 1e12")"
+  echo "${prefix}_peak_time_ns = $(calc "$peak_time * 1e9")"
+  echo "${prefix}_switch_error_ps = $(calc "$switch_error * 1e12")"
+  echo "${prefix}_phase_error_first_ps = $(calc "$error_first * 1e12")"
+  echo "${prefix}_phase_error_last_ps = $(calc "$error_last * 1e12")"
+  echo "${prefix}_phase_error_worst_ps = $(calc "$diff_worst * 1e12")"
+  echo "${prefix}_vd_v = $(calc "$vcp_end - $vcn_end")"
+  echo "${prefix}_vd_move_mv = $(calc "($vd_late - $vd_early) * 1e3")"
+  echo "${prefix}_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
+  echo "${prefix}_cm_error_mv = $(calc "(($vcp_end + $vcn_end) / 2 - $VCM0) * 1e3")"
+
+  # Lock: the controller closed, declared lock and kept it, and changed mode
+  # between pump hold-off and release, on the chosen band. No slip from
+  # closure to the end, the hump inside 5% of a reference period and before
+  # the tail, the error still falling over the tail and inside the same limit
+  # there, and every differential edge inside it.
+  order=0
+  if [ "$events_seen" = 1 ]; then
+    order=$(calc "int($t_close < $t_lock and $t_off < $t_switch < $t_on < $from)")
+  fi
+  TAIL_LOCKED=$(calc "int($order == 1 and $band_driven == $CODE and $all_difference == 0 and abs($peak_error) < $LOCK_LIMIT and $t_close + $peak_time < $from and abs($error_last) < abs($error_first) and abs($error_last) < $LOCK_LIMIT and $diff_worst < $LOCK_LIMIT)")
+  echo "${prefix}_locked = $TAIL_LOCKED"
+}
+
+# ----------------------------------------------------------------------------
+# Model agreement on a run's phase step
+# ----------------------------------------------------------------------------
+# agreement_figures RUN DATA REF FB STOP PREFIX: pll_model step from the
+# run's closure state, compared by pll_model agree over in-phase mode.
+# Needs params.txt, CODE, MODEL, t_close and switch_at.
+agreement_figures() {
+  local run=$1 data=$2 ref=$3 fb=$4 stop=$5 prefix=$6
+  # phase error at every reference edge of in-phase mode, with VD there
+  step_cycles=$(calc "int(($switch_at - $t_close) / $TREF) - 2")
+  "$MEAS" lock "$data" --ref "$ref" --fb "$fb" --level "$LEVEL" \
+    --from "$t_close" --cycles "$step_cycles" > ${run}_step.txt
+  awk 'NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/) { t[++n] = $1; e[n] = $2 } next }
+       FNR == 1 { next }
+       { while (k < n && t[k + 1] <= $1) { k++; vd = $4 - $5
+           if (FNR > 2) vd = pvd + (vd - pvd) * (t[k] - pt) / ($1 - pt)
+           printf "%.10g %.10g %.10g\n", t[k], e[k], vd }
+         pt = $1; pvd = $4 - $5 }' ${run}_step.txt "$data" > ${run}_step.dat
+  [ "$(wc -l < ${run}_step.dat)" -eq "$step_cycles" ] || { echo "error: $run records incomplete" >&2; exit 1; }
+  step=$(head -n 1 ${run}_step.dat | awk '{ print $2 }')
+  vd0=$(mean_of "$data" "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1)
+
+  "$MODEL" step params.txt --code "$CODE" --vd0 "$vd0" --phase0 "$step" --close "$t_close" \
+    --switch "$switch_at" --stop "$stop" --out ${run}_model.dat > ${run}_model.txt ||
+    { cat ${run}_model.txt >&2; echo "error: pll_model step failed" >&2; exit 1; }
+  "$MODEL" agree ${run}_model.dat ${run}_step.dat --step "$step" > ${run}_agree.txt ||
+    { cat ${run}_agree.txt >&2; echo "error: pll_model agree failed" >&2; exit 1; }
+  agreement=$(figure agreement_pct ${run}_agree.txt)
+  need "$agreement" "model agreement"
+  read -r _ model_peak model_peak_time <<< "$(hump ${run}_model.dat "$t_close")"
+  need "$model_peak_time" "model peak"
+  echo "${prefix}model_peak_error_ps = $(calc "$model_peak * 1e12")"
+  echo "${prefix}model_peak_time_ns = $(calc "$model_peak_time * 1e9")"
+  echo "${prefix}agreement_step_ps = $(calc "$step * 1e12")"
+  echo "${prefix}agreement_rms_pct = $(figure agreement_rms_pct ${run}_agree.txt)"
+  echo "${prefix}agreement_fall_pct = $(figure agreement_fall_pct ${run}_agree.txt)"
+  echo "${prefix}agreement_pct = $agreement"
 }
