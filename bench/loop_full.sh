@@ -45,7 +45,8 @@ table_fit
 # Preset level and the core's own oscillator
 # ----------------------------------------------------------------------------
 # The whole deck's operating point under the controller's preset gives the
-# common level of the held runs. Three held runs of the whole deck then read
+# common level of the held runs. It is read at time 0, because the tank's
+# kick moves the lines by about 27 mV within the first step. Three held runs of the whole deck then read
 # the core's frequency at the table's VD points, each from its own start,
 # in the last HELD_WINDOW of HELD_TIME.
 full_deck() {   # name tstop
@@ -56,7 +57,7 @@ controller . "$CODE" "$SETTLE_EDGE"
 full_deck full 0.1e-9
 spice full.sp || exit 1
 VCM0=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
-  END { if (column["v(vcpo)"] && column["v(vcno)"]) print ($column["v(vcpo)"] + $column["v(vcno)"]) / 2 }' full.dat)
+  NR == 2 && column["v(vcpo)"] && column["v(vcno)"] { print ($column["v(vcpo)"] + $column["v(vcno)"]) / 2; exit }' full.dat)
 need "$VCM0" "preset level"
 echo "full_vcm_preset_v = $VCM0"
 
