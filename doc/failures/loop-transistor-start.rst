@@ -136,3 +136,63 @@ loop is still in its tail when it is judged. The in-phase check reads
 The fix that DR-28 gives, a start near the lock point and a settling run
 that lasts until the error has turned and falls inside 5% of a period, is
 not built yet, and the ``lock`` and ``lock_typical`` rows stay open.
+
+8. Near-lock start
+------------------
+
+The fix of DR-28 is built in the product and in the bench. The sequencer
+holds the divider in reset for one ``clk`` period before every closure and
+releases it on the closing edge, ``ref_buf`` takes the release again on the
+falling reference edge, and ``static_div`` takes it on an 800 MHz edge, so
+the first feedback edge falls within one 800 MHz period of the next rising
+reference edge (reference, divider, mux and PFDs section). The settling run
+closes at the late end of that window, which is the larger error, and now
+lasts until the tail has turned. Its lock check is taken on the last 20
+periods of the run. The frequency residual of the band search was not
+preset into VD, because the chosen bands lie within 11 MHz of 6.4 GHz at
+the three corners and the tails below stay far inside the limit.
+
+The runs ``build/run-near/loop_tt4``, ``loop_slow4`` and ``loop_fast4``
+(schematic, 500 ns after closure, before the oscillator fit was moved to
+the core's tank load) gave the figures below, in ps and ns after closure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Closure error
+     - +841.7
+     - +1139.5
+     - +599.2
+   * - Peak of the tail, its time
+     - -126.0 at 364.5
+     - -96.6 at 359.5
+     - -49.0 at 389.6
+   * - Model's peak, its time
+     - -124.3 at 244.3
+     - -108.2 at 249.1
+     - -35.5 at 374.4
+   * - Error at the mode change
+     - -119.3
+     - -91.0
+     - -44.1
+   * - Last 20 periods, first and last
+     - -113.8, -86.7
+     - -88.3, -72.0
+     - -48.7, -42.4
+   * - Transistor run, first and last
+     - +154.5, +130.4
+     - +157.0, +144.4
+     - +153.6, +124.3
+
+``locked`` was 1 at every corner. A closure with feedback late is pulled
+in without the large overshoot of the earlier early closure, so the hump is
+about a tenth of the closure error. At fast the tail is so flat that the
+peak fell 3 ns before the last 20 periods, and the run was lengthened to
+600 ns after closure so that the check does not rest on that margin. The
+transistor run at slow now passes as well, with a leftover drift of
++0.22 ps. The varactor bias filter changed the oscillator's start in the
+same design, and the cause was not traced further.
