@@ -139,8 +139,11 @@ figures are listed below. Edge times are taken at VDD/2.
 ==========
 
 The table below gives the schematic results of the ``clk`` testbench with no
-mismatch. The two last columns are the crossings of slow and cold (ss,
-1.14 V, -40 °C) and of fast and hot at low supply (ff, 1.14 V, 105 °C).
+mismatch, at tt, slow and fast from the clean-clone CI run of commit
+4662ed0. The two last columns are the crossings of slow and cold (ss,
+1.14 V, -40 °C) and of fast and hot at low supply (ff, 1.14 V, 105 °C),
+run before the divider's release flip-flops were added and not repeated.
+The mismatch spread below was also run on that earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +161,15 @@ mismatch. The two last columns are the crossings of slow and cold (ss,
      - 1.58
      - -4.69
    * - ``div_skew_ps``
-     - -0.03
-     - -0.03
      - -0.02
+     - 0.21
+     - -0.09
      - -0.05
      - -0.01
    * - ``diff_skew_ps``
-     - 0.69
-     - -1.00
-     - -1.61
+     - 0.29
+     - -2.00
+     - -1.73
      - 1.45
      - -4.60
    * - ``inphase_skew_ps``
@@ -176,14 +179,14 @@ mismatch. The two last columns are the crossings of slow and cold (ss,
      - 0.00
      - 0.00
    * - ``reset_overlap_ps``
-     - 173
-     - 239
-     - 128
+     - 174
+     - 241
+     - 129
      - 221
      - 167
    * - ``pulse_50ps_ps``
-     - 50.2
-     - 50.0
+     - 50.3
+     - 50.3
      - 50.3
      - 49.8
      - 50.4
@@ -194,9 +197,9 @@ mismatch. The two last columns are the crossings of slow and cold (ss,
      - 99.98
      - 100.00
    * - ``power_mw``
-     - 1.26
-     - 1.11
-     - 1.45
+     - 1.28
+     - 1.12
+     - 1.47
      - 1.10
      - 1.20
 

@@ -23,7 +23,12 @@ clock spine through a CML-to-CMOS buffer. A second CML stage, a small
 buffer, a TSPC stage and a static divider follow, for a total ratio of 32.
 The static divider's last stage is three matched flip-flops of the
 project's own design (``skew_dff``), which give ``div``, ``divb`` and
-``fb_clk`` from the same rising clock-to-q path.
+``fb_clk`` from the same rising clock-to-q path. The logic holds the
+divider in reset for one ``clk`` period before every closure. The
+reference buffer takes the release on the falling reference edge and the
+static divider on an 800 MHz edge, so the first compared feedback edge
+falls within one 800 MHz period (1.25 ns) of its reference edge and the
+loop closes near its lock point.
 
 Two tri-state phase detectors drive two cascode charge pumps. Pump 2 has up
 and down swapped, so an up pulse raises VCP and lowers VCN. In differential
@@ -86,7 +91,7 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit 5dabd1c, are listed below.
+the clean-clone ``.ci/run`` of commit 4662ed0, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -95,32 +100,35 @@ the clean-clone ``.ci/run`` of commit 5dabd1c, are listed below.
      - Value at tt
      - Bench, source
    * - Band coverage, VD = ±0.35 V
-     - 6.001 to 6.958 GHz
+     - 6.002 to 6.968 GHz
      - ``vco``, schematic
    * - Least band overlap
-     - 164% of a step
+     - 175% of a step
      - ``vco``, schematic
    * - Common-mode ratio
-     - 0.047 (0.039 to 0.067 over 8 samples)
+     - 0.047 (0.040 to 0.055 over 8 samples)
      - ``vcocm``, schematic
    * - Pump current, each pump
      - 73 to 77 µA (70 µA nominal)
      - ``cp`` and ``model`` fits, schematic
    * - Closed-loop bandwidth
-     - 3.04 to 4.46 MHz over codes, VD and modes
+     - 3.09 to 4.46 MHz over codes, VD and modes
      - ``model``, model
    * - Phase margin, least
-     - 62.5°
+     - 62.4°
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz
-     - 1.05 ps (estimate from simulated sensitivities and device noise)
+     - 0.30 ps (estimate from simulated sensitivities and device noise)
      - ``model``, model
    * - Worst differential reference spur, 8 samples
-     - -90.3 dBc (-81.6 dBc at slow)
+     - -90.7 dBc (-88.7 dBc at slow, -86.7 dBc at fast)
      - ``spur``, schematic
    * - Supply power in lock
      - 16.1 mW
      - ``loop``, transistor run
+   * - Closure error, peak of the settling tail
+     - +848 ps, -119 ps at 365 ns after closure (model -118 ps)
+     - ``loop``, settling run (behavioural oscillator and divider)
 
 A reference duty error is a common skew, which the differential mode
 doubles at the reference frequency. Runs at 49%, 49.8%, 50.2% and 51% duty
@@ -133,7 +141,7 @@ than 1% to keep any advantage.
 
 Every command bench prints its own CPU seconds (``cpu_s``, the run and its
 finished child processes). The table below lists them from the clean-clone
-``.ci/run`` of commit 5dabd1c on an 8-core machine. Every ngspice run is
+``.ci/run`` of commit 4662ed0 on an 8-core machine. Every ngspice run is
 single-threaded. Four benches run some of their decks side by side: the
 ``loop`` bench runs the five control points of its oscillator table at
 once and then its settling run beside its transistor runs, the ``cp``
@@ -149,56 +157,57 @@ transfer beside its swapped deck.
      - CPU a run (s)
    * - ``loop``
      - 3 corners
-     - 934 to 1025
+     - 1349 to 1407
    * - ``model``
      - 3 corners
-     - 372 to 478
+     - 559 to 776
    * - ``spur``
      - 8 samples at 3 corners
-     - 133 to 167
+     - 132 to 158
    * - ``vcocm``
      - 3 corners and 8 samples at tt
-     - 71 to 87
+     - 71 to 85
    * - ``vco``
      - 3 corners
-     - 111 to 143
+     - 144 to 182
    * - ``clk``
      - 3 corners
-     - 97 to 105
+     - 110 to 138
    * - ``div``
      - 3 corners
-     - 88 to 94
+     - 92 to 107
    * - ``cp``
      - 3 corners, 3 more under a fault and 3 for the drawn pump's
        configuration
-     - 378 to 397, 454 to 476 under the fault, 343 to 348
+     - 394 to 416, 566 to 595 under the fault, 406 to 411
    * - ``cmp``
      - 3 corners
-     - 26 to 32
+     - 28 to 30
    * - ``filter``
      - 3 corners, and 3 more for a fault
-     - 16 to 20
+     - 14 to 23
    * - ``behav``
      - once
-     - 62
+     - 80
    * - ``vcostart``
      - once, at slow and -40 °C
-     - 37
+     - 35
    * - ``logic``
      - once, and once more for a fault
      - 9
    * - spur known-answer case
      - once, beside sign-off
-     - 734
+     - 704
 
-The ``cp`` bench now takes about five times its earlier CPU, because its
-lone-pulse deck runs 61 ns at a 1 ps step and reltol 1e-5. Sign-off holds
-at most eight runs at once and queues them in the order of the limits
-file's rows. The rows took 1530 s, the three faults 359 s after them, and
-the drawn pump's configuration 132 s after that. The whole ``.ci/run`` took
-2071 s (34.5 minutes), under the 60 minutes that the plan allows. Every
-bench took less CPU than in the run of commit e1ddcdf except ``cp`` and
-``spur``, and whether the machine's load caused that was not looked into.
+The ``loop`` bench grew by about 400 CPU seconds a corner against the run
+of commit 5dabd1c: its divider release deck takes about 80 s, and its
+settling run now lasts 600 ns after closure. The ``model`` bench grew by
+about 200 s with the oscillator fit on the core's tank load. The ``cp``
+bench's lone-pulse deck runs 61 ns at a 1 ps step and reltol 1e-5. Sign-off
+holds at most eight runs at once and queues them in the order of the limits
+file's rows. The rows took 2045 s, the three faults 488 s after them, and
+the drawn pump's configuration 184 s after that. The whole ``.ci/run`` took
+2758 s (46.0 minutes), under the 60 minutes that the plan allows.
 
 4. Crossing runs
 ================
@@ -247,11 +256,18 @@ the figures above were compared with the limits by reading them.
 =============
 
 The open rows, cells and faults are listed with their reasons in
-``signoff/pending``, which CI prints. In short: lock on transistors, the
-mode gain of the differential mode, the OpenROAD flow of the logic, the
-drawn charge pump with its fault and its extracted row, and the recovery
-of vbp, for which the varactor bias filter is in place and the stepped and
-split ``vco`` figures are recorded in the oscillator section.
+``signoff/pending``, which CI prints. In short: the mode gain of the
+differential mode, the OpenROAD flow of the logic, and the drawn charge
+pump with its fault and its extracted row.
+
+One limitation is not in that list. After the enable, the varactor bias
+filter takes about 34 µs to settle within 1 mV at tt (oscillator section),
+and the sequencer's first wait at the SETTLE reset value is 10.24 µs. Code 0
+of the band search is then counted about one count high (about 4 MHz), and
+every later code is counted after the filter has settled. By the same
+figures a SETTLE value of 0x36 or more at power-up would keep code 0 within
+a tenth of a count. Neither that setting nor a change to the logic was
+simulated.
 The mode gain has four recorded attempts in the spur mode gain note. The
 fourth, mirror-image switch drivers, met the row on 7 of 8 samples at tt
 but broke the pump's current-shift row and drifted at slow, so the drawn

@@ -297,8 +297,8 @@ cover it.
      - Attempt 4 of the spur mode gain note: mirror-image drivers reached
        9.9 to 14.2 dB on 8 samples at tt but broke ``cp_current_shift``
        and drifted at slow, so they were not taken; row ``spur_gain``
-       open with four attempts (worst 8.8, 0.2 and 7.0 dB at tt, slow and
-       fast in the clean-clone CI run of commit 5dabd1c). The pump bench prints lone-pulse moments
+       open with four attempts (worst 9.7, 7.2 and 5.6 dB at tt, slow and
+       fast in the clean-clone CI run of commit 4662ed0). The pump bench prints lone-pulse moments
        and joint-pulse skews at every corner, and the spur bench each
        pump's residues
    * - DR-28
@@ -309,8 +309,16 @@ cover it.
      - Start the loop near its lock point and run the settling run until
        the error has turned and falls inside 5% of a period; print the
        closure, peak and mode-change errors.
-     - The near-lock start of the loop, not built yet; rows ``lock`` and
-       ``lock_typical`` open (loop transistor start note, section 7)
+     - The aligned closure: one ``clk`` period of divider reset before
+       every closure, the release taken on the falling reference edge in
+       ``ref_buf`` and on an 800 MHz edge in ``static_div`` (reference,
+       divider, mux and PFDs section 1); the settling run closes at the
+       late end of the release window, lasts 600 ns and is judged on its
+       last 20 periods, and the loop bench prints the closure, peak and
+       mode-change errors with the model's peak beside them (loop section
+       2.1, loop transistor start note section 8); rows ``lock`` and
+       ``lock_typical`` met at tt, slow and fast in the clean-clone CI run
+       of commit 4662ed0
    * - DR-29
      - ``vbp`` recovers over about 100 ns from a step of VCN and its noise
        is most of the jitter estimate at tt.

@@ -185,7 +185,9 @@ outputs to ``vcm`` until closure. VCM is the preset level, the mean of
 ``vcpo`` and ``vcno`` in the operating point of the settling deck, so the
 preset and the hold agree on the common mode. This level is known before
 either run starts, so the settling run and the transistor run can run side
-by side.
+by side. Every capacitor of the filter is held at the same VD, so the run
+starts from a settled state with no charge on the pole-zero doublet, and
+only its phase is moved off lock.
 
 1. The probe holds VD where the fitted oscillator gives 6.4 GHz and stops at
    18.75 ns. Its last divider period gives the core's own frequency, which
@@ -275,14 +277,12 @@ settling run's.
 3. Results
 ==========
 
-The figures below come from one run of the bench at each corner on the
-schematic, with the controller resumed before closure in both loop runs,
-in the run folders ``build/run-loop2/r1`` (tt), ``build/run-loop2/r2``
-(slow) and ``build/run-loop2/r3`` (fast). Phase errors are feedback less
-reference at the first phase detector's inputs, positive when feedback is
-late. The settling run and the model comparison use the behavioural
-oscillator fitted at the corner, and the transistor run is the whole
-schematic.
+The figures below come from the clean-clone ``.ci/run`` of commit 4662ed0,
+one run of the bench at each corner on the schematic. Phase errors are
+feedback less reference at the first phase detector's inputs, positive when
+feedback is late. The settling run and the model comparison use the
+behavioural oscillator and divider fitted at the corner, and the transistor
+run is the whole schematic. Times of the tail are after closure.
 
 .. list-table::
    :header-rows: 1
@@ -292,86 +292,101 @@ schematic.
      - slow
      - fast
    * - Code, f0, Kvco from the oscillator table
-     - 4, 6.4006 GHz, 389.4 MHz/V
-     - 5, 6.3929 GHz, 450.4 MHz/V
-     - 2, 6.3889 GHz, 336.8 MHz/V
+     - 4, 6.3992 GHz, 389.1 MHz/V
+     - 5, 6.3928 GHz, 448.8 MHz/V
+     - 2, 6.3886 GHz, 336.8 MHz/V
+   * - Divider release window, first edge after the release
+     - 1.81 to 3.04 ns
+     - 2.00 to 3.23 ns
+     - 1.66 to 2.89 ns
    * - Settling run, closure, lock, pumps off, switch, pumps on (ns)
-     - 30.72, 350.71, 350.77, 355.73, 360.76
-     - 30.86, 350.86, 350.91, 355.87, 360.90
-     - 30.63, 350.62, 350.68, 355.64, 360.67
-   * - Settling run, in-phase error over the 20 periods before the switch, first and last two periods
-     - +132.5 to +159.0 ps
-     - +173.6 to +181.5 ps
-     - +254.9 to +272.2 ps
-   * - Settling run, differential error, first and last two of eight periods, largest
-     - +170.4 to +158.7 ps, 170.6 ps
-     - +192.6 to +177.5 ps, 193.1 ps
-     - +276.5 to +252.4 ps, 276.9 ps
-   * - Settling run, VD and common mode at the end
-     - +0.0035 V, 0.581 V
-     - +0.0212 V, 0.560 V
-     - +0.0463 V, 0.599 V
+     - 30.72, 380.72, 380.78, 385.73, 390.76
+     - 30.87, 370.85, 370.91, 375.86, 380.90
+     - 30.63, 380.62, 380.68, 385.65, 390.67
+   * - Closure error
+     - +847.5 ps
+     - +1137.6 ps
+     - +599.7 ps
+   * - Peak of the tail and its time
+     - -118.8 ps at 364.5 ns
+     - -92.3 ps at 359.5 ns
+     - -45.9 ps at 394.6 ns
+   * - Model from the same closure, peak and its time
+     - -117.5 ps at 249.3 ns
+     - -103.9 ps at 249.1 ns
+     - -33.1 ps at 374.4 ns
+   * - Error at the mode change
+     - -112.5 ps
+     - -87.2 ps
+     - -40.6 ps
+   * - Last 20 periods, first and last error
+     - -74.6 to -53.7 ps
+     - -64.3 to -50.4 ps
+     - -37.8 to -28.2 ps
+   * - Mean VD of the last 10 periods less the 10 before
+     - +0.63 mV
+     - +0.32 mV
+     - -0.06 mV
+   * - VD and common mode at the end
+     - -0.0026 V, 0.596 V
+     - +0.0133 V, 0.568 V
+     - +0.0316 V, 0.624 V
    * - ``settle_locked``
-     - 0
-     - 0
-     - 0
-   * - Probe, core frequency at the fitted VD
-     - 6.4056 GHz at -0.0015 V
-     - 6.4110 GHz at +0.0158 V
-     - 6.4066 GHz at +0.0331 V
+     - 1
+     - 1
+     - 1
+   * - Probe, core frequency at the fitted VD, offset from the fit
+     - 6.4060 GHz at +0.0020 V, +6.0 MHz
+     - 6.4077 GHz at +0.0160 V, +7.7 MHz
+     - 6.4051 GHz at +0.0341 V, +5.1 MHz
    * - Transistor run, held VD and common mode
-     - -0.0159 V, 0.6016 V
-     - -0.0087 V, 0.5718 V
-     - +0.0133 V, 0.6316 V
+     - -0.0135 V, 0.6016 V
+     - -0.0012 V, 0.5718 V
+     - +0.0186 V, 0.6316 V
    * - Transistor run, closure (ns)
-     - 23.23
-     - 20.00
-     - 22.38
+     - 20.74
+     - 21.25
+     - 19.89
    * - Transistor run, first and last error of ten periods
-     - +153.9 to +135.5 ps
-     - +159.5 to +166.9 ps
-     - +152.4 to +127.6 ps
+     - +154.3 to +130.0 ps
+     - +157.0 to +144.5 ps
+     - +153.4 to +124.0 ps
    * - Transistor run, drift 8δ, C1 change and its noise bound
-     - -0.5 ps, +4.44 mV, 0.016 mV
-     - +0.6 ps, +3.75 mV, 0.009 mV
-     - -1.6 ps, +5.86 mV, 0.025 mV
+     - -0.3 ps, +4.20 mV, 0.005 mV
+     - +0.4 ps, +3.40 mV, 0.013 mV
+     - -0.8 ps, +5.48 mV, 0.020 mV
    * - ``tran_locked``, ``locked``
-     - 1, 0
-     - 0, 0
-     - 1, 0
+     - 1, 1
+     - 1, 1
+     - 1, 1
    * - Supply power in the window
-     - 16.06 mW
+     - 16.07 mW
      - 12.30 mW
-     - 20.64 mW
+     - 20.65 mW
    * - Model agreement (RMS, fall time)
-     - 5.9% (5.9%, 0.3%)
-     - 9.4% (6.9%, 9.4%)
-     - 7.4% (6.5%, 7.4%)
-   * - Wall time of the bench
-     - 1440 s
-     - 1403 s
-     - 1754 s
+     - 5.4% (5.4%, 2.5%)
+     - 6.1% (6.1%, 0.6%)
+     - 12.1% (5.0%, 12.1%)
+   * - CPU and wall time of the bench
+     - 1398 s, 1267 s
+     - 1349 s, 1229 s
+     - 1407 s, 1243 s
 
-In every settling run the controller closed the loop at about 30.8 ns,
-declared lock 320 ns later and changed mode inside the pump hold-off, with
-no slip in either window. At tt and slow the runs fail only the check that
-the in-phase error still falls, because it has settled near +159 ps and
-+182 ps. At fast the error is also outside 250 ps in both modes. These are
-the levels of the runs that closed at 120.7 ns.
+In every settling run the controller closed the loop at about 30.7 ns with
+feedback late by the release window's late end, declared lock about 340 to
+350 ns later and changed mode inside the pump hold-off, with no slip. The
+error crossed zero near 170 ns, reached a hump of -46 to -119 ps, about a
+tenth of the closure error, and was falling at the end, where the mean VD
+still moved by less than 1 mV over 50 ns. The model started from the same
+closure state gives the same hump within 13 ps. Its time differs by up to
+115 ns because the hump is flat, and the peak of a flat hump moves with
+small differences. The lock plot (``doc/img/lock.png``) shows the tt run.
 
 In the transistor runs the count is right, closure falls about 0.3 ns after
-the feedback edge that the detectors must not see, and C1 charges the way
-the first error asks by far more than its drift bound. At tt and fast the
-error falls by 18.5 and 24.8 ps, so ``tran_locked`` is 1. At slow it grows
-from +159.5 to +166.9 ps, as in the runs before, although C1 and VD rise.
-
-The divider period is not steady at 18.75 ns. In run r2 at slow it moves
-from 5012.3 to 5000.1 and then 5003.7 ps over the last held periods, and
-in the first period after closure it is 5008.5 ps, then falls by about
-1 ps a period as the loop pulls it in. The drift bound 8δ takes the last
-held period alone (δ = 0.07 ps at slow), so it understates how far the
-oscillator itself still moves when the loop closes.
-
+the feedback edge that the detectors must not see, C1 charges the way the
+first error asks by far more than its drift bound, and the error falls by
+12.5 to 29.4 ps. The run at slow, which grew in every run before the
+varactor bias filter, now falls as well. The cause was not traced.
 
 4. Run time
 ===========
@@ -384,9 +399,31 @@ and the settling run followed by the other block fits. The bench waits for
 both and fails when either fails. It prints the CPU time of each part and
 of the whole bench, and its wall time (``wall_s``).
 
-The settling run closes at 30.7 ns in place of 120.7 ns, because its
-controller starts from the state before closure, so it lasts 410.5 ns in
-place of 500.5 ns. The transistor run lasts about 3 ns longer than before,
+In the clean-clone CI run of commit 4662ed0 the parts took the CPU times
+below, at tt, slow and fast. The divider release deck runs beside the
+oscillator table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU at tt, slow, fast
+   * - Divider release deck, 16 dividers for 6 ns
+     - 75 s, 73 s, 74 s
+   * - Oscillator table and other block fits
+     - 230 s, 221 s, 245 s
+   * - Settling run, 630.5 ns
+     - 430 s, 415 s, 420 s
+   * - Probe
+     - 134 s, 124 s, 135 s
+   * - Transistor run
+     - 498 s, 484 s, 502 s
+   * - Whole bench, CPU and wall
+     - 1398 s and 1267 s, 1349 s and 1229 s, 1407 s and 1243 s
+
+The rest of this section describes earlier runs. The settling run closed
+at 30.7 ns in place of 120.7 ns, because its controller starts from the
+state before closure, so it lasted 410.5 ns in place of 500.5 ns. The transistor run lasts about 3 ns longer than before,
 because the reference edge that closes the loop must come after 18.75 ns
 and raise ``clk100``.
 

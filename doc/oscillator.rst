@@ -517,8 +517,8 @@ A step of VD leaves about 0.35% of itself on vbp_quiet - vbn_quiet, which
 decays with a time constant of 4.8 µs, so the oscillator's gain above about
 33 kHz is lower than its static Kvco by that much. A testbench that steps VD
 inside one run must wait about 40 ns for the coupling nodes. The spur bench
-reads its oscillator gain 7 ns after each step of VD. It was not changed
-and has not been run on the filtered design.
+therefore times each of its three control points in a run of its own
+(reference spur section 1).
 
 While ``en`` is low the bias block holds vbp near 1.10 V and vbn near
 0.06 V, so after the enable vbp_quiet - vbn_quiet starts 1.6 V from its

@@ -774,11 +774,12 @@ split-bias and single-pump fixtures were run once at tt, only to check that
 they still run (runs ``build/run-spurh/var_split`` and ``var_pump1``), and
 the budget of section 4 was not run again.
 
-The clean-clone CI run of commit 5dabd1c ran the present testbench on 8
-samples at each corner, with the transfer to the varactors and the pump's
-2 MΩ averager. The worst samples are listed below. The gain of every
-sample is listed in the spur mode gain note, which also explains why the
-averager's 87 nA leak at ±0.35 V now sets the in-phase spur.
+The clean-clone CI run of commit 4662ed0 ran the present testbench on 8
+samples at each corner, with the transfer to the varactors, the pump's
+2 MΩ averager, the varactor bias filter and the oscillator gain timed one
+point a run. The worst samples are listed below. The gain of every sample
+is listed in the spur mode gain note, which also explains why the
+averager's 87 nA leak at ±0.35 V sets the in-phase spur.
 
 .. list-table::
    :header-rows: 1
@@ -788,17 +789,17 @@ averager's 87 nA leak at ±0.35 V now sets the in-phase spur.
      - ``spur_gain_db``, worst
      - Samples at 10 dB or more
    * - tt
-     - -90.3
-     - 8.8
+     - -90.7
+     - 9.7
      - 7 of 8
    * - slow
-     - -81.6
-     - 0.2
-     - 5 of 8
+     - -88.7
+     - 7.2
+     - 2 of 8
    * - fast
-     - -88.1
-     - 7.0
-     - 0 of 8
+     - -86.7
+     - 5.6
+     - none
 
 6. Reference duty
 =================
@@ -862,8 +863,8 @@ technique. A duty-cycle corrector is work beyond the specification.
 ===========
 
 Each run prints ``cpu_s``, the CPU seconds of the run and its finished
-children. In the clean-clone CI run of commit 5dabd1c a run of the present
-testbench took 133 to 167 s. Every run listed here was made on a machine
+children. In the clean-clone CI run of commit 4662ed0 a run of the present
+testbench took 132 to 158 s. Every run listed here was made on a machine
 shared with other jobs, and the CPU time of one deck grew by up to about 30%
 with the load, so figures from different runs compare only roughly. The
 decks of tt sample 1 are listed below in CPU seconds, with the earlier

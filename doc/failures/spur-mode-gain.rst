@@ -292,6 +292,34 @@ The mirror-image drivers of attempt 4 removed that skew at tt. A fifth
 attempt is the one named at the end of attempt 4, and it is to be judged
 with the 2 MΩ averager in place.
 
+The clean-clone CI run of commit 4662ed0 has the varactor bias filter in
+the oscillator, the oscillator gain timed one point a run, and the
+divider's release taken on an 800 MHz edge. Together the first two moved
+the bench's Kvco at -0.35, 0 and +0.35 V from 393, 371 and 349 MHz/V to
+455, 401 and 347 MHz/V (tt, nominal sample, runs
+``build/run-near/spur_tt3`` and ``spur_tt4``). The run gives the gains
+below in dB, with the same pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples 1 to 8
+     - Worst
+   * - tt
+     - 11.8, 12.4, 11.8, 11.1, 10.9, 9.7, 12.1, 10.3
+     - 9.7
+   * - slow
+     - 8.3, 7.9, 7.2, 9.8, 8.7, 14.4, 9.8, 10.6
+     - 7.2
+   * - fast
+     - 8.6, 9.1, 8.5, 8.5, 7.7, 7.8, 8.5, 5.6
+     - 5.6
+
+The row stays open with the same four attempts. Which residue moved slow
+from 0.2 to 7.2 dB at its worst sample and fast from 7.0 to 5.6 dB was not
+traced.
+
 Analysis
 --------
 

@@ -62,8 +62,8 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner, from one clean-clone `.ci/run` of commit 5dabd1c on an 8-core
-machine (run *CI*), which took 2071 s (34.5 minutes) and ended in
+corner, from one clean-clone `.ci/run` of commit 4662ed0 on an 8-core
+machine (run *CI*), which took 2758 s (46.0 minutes) and ended in
 `SIGNOFF OPEN` for both configurations. Every figure is from the schematic
 (hand-written transistor netlists with estimated wire loads), and the
 *model* rows are the phase-domain model run on parameters fitted from the
@@ -74,24 +74,24 @@ yet built.
 
 | Row | Limit | tt | slow | fast | Run, source | Status |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 6.24 GHz | 6.001 | 6.036 | 5.895 | CI, `vco`, schematic | met |
-| band_high | ≥ 6.56 GHz | 6.958 | 7.150 | 6.680 | CI, `vco`, schematic | met |
-| band_overlap | ≥ 30 % | 164 | 171 | 167 | CI, `vco`, schematic | met |
-| cm_ratio | ≤ 0.1 | 0.047 | 0.039 | 0.069 | CI, `vcocm`, schematic | met |
-| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.039 to 0.067 | | | CI, `vcocm`, schematic | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -90.3 worst | -81.6 worst | -88.1 worst | CI, `spur`, schematic | met |
-| spur_gain | ≥ 10 dB, 8 samples | 8.8 worst (7 of 8 met) | 0.2 worst (5 of 8 met) | 7.0 worst (none met) | CI, `spur`, schematic | unmet, pending |
+| band_low | ≤ 6.24 GHz | 6.002 | 6.038 | 5.894 | CI, `vco`, schematic | met |
+| band_high | ≥ 6.56 GHz | 6.968 | 7.162 | 6.688 | CI, `vco`, schematic | met |
+| band_overlap | ≥ 30 % | 175 | 181 | 179 | CI, `vco`, schematic | met |
+| cm_ratio | ≤ 0.1 | 0.047 | 0.039 | 0.070 | CI, `vcocm`, schematic | met |
+| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.040 to 0.055 | | | CI, `vcocm`, schematic | met |
+| ref_spur | ≤ -42 dBc, 8 samples | -90.7 worst | -88.7 worst | -86.7 worst | CI, `spur`, schematic | met |
+| spur_gain | ≥ 10 dB, 8 samples | 9.7 worst (7 of 8 met) | 7.2 worst (2 of 8 met) | 5.6 worst (none met) | CI, `spur`, schematic | unmet, pending |
 | spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
-| jitter | ≤ 1.5 ps | 1.05 | 1.13 | 0.81 | CI, `model`, model (estimate) | met |
-| jitter_stretch | ≤ 1.2 ps | 1.05 | 1.13 | 0.81 | CI, `model`, model (estimate) | stretch, met |
-| bandwidth_low | ≥ 2.8 MHz | 3.04 | 3.10 | 2.98 | CI, `model`, model | met |
+| jitter | ≤ 1.5 ps | 0.30 | 0.39 | 0.23 | CI, `model`, model (estimate) | met |
+| jitter_stretch | ≤ 1.2 ps | 0.30 | 0.39 | 0.23 | CI, `model`, model (estimate) | stretch, met |
+| bandwidth_low | ≥ 2.8 MHz | 3.09 | 3.11 | 3.05 | CI, `model`, model | met |
 | bandwidth_high | ≤ 5.2 MHz | 4.46 | 4.60 | 4.65 | CI, `model`, model | met |
-| phase_margin | ≥ 55° | 62.5 | 61.6 | 62.0 | CI, `model`, model | met |
+| phase_margin | ≥ 55° | 62.4 | 61.4 | 62.1 | CI, `model`, model | met |
 | drift_hold | 1 | 1 | 1 | 1 | CI, `model`, model | met |
-| lock_typical | 1 | 0 | | | CI, `loop`, settling run and transistor run | unmet, pending |
-| lock | 1 | 0 | 0 | 0 | CI, `loop`, settling run and transistor run | unmet, pending |
+| lock_typical | 1 | 1 | | | CI, `loop`, settling run and transistor run | met |
+| lock | 1 | 1 | 1 | 1 | CI, `loop`, settling run and transistor run | met |
 | power | ≤ 36 mW | 16.1 | | | CI, `loop`, transistor run | met |
-| model_agreement | ≤ 20 % | 7.1 | 6.8 | 11.9 | CI, `loop`, model against the settling run | met |
+| model_agreement | ≤ 20 % | 5.4 | 6.1 | 12.1 | CI, `loop`, model against the settling run (behavioural oscillator) | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
@@ -104,16 +104,16 @@ yet built.
 | filter_zero | 0.39 to 0.74 MHz | 0.538 | 0.439 | 0.670 | CI, `filter`, schematic | met |
 | div_ratio | 7.99 to 8.01 | 7.9995 | 7.9995 | 7.9996 | CI, `div`, schematic | met |
 | div_fmax | ≥ 6.8 GHz | 8.8 | 7.0 | 10.6 | CI, `div`, schematic | met |
-| pfd_gain | 45 to 55 ps | 50.2 | 50.0 | 50.3 | CI, `clk`, schematic | met |
-| div_skew | -0.5 to 0.5 ps | -0.03 | -0.03 | -0.02 | CI, `clk`, schematic | met |
+| pfd_gain | 45 to 55 ps | 50.3 | 50.3 | 50.3 | CI, `clk`, schematic | met |
+| div_skew | -0.5 to 0.5 ps | -0.02 | 0.21 | -0.09 | CI, `clk`, schematic | met |
 | logic_clock | 99.9 to 100.1 MHz | 99.99 | 99.99 | 100.00 | CI, `clk`, schematic | met |
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
 | pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 4.0 | 2.0 | 6.8 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
 
 The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
-`tuning.png` comes from the `vco` bench at tt and `lock.png` from the
-settling run of the `loop` bench at tt under the controller, both of the
-clean-clone run of commit c8413a2. `noise.png` comes from `pll_model noise`
+`tuning.png` comes from the `vco` bench at tt of the clean-clone run of
+commit c8413a2, and `lock.png` from the settling run of the `loop` bench at
+tt of the clean-clone run of commit 4662ed0. `noise.png` comes from `pll_model noise`
 on the tt parameter
 case in `tests/cases`, which `make model-params` regenerated on the same
 design; it is an estimate.
