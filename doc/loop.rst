@@ -55,9 +55,9 @@ A closed loop of about 550 PSP devices takes 11 to 14 CPU seconds a
 nanosecond in ngspice, because the 6.4 GHz tank needs about 50 steps a
 cycle, and a settling run from preset would take hours a corner. Two runs
 stand in for it in sign-off, as the specification allows, and both are made
-by ``bench/loop.sh`` at each corner. ``make loop-full`` still runs the whole
-transistor settling run at the typical corner, with its control lines from
-sources in the deck.
+by ``bench/loop.sh`` at each corner. ``make loop-full`` runs the whole
+transistor settling run at the typical corner, outside CI, under the same
+controller (section 2.4).
 
 2.1 Settling run
 ----------------
@@ -189,10 +189,10 @@ by side.
 
 1. The probe holds VD where the fitted oscillator gives 6.4 GHz and stops at
    18.75 ns. Its last divider period gives the core's own frequency, which
-   differs from the fit because the fit's fixture loads the tank
-   differently, and the edges give the divider's phase, the reference
-   delay to the first phase detector and the reference edges on which
-   ``clk100`` rises. Its controller never reaches its closing edge.
+   differs from the fit mostly because the core has not settled from its
+   kicked start by then, and the edges give the divider's phase, the
+   reference delay to the first phase detector and the reference edges on
+   which ``clk100`` rises. Its controller never reaches its closing edge.
 2. The second run holds VD moved by the fitted slope to the measured error.
    The divider then runs at 6.4 GHz / 32 from the start, so its edges are
    predicted by scaling the probe's. The reference edges after 18.75 ns are
@@ -260,7 +260,12 @@ with their common-mode step, the comparators, the phase detectors and the
 filter, which follow the settling run beside the transistor run.
 ``pll_model step`` reads no noise keys and accepts a table at the corner's
 temperature alone, so the noise, timing and ISF fits and the tables at
--40 and 105 °C are not run. The model bench still runs all of them.
+-40 and 105 °C are not run. The model bench still runs all of them. Every
+fit loads the tank with the core's own first stages (``clock_front`` of
+``spice/pll_core.sp``) through ``bench/decks/osc_core_fixture.sp``, as the
+loop oscillator fit load note describes. The bench prints the probe's
+frequency less the fitted oscillator's at the same VD as
+``tran_probe_offset_mhz``.
 
 ``pll_model step`` then runs with the settling run's code, VD before
 closure, first measured error and the measured closure and switch times.
@@ -271,6 +276,57 @@ comparison is between the model's loop and the loop half on transistors.
 The model's own hump, found over its whole run by the rule of section 2.1,
 is printed as ``model_peak_error_ps`` and ``model_peak_time_ns`` beside the
 settling run's.
+
+2.4 Whole transistor run
+------------------------
+
+``make loop-full`` runs ``bench/loop_full.sh`` through ``signoff`` at tt.
+It is not part of CI, because its run takes over an hour of CPU on one
+ngspice thread. The deck ``bench/decks/loop_full.sp`` holds the whole core
+on transistors with the spine and logic loads of the transistor run, and
+the bench runs in three stages.
+
+1. The oscillator table of section 2.3, three runs at a time, gives the
+   code, f0, Kvco and curvature as in section 2.1.
+2. Three held runs of the whole deck, built as the probe of section 2.2,
+   hold VD at -0.175, 0 and +0.175 V with the common level of the deck's
+   operating point under the preset, and read the tank's frequency from 35
+   to 40 ns. They give the core's own f0, Kvco and curvature, which the
+   bench prints beside the fit's.
+3. The whole run starts from rest with the tank kicked, under the resumed
+   controller of section 2.1. The controller holds the divider in reset for
+   one ``clk`` period and closes the loop in in-phase mode at about
+   30.7 ns as it releases it, so the transistor divider sets its own
+   closure error. The run lasts 500 ns from the expected closure, and the
+   other block fits run beside it.
+
+The whole run is judged by the same shell functions as the settling run
+(``tail_figures`` and ``agreement_figures`` in ``bench/loop_common.sh``),
+so its figures carry the prefix ``full_`` in place of ``settle_`` and have
+the same meaning and lock rule (section 2.1). The model starts from the
+whole run's closure state, which is the first compared error, VD over the
+period before closure and the closure and mode-change times, and is compared
+by ``pll_model agree`` exactly as the CI row. The figures that only this
+run prints are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``full_f0_ghz``, ``full_kvco_mhz_per_v``, ``full_k2_mhz_per_v2``
+     - The core's oscillator from the held runs
+   * - ``full_f0_offset_mhz``, ``full_kvco_offset_pct``
+     - The core's f0 and Kvco less the fit's
+   * - ``full_model_peak_error_ps``, ``full_model_peak_time_ns``
+     - The model's hump from the whole run's closure state
+   * - ``full_agreement_pct``, ``full_agreement_rms_pct``,
+       ``full_agreement_fall_pct``
+     - Agreement of the model with the whole run
+   * - ``full_vd_<t>ns_mv``, ``full_error_<t>ns_ps``
+     - Mean VD and mean error over the 40 ns from t after closure
+   * - ``cpu_osc_s``, ``cpu_held0_s`` to ``cpu_held2_s``, ``cpu_full_s``
+     - CPU of the table, the held runs and the whole run
 
 3. Results
 ==========

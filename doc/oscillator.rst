@@ -104,6 +104,9 @@ holds the coil, the oscillator, 10 fF of route on each tank node, the bias
 block with its unused outputs in stand-in mirror diodes, and the first
 ``cml_div2`` with 10 fF on each output as the tank's next stage. The core
 supply passes through a 0 V source, so the core current can be read alone.
+The model's oscillator fits use ``bench/decks/osc_core_fixture.sp`` in its
+place, which loads the tank with the core's own first stages and reads
+0.4 to 1.7 MHz lower at tt (loop oscillator fit load note).
 Every run uses trap integration with a largest step of 3.125 ps (50 steps a
 cycle).
 
