@@ -21,7 +21,7 @@ HOLD=18.75e-9
 # a true count from the start.
 SETTLE_EDGE=4
 CLOSE=30.5e-9
-SETTLE_RUN=500e-9
+SETTLE_RUN=600e-9
 DIFF_CYCLES=8
 TAIL_CYCLES=20
 
@@ -39,13 +39,13 @@ need() { [ -n "$1" ] || { echo "error: $2 was not measured" >&2; exit 1; }; }
 # error first changes sign, which is the doublet's hump, and the closure
 # error where it never does.
 hump() {
-  awk -v close="$2" '
+  awk -v closed="$2" '
     NF >= 2 && $1 ~ /^[0-9]/ {
       if (n++ == 0) { first = $2; peak = $2; at = $1 }
       if (!crossed && $2 * first < 0) { crossed = 1; peak = 0 }
       if (crossed && ($2 < 0 ? -$2 : $2) > (peak < 0 ? -peak : peak)) { peak = $2; at = $1 }
     }
-    END { if (n > 0) print first, peak, at - close }' "$1"
+    END { if (n > 0) print first, peak, at - closed }' "$1"
 }
 
 # wrapper NAME BODY LINES...: deck with the corner, the cells and the top level
@@ -183,9 +183,9 @@ tail_figures() {
   need "$peak_time" "closure and peak errors"
 
   # error at the mode change, and the worst after the pumps return
-  read -r switch_error diff_worst <<< "$(awk -v switch="$switch_at" -v on="${t_on:-$stop}" '
+  read -r switch_error diff_worst <<< "$(awk -v change="$switch_at" -v on="${t_on:-$stop}" '
     NF == 2 && $1 ~ /^[0-9]/ {
-      if ($1 < switch) before = $2
+      if ($1 < change) before = $2
       if ($1 > on) { e = $2 < 0 ? -$2 : $2; if (e > worst) worst = e }
     }
     END { if (before != "") print before, worst + 0 }' ${prefix}_all.txt)"
