@@ -128,9 +128,10 @@ wait "$fits" || { cat fits_other.txt >&2; echo "error: block fits for the model 
 # Figures of the whole run and the model from its closure state
 # ----------------------------------------------------------------------------
 tail_figures full full.dat "v(xcore.xloop.r1)" "v(xcore.xloop.d1)" "$stop_full"
-agreement_figures full full.dat "v(xcore.xloop.r1)" "v(xcore.xloop.d1)" "$stop_full" full_
 
-# mean VD and error over 40 ns windows from closure
+# VD over the period before closure, which starts the model, then the mean
+# VD and error over 40 ns windows from closure
+echo "full_vd_close_mv = $(calc "$(mean_of full.dat "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1) * 1e3")"
 window=40e-9
 start=$t_close
 while [ "$(calc "int($start + $window <= $stop_full - $TREF)")" = 1 ]; do
@@ -143,4 +144,7 @@ while [ "$(calc "int($start + $window <= $stop_full - $TREF)")" = 1 ]; do
   echo "full_error_${label}ns_ps = $(calc "$error * 1e12")"
   start=$(calc "$start + $window")
 done
+
+# last, because pll_model agree fails on a step that the error never falls from
+agreement_figures full full.dat "v(xcore.xloop.r1)" "v(xcore.xloop.d1)" "$stop_full" full_
 echo "wall_s = $(( $(date +%s) - begin ))"
