@@ -134,6 +134,9 @@ typical closed loop:
 make
 ```
 
+It exits 0 when the row `lock_typical` is met. On a clean clone of commit
+4662ed0 with an empty HOME it did so in 650 s on an 8-core machine.
+
 Run the tests and the whole sign-off (this is what `.ci/run` calls):
 
 ```
