@@ -74,8 +74,8 @@ difference over the points at ±0.175 V.
 The controller drives every control line of the loop half. It runs as the
 ``d_cosim`` instance of ``bench/decks/ctrl.sp`` (Icarus, one input and one
 output vector, bridge delays set), whose outputs reach ``pfd_rst``,
-``preset``, ``cp_en``, ``inphase`` and ``strobe`` through 1 kΩ and 200 µm
-of route.
+``preset``, ``cp_en``, ``inphase``, ``div_rst_n`` and ``strobe`` through
+1 kΩ and 200 µm of route.
 
 The instance is built from ``bench/cosim/ctrl_resume.sv``, which holds the
 product's controller with its own settling unit of 64 ``clk`` periods and
@@ -101,9 +101,10 @@ ahead of an edge, and the first ``div`` edge of each is read. Those released
 too late for the edge start one 800 MHz period later, so the window is the
 shortest and the longest delay of the sweep, printed as
 ``div_release_early_ns`` and ``div_release_late_ns``. The late end gives
-the larger closure error, with feedback late. Lock is declared about 320 ns
-after closure, once the count difference has stayed within ±1 over four
-windows of 8 ``clk`` periods. The sequencer then holds the pumps off for
+the larger closure error, with feedback late. Lock is declared 340 to
+350 ns after closure, once the count difference has stayed within ±1 over
+four windows of 8 ``clk`` periods. The short first count after the
+divider's reset clears the difference once, which adds a window. The sequencer then holds the pumps off for
 one ``clk`` period and changes to differential mode in its middle. The run
 lasts 600 ns from the expected closure, so that the hump of the pole-zero
 doublet's tail has passed. The bench prints the time of each of these events
