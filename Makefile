@@ -42,7 +42,7 @@ test-meas: $(BUILD)/bin/meas $(BUILD)/bin/test_meas
 loop: meas
 	signoff sim signoff/amidrift.toml loop --corner tt
 
-loop-full: meas
+loop-full: meas model
 	signoff sim signoff/amidrift.toml loop_full --corner tt
 
 plots: meas model
