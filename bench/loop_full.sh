@@ -46,9 +46,9 @@ table_fit
 # ----------------------------------------------------------------------------
 # The whole deck's operating point under the controller's preset gives the
 # common level of the held runs. It is read at time 0, because the tank's
-# kick moves the lines by about 27 mV within the first step. Three held runs of the whole deck then read
-# the core's frequency at the table's VD points, each from its own start,
-# in the last HELD_WINDOW of HELD_TIME.
+# kick moves the lines by about 27 mV within the first step. Three held
+# runs of the whole deck then read the core's frequency at the table's VD
+# points, each from its own start, in the last HELD_WINDOW of HELD_TIME.
 full_deck() {   # name tstop
   wrapper "$1" loop_full.sp ".param b0v=$B0 b1v=$B1 b2v=$B2 tstop=$2" \
     ".include $ROOT/bench/decks/ctrl.sp"
