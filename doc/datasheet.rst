@@ -122,6 +122,43 @@ the clean-clone ``.ci/run`` of commit 5dabd1c, are listed below.
      - 16.1 mW
      - ``loop``, transistor run
 
+The model's agreement on a phase step is judged against two runs at tt,
+listed below. The CI row ``model_agreement`` compares the model with the
+``loop`` bench's settling run, which has a behavioural oscillator and
+behavioural dividers fitted at the corner and the loop half on transistors.
+The whole transistor run of ``make loop-full`` is the whole core as
+schematic, closed by the same controller, and is not part of CI. In both
+the model starts from the run's own closure state and is compared by
+``pll_model agree`` (loop section 3.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Closure error, peak
+     - Model peak
+     - Agreement (RMS, fall time)
+     - Lock by the tail rule
+     - Run, CPU
+   * - Settling run (CI row), behavioural oscillator and dividers
+     - +837.5 ps, -119.0 ps at 364.5 ns
+     - -116.0 ps at 249.3 ns
+     - 5.3% (5.3%, 3.8%)
+     - 1
+     - ``build/run-full/loop_tt2``, 1247 s for the bench
+   * - Whole transistor run, schematic
+     - +38.5 ps, no sign change
+     - -18.9 ps at 174.3 ns
+     - 52.4% (47.5%, 52.4%), over the specification's 20%
+     - 0, error settled at +4.6 ps
+     - ``build/run-full/full_tt1``, 4457 s
+
+The whole run closes 38.5 ps from lock and settles without a hump. Its
+agreement misses 20% because the model starts with the 8.25 mV that the
+oscillator's start leaves at its pins on every filter node, while C1 holds
+about 1.1 mV, and its lock figure is 0 only because the settled error no
+longer falls over the last 20 periods.
+
 A reference duty error is a common skew, which the differential mode
 doubles at the reference frequency. Runs at 49%, 49.8%, 50.2% and 51% duty
 gave a mode gain of -15.6 to -25.7 dB at VD = 0 (see the reference spur

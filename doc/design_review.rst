@@ -329,8 +329,11 @@ cover it.
      - Compare the model with the whole-transistor run from the same
        closure state, outside CI, and fit the oscillator as the core
        loads it.
-     - The whole-transistor agreement run, not built yet; the CI row
-       ``model_agreement`` keeps its settling run
+     - ``make loop-full`` closed by the controller, with the model from
+       its closure state (loop section 3.1): 52.4% at tt, over 20%, and
+       ``full_locked`` 0 on a settled tail; the fit on the core's tank load
+       and the core's f0 and Kvco beside the fit's (loop oscillator fit load
+       note); the CI row ``model_agreement`` keeps its settling run
    * - DR-31
      - The CI spur settings missed their own 1 dB comparison in in-phase
        mode.

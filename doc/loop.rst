@@ -297,8 +297,8 @@ the bench runs in three stages.
    controller of section 2.1. The controller holds the divider in reset for
    one ``clk`` period and closes the loop in in-phase mode at about
    30.7 ns as it releases it, so the transistor divider sets its own
-   closure error. The run lasts 500 ns from the expected closure, and the
-   other block fits run beside it.
+   closure error. The run lasts 600 ns from the expected closure, as the
+   settling run, and the other block fits run beside it.
 
 The whole run is judged by the same shell functions as the settling run
 (``tail_figures`` and ``agreement_figures`` in ``bench/loop_common.sh``),
@@ -323,6 +323,8 @@ run prints are listed below.
    * - ``full_agreement_pct``, ``full_agreement_rms_pct``,
        ``full_agreement_fall_pct``
      - Agreement of the model with the whole run
+   * - ``full_vd_close_mv``
+     - Mean VD over the period before closure, the model's start
    * - ``full_vd_<t>ns_mv``, ``full_error_<t>ns_ps``
      - Mean VD and mean error over the 40 ns from t after closure
    * - ``cpu_osc_s``, ``cpu_held0_s`` to ``cpu_held2_s``, ``cpu_full_s``
@@ -428,6 +430,120 @@ in the first period after closure it is 5008.5 ps, then falls by about
 held period alone (δ = 0.07 ps at slow), so it understates how far the
 oscillator itself still moves when the loop closes.
 
+3.1 Whole transistor run at tt
+------------------------------
+
+The whole transistor run was made once at tt on the schematic, by
+``make loop-full``'s command on commit 89e7c19, in run folder
+``build/run-full/full_tt1``. The ``loop`` bench was run at tt on commit
+06bdf9b, whose bench code is the same, in ``build/run-full/loop_tt2``. Both
+runs fit the oscillator with the core's tank load (section 2.3).
+
+The fitted oscillator and the core's own are listed below. The fit comes
+from the oscillator table at code 4, and the core from the held runs of the
+whole deck, read 35 to 40 ns after their start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Fit, oscillator table
+     - Core, held runs
+   * - f0 at VD = 0
+     - 6.39922 GHz
+     - 6.40053 GHz (+1.32 MHz)
+   * - Kvco, ±0.175 V
+     - 389.13 MHz/V
+     - 389.11 MHz/V (-0.005%)
+   * - Curvature
+     - -54.6 MHz/V²
+     - -42.1 MHz/V²
+
+The core runs 1.3 MHz above the fit. About 0.8 MHz of that is the whole
+deck's shorter mean time step (2.94 ps against 3.11 ps), and about
+0.15 MHz is its kicked start, which is still settling at 35 to 40 ns (loop
+oscillator fit load note). The ``loop`` bench's probe read 6.40602 GHz at
+VD = +2.0 mV at 18.75 ns, 6.0 MHz over the fit (``tran_probe_offset_mhz``),
+because the core has not settled by then. The loop bench has no second
+held point, so it prints no Kvco of the core.
+
+The whole run and the settling run of the ``loop`` bench are listed side by
+side below. Each model row is ``pll_model step`` started from that run's
+own closure state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Settling run, ``loop_tt2``
+     - Whole run, ``full_tt1``
+   * - Oscillator and dividers
+     - behavioural, fitted
+     - transistors (schematic)
+   * - Closure, lock, pumps off, switch, pumps on (ns)
+     - 30.72, 380.72, 380.78, 385.73, 390.76
+     - 30.73, 370.72, 370.78, 375.74, 380.77
+   * - VD before closure, at the oscillator pins
+     - 0.0 mV
+     - +8.25 mV (+1.12 mV across the pump outputs)
+   * - Closure error
+     - +837.5 ps
+     - +38.5 ps
+   * - Peak error and its time after closure
+     - -119.0 ps at 364.5 ns
+     - +38.5 ps, the closure error (no sign change)
+   * - Error at the mode change
+     - -112.7 ps
+     - +2.3 ps
+   * - Tail, first and last two of 20 periods
+     - -74.7 to -53.7 ps
+     - +4.61 to +4.63 ps
+   * - Largest differential error
+     - 119.0 ps
+     - 4.67 ps
+   * - VD and common mode at the end
+     - -2.6 mV, 0.596 V
+     - +0.3 mV, 0.596 V
+   * - Edge difference, lock
+     - 0, ``settle_locked`` = 1
+     - 0, ``full_locked`` = 0
+   * - Model peak and its time after closure
+     - -116.0 ps at 249.3 ns
+     - -18.9 ps at 174.3 ns
+   * - Model agreement (RMS, fall time)
+     - 5.3% (5.3%, 3.8%)
+     - 52.4% (47.5%, 52.4%)
+   * - CPU of the run
+     - 389 s, loop half on transistors
+     - 3257 s, whole deck
+
+In the whole run the transistor divider closed the loop 38.5 ps from lock,
+against 837.5 ps at the late end of the release window that the settling
+run takes. The error then falls without changing sign, to +2.1 ps at 240
+to 320 ns, and steps to +4.6 ps at the mode change, where it stays. The
+mean VD at the oscillator pins over successive 40 ns windows from closure
+is +5.65, +3.83, +2.13, +1.19, +0.58, +0.24 and -0.01 mV, and stays within
+±0.3 mV after 240 ns, so the run has settled well before its end. The pins
+carry a tank-frequency ripple of about ±25 mV, and the common mode lies
+6 mV under the preset level at the end. There is no slip.
+
+The whole run does not lock by the rule of section 2.1. Every condition
+holds except the one that the error still falls over the last 20 periods:
+it has settled at +4.6 ps, and its last value lies 0.03 ps above its first.
+
+The model does not agree with the whole run within 20%. The run's first
+error is only 38.5 ps, so a few picoseconds count for much in the figure,
+and the model's start is not the run's state. Before closure the
+preset holds the pump outputs and C1 near 1.1 mV, while the oscillator's
+start still draws current through the extra-pole resistors and leaves
+8.25 mV at the pins, which dies away over about 70 ns by itself. The model
+places the 8.25 mV on every filter node, C1 included, so its loop must
+work it off and swings to -18.9 ps. As a check by hand on the same records
+(``build/run-full/hand/diag``), the model started from the pump outputs'
+1.12 mV agrees within 8.8% (RMS 6.3%) and, started from 0 V, within 34.8%.
+The bench's figure stays the one above, taken from VD at the pins, the same
+rule as the CI row.
+
 
 4. Run time
 ===========
@@ -515,3 +631,18 @@ the table took 35 s of wall time, and the whole bench 868 s of wall time
 and 1502 s of CPU. In the clean-clone CI run of commit e1ddcdf the bench
 took 1246 to 1353 s of wall time and 1593 to 1771 s of CPU at the three
 corners. Every part that remains feeds a printed figure.
+
+The oscillator table now loads the tank with the core's first stages and
+the benches' spine. Run side by side at tt, one control point at a time,
+the table took 196 s of CPU against 146 s with the earlier stand-in fixture
+(runs ``cpu_new2`` and ``cpu_old2`` in ``build/run-full/hand``). The whole
+divider chain in the fixture would have cost 4.3 times the stand-in
+fixture's CPU in a short run (94.5 s against 22.1 s), for 0.01 MHz. In run ``build/run-full/loop_tt2`` the table
+took 225 s with two runs at a time on a shared machine, and the bench
+1247 s of CPU and 747 s of wall time, with the settling run at 600 ns.
+
+``make loop-full`` took 4457 s of CPU (74 minutes) and 3748 s of wall time
+in run ``build/run-full/full_tt1``. The table took 197 s with three runs at
+a time, the three held runs 286 to 296 s each side by side, and the whole
+run of 630.5 ns 3257 s on one ngspice thread, 5.2 s a nanosecond, with the
+other fits beside it.

@@ -112,4 +112,10 @@ fixture, because their cells are the oscillator's alone.
 
 ``make loop-full`` no longer fits its own oscillator. It runs the ``loop``
 bench's oscillator table and reads the core's own f0 and Kvco in three held
-runs of the whole deck, which it prints beside the fit's.
+runs of the whole deck, which it prints beside the fit's. In run
+``build/run-full/full_tt1`` at tt the core read f0 1.32 MHz above the fit
+and Kvco 0.005% below it (loop section 3.1).
+
+The table took 196 s of CPU at tt against 146 s with the stand-in fixture,
+run side by side one control point at a time (runs ``cpu_new2`` and
+``cpu_old2``).

@@ -145,7 +145,7 @@ sections, and are not part of CI.
 
 | Target | Run |
 |---|---|
-| `make loop-full` | Whole transistor settling run at tt, about two hours |
+| `make loop-full` | Whole transistor settling run at tt under the controller, with the model from its closure state, about 75 CPU minutes |
 | `make spur-budget` | Spur budget by mechanism in both modes |
 | `make spur-duty` | Reference duty at 49%, 49.8%, 50.2% and 51% |
 | `make spur-compare` | Spur bench against the tight full run at the nominal tt sample |
