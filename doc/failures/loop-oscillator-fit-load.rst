@@ -21,9 +21,9 @@ Runs
 ----
 
 The runs below were made by hand at tt, code 4, on the schematic, in
-``build/run-full/hand`` on the branch of this note. The oscillator table
-runs are the ``loop`` bench's ``fit_osc`` (each control point a run of its
-own from the settled start of ``vco_settle.sp``, a 3.125 ps step). The
+``build/run-full/hand``. The oscillator table runs are the ``loop`` bench's
+``fit_osc`` (each control point a run of its own from the settled start of
+``vco_settle.sp``, a 3.125 ps step). The
 stepped runs are the earlier ``band_and_fit`` of ``loop_full.sh`` (codes
 stepped every 4 ns after a kicked start, then VD stepped every 4 ns, each
 point read 1.5 ns after its step, reltol 1e-4 and a largest step of 3 ps).
