@@ -63,12 +63,8 @@ void Loop::set_vd(double vd) {
 }
 
 void Loop::align_divider(double time) {
-  if (release_pending_) {
-    release_pending_ = false;
-    divider_running_ = true;
-    div_ = false;
-    next_toggle_ = phase_ + 0.5 * params_.divide;
-  }
+  if (release_pending_)
+    start_divider(phase_ + 0.5 * params_.divide);
   if (!divider_running_)
     return;
   double rise = div_ ? next_toggle_ + 0.5 * params_.divide : next_toggle_;
@@ -226,6 +222,13 @@ void Loop::pfd_reset(int index) {
 // ----------------------------------------------------------------------------
 // Clock edges
 // ----------------------------------------------------------------------------
+void Loop::start_divider(double first_toggle) {
+  release_pending_ = false;
+  divider_running_ = true;
+  div_ = false;
+  next_toggle_ = first_toggle;
+}
+
 void Loop::reference_edge(bool rising) {
   if (rising) {
     pfd_edge(0, true);
@@ -251,10 +254,7 @@ void Loop::reference_edge(bool rising) {
     // first rising edge on the second 800 MHz edge after the release
     if (release_pending_) {
       double fast_period = 0.25 * params_.divide;
-      release_pending_ = false;
-      divider_running_ = true;
-      div_ = false;
-      next_toggle_ = fast_period * (std::floor(phase_ / fast_period) + 2.0);
+      start_divider(fast_period * (std::floor(phase_ / fast_period) + 2.0));
     }
     if (!lines_.inphase)
       pfd_edge(1, true);

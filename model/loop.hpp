@@ -89,6 +89,7 @@ private:
   void divider_edge();
   void pfd_edge(int index, bool reference_side);
   void pfd_reset(int index);
+  void start_divider(double first_toggle);
 
   const Params &params_;
   Controller *controller_;
