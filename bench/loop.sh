@@ -127,16 +127,7 @@ settle_deck "$stop_settle"
   (cd settle && timed_spice settle.sp cpu_settle_s) || exit 1
 
   start=$(cpu_ticks)
-  (
-    source "$ROOT/bench/fit.sh"
-    MODEL_TEMPS=("$CORNER_TEMP")
-    fit_pump "$CORNER_TEMP"
-    fit_cmp "$CORNER_TEMP"
-    fit_pfd
-    while read -r _ code _ f_mid _; do OSC_CENTER[$code]=$f_mid; done < <(grep '^band' band.txt)
-    choose_band
-    fit_filter
-  ) >> fits.txt || { echo "error: block fits for the model failed" >&2; exit 1; }
+  other_fits >> fits.txt || { echo "error: block fits for the model failed" >&2; exit 1; }
   echo "cpu_fits_s = $(cpu_since "$start")"
 ) > background.txt 2>&1 &
 background=$!

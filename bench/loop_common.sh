@@ -127,6 +127,22 @@ table_fit() {
   echo "fit_k2_mhz_per_v2 = $(calc "$K2 / 1e6")"
 }
 
+# other_fits: the block fits after the oscillator table (pumps, comparators,
+# phase detectors, band choice and filter), as params.txt lines. fit.sh runs
+# in a subshell because it has helpers of the same names.
+other_fits() {
+  (
+    source "$ROOT/bench/fit.sh"
+    MODEL_TEMPS=("$CORNER_TEMP")
+    fit_pump "$CORNER_TEMP"
+    fit_cmp "$CORNER_TEMP"
+    fit_pfd
+    while read -r _ code _ f_mid _; do OSC_CENTER[$code]=$f_mid; done < <(grep '^band' band.txt)
+    choose_band
+    fit_filter
+  )
+}
+
 # ----------------------------------------------------------------------------
 # Settling figures and lock
 # ----------------------------------------------------------------------------

@@ -110,16 +110,7 @@ echo "full_kvco_offset_pct = $(calc "100 * ($full_kvco - $KVCO) / $KVCO")"
 # in-phase mode on clk100 edge SETTLE_EDGE as it releases it. The transistor
 # divider makes its own closure error.
 full_deck full "$stop_full"
-(
-  source "$ROOT/bench/fit.sh"
-  MODEL_TEMPS=("$CORNER_TEMP")
-  fit_pump "$CORNER_TEMP"
-  fit_cmp "$CORNER_TEMP"
-  fit_pfd
-  while read -r _ code _ f_mid _; do OSC_CENTER[$code]=$f_mid; done < <(grep '^band' band.txt)
-  choose_band
-  fit_filter
-) > fits_other.txt 2>&1 &
+other_fits > fits_other.txt 2>&1 &
 fits=$!
 timed cpu_full_s spice full.sp || exit 1
 wait "$fits" || { cat fits_other.txt >&2; echo "error: block fits for the model failed" >&2; exit 1; }
