@@ -373,3 +373,92 @@ cover it.
        loop bench prints ``settle_cm_error_mv``: -7.4, -5.5 and -11.8 mV
        at tt, slow and fast against 19, 10 and 31 mV before (clean-clone
        CI run of commit 5dabd1c)
+
+5. Review of the near-lock start, the bias filter and the whole run
+===================================================================
+
+The landed netlists of ``lc_vco``, ``bias``, ``cp_dual``, ``ref_buf``,
+``static_div`` and ``pll_core``, the sequencer, the loop, spur and whole-run
+benches, the model's step and agreement code and the open items were read,
+one whole CI run was made on a clean clone, and the whole transistor loop was
+run at tt with a 500 ps reference step. The table gives the seven cases
+found. None is closed yet. Each names the item in ``signoff/pending`` that
+keeps it open and the part of the design that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - Varactor pair B in ``lc_vco`` and the two varactor replicas in
+       ``bias`` have their NMOS bodies off the substrate with no isolated
+       well. Drawn as 14 µm by 14 µm wells, the B wells lower the top band
+       at fast from 6.61 to 6.30 GHz.
+     - Band rows met on a netlist that cannot be built
+     - Every NMOS whose body is off the substrate gets its ``isolbox`` at
+       its estimated area, and the tank is re-centred with the bank and
+       the fixed capacitance.
+     - Open, item ``varactor_wells``. Will be covered by ``vco`` and
+       ``vcocm`` at 3 corners and 8 samples with every well in
+   * - DR-35
+     - The averager halves were cut to 2 MΩ so that a 2.4 µs common-mode
+       tail fitted a 600 ns run. They put 87 nA across the lines at
+       VD = ±0.35 V, and the mode gain now measures that leak.
+     - Spur gain row not measuring the pump
+     - Averager halves of at least 10 MΩ, or a sense with no DC path
+       across the lines, and the feedback's recovery time after a 50 mV
+       common step printed by the pump bench.
+     - Open, item ``averager_leak``. Will be covered by ``spur`` at
+       8 samples and 3 corners and ``cp`` at 3 corners on the new averager
+   * - DR-36
+     - The agreement row compares the model with a settling run whose
+       oscillator and dividers are behavioural. On the whole transistor
+       deck with a 500 ps reference step at tt the model is about 18%
+       faster (17.4%).
+     - Agreement not measured on transistors
+     - Judge ``model_agreement`` on the whole transistor deck at each
+       corner, started settled and stepped by 500 ps, with the same step
+       in the model.
+     - Later part, the model against the whole transistor loop on a
+       reference step
+   * - DR-37
+     - The lock rule needs the error still falling over the last 20
+       periods, so a loop settled flat at +4.6 ps fails, while a spread
+       test alone would pass a window centred on a flat extremum.
+     - Lock rows misjudge settled and flat tails
+     - Over the last 20 periods the error lies inside the bound and
+       either falls or is settled, with spread and the change of C1 both
+       inside stated bounds, written in C++ with known-trace tests.
+     - Later part, with the reference-step deck
+   * - DR-38
+     - The preset holds VD = 0 at closure, so the loop starts with the
+       band's residual frequency (up to about 50 MHz), and the error can
+       grow to about 420 ps without changing sign. ``hump`` then returns
+       the closure error, so the bound never applies.
+     - Lock rows blind at the worst band residual
+     - Take the peak after the error first stops falling, run settling
+       runs at plus and minus half a band step plus a count, and preset
+       VD from the residual count where the hump exceeds the bound.
+     - Later part, with the reference-step deck
+   * - DR-39
+     - The varactor bias filter settles within 1 mV about 34 µs after
+       enable, and the sequencer's first wait is 10.24 µs, so band code 0
+       is counted about one count high.
+     - Calibration at start-up off by a count
+     - A first wait that covers the filter, or a start-up bypass of its
+       resistors, sized at ss, 1.14 V and -40 °C from bias enable.
+     - Open, item ``bias_first_count``. Will be covered by a transient of
+       ``bias`` and the filter at that crossing and a logic bench check of
+       the first count
+   * - DR-40
+     - ``tests/cases/model_tt.params`` was regenerated after the bias
+       filter but not after the fit moved to the core's tank load.
+     - Logic bench inputs stale
+     - Regenerate it with ``make model-params`` on the landed design.
+     - Open. The case is to be regenerated once the wells and the
+       averager have landed, since both move the fitted parameters
