@@ -5,6 +5,7 @@
 source bench/lib.sh
 
 PARAMS=$ROOT/tests/cases/model_tt.params
+BIAS_SETTLE=$ROOT/tests/cases/bias_settle_slow_cold.txt
 LOGIC_BENCH=$ROOT/build/bin/logic_bench
 VDD=$SIGNOFF_VDD
 CODE=5
@@ -58,8 +59,10 @@ awk -v vdd="$VDD" -v code=$CODE '
 # a run that printed none, or failed with none failed, stops here.
 [ -x "$LOGIC_BENCH" ] || fail "$LOGIC_BENCH is not built (make model)"
 [ -f "$PARAMS" ] || fail "the model parameters $PARAMS are missing"
+settle_us=$(sed -n 's/^settle_diff_us = \([0-9][0-9.]*\)$/\1/p' "$BIAS_SETTLE" 2>/dev/null)
+[ -n "$settle_us" ] || fail "no bias settling time in $BIAS_SETTLE"
 status=0
-"$LOGIC_BENCH" "$PARAMS" > logic_bench.log 2>&1 || status=$?
+"$LOGIC_BENCH" "$PARAMS" "$settle_us" > logic_bench.log 2>&1 || status=$?
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' logic_bench.log)
 flagged=$(sed -n 's/^cal_fail_flagged = \([01]\)$/\1/p' logic_bench.log)
 [ -n "$failures" ] && [ -n "$flagged" ] || fail "the logic bench printed no result" logic_bench.log

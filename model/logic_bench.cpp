@@ -5,16 +5,30 @@
 #include "params.hpp"
 #include "scenarios.hpp"
 
+#include <cerrno>
+#include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 
 using namespace model;
 
 int main(int argc, char **argv) {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+  if (argc != 3) {
+    std::fprintf(stderr, "usage: logic_bench PARAMS BIAS_SETTLE_US\n");
     return 64;
   }
+
+  // bias settling time in microseconds
+  char *end = nullptr;
+  errno = 0;
+  double bias_settle_us = std::strtod(argv[2], &end);
+  if (end == argv[2] || *end != '\0' || errno != 0 || !std::isfinite(bias_settle_us) ||
+      !(bias_settle_us > 0.0)) {
+    std::fprintf(stderr, "logic_bench: bad bias settling time '%s'\n", argv[2]);
+    return 64;
+  }
+
   try {
     Params p = read_params(argv[1]);
     if (!verilated_controller_built()) {
@@ -22,7 +36,7 @@ int main(int argc, char **argv) {
       return 1;
     }
 
-    auto checks = run_logic_checks(p);
+    auto checks = run_logic_checks(p, bias_settle_us * 1e-6);
     int failures = 0;
     bool cal_fail_flagged = true;
     int cal_fail_cases = 0;

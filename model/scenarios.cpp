@@ -23,6 +23,10 @@ constexpr double lock_limit = 300e-6;
 constexpr double ramp_time = 1e-3;
 constexpr double ramp_settle = 10e-6;
 
+// STATE register and the code of the search count state
+constexpr int state_address = 3;
+constexpr int search_count_state = 3;
+
 // One band-search count at the oscillator
 double count_hz(const Params &p) { return p.divide * p.fref / 2048.0; }
 
@@ -239,7 +243,10 @@ Bench::Bench(const Params &p, std::unique_ptr<Controller> controller)
 }
 
 void Bench::start() {
-  loop_->schedule(loop_->time() + 50e-9, [](Loop &l) { l.controller()->reset(false); });
+  loop_->schedule(loop_->time() + 50e-9, [this](Loop &l) {
+    l.controller()->reset(false);
+    released_at_ = l.time();
+  });
 }
 
 bool Bench::run_until(const std::function<bool(const ControlLines &)> &done, double limit) {
@@ -387,16 +394,20 @@ std::string describe(const ControlLines &l) {
   return text;
 }
 
-void check_cold_start(const Params &p, std::vector<Check> &checks) {
+void check_cold_start(const Params &p, double bias_settle, std::vector<Check> &checks) {
   Session s(p);
   int expected = s.bench.loop().oscillator.nearest_code(s.target, s.temperature);
 
-  // first compared pair after the closure that follows calibration
+  // first compared pair after the closure that follows calibration, and the
+  // first clk edge in the search count state
   double closed_at = -1.0;
+  double counted_at = -1.0;
   double first_error = std::numeric_limits<double>::quiet_NaN();
-  s.bench.hook = [&closed_at](Loop &l) {
+  s.bench.hook = [&closed_at, &counted_at](Loop &l) {
     if (closed_at < 0.0 && l.lines().cal_done && !l.lines().pfd_rst)
       closed_at = l.time();
+    if (counted_at < 0.0 && l.controller()->read(state_address) == search_count_state)
+      counted_at = l.time();
   };
   s.bench.loop().on_pair = [&closed_at, &first_error](const PairRecord &record) {
     if (closed_at >= 0.0 && std::isnan(first_error) && record.time > closed_at)
@@ -416,6 +427,14 @@ void check_cold_start(const Params &p, std::vector<Check> &checks) {
   std::snprintf(text, sizeof text, "first error %.1f ps after closure at %.3f us",
                 first_error * 1e12, closed_at * 1e6);
   checks.push_back({"close_aligned", std::fabs(first_error) < fast_period, text});
+
+  // The bias enable is taken as released with rst_n.
+  double released = s.bench.released_at();
+  double first_count = counted_at - released;
+  std::snprintf(text, sizeof text, "first count %.2f us after the enable, biases settled at %.2f us",
+                first_count * 1e6, bias_settle * 1e6);
+  checks.push_back({"first_count_settled",
+                    released >= 0.0 && counted_at >= 0.0 && first_count >= bias_settle, text});
 }
 
 // Target between code and code + 1, nearer to the one named
@@ -534,9 +553,11 @@ bool check_cal_fail(const Params &p, bool above, std::vector<Check> &checks) {
 
 } // namespace
 
-std::vector<Check> run_logic_checks(const Params &p) {
+std::vector<Check> run_logic_checks(const Params &p, double bias_settle) {
+  if (!(bias_settle > 0.0) || !std::isfinite(bias_settle))
+    throw std::runtime_error("logic checks: the bias settling time must be positive");
   std::vector<Check> checks;
-  check_cold_start(p, checks);
+  check_cold_start(p, bias_settle, checks);
   check_nearer(p, true, checks);
   check_nearer(p, false, checks);
   check_slip(p, checks);

@@ -67,6 +67,7 @@ public:
 
   Loop &loop() { return *loop_; }
   const ControlLines &lines() const { return loop_->lines(); }
+  double released_at() const { return released_at_; }
   Watch watch;
   std::function<void(Loop &)> hook;
 
@@ -75,6 +76,7 @@ private:
   bool condition_met = false;
   std::unique_ptr<Controller> controller_;
   std::unique_ptr<Loop> loop_;
+  double released_at_ = -1.0;
 };
 
 // ----------------------------------------------------------------------------
@@ -104,6 +106,8 @@ struct Check {
   std::string detail;
 };
 
-std::vector<Check> run_logic_checks(const Params &p);
+// bias_settle is the time from the bias enable, released with rst_n, until
+// the varactor biases have settled at the slowest crossing.
+std::vector<Check> run_logic_checks(const Params &p, double bias_settle);
 
 } // namespace model

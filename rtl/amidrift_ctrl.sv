@@ -47,6 +47,7 @@ module amidrift_ctrl #(
   logic [2:0]  band_manual;
   logic [7:0]  settle;
   logic [7:0]  lockwin;
+  logic [7:0]  startup;
   logic [3:0]  state;
   logic [11:0] count;
 
@@ -112,6 +113,7 @@ module amidrift_ctrl #(
     .band_manual (band_manual),
     .settle      (settle),
     .lockwin     (lockwin),
+    .startup     (startup),
     .band        (band),
     .status      ({cp_en, inphase, cal_fail, cal_done, drift_lo, drift_hi, lol, lock}),
     .state       (state),
@@ -132,6 +134,7 @@ module amidrift_ctrl #(
     .manual       (manual),
     .band_manual  (band_manual),
     .settle       (settle),
+    .startup      (startup),
     .best_code    (best_code),
     .reachable    (reachable),
     .search_start (search_start),

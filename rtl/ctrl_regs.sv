@@ -18,6 +18,7 @@ module ctrl_regs (
   output logic [2:0]  band_manual,
   output logic [7:0]  settle,
   output logic [7:0]  lockwin,
+  output logic [7:0]  startup,
 
   // read-only views
   input  logic [2:0]  band,
@@ -37,6 +38,7 @@ module ctrl_regs (
   localparam logic [3:0] ADDR_COUNT_HI = 4'd5;
   localparam logic [3:0] ADDR_SETTLE   = 4'd6;
   localparam logic [3:0] ADDR_LOCKWIN  = 4'd7;
+  localparam logic [3:0] ADDR_STARTUP  = 4'd8;
 
   // --------------------------------------------------------------------------
   // Writable registers
@@ -50,6 +52,7 @@ module ctrl_regs (
       band_manual <= 3'd3;
       settle      <= 8'h10;
       lockwin     <= 8'h10;
+      startup     <= 8'h48;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CTRL: begin
@@ -61,6 +64,7 @@ module ctrl_regs (
         ADDR_BAND:    band_manual <= reg_wdata[2:0];
         ADDR_SETTLE:  settle      <= reg_wdata;
         ADDR_LOCKWIN: lockwin     <= reg_wdata;
+        ADDR_STARTUP: startup     <= reg_wdata;
         default: ;
       endcase
     end
@@ -85,6 +89,7 @@ module ctrl_regs (
       ADDR_COUNT_HI: reg_rdata = count_hi;
       ADDR_SETTLE:   reg_rdata = settle;
       ADDR_LOCKWIN:  reg_rdata = lockwin;
+      ADDR_STARTUP:  reg_rdata = startup;
       default:       reg_rdata = 8'd0;
     endcase
   end

@@ -15,6 +15,7 @@ module ctrl_sequencer #(
   input  logic       manual,
   input  logic [2:0] band_manual,
   input  logic [7:0] settle,
+  input  logic [7:0] startup,
 
   // band search
   input  logic [2:0] best_code,
@@ -75,6 +76,7 @@ module ctrl_sequencer #(
   logic [13:0] timer_next;
   logic [13:0] elapsed;
   logic [13:0] units;
+  logic [7:0]  wait_units;
   logic        settle_done;
   logic        init_done;
   logic [2:0]  band_next;
@@ -88,9 +90,13 @@ module ctrl_sequencer #(
   // --------------------------------------------------------------------------
   // Waits
   // --------------------------------------------------------------------------
+  // The first wait after enable takes STARTUP in place of SETTLE, because
+  // the varactor bias filter settles only about 42 us after the bias enable
+  // at ss, 1.14 V and -40 C, and code 0 would otherwise be counted early.
   assign elapsed     = timer + 14'd1;
   assign units       = elapsed >> SETTLE_SHIFT;
-  assign settle_done = (units >= {6'd0, settle});
+  assign wait_units  = (state == SETTLE) ? startup : settle;
+  assign settle_done = (units >= {6'd0, wait_units});
   assign init_done   = settle_done && (units != 14'd0);
 
   // --------------------------------------------------------------------------

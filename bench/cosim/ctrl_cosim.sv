@@ -52,7 +52,8 @@ module ctrl_cosim (
   // --------------------------------------------------------------------------
   // The sequencer is stopped first, so that it starts again from the idle
   // state with every register in place. CTRL = 0x09 is enable and manual,
-  // with band steps off, so the band stays at the deck's code.
+  // with band steps off, so the band stays at the deck's code. A manual start
+  // waits STARTUP alone, so SETTLE keeps its reset value.
   ctrl_reset_sync reset_bus (
     .clk        (clk100),
     .rst_n      (rst_n),
@@ -73,7 +74,7 @@ module ctrl_cosim (
     case (step)
       3'd0: begin reg_addr = 4'd0; reg_wdata = 8'h00;                       end
       3'd1: begin reg_addr = 4'd1; reg_wdata = {5'd0, code2, code1, code0}; end
-      3'd2: begin reg_addr = 4'd6; reg_wdata = 8'h02;                       end
+      3'd2: begin reg_addr = 4'd8; reg_wdata = 8'h02;                       end
       3'd3: begin reg_addr = 4'd7; reg_wdata = 8'h01;                       end
       3'd4: begin reg_addr = 4'd0; reg_wdata = 8'h09;                       end
       default: reg_we = 1'b0;
@@ -84,7 +85,7 @@ module ctrl_cosim (
   // Controller
   // --------------------------------------------------------------------------
   // The settle unit is 2 clk periods in place of 64, so the divider reset
-  // takes 20 ns and SETTLE = 2 waits 40 ns before closure.
+  // takes 20 ns and STARTUP = 2 waits 40 ns before closure.
   amidrift_ctrl #(
     .SETTLE_SHIFT (1)
   ) ctrl (

@@ -55,15 +55,16 @@ module ctrl_resume #(
   // Start from the settled state (DR-24)
   // --------------------------------------------------------------------------
   // The controller is reset, then placed where a manual start would be just
-  // before closure: registers written (manual band, SETTLE, LOCKWIN, CTRL =
-  // 0x09), both reset synchronisers released, and the sequencer in SETTLE
-  // with its timer CLOSE_EDGE - 1 clk edges short of the end. The sequencer
-  // then leaves SETTLE for ALIGN by itself on rising clk100 edge CLOSE_EDGE - 1,
-  // which resets the divider, and enters ACQUIRE on edge CLOSE_EDGE, which
-  // releases the divider, pfd_rst and preset and turns the pumps on in
-  // in-phase mode. The divider reset is already released in that part of
-  // SETTLE, so its register is set to match. Every other register keeps its
-  // reset value, which is the value it holds in SETTLE.
+  // before closure: registers written (manual band, SETTLE and STARTUP,
+  // LOCKWIN, CTRL = 0x09), both reset synchronisers released, and the
+  // sequencer in SETTLE with its timer CLOSE_EDGE - 1 clk edges short of the
+  // end. The sequencer then leaves SETTLE for ALIGN by itself on rising
+  // clk100 edge CLOSE_EDGE - 1, which resets the divider, and enters ACQUIRE
+  // on edge CLOSE_EDGE, which releases the divider, pfd_rst and preset and
+  // turns the pumps on in in-phase mode. The divider reset is already
+  // released in that part of SETTLE, so its register is set to match. Every
+  // other register keeps its reset value, which is the value it holds in
+  // SETTLE.
   initial begin
     start_n = 1'b1;
     #1 start_n = 1'b0;
@@ -75,6 +76,7 @@ module ctrl_resume #(
     ctrl.regs.manual       = 1'b1;
     ctrl.regs.band_manual  = 3'(BAND);
     ctrl.regs.settle       = 8'(SETTLE);
+    ctrl.regs.startup      = 8'(SETTLE);
     ctrl.regs.lockwin      = 8'(LOCKWIN);
 
     ctrl.reset_clk.stage      = 1'b1;
