@@ -26,11 +26,14 @@ if [ "${BIAS_SETTLE_KICK:-0}" = 1 ]; then
 
   awk '$2 == "=" && NF >= 3 { v[$1] = $3 }
     END {
-      split("diff_before vbp_before vbn_before diff_after vbp_after vbn_after amplitude", need, " ")
+      split("diff_before vbp_before vbn_before diff_after vbp_after vbn_after amplitude diff_peak vbp_peak vbn_peak", need, " ")
       for (i in need) if (!(need[i] in v)) { print "error: " need[i] " missing" > "/dev/stderr"; exit 1 }
       printf "kick_diff_mv = %.4f\n", (v["diff_after"] - v["diff_before"]) * 1e3
       printf "kick_vbp_mv = %.4f\n", (v["vbp_after"] - v["vbp_before"]) * 1e3
       printf "kick_vbn_mv = %.4f\n", (v["vbn_after"] - v["vbn_before"]) * 1e3
+      printf "kick_diff_peak_mv = %.4f\n", v["diff_peak"] * 1e3
+      printf "kick_vbp_peak_mv = %.4f\n", v["vbp_peak"] * 1e3
+      printf "kick_vbn_peak_mv = %.4f\n", v["vbn_peak"] * 1e3
       printf "kick_amplitude_v = %.4f\n", v["amplitude"]
     }' kick.log
   exit

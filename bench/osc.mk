@@ -2,7 +2,7 @@
 # osc.mk      Oscillator settling check
 # ----------------------------------------------------------------------------
 
-.PHONY: vcocm-settle vco-split
+.PHONY: vcocm-settle vco-split bias-kick
 
 OSC_OUT ?= $(BUILD)/osc
 
@@ -37,3 +37,21 @@ vco-split: meas
 	@awk -f bench/vco_split.awk $(OSC_OUT)/stepped/spec/vco/$(VCO_CORNER)/command.log \
 	  $(OSC_OUT)/split/spec/vco/$(VCO_CORNER)/command.log > $(OSC_OUT)/compare.txt; \
 	  status=$$?; cat $(OSC_OUT)/compare.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Tank start-up on the settled varactor bias filter
+# ----------------------------------------------------------------------------
+# The bias_settle bench at ss, 1.14 V and -40 C, then the tank kicked with the
+# filter started at the levels that run settled to. The second run takes
+# about 6 CPU minutes.
+BIAS_SLOW_COLD = --corner slow --at temp=-40 --at vdd=1.14
+
+bias-kick:
+	@mkdir -p $(OSC_OUT)
+	signoff sim signoff/amidrift.toml bias_settle $(BIAS_SLOW_COLD) --out $(OSC_OUT)/bias_settle | tee $(OSC_OUT)/bias_settle.txt
+	@vbp=$$(sed -n 's/.*vq_vbp_v=\([-0-9.e]*\).*/\1/p' $(OSC_OUT)/bias_settle.txt); \
+	  vbn=$$(sed -n 's/.*vq_vbn_v=\([-0-9.e]*\).*/\1/p' $(OSC_OUT)/bias_settle.txt); \
+	  [ -n "$$vbp" ] && [ -n "$$vbn" ] || { echo "error: the settling run gave no settled levels"; exit 1; }; \
+	  BIAS_SETTLE_KICK=1 BIAS_SETTLE_VBP=$$vbp BIAS_SETTLE_VBN=$$vbn \
+	  signoff sim signoff/amidrift.toml bias_settle $(BIAS_SLOW_COLD) --out $(OSC_OUT)/bias_kick | tee $(OSC_OUT)/bias_kick.txt; \
+	  grep -q 'kick_diff_peak_mv=' $(OSC_OUT)/bias_kick.txt || { echo "error: the start-up run gave no figures"; exit 1; }

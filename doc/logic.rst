@@ -140,7 +140,7 @@ clock.
 3. Registers
 ============
 
-The registers are listed below. Addresses 8 to 15 read 0.
+The registers are listed below. Addresses 9 to 15 read 0.
 
 .. list-table::
    :header-rows: 1
@@ -185,12 +185,19 @@ The registers are listed below. Addresses 8 to 15 read 0.
      - SETTLE
      - rw
      - 0x10
-     - Settling wait in units of 64 ``clk`` periods (10.24 µs at reset)
+     - Wait before each count and before closure, in units of 64 ``clk``
+       periods (10.24 µs at reset)
    * - 7
      - LOCKWIN
      - rw
      - 0x10
      - Lock window in units of 16 reference periods, 0 is taken as 1
+   * - 8
+     - STARTUP
+     - rw
+     - 0x48
+     - First wait after enable in units of 64 ``clk`` periods (46.08 µs at
+       reset)
 
 The state codes read from STATE are listed below.
 
@@ -204,7 +211,7 @@ The state codes read from STATE are listed below.
      - Idle (enable is 0)
      - Preset, pumps off, PFDs and divider reset, in-phase
    * - 1
-     - Settle
+     - Settle (first wait)
      - As idle, divider released after 64 ``clk`` periods
    * - 2, 3
      - Search wait, search count
@@ -234,7 +241,7 @@ The state codes read from STATE are listed below.
 4. Start-up and band search
 ===========================
 
-With enable set the sequencer leaves idle and waits SETTLE × 64 ``clk``
+With enable set the sequencer leaves idle and waits STARTUP × 64 ``clk``
 periods (at least 64) with the lines preset, the pumps off and both PFDs
 reset. ``div_rst_n`` is held low for the first 64 periods of that wait.
 With manual set the code in BAND is used and the loop is closed next.
@@ -246,8 +253,40 @@ which is 2048 reference periods. The target is 2048, and one count is
 and a tie keeps the lower code. When 2048 lies outside the range of the eight
 counts, ``cal_fail`` is set and the sequencer stops with the lines preset.
 Otherwise the chosen code is set, the settling wait is repeated and
-``cal_done`` is set. ``cal_done`` is not set after a failed search. At the
-reset values calibration ends about 184 µs after enable.
+``cal_done`` is set. ``cal_done`` is not set after a failed search.
+
+The first wait has its own register because the varactor bias filter in
+``lc_vco`` settles far more slowly than a change of code. Its difference
+``vbp_quiet`` - ``vbn_quiet`` stays within 1 mV of its final level from
+42.0 µs after the bias enable at ss, 1.14 V and -40 °C, the slowest crossing
+(oscillator section 7). The wait is counted from the release of ``rst_n``,
+so the bias ``en`` must rise no later than that release. Where the bias is
+enabled later, enable in CTRL must be cleared and set again after it. The
+start-up timing at the reset values is listed below, from the release of
+``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time (µs)
+   * - End of the first wait
+     - 46.1
+   * - Start of the count of code 0
+     - 56.3
+   * - Margin over the bias settling at ss, 1.14 V, -40 °C
+     - 14.3
+   * - ``cal_done``, loop closed
+     - 220.2
+
+With SETTLE in place of STARTUP for the first wait, as before, calibration
+ended about 184 µs after enable and code 0 was counted from 20.5 µs, while
+the biases were still 47 mV from their final difference at the slow
+crossing. Now the error is 0.08 mV when that count starts. The figures come
+from the logic bench and from the waveform of the bias settling run named
+in the oscillator section. The longer first wait costs 36 µs of lock time
+once, where a larger SETTLE would cost it before every code. The
+specification has no lock-time row.
 
 5. Closure and lock detection
 =============================
@@ -329,9 +368,12 @@ The checks and their commands are listed below.
        transistors, band code 5
    * - Logic bench
      - ``logic`` bench
-     - The Verilated controller around the phase-domain model
+     - The Verilated controller around the phase-domain model, with
+       ``first_count_settled`` failing when the count of code 0 starts
+       before the bias settling time in
+       ``tests/cases/bias_settle_slow_cold.txt``
 
-Synthesis gives 1009 cells (180 flip-flops), 16981 µm² at the typical
+Synthesis gives 1068 cells (188 flip-flops), 17785 µm² at the typical
 Liberty, with Yosys 0.69 and no latch.
 The reset test counts 0 unknown outputs, and the sequencer reaches the
 locked state in it after one aligned closure. The logic bench
@@ -345,9 +387,9 @@ not given here.
 instance running Icarus (``make cosim`` builds ``build/cosim/ctrl_cosim.vvp``,
 which the bench places in its run folder). The wrapper
 ``bench/cosim/ctrl_cosim.sv`` writes CTRL = 0x09 (enable and manual), the
-deck's band code, SETTLE = 2 and LOCKWIN = 1 after reset, and builds the
+deck's band code, STARTUP = 2 and LOCKWIN = 1 after reset, and builds the
 controller with a settling unit of 2 ``clk`` periods in place of 64. The
-divider reset then lasts 20 ns, the loop closes about 120 ns after
+divider reset then lasts 20 ns, the loop closes about 130 ns after
 ``rst_n`` rises, and lock and the move to differential mode follow 320 ns
 later. The outputs drive the analog nodes through 1 kΩ, at levels of 0 and
 ``vdd``. The bridges' delays are set (300 ps from ``clk100`` to an output,
@@ -355,7 +397,10 @@ later. The outputs drive the analog nodes through 1 kΩ, at levels of 0 and
 move the PFD release and the mode switch by a fifth of a reference period.
 
 The cosimulation results of the ``logic`` bench at tt, with ``pfd_mux`` on
-the schematic, are listed below.
+the schematic, are listed below (``signoff sim signoff/amidrift.toml logic``
+on commit 8185658). The same bench on commit 7c5a5b0, before the STARTUP
+register, gave the same figures, so the closure time of 132.9 ns recorded
+earlier had already moved to 142.9 ns.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +409,7 @@ the schematic, are listed below.
      - Value
      - Meaning
    * - ``cosim_close_ns``
-     - 132.9
+     - 142.9
      - ``pfd_rst`` release, ``rst_n`` rising at 13 ns
    * - ``cosim_lock_ns``
      - 320.0
@@ -373,7 +418,7 @@ the schematic, are listed below.
      - 10.0
      - ``cp_en`` low around the mode switch
    * - ``cosim_switch_ns``
-     - 5.03
+     - 5.01
      - ``cp_en`` fall to the ``inphase`` change
    * - ``cosim_mux_delay_ps``
      - 86

@@ -82,7 +82,7 @@ product's controller with its own settling unit of 64 ``clk`` periods and
 starts it from the state that it has just before closure (DR-24). At the
 start of the run the wrapper resets the controller and then sets, by
 hierarchical assignment, what a manual start leaves in place: the chosen
-code, SETTLE = 2, LOCKWIN = 1 (the shortest lock window) and CTRL = 0x09
+code, SETTLE = STARTUP = 2, LOCKWIN = 1 (the shortest lock window) and CTRL = 0x09
 (enable and manual), both reset synchronisers released, the divider reset
 released and the sequencer in SETTLE with its timer a given number of
 ``clk`` edges short of the end. The sequencer then leaves SETTLE by itself.

@@ -523,15 +523,71 @@ inside one run must wait about 40 ns for the coupling nodes. The spur bench
 therefore times each of its three control points in a run of its own
 (reference spur section 1).
 
-While ``en`` is low the bias block holds vbp near 1.10 V and vbn near
-0.06 V, so after the enable vbp_quiet - vbn_quiet starts 1.6 V from its
-final value. At tt it comes within 10 mV 23 µs after the enable and within
-1 mV after 34 µs (hand-run deck ``powerup.sp`` in ``build/probe-bias``,
-with the bias block on transistors, the filter as in the oscillator and
-each coupling network as 5 kΩ and 2 pF). If the band search starts with
-the enable and the sequencer's default settle time of 16 units (10.24 µs),
-code 0 is counted from 20 to 31 µs after the enable, while the error falls
-from 23 to 2.7 mV. Its mean of 9.3 mV is worth about 4 MHz, a little over
-one count high. Every later code is counted from 41 µs on, when the error
-is 0.3 mV or less. The start-up with the controller was not simulated on
-transistors.
+While ``en`` is low the varactor bias outputs float, and they drift toward
+vbp at VDD and vbn at ground (1.10 V and 0.06 V at tt in an earlier hand
+run). The ``bias_settle`` bench starts them and their filter nodes at the
+rails, the largest error they can start from, and raises ``en`` with a
+50 ps edge through 1 kΩ. It holds ``bias`` with stand-in mirror diodes on
+its current outputs and the wire loads of the core, ``lc_vco`` with the
+coil and its filter, and the first ``cml_div2`` on the tank. It prints the
+time from the enable until ``vbp_quiet`` - ``vbn_quiet``, each of the two
+nodes, and the bias block's own vbp - vbn stay within 1 mV of their
+settled levels. The settled level is the mean of the last 10 µs of a
+200 µs run, and the bench fails if it moved by more than 10 µV from the
+10 µs before. In every run below it moved by 0.1 µV or less. The waveform
+was read at the slow crossing, where the error falls without overshoot, with
+a time constant near 5.6 µs, to below 1 µV by 80 µs. The figures are listed below, from the schematic on
+commit 00fa782 (``signoff sim signoff/amidrift.toml bias_settle``, run
+folders ``bias_slow_cold``, ``bias_tt`` and ``bias_fast_hot`` under
+``/work/runs/settle``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbp_quiet - vbn_quiet (µs)
+     - vbp_quiet (µs)
+     - vbn_quiet (µs)
+     - vbp - vbn at the bias (µs)
+     - CPU (s)
+   * - ss, 1.14 V, -40 °C
+     - 42.00
+     - 39.13
+     - 36.91
+     - 33.27
+     - 24.7
+   * - tt
+     - 35.53
+     - 33.12
+     - 31.18
+     - 28.39
+     - 19.8
+   * - ff, 1.26 V, 105 °C
+     - 29.86
+     - 27.85
+     - 26.17
+     - 24.11
+     - 24.4
+
+The sequencer's first wait covers the slow crossing's 42.0 µs (controller
+logic section 4).
+
+The tank is held at rest in that bench by 20 Ω across it, because a
+growing swing stops its 20 ns steps. The tank's own start-up moves charge
+onto the filter, as the design failure note ``lc_vco-bias-settling``
+describes. ``BIAS_SETTLE_KICK=1`` runs the same fixture with ``en`` high
+from the start, the filter at the settled levels of the slow crossing and
+the tank kicked at 1 ns, for 400 ns (``make bias-kick`` runs both). At ss,
+1.14 V and -40 °C the start-up moved vbp_quiet - vbn_quiet by at most
+0.996 mV, vbp_quiet by 1.24 mV and vbn_quiet by 2.22 mV, and the difference
+was falling again from 60 ns on, at 0.906 mV by 400 ns (run
+``kick2_slow_cold``, 452 s of CPU). The oscillator has no enable and starts
+within a few nanoseconds of the supply, so its start-up charge lands before
+or with the bias enable, while the difference is still more than 1.7 V
+from its level, and it decays with the filter long before the settling
+figure is reached. Even on a settled filter the difference, which is what
+the tank sees, would stay within the 1 mV of the figure. The settling
+bench therefore leaves the start-up out. Whether the tank starts with the
+biases at the rails was not simulated, and a run with the tank oscillating
+through the whole settling was not made, since it would take several CPU
+hours.

@@ -28,5 +28,13 @@ meas tran vbp_after   avg vq_p_t    from=$&last_from to=$&run_end
 meas tran vbn_after   avg vq_n_t    from=$&last_from to=$&run_end
 meas tran amplitude   max tank      from=$&last_from to=$&run_end
 
+* largest excursion after the kick
+let diff_shift = abs(vq_diff_t - diff_before)
+let vbp_shift  = abs(vq_p_t - vbp_before)
+let vbn_shift  = abs(vq_n_t - vbn_before)
+meas tran diff_peak max diff_shift
+meas tran vbp_peak  max vbp_shift
+meas tran vbn_peak  max vbn_shift
+
 wrdata bias_kick_wave.txt vq_diff_t vq_p_t vq_n_t
 .endc
