@@ -581,13 +581,13 @@ the tank kicked at 1 ns, for 400 ns (``make bias-kick`` runs both). At ss,
 1.14 V and -40 °C the start-up moved vbp_quiet - vbn_quiet by at most
 0.996 mV, vbp_quiet by 1.24 mV and vbn_quiet by 2.22 mV, and the difference
 was falling again from 60 ns on, at 0.906 mV by 400 ns (run
-``kick2_slow_cold``, 452 s of CPU). The oscillator has no enable and starts
-within a few nanoseconds of the supply, so its start-up charge lands before
-or with the bias enable, while the difference is still more than 1.7 V
-from its level, and it decays with the filter long before the settling
-figure is reached. Even on a settled filter the difference, which is what
-the tank sees, would stay within the 1 mV of the figure. The settling
-bench therefore leaves the start-up out. Whether the tank starts with the
-biases at the rails was not simulated, and a run with the tank oscillating
-through the whole settling was not made, since it would take several CPU
-hours.
+``kick2_slow_cold`` on commit e58a80a, 452 s of CPU). The oscillator has no
+enable and starts within a few nanoseconds of the supply, so its start-up
+charge lands before or with the bias enable, while the difference is still
+more than 1.7 V from its level, and it decays with the filter long before
+the settling figure is reached. Even on a settled filter the difference,
+which is what the tank sees, would stay within the 1 mV of the figure. The
+settling bench therefore leaves the start-up out. Whether the tank starts
+with the biases at the rails was not simulated, and a run with the tank
+oscillating through the whole settling was not made, since it would take
+several CPU hours.
