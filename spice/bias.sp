@@ -56,9 +56,11 @@ XMO5  ib_buf2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XMRN  xn   xn   sn   sn   sg13_lv_nmos w=0.8u l=0.5u rfmode=1 ; varactor replica, zero temperature coefficient
 XMBN  xn   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
 XRSN  sn   vss  vss  rppd w=0.5u l=30.6u b=0             ; offset resistor Rs, 1 um longer for the buffer offset
+XISN  sn   vdd  vss  isolbox w=7u l=7u                    ; one finger, tie and ring spacing
 
 XRSP  vdd  tq   vss  rppd w=0.5u l=29.6u b=0             ; offset resistor Rs
 XMRP  tq   tq   vbp  vbp  sg13_lv_nmos w=0.8u l=0.5u rfmode=1 ; as XMRN
+XISP  vbp  vdd  vss  isolbox w=7u l=7u                    ; as XISN
 XMSP  vbp  nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; 20 uA sink
 XMBD  nd   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
 XMND  nd   nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; sized with XMSP so both stacks carry equal current

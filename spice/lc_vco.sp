@@ -17,12 +17,6 @@ XMP1  tp tn vdd vdd sg13_lv_pmos w=130u l=0.16u ng=52    ; twice XMN1, centres t
 XMP2  tn tp vdd vdd sg13_lv_pmos w=130u l=0.16u ng=52    ; matched to XMP1
 
 * ----------------------------------------------------------------------------
-* Fixed tank capacitance
-* ----------------------------------------------------------------------------
-XCF1  tp  vss cap_cmim w=9u   l=9u                     ; keeps the top band above 6.56 GHz at fast
-XCF2  tn  vss cap_cmim w=9u   l=9u
-
-* ----------------------------------------------------------------------------
 * Capacitor bank, binary weighted
 * ----------------------------------------------------------------------------
 XB0   vdd vss tp tn b0 lc_vco_unit                       ; LSB, about 95 MHz
@@ -68,13 +62,17 @@ XISA  sa  vdd vss isolbox w=24u l=14u                    ; two 20-finger devices
 * ----------------------------------------------------------------------------
 * Varactor B, control on the gate
 * ----------------------------------------------------------------------------
-XCB1  tp  sb1 cap_cmim w=31.6u l=31.6u
-XCB2  tn  sb2 cap_cmim w=31.6u l=31.6u
+XCB1  tp  sb1 cap_cmim w=35u l=35u                       ; above XCA, so the well's load on sb1 costs no tuning
+XCB2  tn  sb2 cap_cmim w=35u l=35u
 XRB1  sb1 vbp_quiet vss rppd w=0.5u l=10u b=0
 XRB2  sb2 vbp_quiet vss rppd w=0.5u l=10u b=0
 XRB   gb  vcn vss rppd w=0.5u l=4u b=0
-XVB1  sb1 gb  sb1 sb1 sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1 ; identical to XVA1
-XVB2  sb2 gb  sb2 sb2 sg13_lv_nmos w=40u l=0.5u ng=20 rfmode=1
+XVB1  sb1 gb  sb1 sb1 sg13_lv_nmos w=42u l=0.5u ng=21 rfmode=1 ; XVA1 and one finger for the well's load
+XVB2  sb2 gb  sb2 sb2 sg13_lv_nmos w=42u l=0.5u ng=21 rfmode=1
+
+* isolated p-wells on the two tank-side bodies, n-rings at the supply
+XISB1 sb1 vdd vss isolbox w=24u l=9u                     ; one 20-finger row, pair A's ring spacing
+XISB2 sb2 vdd vss isolbox w=24u l=9u
 
 .ends lc_vco
 
