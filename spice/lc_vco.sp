@@ -71,8 +71,8 @@ XVB1  sb1 gb  sb1 sb1 sg13_lv_nmos w=42u l=0.5u ng=21 rfmode=1 ; XVA1 and one fi
 XVB2  sb2 gb  sb2 sb2 sg13_lv_nmos w=42u l=0.5u ng=21 rfmode=1
 
 * isolated p-wells on the two tank-side bodies, n-rings at the supply
-XISB1 sb1 vdd vss isolbox w=24u l=9u                     ; one 20-finger row, pair A's ring spacing
-XISB2 sb2 vdd vss isolbox w=24u l=9u
+XISB1 sb1 vdd vss isolbox w=25u l=9u                     ; one 21-finger row of 18.8 um, pair A's ring spacing
+XISB2 sb2 vdd vss isolbox w=25u l=9u
 
 .ends lc_vco
 
