@@ -14,28 +14,52 @@ NMOS pair (65 µm, 0.16 µm) and the PMOS pair (130 µm, 0.16 µm) set a
 small-signal conductance of at least 2.5 times the coil's 2.49 mS at ss,
 1.14 V and -40 °C, and the PMOS pair twice the NMOS width keeps the tank's
 common mode near VDD/2. The tank is the ``coil`` model, 1.0 nH differential
-with Q = 10 at 6.4 GHz, a fixed cap_cmim on each side, a 3-bit binary
-bank and two varactor pairs.
+with Q = 10 at 6.4 GHz, a 3-bit binary bank and two varactor pairs. The
+tank has no fixed capacitor.
 
 Each bank unit is a pair of 40 fF cap_cmim capacitors joined by an 8 µm
 NMOS switch. The switch terminals are pulled to the inverted bit through
 10 kΩ, so an open switch sits at VDD and stays off on the tank swing. Code 0
-has the fewest capacitors and the highest frequency. The fixed capacitor
-is a 9 µm by 9 µm cap_cmim on each side.
+has the fewest capacitors and the highest frequency.
 
 Two varactor pairs tune the tank in opposite senses. Each varactor is an
-sg13_lv_nmos device (40 µm, 0.5 µm, 20 fingers, rfmode=1) with its body
-tied to its own source and drain, coupled to the tank through 1.5 pF. Pair
-A has its gates biased at ``vbn`` and its bodies on VCP through 2 kΩ, and
-pair B has its bodies biased at ``vbp`` and its gates on VCN through 2 kΩ.
-A rise of VCP lowers pair A's capacitance and a fall of VCN lowers pair
-B's, so the frequency follows VD = VCP - VCN. Both A devices share one
-isolated p-well on the control line, drawn in the schematic as the PDK's
-``isolbox`` of 24 µm by 14 µm with its n-ring at VDD. Each B device needs a
-well of its own on a tank-side node as well. Drawn as ``isolbox`` of 14 µm
-by 14 µm, those two wells lowered the top band at fast from 6.61 to
-6.30 GHz, below the 6.56 GHz of the bands row, so they are not in the
-schematic yet and the B pair's isolation is an open item.
+sg13_lv_nmos device (0.5 µm long, 2 µm fingers, rfmode=1) with its body
+tied to its own source and drain and coupled to the tank through
+cap_cmim. Pair A has its gates biased at ``vbn`` and its bodies on VCP
+through 2 kΩ, and pair B has its bodies biased at ``vbp`` and its gates on
+VCN through 2 kΩ. A rise of VCP lowers pair A's capacitance and a fall of
+VCN lowers pair B's, so the frequency follows VD = VCP - VCN.
+
+Every NMOS whose body is off the substrate sits in an isolated p-well,
+drawn in the schematic as the PDK's ``isolbox`` with its n-ring at VDD.
+Both A devices share one well on the control node sa, which carries no
+tank swing. Each B device has a well of its own on its coupling node, and
+that well's junction, about 0.13 pF, loads the tank side of pair B only.
+Pair B therefore has one finger more and a larger coupling capacitor than
+pair A, so that the two pairs keep equal tuning and a common step on the
+lines still cancels. The design failure note ``lc_vco-isolated-wells``
+gives the figures without this correction. The varactor devices and their
+wells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Device
+     - Size
+     - Node of the well
+   * - ``XVA1``, ``XVA2``
+     - 40 µm, 20 fingers, 1.5 pF coupling (31.6 µm square)
+     - sa, shared, ``XISA`` 24 µm by 14 µm
+   * - ``XVB1``, ``XVB2``
+     - 42 µm, 21 fingers, 1.84 pF coupling (35 µm square)
+     - sb1 and sb2, ``XISB1`` and ``XISB2`` 25 µm by 9 µm each
+   * - ``XMRN``, ``XMRP`` in ``bias``
+     - 0.8 µm, 1 finger
+     - sn and vbp, ``XISN`` and ``XISP`` 7 µm by 7 µm each
+
+Each well is the device's drawn row (17.9 µm for 20 fingers and 18.8 µm
+for 21 fingers in the PDK's cell) with pair A's spacing to the ring.
 
 The bias block derives every current from one rppd divider. A reference
 loop forces thp across a 37 kΩ rppd and mirrors 20 µA to each of five
@@ -164,11 +188,113 @@ records the start-up transient.
 4. Results
 ==========
 
+4.1 Isolated wells
+------------------
+
+The design with every well in (section 1) was run with ``signoff sim`` on
+the schematic of commit 0b5d795, one bench and one corner a run. The run
+folders named in this subsection are under ``/work/runs/wells``. The
+``vco`` figures are listed below, with Kvco at VD = 0 at the code nearest
+6.4 GHz, which the band search would keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 12 18 18 14
+
+   * - Corner
+     - band_low (GHz)
+     - band_high (GHz)
+     - Overlap
+     - Kvco, all points (MHz/V)
+     - Kvco near 6.4 GHz (MHz/V)
+     - Run
+   * - tt
+     - 6.0171
+     - 6.9790
+     - 165.9%
+     - 309.4 to 487.6
+     - 380.8 (code 4)
+     - ``vco_fin_tt``
+   * - slow
+     - 6.0703
+     - 7.2011
+     - 171.9%
+     - 356.0 to 609.9
+     - 441.6 (code 5)
+     - ``vco_fin_slow``
+   * - fast
+     - 5.8949
+     - 6.6795
+     - 170.4%
+     - 258.8 to 392.3
+     - 331.8 (code 2)
+     - ``vco_fin_fast``
+
+Every band row is met with at least 119 MHz to spare, least at the top
+band at fast and at the bottom band at slow (170 MHz). Before the wells
+the top band at fast was 6.61 GHz, 50 MHz above the limit. At tt the LSB
+step is 94 to 113 MHz and the core draws 5.77 mW. Kvco at tt lies 2.6 to
+3.4% under the figures of the design before the wells (section 4.2), and
+Kvco of code 4 at VD = 0 is 380.8 MHz/V against the 390 MHz/V on which
+the loop was designed. The model bench has not been run on this design, so
+the bandwidth and margin rows are not yet judged on it.
+
+The common-mode figures at the code that the bench keeps are listed below.
+The shifts are in MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 14 14 14 12 28
+
+   * - Corner
+     - Code
+     - +50 mV common
+     - -50 mV common
+     - +50 mV on VD
+     - Ratio
+     - Run
+   * - tt
+     - 4
+     - +0.008
+     - -0.815
+     - 18.745
+     - 0.0435
+     - ``vcocm_fin_tt``
+   * - slow
+     - 5
+     - +0.165
+     - -1.084
+     - 21.980
+     - 0.0493
+     - ``vcocm_fin_slow``
+   * - fast
+     - 2
+     - +0.283
+     - -0.247
+     - 16.431
+     - 0.0172
+     - ``vcocm_fin_fast``
+
+SAMPLES_PARAGRAPH
+
+At ss, 1.14 V and -40 °C the start-up margin is 2.629, the same as before
+the wells because the core is unchanged, the amplitude is 1.064 V and the
+tank reaches half of it in 2.76 ns (run ``vcostart_fin_slow``). The whole
+small-signal tank loss is 4.31 mS there, and the core exceeds it 1.52
+times.
+
+WAVE_PARAGRAPH
+
+4.2 Before the isolated wells
+-----------------------------
+
+The figures from here to the end of section 5 are from designs without
+the B wells, with the fixed capacitors and with identical varactor pairs.
 The varactor bias filter was added after the sign-off run named in the
 project's results table. On the filtered design each oscillator row was
 run again at one corner, on the schematic of commit 855f1a3, and every row
-met its limit. Runs named without a folder in this section and in section 6
-are under ``build/run-bias``. The figures are listed below.
+met its limit. Runs named without a folder in this subsection and in
+section 6 are under ``build/run-bias``. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
