@@ -130,6 +130,19 @@ wrdata $3.dat i(Vhp) i(Vhn)
 EOD
 }
 
+# ----------------------------------------------------------------------------
+# Common-mode step deck
+# ----------------------------------------------------------------------------
+# The lines rest at VD = 0 and the settled common mode, then both step by
+# 50 mV. The averaging node gives the feedback's recovery time.
+step_deck() {   # offset
+  circuit
+  cat <<EOD
+.param vd=0 cm={vdd/2+$1}
+.include $ROOT/bench/decks/cp_cm_step.sp
+EOD
+}
+
 value() {   # log name
   awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { exit !found }' "$1"
 }
@@ -200,6 +213,10 @@ for point in $points; do
   searches+=($!)
 done
 wait_runs "a common-mode search failed" "${searches[@]}"
+
+read -r settled _ < settled_0.txt
+step_deck $settled > cm_step.sp
+spice cm_step.sp
 
 # Charge and first moment of each lone pulse about the centre of its input,
 # then the moment of each pump's joint pulse, with its net charge taken out
@@ -289,6 +306,15 @@ awk -v a="${cm[m035]}" -v b="${cm[0]}" -v c="${cm[p035]}" 'BEGIN {
   }'
 
 echo "pulse_ps = $width"
+
+# The mean over the last 8 us must have stopped moving, or the recovery
+# time is not read from a settled level.
+drift=$(value cm_step.log sense_drift_mv)
+awk -v d="$drift" 'BEGIN { exit !(d < 1 && d > -1) }' ||
+  { echo "error: the averaging node still moves by $drift mV at the end of the step run" >&2; exit 1; }
+for name in recovery_ns at_once_mv sense_step_mv sense_drift_mv; do
+  awk -v n="cm_$name" -v v="$(value cm_step.log $name)" 'BEGIN { printf "%s = %.3f\n", n, v }'
+done
 awk -v i="$idd" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_uw = %.2f\n", -i * v * 1e6 }'
 
 # Lone pulses: source up1 and sink dn1 on vcp, sink up2 and source dn2 on

@@ -233,6 +233,7 @@ tail_figures() {
   echo "${prefix}_vd_move_mv = $(calc "($vd_late - $vd_early) * 1e3")"
   echo "${prefix}_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
   echo "${prefix}_cm_error_mv = $(calc "(($vcp_end + $vcn_end) / 2 - $VCM0) * 1e3")"
+  echo "${prefix}_cm_read_ns = $(calc "($from - $t_close) * 1e9")"
 
   # Lock: the controller closed, declared lock and kept it, and changed mode
   # between pump hold-off and release, on the chosen band. No slip from

@@ -154,6 +154,20 @@ print z_fref_$4 z_2fref_$4 z_fref_var_$4 z_2fref_var_$4
 DECK
 }
 
+# DC current of the idle pump across the lines at each point, from vcp to
+# vcn, which is the averager's leak
+leak_point() {   # vd name
+  cat <<DECK
+alter vhp dc = $(calc "$cm + ($1)/2")
+alter vhn dc = $(calc "$cm - ($1)/2")
+alter rpp = 1e-3
+alter rpn = 1e-3
+op
+let leak_$2 = ((v(pvcn) - v(vcn)) - (v(pvcp) - v(vcp))) / 2e-3
+print leak_$2
+DECK
+}
+
 # ----------------------------------------------------------------------------
 # Pump deck
 # ----------------------------------------------------------------------------
@@ -636,6 +650,9 @@ fi
     filter_point ${vco_points[k]} 1e-3 1e9 nosc_${suffix[k]}
   done
   filter_point 0 1e9 1e9 alone
+  for k in 0 1 2; do
+    leak_point ${vco_points[k]} ${suffix[k]}
+  done
   echo "quit"
   echo ".endc"
   echo ".end"
@@ -780,6 +797,16 @@ else
   figure inph_spur_dbc "$inph_worst"
   figure spur_gain_db "$(calc "$inph_worst - $diff_worst")"
   figure spur_gain_center_db "$(calc "$inph_center - $diff_center")"
+
+  # The pumps replace the leak's charge every period, a fref line of twice
+  # the leak in in-phase mode, which differential mode cancels.
+  for k in 0 1 2; do
+    point=${suffix[k]}
+    [[ -n ${index[inph_$point]:-} ]] || continue
+    leak=$(value spur_filter.log leak_$point)
+    figure leak_na_$point "$(calc "$leak*1e9")"
+    figure leak_share_pct_$point "$(calc "200*sqrt(($leak)^2)*1e9/$(value line_inph_${point}_1.txt im_na)")"
+  done
 fi
 
 # every figure must be a finite number

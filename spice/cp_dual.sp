@@ -41,8 +41,13 @@ XCbsc  sbc   vss   cap_cmim w=14u l=14u
 * Common-mode feedback
 * ----------------------------------------------------------------------------
 * averager
-XRa1   vcp   avg   vss  rhigh w=0.5u l=680u b=0               ; 2 MOhm a side at tt, 87 nA across 0.35 V
-XRa2   vcn   avg   vss  rhigh w=0.5u l=680u b=0
+* A common step reaches avg only a quarter at once through XCa1 and XCa2,
+* and the rest over about 2.5 us through the halves against their own
+* substrate capacitance. Bypass capacitors that passed nine tenths of it
+* would put 0.7 pF across the lines, three times the loop filter's C2, so
+* they stay small.
+XRa1   vcp   avg   vss  rhigh w=0.5u l=3400u b=0              ; 11 MOhm a side at tt, 16 nA across the lines at VD = +-0.35 V
+XRa2   vcn   avg   vss  rhigh w=0.5u l=3400u b=0
 XCa1   vcp   avg   cap_cmim w=5.7u l=5.7u                     ; 50 fF, bypasses the averager pole
 XCa2   vcn   avg   cap_cmim w=5.7u l=5.7u
 
