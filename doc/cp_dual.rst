@@ -17,8 +17,8 @@ drives ``vcn`` with the roles swapped, sinking on ``up2`` and sourcing on
 unity-gain follower holds at the line voltage, so the cascode nodes keep
 their voltage between pulses.
 
-The common mode is sensed by two 2 MΩ rhigh resistors from the lines to an
-averaging node, each bypassed by 50 fF. An NMOS pair compares that node with
+The common mode is sensed by two rhigh resistors of 11 MΩ at tt from the
+lines to an averaging node, each bypassed by 50 fF. An NMOS pair compares that node with
 ``vcm`` and returns the signed difference of its halves into the sink
 reference, which trims both sink currents by up to ±100 %. ``preset`` closes
 transmission gates from both lines to ``vcm``, and ``en`` low turns every
@@ -72,7 +72,7 @@ The ``cp`` testbench holds both lines at VDD/2 plus an offset, ±VD/2, and
 drives the pumps from both phase detectors through their route loads. The
 detectors' inputs come from sources behind 50 Ω with 30 ps edges, and both
 detectors fire as in lock, the second half a period later, so every pulse
-has the loop's width and edges (169.6, 233.9 and 126.1 ps at tt, slow and
+has the loop's width and edges (169.6, 233.8 and 126.0 ps at tt, slow and
 fast). The loop filter is left out, because the lines are held at DC from
 the start and it carries no current. The same script runs as the ``pump``
 testbench of the drawn pump's own configuration, which lists ``cp_dual``
@@ -80,9 +80,11 @@ alone, and then brings the bias and detector schematics as its fixture. The
 common-mode error is the offset, less ``vcm``, at which the common charge of
 one lock period is zero. At that offset each switch is then held on for 3 ns
 by a leading detector input, and its current is read over the flat top. The
-results of ``signoff sim`` of the pump with its 2 MΩ averager (runs
-``build/run-pump4/cp_tt``, ``cp_slow`` and ``cp_fast``, and the same
-figures in the clean-clone CI run of commit 5dabd1c) are listed below.
+results of ``signoff sim`` on the schematic of the pump with its 10 MΩ
+averager at commit
+3681dbf (runs ``cp_tt``, ``cp_slow`` and ``cp_fast`` in ``/work/runs/avg``)
+and at the two crossings of the corners (runs ``cp_slow_cold`` and
+``cp_fast_hot_low``) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -96,21 +98,22 @@ figures in the clean-clone CI run of commit 5dabd1c) are listed below.
    * - tt
      - 73.3 µA
      - 4.0 mV
-     - 0.86 %
+     - 0.83 %
      - 0.9 %
      - 396 µW
    * - slow
      - 61.9 µA
      - 2.0 mV
-     - 0.90 %
+     - 0.80 %
      - 0.3 %
      - 323 µW
    * - fast
-     - 86.8 µA
-     - 6.8 mV
-     - 1.28 %
-     - 1.2 %
+     - 86.7 µA
+     - 6.6 mV
+     - 1.18 %
+     - 1.4 %
      - 489 µW
+@CROSSINGS@
 
 The rows ``cp_cm_error`` and ``cp_current_shift`` of the project allow 20 mV
 of common-mode error and a 2 % current shift. The pump current follows the
@@ -141,34 +144,61 @@ below in ps.
      - 11.3, 11.2
    * - slow
      - -2.6, -2.5
-     - 1.9, 1.4
+     - 2.2, 1.6
    * - fast
-     - 7.4, 7.6
-     - 17.2, 17.5
+     - 7.6, 7.8
+     - 17.5, 17.2
 
 4. Common-mode settling
 =======================
 
-The averager's two 2 MΩ rhigh halves carry their own distributed
-capacitance, so a common-mode step reaches the amplifier at once only
-through the 50 fF bypass capacitors, and the rest follows with the
-averaging node's time constant. The amplifier's own offset is about 4 mV at
-tt, which the pump bench reads as its common-mode error. In a loop run
-shorter than that time constant the lines must move by that offset over
-the capacitive share before the amplifier sees it. With 10 MΩ halves the
-share was about a fifth and the time constant 2.4 µs, and the settling runs
-of the loop ended 19, 10 and 31 mV under VDD/2 at tt, slow and fast
-(design review, DR-33). Doubling the amplifier's tail current doubled its
-gain and left the pump bench's error at 4.5 mV against 4.0 mV at tt (run
-``build/run-pump4/cmfb_tt``), because the error is the offset and not the
-trim over the gain. The 2 MΩ halves carry a fifth of the capacitance, and
-the loop bench now prints the common-mode error at the end of its settling
-run (``settle_cm_error_mv``). In the clean-clone CI run of commit 5dabd1c it
-reads -7.4, -5.5 and -11.8 mV at tt, slow and fast, against 19, 10 and
-31 mV before.
+The averager's halves carry their own substrate capacitance, so a common
+step on the lines reaches the amplifier at once only through the 50 fF
+bypass capacitors, and the rest follows with the averaging node's time
+constant of about 2.5 µs. The ``cp`` testbench measures this on lines held
+at VD = 0 and the settled common mode. Both lines step by 50 mV in 30 ps,
+and the recovery time runs from the step until the averaging node stays
+within 5 mV of its level at the end of a 45 µs run. The mean over the last
+8 µs must agree with the 8 µs before within 1 mV, or the testbench fails.
+The results of the runs of section 3 are listed below.
 
-The averager places about 87 nA across the lines at VD = 0.35 V, which the
-loop supplies as a static differential current. In in-phase mode that
-charge shows as a fref line, which differential mode cancels (spur mode
-gain note). Together with its bypass capacitors the averager adds about
-25 fF across the lines, which is part of C2.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step at the averaging node at once (``cm_at_once_mv``)
+     - Recovery time to 5 mV (``cm_recovery_ns``)
+   * - tt
+     - 12.2 mV (a)
+     - 5.14 µs
+   * - slow
+     - 12.9 mV
+     - 5.39 µs
+   * - fast
+     - 11.5 mV
+     - 4.45 µs
+@CROSSINGS2@
+
+(a) Run ``cp_tt`` preceded the figure ``cm_at_once_mv``. The same deck
+run by hand at tt (``/work/runs/avg/leaktest/cm_step.sp``) gives 12.2 mV
+and the same recovery time.
+
+Bypass capacitors that passed nine tenths of a step at once would need
+about 1.4 pF a half and would put 0.7 pF across the lines, three times the
+C2 that the loop filter counts on, so the 50 fF capacitors are kept. The
+halves are not shortened either, because the averager's DC current across
+the lines, 15.9 nA at VD = ±0.35 V at tt in the spur testbench, is
+replaced by the pumps every period and shows as a fref line in in-phase
+mode (see "cp_dual: averager shortened to fit the loop run"). Together with
+its bypass capacitors and its own substrate capacitance the averager puts
+about 0.1 pF across the lines, which is part of C2.
+
+The amplifier's own offset, about 4 mV at tt, is what the pump testbench
+reads as its common-mode error. The loop's settling run is shorter than the
+recovery time, so the common mode that the loop testbench prints at the end
+of that run (``settle_cm_error_mv``) is read before a common step at the
+start of the run has fully reached the amplifier. The testbench prints the start
+of that reading after closure (``settle_cm_read_ns``) beside it, to be set
+against the recovery time above. With the same 10 MΩ halves the settling
+runs ended 19, 10 and 31 mV under VDD/2 at tt, slow and fast (design
+review, DR-33). The loop testbench was not run with the present averager.

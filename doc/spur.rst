@@ -146,13 +146,13 @@ because the feedback would then have no gain, or be saturated at both common
 modes, and one step would throw the lines far off.
 
 Each deck holds a single common mode, set in the pump's averager at the
-operating point. With 10 MΩ a side the averager had a time constant of
-about 2.4 µs at tt, so a step of the held lines inside a deck reached the
-common-mode amplifier only through the averager capacitors. In a hand-run
-deck at tt (nominal sample, decks in ``build/run-spurh/exp_cm``) a 20 mV
-step moved the averager by 4.35 mV at once and by a further 0.16 mV over
-the next 25 ns. The averager now has 2 MΩ a side, which shortens the time
-constant about fivefold, and still holds one common mode a deck. The conditions differ in
+operating point. The averager's time constant of about 2.5 µs at tt is
+far longer than a deck, so a step of the held lines inside a deck would
+reach the common-mode amplifier only through the averager capacitors. In a
+hand-run deck at tt (nominal sample, decks in ``build/run-spurh/exp_cm``) a
+20 mV step moved the averager by 4.35 mV at once and by a further 0.16 mV
+over the next 25 ns. The conditions of a deck change VD alone, which the
+matched halves do not pass to the averaging node. The conditions differ in
 q_c by up to about 1 fC, a few millivolts of common mode at the present
 slope, and the common mode at which each condition alone takes no common
 charge, V_cm less its q_c over the slope, is printed as
@@ -204,9 +204,18 @@ half the mean of the two pumps' source less sink residues. At VD = 0 on the
 nominal sample at tt it was 34.0 nA against 35.4 nA (run
 ``build/run-spurh/final2_tt``). Note that at VD = ±0.35 V the pumps also
 replace, as net charge each period, what the averager takes across the lines
-as DC (87 nA with its present 2 MΩ halves), and that pulse charge counts in
+as DC (about 16 nA at tt), and that pulse charge counts in
 both residues there, since the held source's current includes the
-averager's. The swapped deck needs both pumps on one bias, so it is left out
+averager's.
+
+That replaced charge is a fref line of twice the leak in i_d in in-phase
+mode, which differential mode cancels. The line transfer deck therefore
+also takes the operating point of the idle pump at each point and prints
+its DC current from ``vcp`` to ``vcn`` across the lines, which is the
+averager's leak (``leak_na_<point>``), and twice that leak over the
+in-phase fref line of the same point (``leak_share_pct_<point>``). The
+share compares magnitudes, so it can exceed 100 % where the other parts of
+the line cancel part of the leak's. The swapped deck needs both pumps on one bias, so it is left out
 of the known-answer case and of the spur budget's split-bias and single-pump
 variants.
 
@@ -242,6 +251,9 @@ listed below.
        pump 1 or 2
    * - ``pn_residue_na_<point>``, ``ud_residue_na_<point>``
      - the larger of the two pumps
+   * - ``leak_na_<point>``, ``leak_share_pct_<point>``
+     - DC current of the idle pump from ``vcp`` to ``vcn``, and twice
+       that over the in-phase fref line of the point
    * - ``skew_ps``
      - twice the solved delay in differential mode less that in in-phase
        mode at VD = 0
