@@ -20,7 +20,7 @@ duty=${SPUR_DUTY:-0.500}
 probe=200        # ps, first reference delay of the current probe
 least_gap=140    # ps, least gap from dn to up that the probe accepts
 aim_gap=380      # ps, gap that a repeated probe aims at
-code=3           # oscillator band, b2 b1 b0
+code=4           # oscillator band, b2 b1 b0
 cm_step=-0.002   # V, common-mode step of the second deck of the first pass
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
@@ -74,7 +74,7 @@ calc() { awk "BEGIN { printf \"%.10g\", ($1) }"; }
 # ----------------------------------------------------------------------------
 # Oscillator gain
 # ----------------------------------------------------------------------------
-# Code 3 is the band nearest 6.4 GHz at tt. Kvco changes by about 3% a code,
+# Code 4 is the band nearest 6.4 GHz at tt. Kvco changes by about 3% a code,
 # which moves a spur by 0.3 dB, so the code is not searched at each corner.
 # Each control point is a run of its own, held from the operating point,
 # because the varactor coupling nodes settle over about 8 ns after a step
@@ -461,7 +461,10 @@ cm=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vcm)") column = i }
 for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 
 # Later passes solve by the secant through the last two, and fall back to
-# the probe's Icp when the two charges are too close to give a slope. Up to
+# the probe's Icp when the two charges are too close to give a slope: when
+# they differ by less than the charge the pass accepts, which is twice the
+# integration error of the CI settings. A secant through two charges 0.7 fC
+# apart once stepped slow sample 2 past its zero by 2.4 fC. Up to
 # two passes are added while charge is left, because at slow the charge can
 # step by about 1 fC a pass (slow sample 8 needed both).
 #
@@ -519,8 +522,9 @@ for (( pass = 1; pass <= passes + 2; pass++ )); do
     [[ $pumps == both ]] || q_d[s]=$(calc "2*${q_d[s]}")
     slope=$(calc "-$icp*1e-12")
     if (( pass > 1 )); then
-      slope=$(awk -v q=${q_d[s]} -v q0=${last_charge[s]} -v d=${offset[s]} -v d0=${last_offset[s]} -v i=$icp 'BEGIN {
-        m = (d == d0) ? 0 : (q - q0) / (d - d0)
+      slope=$(awk -v q=${q_d[s]} -v q0=${last_charge[s]} -v d=${offset[s]} -v d0=${last_offset[s]} -v i=$icp -v lim=$limit_fc 'BEGIN {
+        dq = q - q0; if (dq < 0) dq = -dq
+        m = (d == d0 || dq < lim * 1e-15) ? 0 : (q - q0) / (d - d0)
         if (m > -0.25 * i * 1e-12 || m < -4 * i * 1e-12) m = -i * 1e-12
         printf "%.10g", m }')
     fi

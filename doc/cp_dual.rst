@@ -81,10 +81,9 @@ common-mode error is the offset, less ``vcm``, at which the common charge of
 one lock period is zero. At that offset each switch is then held on for 3 ns
 by a leading detector input, and its current is read over the flat top. The
 results of ``signoff sim`` on the schematic of the pump with its 10 MΩ
-averager at commit
-3681dbf (runs ``cp_tt``, ``cp_slow`` and ``cp_fast`` in ``/work/runs/avg``)
-and at the two crossings of the corners (runs ``cp_slow_cold`` and
-``cp_fast_hot_low``) are listed below.
+averager at commit 3b5aeda (runs ``build/run-wells/cp_tt``, ``cp_slow`` and
+``cp_fast``) are listed below. The pump was not run at the crossings of
+the corners with this averager.
 
 .. list-table::
    :header-rows: 1
@@ -97,23 +96,22 @@ and at the two crossings of the corners (runs ``cp_slow_cold`` and
      - Power
    * - tt
      - 73.3 µA
-     - 4.0 mV
-     - 0.83 %
+     - 4.1 mV
+     - 0.87 %
      - 0.9 %
      - 396 µW
    * - slow
      - 61.9 µA
      - 2.0 mV
-     - 0.80 %
+     - 0.90 %
      - 0.3 %
      - 323 µW
    * - fast
      - 86.7 µA
      - 6.6 mV
-     - 1.18 %
-     - 1.4 %
+     - 1.16 %
+     - 1.5 %
      - 489 µW
-@CROSSINGS@
 
 The rows ``cp_cm_error`` and ``cp_current_shift`` of the project allow 20 mV
 of common-mode error and a 2 % current shift. The pump current follows the
@@ -144,10 +142,10 @@ below in ps.
      - 11.3, 11.2
    * - slow
      - -2.6, -2.5
-     - 2.2, 1.6
+     - 1.9, 1.3
    * - fast
      - 7.6, 7.8
-     - 17.5, 17.2
+     - 17.5, 17.3
 
 4. Common-mode settling
 =======================
@@ -169,7 +167,7 @@ The results of the runs of section 3 are listed below.
      - Step at the averaging node at once (``cm_at_once_mv``)
      - Recovery time to 5 mV (``cm_recovery_ns``)
    * - tt
-     - 12.2 mV (a)
+     - 12.2 mV
      - 5.14 µs
    * - slow
      - 12.9 mV
@@ -177,11 +175,18 @@ The results of the runs of section 3 are listed below.
    * - fast
      - 11.5 mV
      - 4.45 µs
-@CROSSINGS2@
 
-(a) Run ``cp_tt`` preceded the figure ``cm_at_once_mv``. The same deck
-run by hand at tt (``/work/runs/avg/leaktest/cm_step.sp``) gives 12.2 mV
-and the same recovery time.
+Whether the tail costs the pumps headroom at 1.14 V was read on the slow
+corner by hand: the ``cp`` bench's lock decks at VD = ±0.35 V were run with
+both held lines 50 mV above and 50 mV below the settled common mode (decks
+under ``build/run-wells/headroom``). The sources, which the feedback does not
+trim, moved by at most 1.9 % (the source on ``vcn`` at VD = +0.35 V with the
+lines 50 mV low, where ``vcn`` sits at 0.345 V), and by under 1 % in every
+other case. The sinks moved by about ±40 %, which is the feedback trimming
+them against the held error, not a loss of headroom. A 50 mV common error
+is also five times what the loop's settling runs showed with these halves
+(10 mV at slow, DR-33 in the design review), so the tail is left in the
+circuit and no bypass is added for headroom.
 
 Bypass capacitors that passed nine tenths of a step at once would need
 about 1.4 pF a half and would put 0.7 pF across the lines, three times the

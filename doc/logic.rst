@@ -258,7 +258,7 @@ Otherwise the chosen code is set, the settling wait is repeated and
 The first wait has its own register because the varactor bias filter in
 ``lc_vco`` settles far more slowly than a change of code. Its difference
 ``vbp_quiet`` - ``vbn_quiet`` stays within 1 mV of its final level from
-42.0 µs after the bias enable at ss, 1.14 V and -40 °C, the slowest crossing
+42.3 µs after the bias enable at ss, 1.14 V and -40 °C, the slowest crossing
 (oscillator section 7). The wait is counted from the release of ``rst_n``,
 so the bias ``en`` must rise no later than that release. Where the bias is
 enabled later, enable in CTRL must be cleared and set again after it. The
@@ -275,13 +275,13 @@ start-up timing at the reset values is listed below, from the release of
    * - Start of the count of code 0
      - 56.3
    * - Margin over the bias settling at ss, 1.14 V, -40 °C
-     - 14.3
+     - 14.0
    * - ``cal_done``, loop closed
      - 220.2
 
 With SETTLE in place of STARTUP for the first wait, as before, calibration
 ended about 184 µs after enable and code 0 was counted from 20.5 µs, while
-the biases were still 47 mV from their final difference at the slow
+the biases were still 48 mV from their final difference at the slow
 crossing. Now the error is 0.08 mV when that count starts. The figures come
 from the logic bench and from the waveform of the bias settling run named
 in the oscillator section. The longer first wait costs 36 µs of lock time

@@ -192,8 +192,8 @@ records the start-up transient.
 ------------------
 
 The design with every well in (section 1) was run with ``signoff sim`` on
-the schematic of commit 0b5d795, one bench and one corner a run. The run
-folders named in this subsection are under ``/work/runs/wells``. The
+the schematic of commit 3b5aeda, one bench and one corner a run. The run
+folders named in this subsection are under ``build/run-wells``. The
 ``vco`` figures are listed below, with Kvco at VD = 0 at the code nearest
 6.4 GHz, which the band search would keep.
 
@@ -214,21 +214,21 @@ folders named in this subsection are under ``/work/runs/wells``. The
      - 165.9%
      - 309.4 to 487.6
      - 380.8 (code 4)
-     - ``vco_fin_tt``
+     - ``vco_tt``
    * - slow
      - 6.0703
      - 7.2011
      - 171.9%
      - 356.0 to 609.9
      - 441.6 (code 5)
-     - ``vco_fin_slow``
+     - ``vco_slow``
    * - fast
      - 5.8949
      - 6.6795
      - 170.4%
      - 258.8 to 392.3
      - 331.8 (code 2)
-     - ``vco_fin_fast``
+     - ``vco_fast``
 
 Every band row is met with at least 119 MHz to spare, least at the top
 band at fast and at the bottom band at slow (170 MHz). Before the wells
@@ -236,8 +236,11 @@ the top band at fast was 6.61 GHz, 50 MHz above the limit. At tt the LSB
 step is 94 to 113 MHz and the core draws 5.77 mW. Kvco at tt lies 2.6 to
 3.4% under the figures of the design before the wells (section 4.2), and
 Kvco of code 4 at VD = 0 is 380.8 MHz/V against the 390 MHz/V on which
-the loop was designed. The model bench has not been run on this design, so
-the bandwidth and margin rows are not yet judged on it.
+the loop was designed. The model bench at tt on this design (run
+``build/run-wells/model/tt``, made by ``make model-params``) reads a
+bandwidth of 3.02 to 4.39 MHz against 2.8 to 5.2 MHz, a phase margin of
+61.6° and a jitter estimate of 0.305 ps; the slow and fast corners of that
+bench were not run on it outside CI.
 
 The common-mode figures at the code that the bench keeps are listed below.
 The shifts are in MHz.
@@ -259,31 +262,43 @@ The shifts are in MHz.
      - -0.815
      - 18.745
      - 0.0435
-     - ``vcocm_fin_tt``
+     - ``vcocm_tt``
    * - slow
      - 5
      - +0.165
      - -1.084
      - 21.980
      - 0.0493
-     - ``vcocm_fin_slow``
+     - ``vcocm_slow``
    * - fast
      - 2
      - +0.283
      - -0.247
      - 16.431
      - 0.0172
-     - ``vcocm_fin_fast``
+     - ``vcocm_fast``
 
-SAMPLES_PARAGRAPH
+Over eight mismatch samples at tt (run ``vcocm_mc``, the default seed),
+every sample kept code 4 and the ratio read 0.0376 to 0.0460 (0.0460 on
+sample 5), against 0.1 for ``cm_ratio_mismatch``. Each sample took 61 to
+67 s of CPU.
 
 At ss, 1.14 V and -40 °C the start-up margin is 2.629, the same as before
 the wells because the core is unchanged, the amplitude is 1.064 V and the
-tank reaches half of it in 2.76 ns (run ``vcostart_fin_slow``). The whole
+tank reaches half of it in 2.76 ns (run ``vcostart_slow``). The whole
 small-signal tank loss is 4.31 mS there, and the core exceeds it 1.52
 times.
 
-WAVE_PARAGRAPH
+The ``vcocm`` bench reads each frequency twice, over two windows after its
+settling time, and prints the change of the base frequency and of each
+shift between them (``base_drift_mhz`` and the ``*_settle_mhz`` figures).
+On these runs the base frequency moved by 0.14 to 0.17 MHz and each shift
+by at most 0.10 MHz between the windows. A change of 0.10 MHz in the larger
+common shift moves a ratio by at most 0.006, and every ratio lies at least
+0.05 under the limit. With every settling time of the bench doubled
+(``make vcocm-settle``, runs ``build/run-wells/osc/settle1`` and
+``settle2``) the ratio at tt read 0.0450 against 0.0435, a change of 0.0015
+against the 0.005 that the check allows.
 
 4.2 Before the isolated wells
 -----------------------------
@@ -660,12 +675,16 @@ time from the enable until ``vbp_quiet`` - ``vbn_quiet``, each of the two
 nodes, and the bias block's own vbp - vbn stay within 1 mV of their
 settled levels. The settled level is the mean of the last 10 µs of a
 200 µs run, and the bench fails if it moved by more than 10 µV from the
-10 µs before. In every run below it moved by 0.1 µV or less. The waveform
+10 µs before. In every run below it moved by under 0.1 µV. The waveform
 was read at the slow crossing, where the error falls without overshoot, with
-a time constant near 5.6 µs, to below 1 µV by 80 µs. The figures are listed below, from the schematic on
-commit 00fa782 (``signoff sim signoff/amidrift.toml bias_settle``, run
-folders ``bias_slow_cold``, ``bias_tt`` and ``bias_fast_hot`` under
-``/work/runs/settle``).
+a time constant near 5.6 µs, to below 1 µV by about 85 µs. With ``en`` low
+the bias replica's well and drain sit at ground, and the settling deck
+starts them there, because at tt the operating point otherwise settles with
+that well near -7 V and the run stops at the enable edge. The figures are
+listed below, from the schematic with every varactor well on commit 7247eaa
+(``signoff sim signoff/amidrift.toml bias_settle``, runs
+``build/run-wells/bias_settle_slow``, ``bias_settle_tt`` and
+``bias_settle_fast`` with ``--at temp=105``).
 
 .. list-table::
    :header-rows: 1
@@ -677,25 +696,25 @@ folders ``bias_slow_cold``, ``bias_tt`` and ``bias_fast_hot`` under
      - vbp - vbn at the bias (µs)
      - CPU (s)
    * - ss, 1.14 V, -40 °C
-     - 42.00
-     - 39.13
-     - 36.91
-     - 33.27
-     - 24.7
+     - 42.29
+     - 39.43
+     - 37.12
+     - 33.52
+     - 12.7
    * - tt
-     - 35.53
-     - 33.12
-     - 31.18
-     - 28.39
-     - 19.8
+     - 35.79
+     - 33.39
+     - 31.37
+     - 28.61
+     - 11.0
    * - ff, 1.26 V, 105 °C
-     - 29.86
-     - 27.85
-     - 26.17
-     - 24.11
-     - 24.4
+     - 30.09
+     - 28.09
+     - 26.33
+     - 24.32
+     - 11.2
 
-The sequencer's first wait covers the slow crossing's 42.0 µs (controller
+The sequencer's first wait, 46.08 µs, covers the slow crossing's 42.3 µs (controller
 logic section 4).
 
 The tank is held at rest in that bench by 20 Ω across it, because a
@@ -705,9 +724,10 @@ describes. ``BIAS_SETTLE_KICK=1`` runs the same fixture with ``en`` high
 from the start, the filter at the settled levels of the slow crossing and
 the tank kicked at 1 ns, for 400 ns (``make bias-kick`` runs both). At ss,
 1.14 V and -40 °C the start-up moved vbp_quiet - vbn_quiet by at most
-0.996 mV, vbp_quiet by 1.24 mV and vbn_quiet by 2.22 mV, and the difference
-was falling again from 60 ns on, at 0.906 mV by 400 ns (run
-``kick2_slow_cold`` on commit e58a80a, 452 s of CPU). The oscillator has no
+0.921 mV, vbp_quiet by 1.45 mV and vbn_quiet by 2.32 mV, and the difference
+ended the run 0.852 mV from its level before the kick (run
+``build/run-wells/kick/bias_kick`` on the design with every varactor well,
+175 s of CPU). The oscillator has no
 enable and starts within a few nanoseconds of the supply, so its start-up
 charge lands before or with the bias enable, while the difference is still
 more than 1.7 V from its level, and it decays with the filter long before

@@ -15,7 +15,7 @@ corner and mismatch sample. ``bench/spur.sh`` runs three oscillator decks, one
 ``.ac`` deck and four to nine pump decks.
 
 The oscillator (the shared oscillator fixture, with ``coil``, ``lc_vco``,
-``bias`` and ``cml_div2`` as load) is held at band code 3, the band nearest
+``bias`` and ``cml_div2`` as load) is held at band code 4, the band nearest
 6.4 GHz at tt. The frequency is timed over 1 ns at VD = -0.35, 0 and
 +0.35 V, 8 ns into a run of its own for each point, because the varactor
 coupling nodes settle over about 8 ns after a step through their bias
@@ -26,7 +26,7 @@ neighbouring band would move a spur by about 0.3 dB.
 The line transfer \|Z(f)\| from a floating 1 A test current (into ``vcp``, out
 of ``vcn``) comes from ``.ac`` on ``loop_filter`` with its wire loads, the
 idle ``cp_dual`` on its bias and the control port of the shared oscillator
-fixture, biased and at band code 3 as in the oscillator deck. The ``.ac``
+fixture, biased and at band code 4 as in the oscillator deck. The ``.ac``
 runs at the DC operating point of each VD point, with the lines at the
 common mode that the pump decks hold. The pump is included because its
 currents are read on held lines, so its own output admittance belongs to

@@ -4,11 +4,6 @@
 
 .include bias_fixture.sp
 
-* With en low the replica XMRN carries no current, so its well sn sits at
-* ground through XRSN and its drain xn with it. Without this the operating
-* point at tt settles with the replica's well near -7 V, which no path can
-* reach, and the run stops at the enable edge.
-.ic v(xbias.sn)=0 v(xbias.xn)=0
 
 * ----------------------------------------------------------------------------
 * Transient

@@ -17,7 +17,9 @@ about a tenth of its tuning against pair A. Before the wells a +50 mV
 common step lowered the frequency, and with them it raised it, so the
 first-order part of the common shift no longer cancelled. The figures
 below are from the schematic, runs ``vco_wells0_CORNER`` and
-``vcocm_wells0_CORNER`` under ``/work/runs/wells``.
+``vcocm_wells0_CORNER``. These runs and the trial runs named below were made
+in a working folder outside the build that was not kept, so only the
+figures recorded here remain of them.
 
 .. list-table::
    :header-rows: 1
@@ -54,5 +56,5 @@ larger coupling capacitor also lets more swing onto the varactor. Each B
 varactor was then given one finger more (42 µm, 21 fingers), with its well
 widened to 25 µm for the longer row. The ratio fell to 0.0402 at tt and
 0.0124 at fast on 24 µm wells (runs ``vcocm_it2_tt`` and
-``vcocm_it2_fast``). The figures of the final design are in the oscillator
-section.
+``vcocm_it2_fast``). The final design widens each B well to 25 µm. Its
+figures are in the oscillator section, section 4.1.
