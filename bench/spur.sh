@@ -465,8 +465,11 @@ for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 # they differ by less than the charge the pass accepts, which is twice the
 # integration error of the CI settings. A secant through two charges 0.7 fC
 # apart once stepped slow sample 2 past its zero by 2.4 fC. Up to
-# two passes are added while charge is left, because at slow the charge can
-# step by about 1 fC a pass (slow sample 8 needed both).
+# three passes are added while charge is left, because at slow the charge
+# can step by about 1 fC a pass (slow sample 8 once needed two, and slow
+# sample 2, whose lock delay lies an 800 MHz period later than sample 1's,
+# needs three: the charge there moves 1.6 times as fast as the probe's
+# current gives, so a pass falls short).
 #
 # The short schedule leaves the VD = 0 conditions out of the first pass and
 # gives each the mean charge and delay of its neighbours, the same mode at
@@ -485,7 +488,7 @@ for (( s = 0; s < n; s++ )); do offset[s]=$start_delay; done
 # mean q_c of the first pass sets the common mode of the second, and later
 # passes keep it, so every measured period and the swapped deck share one.
 # Each condition's own zero is printed from its q_c and that slope.
-for (( pass = 1; pass <= passes + 2; pass++ )); do
+for (( pass = 1; pass <= passes + 3; pass++ )); do
   searching=0 run=() decks=()
   (( pass == 1 )) && [[ $schedule == short ]] && searching=1
   for (( s = 0; s < n; s++ )); do
