@@ -16,7 +16,9 @@ which is a pi model outside the blocks because the PDK has no inductor
 model. A 3-bit binary cap_cmim bank sets the band, and two back-to-back MOS
 varactor pairs, one driven from VCP on its body node and one from VCN on
 its gate node, tune in opposite senses, so the frequency follows
-VD = VCP - VCN and a common step cancels to first order.
+VD = VCP - VCN and a common step cancels to first order. Every varactor
+body off the substrate sits in its own isolated p-well, and pair B, whose
+wells load its tank side, has one finger more to keep the two pairs equal.
 
 The divider starts with a CML divide-by-2, whose 3.2 GHz output drives the
 clock spine through a CML-to-CMOS buffer. A second CML stage, a small
@@ -40,8 +42,9 @@ share a reset input, which holds them idle until the loop is closed.
 
 The pumps feed a floating differential filter of rppd and cap_cmim with two
 extra poles toward the oscillator. The common-mode feedback senses both
-lines through 2 MΩ rhigh resistors and trims both sink currents, holding
-the lines at VDD/2. Two clocked comparators watch VD against ±0.35 V for the
+lines through two 10 MΩ rhigh resistors (16 nA across the lines at
+VD = ±0.35 V) and trims both sink currents, holding the lines at VDD/2; it
+recovers from a 50 mV common step to within 5 mV in 4.5 to 5.4 µs. Two clocked comparators watch VD against ±0.35 V for the
 drift monitor. One rppd divider and one rppd-defined current feed every
 block, so the pump current times the filter's resistor holds over process
 and temperature.
@@ -297,14 +300,15 @@ The open rows, cells and faults are listed with their reasons in
 differential mode, the OpenROAD flow of the logic, and the drawn charge
 pump with its fault and its extracted row.
 
-One limitation is not in that list. After the enable, the varactor bias
-filter takes about 34 µs to settle within 1 mV at tt (oscillator section),
-and the sequencer's first wait at the SETTLE reset value is 10.24 µs. Code 0
-of the band search is then counted about one count high (about 4 MHz), and
-every later code is counted after the filter has settled. By the same
-figures a SETTLE value of 0x36 or more at power-up would keep code 0 within
-a tenth of a count. Neither that setting nor a change to the logic was
-simulated.
+The band search counts code 0 only after the varactor bias filter has
+settled. The filter's difference stays within 1 mV of its level from
+42.3 µs after the bias enable at ss, 1.14 V and -40 °C (``bias_settle``,
+oscillator section 7), and the first wait after enable has its own
+register, STARTUP, whose reset value 0x48 gives 46.08 µs. Code 0 is then
+counted from 56.3 µs after the release of ``rst_n``, and calibration ends
+about 220 µs after it (controller logic section 4). The bias ``en`` must
+rise no later than that release.
+
 The mode gain has four recorded attempts in the spur mode gain note. The
 fourth, mirror-image switch drivers, met the row on 7 of 8 samples at tt
 but broke the pump's current-shift row and drifted at slow, so the drawn

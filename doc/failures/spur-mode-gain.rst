@@ -320,6 +320,55 @@ The row stays open with the same four attempts. Which residue moved slow
 from 0.2 to 7.2 dB at its worst sample and fast from 7.0 to 5.6 dB was not
 traced.
 
+State on the product averager
+-----------------------------
+
+The 2 MΩ halves were chosen so that a tail fitted a testbench's window, and
+they are undone (see "cp_dual: averager shortened to fit the loop run").
+With 10 MΩ halves the averager carries 15.3 to 18.2 nA across the lines at
+VD = ±0.35 V over the corners, about a fifth of the 87 nA before. The
+design also has every varactor well (oscillator section 4.1), and the spur
+bench holds band code 4, the band nearest 6.4 GHz at tt on the re-centred
+tank. The runs ``build/run-wells/spur2_tt``, ``spur3_slow`` and
+``spur2_fast`` (8 samples a corner, on the schematic; tt and fast on
+commit 6fb23b2, slow on commit 8eef705, which adds the spur bench's third
+added pass, a pass that no tt or fast sample reached) give the gains below
+in dB, with the same pump and drivers as attempt 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples 1 to 8
+     - Worst
+   * - tt
+     - -0.1, -0.7, 3.4, -3.2, -0.3, 1.6, -0.2, -1.8
+     - -3.2
+   * - slow
+     - -3.3, 5.4, -14.2, -5.1, 4.2, 9.8, 3.7, -1.6
+     - -14.2
+   * - fast
+     - -4.5, -4.8, -4.2, -3.6, -4.2, -1.8, -4.2, -2.4
+     - -4.8
+
+Both modes' worst lines now lie near -94 to -99 dBc at tt and fast. The
+spur bench prints the leak and twice the leak over the in-phase fref line
+of the same point (``leak_share_pct_<point>``): at ±0.35 V the leak's share
+is 48 to 110 % at tt, 24 to 195 % at slow and 69 to 105 % at fast, so the
+in-phase line there is mostly the averager's leak. In differential mode
+the worst line is the fref line at ±0.35 V on most samples, carried by one
+line: on tt sample 4 at +0.35 V the fref current on ``vcp`` is 90 nA and on
+``vcn`` 13 nA, so the two pumps' residues no longer match when one line is
+high and the other low. At slow sample 3 the differential fref line at
+VD = 0 (-87.5 dBc) is the worst line of all, with a solved skew of the two
+detectors' paths of 4.6 ps, as on the same sample before. The row therefore
+measures the pumps' per-line residue at the ends of the VD range in
+differential mode against in-phase lines set mostly by the leak, and it is
+missed by 13 to 24 dB. The gain at VD = 0 alone (``spur_gain_center``)
+reads -25.1 to 5.6 dB over the corners. The row stays open with the same
+four attempts; the fifth, named at the end of attempt 4, waits until every
+part of the specification is built.
+
 Analysis
 --------
 
