@@ -6,6 +6,30 @@ source bench/lib.sh
 
 DECKS=$ROOT/bench/decks
 
+# Writes and runs one deck on the shared fixture.
+run_deck() {   # name title include param-line...
+  local name=$1 title=$2 include=$3
+  shift 3
+  {
+    echo "* $title"
+    header
+    printf '.param %s\n' "$@"
+    echo ".include $DECKS/$include"
+    echo ".end"
+  } > $name.sp
+  spice $name.sp
+}
+
+# Fails unless the log holds every named measure.
+need() {   # log name...
+  local log=$1 name
+  shift
+  for name in "$@"; do
+    awk -v n=$name '$1 == n && $2 == "=" && NF >= 3 { found = 1 } END { exit !found }' $log ||
+      { echo "error: $name missing from $log" >&2; exit 1; }
+  done
+}
+
 # ----------------------------------------------------------------------------
 # Tank start-up on the settled filter (BIAS_SETTLE_KICK=1)
 # ----------------------------------------------------------------------------
@@ -14,20 +38,13 @@ DECKS=$ROOT/bench/decks
 if [ "${BIAS_SETTLE_KICK:-0}" = 1 ]; then
   : "${BIAS_SETTLE_VBP:?the settled vbp_quiet of this corner}"
   : "${BIAS_SETTLE_VBN:?the settled vbn_quiet of this corner}"
-  {
-    echo "* bias kick bench"
-    header
-    echo ".param en_from=$SIGNOFF_VDD t_en=1u start_vbp=$BIAS_SETTLE_VBP start_vbn=$BIAS_SETTLE_VBN"
-    echo ".param rest=1G kick=100u t_kick=1n run_stop=${BIAS_SETTLE_KICK_STOP:-400n}"
-    echo ".include $DECKS/bias_kick.sp"
-    echo ".end"
-  } > kick.sp
-  spice kick.sp
+  run_deck kick "bias kick bench" bias_kick.sp \
+    "en_from=$SIGNOFF_VDD t_en=1u start_vbp=$BIAS_SETTLE_VBP start_vbn=$BIAS_SETTLE_VBN" \
+    "rest=1G kick=100u t_kick=1n run_stop=${BIAS_SETTLE_KICK_STOP:-400n}"
+  need kick.log diff_before vbp_before vbn_before diff_after vbp_after vbn_after amplitude diff_peak vbp_peak vbn_peak
 
   awk '$2 == "=" && NF >= 3 { v[$1] = $3 }
     END {
-      split("diff_before vbp_before vbn_before diff_after vbp_after vbn_after amplitude diff_peak vbp_peak vbn_peak", need, " ")
-      for (i in need) if (!(need[i] in v)) { print "error: " need[i] " missing" > "/dev/stderr"; exit 1 }
       printf "kick_diff_mv = %.4f\n", (v["diff_after"] - v["diff_before"]) * 1e3
       printf "kick_vbp_mv = %.4f\n", (v["vbp_after"] - v["vbp_before"]) * 1e3
       printf "kick_vbn_mv = %.4f\n", (v["vbn_after"] - v["vbn_before"]) * 1e3
@@ -48,20 +65,13 @@ fi
 # conductance (8.7 times the coil's 2.49 mS at ff and -40 C), holds it at
 # rest. The run fails if the tank swings all the same or if the settled
 # level still moves.
-{
-  echo "* bias settling bench"
-  header
-  echo ".param en_from=0 t_en=1u start_vbp=$SIGNOFF_VDD start_vbn=0 rest=20 kick=0 t_kick=0"
-  echo ".param run_step=20n run_max=20n run_stop=${BIAS_SETTLE_STOP:-200u}"
-  echo ".include $DECKS/bias_settle.sp"
-  echo ".end"
-} > settle.sp
-spice settle.sp
+run_deck settle "bias settling bench" bias_settle.sp \
+  "en_from=0 t_en=1u start_vbp=$SIGNOFF_VDD start_vbn=0 rest=20 kick=0 t_kick=0" \
+  "run_step=20n run_max=20n run_stop=${BIAS_SETTLE_STOP:-200u}"
+need settle.log t_enable swing vq_diff vq_diff0 vq_p vq_p0 vq_n vq_n0 vo_diff vo_diff0 t_diff t_vbp t_vbn t_out
 
 awk '$2 == "=" && NF >= 3 { v[$1] = $3 }
   END {
-    split("t_enable swing vq_diff vq_diff0 vq_p vq_p0 vq_n vq_n0 vo_diff vo_diff0 t_diff t_vbp t_vbn t_out", need, " ")
-    for (i in need) if (!(need[i] in v)) { print "error: " need[i] " missing" > "/dev/stderr"; exit 1 }
     if (v["swing"] > 0.01) { print "error: the tank swings by " v["swing"] " V" > "/dev/stderr"; exit 1 }
     drift = v["vq_diff"] - v["vq_diff0"]
     if (drift > 10e-6 || drift < -10e-6) { print "error: vbp - vbn still moves by " drift " V in the last 10 us" > "/dev/stderr"; exit 1 }

@@ -372,7 +372,7 @@ cover it.
        4.5 mV), so the averager halves are 2 MΩ instead of 10 MΩ, and the
        loop bench prints ``settle_cm_error_mv``: -7.4, -5.5 and -11.8 mV
        at tt, slow and fast against 19, 10 and 31 mV before (clean-clone
-       CI run of commit 5dabd1c)
+       CI run of commit 5dabd1c); the 2 MΩ halves were undone under DR-35
 
 5. Review of the near-lock start, the bias filter and the whole run
 ===================================================================

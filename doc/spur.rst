@@ -813,6 +813,38 @@ averager's 87 nA leak at ±0.35 V sets the in-phase spur.
      - 5.6
      - none
 
+The averager's halves are now 10 MΩ again, every varactor well is in the
+oscillator and the bench holds band code 4, the band nearest 6.4 GHz at tt
+on the re-centred tank. Runs ``build/run-wells/spur2_tt``, ``spur3_slow``
+and ``spur2_fast`` (8 samples a corner, schematic) give the worst figures
+below. The leak falls to 15.3 to 18.2 nA at ±0.35 V, the in-phase lines
+fall with it, and the gain of every sample lies under 10 dB; the spur mode
+gain note lists each sample and what the row now measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``diff_spur_dbc``, worst
+     - ``spur_gain_db``, worst
+     - Leak at ±0.35 V (nA)
+     - CPU a sample (s)
+   * - tt
+     - -95.2
+     - -3.2
+     - 15.9
+     - 120 to 124
+   * - slow
+     - -87.5
+     - -14.2
+     - 15.3
+     - 128 to 151
+   * - fast
+     - -93.5
+     - -4.8
+     - 18.2
+     - 129 to 139
+
 6. Reference duty
 =================
 
