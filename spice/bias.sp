@@ -57,12 +57,6 @@ XMRN  xn   xn   sn   sn   sg13_lv_nmos w=0.8u l=0.5u rfmode=1 ; varactor replica
 XMBN  xn   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
 XRSN  sn   vss  vss  rppd w=0.5u l=30.6u b=0             ; offset resistor Rs, 1 um longer for the buffer offset
 XISN  sn   vdd  vss  isolbox w=7u l=7u                    ; one finger, tie and ring spacing
-* Operating-point hint, not a device: with sn and xn free, ngspice's
-* operating point can land with the replica's well near -7 V, which no path
-* can reach, and the transient then stops at once. Starting Newton from the
-* working levels (0.29 to 0.34 V and 0.85 to 0.89 V over the corners) finds
-* the true state, and with en low it moves on to ground.
-.nodeset v(sn)=0.3 v(xn)=0.87
 
 XRSP  vdd  tq   vss  rppd w=0.5u l=29.6u b=0             ; offset resistor Rs
 XMRP  tq   tq   vbp  vbp  sg13_lv_nmos w=0.8u l=0.5u rfmode=1 ; as XMRN
@@ -70,6 +64,15 @@ XISP  vbp  vdd  vss  isolbox w=7u l=7u                    ; as XISN
 XMSP  vbp  nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; 20 uA sink
 XMBD  nd   pg   vdd  vdd  sg13_lv_pmos w=16u l=2u ng=4
 XMND  nd   nd   vss  vss  sg13_lv_nmos w=4u l=2u         ; sized with XMSP so both stacks carry equal current
+
+* Operating-point hint, not a device. The two replica wells put reverse
+* diodes on sn and vbp, and from a cold start ngspice's operating point can
+* land with sn near -7 V, which no path can reach, or fail at ff and -40 C
+* with the vbp well's diode as its trouble node. Newton started from the
+* working levels at tt (over the corners sn lies at 0.29 to 0.34 V, tq at
+* 0.86 to 0.93 V and vbp at 0.27 to 0.39 V) finds the true state, and with
+* en low it moves on from there.
+.nodeset v(sn)=0.32 v(xn)=0.89 v(tq)=0.90 v(vbp)=0.33
 
 * vbn buffer
 * The degenerated replica node xn has about 25 kOhm, and the varactor
