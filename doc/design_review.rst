@@ -451,7 +451,10 @@ will cover them.
      - Take the peak after the error first stops falling, run settling
        runs at plus and minus half a band step plus a count, and preset
        VD from the residual count where the hump exceeds the bound.
-     - Later part, with the reference-step deck
+     - Later part, with the reference-step deck. The tank re-centred for
+       the wells (DR-34) leaves residuals of +12 MHz at tt and +26 MHz at
+       slow, and the slow settling run's hump of -324 ps now misses the
+       bound (row ``lock`` open, run ``build/run-wells/loop_slow``)
    * - DR-39
      - The varactor bias filter settles within 1 mV about 34 µs after
        enable, and the sequencer's first wait is 10.24 µs, so band code 0
