@@ -447,6 +447,71 @@ first error asks by far more than its drift bound, and the error falls by
 12.5 to 29.4 ps. The run at slow, which grew in every run before the
 varactor bias filter, now falls as well. The cause was not traced.
 
+3.0 On the design with every varactor well
+------------------------------------------
+
+The table above is from the design before the varactor wells and the
+10 MΩ averager. The bench was run again at each corner on the schematic with
+every well and the 10 MΩ averager (runs ``build/run-wells/loop_tt`` and
+``loop_slow`` on commit b3da563, ``loop2_fast`` on commit 9d60455, whose
+bias also hints its operating point at vbp). The figures that moved are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code, f0 at VD = 0 from the oscillator table
+     - 4, 6.4124 GHz
+     - 5, 6.4261 GHz
+     - 2, 6.3848 GHz
+   * - Closure error
+     - +848.8 ps
+     - +1138.1 ps
+     - +597.2 ps
+   * - Peak of the tail and its time
+     - -216.1 ps at 254.6 ns
+     - -324.3 ps at 244.5 ns
+     - -30.8 ps at 429.6 ns
+   * - Model from the same closure, peak
+     - -216.4 ps
+     - -355.6 ps
+     - -20.8 ps
+   * - Last 20 periods, first and last error
+     - -109.4 to -76.0 ps
+     - -174.8 to -132.7 ps
+     - -28.2 to -22.3 ps
+   * - Common mode at the end less VDD/2, read from
+     - -15.6 mV, 492 ns
+     - -9.2 mV, 492 ns
+     - -22.4 mV, 492 ns
+   * - ``settle_locked``, ``tran_locked``
+     - 1, 1
+     - 0, 1
+     - 1, 1
+   * - Model agreement
+     - 6.0%
+     - 9.6%
+     - 6.5%
+   * - CPU of the bench
+     - 1188 s
+     - 1150 s
+     - 1236 s
+
+The re-centred tank leaves the band search's chosen code 12 MHz above
+6.4 GHz at tt and 26 MHz above it at slow, against 1 MHz below and 7 MHz
+below before, and the loop starts from that residual with VD preset to 0.
+The hump of the tail grows with it: at slow it reaches -324 ps, over the
+250 ps bound, and the row ``lock`` is open there (design review, DR-38). The
+model from the same closure gives -356 ps, so the hump is the loop's and
+not the bench's. The error was still falling at the end of every run. The
+common mode is read 492 ns after closure, a tenth of the pump's common-mode
+recovery time of 4.5 to 5.4 µs (pump section 4), so it is not the settled
+common mode.
+
 3.1 Whole transistor run at tt
 ------------------------------
 
