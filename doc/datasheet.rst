@@ -94,7 +94,7 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit 4662ed0, are listed below.
+the clean-clone ``.ci/run`` of commit 2d4675e, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -103,38 +103,39 @@ the clean-clone ``.ci/run`` of commit 4662ed0, are listed below.
      - Value at tt
      - Bench, source
    * - Band coverage, VD = ±0.35 V
-     - 6.002 to 6.968 GHz
+     - 6.017 to 6.979 GHz
      - ``vco``, schematic
    * - Least band overlap
-     - 175% of a step
+     - 166% of a step
      - ``vco``, schematic
    * - Common-mode ratio
-     - 0.047 (0.040 to 0.055 over 8 samples)
+     - 0.044 (0.038 to 0.046 over 8 samples)
      - ``vcocm``, schematic
    * - Pump current, each pump
-     - 73 to 77 µA (70 µA nominal)
+     - 73 to 79 µA from -40 to 105 °C (70 µA nominal)
      - ``cp`` and ``model`` fits, schematic
    * - Closed-loop bandwidth
-     - 3.09 to 4.46 MHz over codes, VD and modes
+     - 3.02 to 4.39 MHz over codes, VD and modes
      - ``model``, model
    * - Phase margin, least
-     - 62.4°
+     - 61.6°
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz
-     - 0.30 ps (estimate from simulated sensitivities and device noise)
+     - 0.31 ps (estimate from simulated sensitivities and device noise)
      - ``model``, model
    * - Worst differential reference spur, 8 samples
-     - -90.7 dBc (-88.7 dBc at slow, -86.7 dBc at fast)
+     - -95.3 dBc (-87.5 dBc at slow, -93.4 dBc at fast)
      - ``spur``, schematic
    * - Supply power in lock
      - 16.1 mW
      - ``loop``, transistor run
    * - Closure error, peak of the settling tail
-     - +848 ps, -119 ps at 365 ns after closure (model -118 ps)
+     - +841 ps, -217 ps at 275 ns after closure (model -215 ps)
      - ``loop``, settling run (behavioural oscillator and divider)
 
 The model's agreement on a phase step is judged against two runs at tt,
-listed below. The CI row ``model_agreement`` compares the model with the
+listed below; both were made on the design before the varactor wells and
+the 10 MΩ averager, and neither was repeated on the present design. The CI row ``model_agreement`` compares the model with the
 ``loop`` bench's settling run, which has a behavioural oscillator and
 behavioural dividers fitted at the corner and the loop half on transistors.
 The whole transistor run of ``make loop-full`` is the whole core as
@@ -181,7 +182,7 @@ than 1% to keep any advantage.
 
 Every command bench prints its own CPU seconds (``cpu_s``, the run and its
 finished child processes). The table below lists them from the clean-clone
-``.ci/run`` of commit 4662ed0 on an 8-core machine. Every ngspice run is
+``.ci/run`` of commit 2d4675e on an 8-core machine. Every ngspice run is
 single-threaded. Four benches run some of their decks side by side: the
 ``loop`` bench runs the five control points of its oscillator table at
 once and then its settling run beside its transistor runs, the ``cp``
@@ -197,57 +198,58 @@ transfer beside its swapped deck.
      - CPU a run (s)
    * - ``loop``
      - 3 corners
-     - 1349 to 1407
+     - 1138 to 1194
    * - ``model``
      - 3 corners
-     - 559 to 776
+     - 508 to 673
    * - ``spur``
      - 8 samples at 3 corners
-     - 132 to 158
+     - 124 to 151
    * - ``vcocm``
      - 3 corners and 8 samples at tt
-     - 71 to 85
+     - 56 to 71
    * - ``vco``
      - 3 corners
-     - 144 to 182
+     - 118 to 148
    * - ``clk``
      - 3 corners
-     - 110 to 138
+     - 89 to 101
    * - ``div``
      - 3 corners
-     - 92 to 107
+     - 89 to 92
    * - ``cp``
      - 3 corners, 3 more under a fault and 3 for the drawn pump's
        configuration
-     - 394 to 416, 566 to 595 under the fault, 406 to 411
+     - 352 to 376, 474 to 518 under the fault, 333 to 343
    * - ``cmp``
      - 3 corners
-     - 28 to 30
+     - 26 to 28
    * - ``filter``
      - 3 corners, and 3 more for a fault
-     - 14 to 23
+     - 13 to 18
    * - ``behav``
      - once
-     - 80
+     - 62
    * - ``vcostart``
      - once, at slow and -40 °C
-     - 35
+     - 39
    * - ``logic``
      - once, and once more for a fault
-     - 9
+     - 8 to 9
    * - spur known-answer case
      - once, beside sign-off
-     - 704
+     - 604
+   * - ``bias_settle``
+     - not in CI, since no row reads it; the logic bench reads its
+       committed case
+     - 11 to 13 (runs under ``build/run-wells``)
 
-The ``loop`` bench grew by about 400 CPU seconds a corner against the run
-of commit 5dabd1c: its divider release deck takes about 80 s, and its
-settling run now lasts 600 ns after closure. The ``model`` bench grew by
-about 200 s with the oscillator fit on the core's tank load. The ``cp``
-bench's lone-pulse deck runs 61 ns at a 1 ps step and reltol 1e-5. Sign-off
-holds at most eight runs at once and queues them in the order of the limits
-file's rows. The rows took 2045 s, the three faults 488 s after them, and
-the drawn pump's configuration 184 s after that. The whole ``.ci/run`` took
-2758 s (46.0 minutes), under the 60 minutes that the plan allows.
+The ``cp`` bench now also runs a 45 µs common-step deck for the feedback's
+recovery time. Sign-off holds at most eight runs at once and queues them in
+the order of the limits file's rows. The rows took 1598 s, the three
+faults 398 s after them, and the drawn pump's configuration 132 s after
+that. The whole ``.ci/run`` took 2167 s (36.1 minutes) and 14415 CPU
+seconds of user time, under the 60 minutes that the plan allows.
 
 4. Crossing runs
 ================

@@ -62,9 +62,11 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner, from one clean-clone `.ci/run` of commit 4662ed0 on an 8-core
-machine (run *CI*), which took 2758 s (46.0 minutes) and ended in
-`SIGNOFF OPEN` for both configurations. Every figure is from the schematic
+corner, from one clean-clone `.ci/run` of commit 2d4675e on an 8-core
+machine (run *CI*), which took 2167 s (36.1 minutes) and ended in
+`SIGNOFF OPEN` for both configurations. The design has every varactor body
+in its own isolated well, the pump's averager at 10 MΩ a half and the first
+wait after enable in its own register. Every figure is from the schematic
 (hand-written transistor netlists with estimated wire loads), and the
 *model* rows are the phase-domain model run on parameters fitted from the
 schematic at that corner. No figure comes from an extracted layout yet.
@@ -74,33 +76,33 @@ yet built.
 
 | Row | Limit | tt | slow | fast | Run, source | Status |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 6.24 GHz | 6.002 | 6.038 | 5.894 | CI, `vco`, schematic | met |
-| band_high | ≥ 6.56 GHz | 6.968 | 7.162 | 6.688 | CI, `vco`, schematic | met |
-| band_overlap | ≥ 30 % | 175 | 181 | 179 | CI, `vco`, schematic | met |
-| cm_ratio | ≤ 0.1 | 0.047 | 0.039 | 0.070 | CI, `vcocm`, schematic | met |
-| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.040 to 0.055 | | | CI, `vcocm`, schematic | met |
-| ref_spur | ≤ -42 dBc, 8 samples | -90.7 worst | -88.7 worst | -86.7 worst | CI, `spur`, schematic | met |
-| spur_gain | ≥ 10 dB, 8 samples | 9.7 worst (7 of 8 met) | 7.2 worst (2 of 8 met) | 5.6 worst (none met) | CI, `spur`, schematic | unmet, pending |
+| band_low | ≤ 6.24 GHz | 6.017 | 6.070 | 5.895 | CI, `vco`, schematic | met |
+| band_high | ≥ 6.56 GHz | 6.979 | 7.201 | 6.680 | CI, `vco`, schematic | met |
+| band_overlap | ≥ 30 % | 166 | 172 | 170 | CI, `vco`, schematic | met |
+| cm_ratio | ≤ 0.1 | 0.044 | 0.050 | 0.017 | CI, `vcocm`, schematic | met |
+| cm_ratio_mismatch | ≤ 0.1, 8 samples at tt | 0.038 to 0.046 | | | CI, `vcocm`, schematic | met |
+| ref_spur | ≤ -42 dBc, 8 samples | -95.3 worst | -87.5 worst | -93.4 worst | CI, `spur`, schematic | met |
+| spur_gain | ≥ 10 dB, 8 samples | -3.1 worst (none met) | -14.2 worst (none met) | -5.4 worst (none met) | CI, `spur`, schematic | unmet, pending |
 | spur_gain_stretch, spur_gain_center | ≥ 15 dB, ≥ 10 dB | unmet | unmet | unmet | CI, `spur`, schematic | stretch |
-| jitter | ≤ 1.5 ps | 0.30 | 0.39 | 0.23 | CI, `model`, model (estimate) | met |
-| jitter_stretch | ≤ 1.2 ps | 0.30 | 0.39 | 0.23 | CI, `model`, model (estimate) | stretch, met |
-| bandwidth_low | ≥ 2.8 MHz | 3.09 | 3.11 | 3.05 | CI, `model`, model | met |
-| bandwidth_high | ≤ 5.2 MHz | 4.46 | 4.60 | 4.65 | CI, `model`, model | met |
-| phase_margin | ≥ 55° | 62.4 | 61.4 | 62.1 | CI, `model`, model | met |
+| jitter | ≤ 1.5 ps | 0.31 | 0.40 | 0.23 | CI, `model`, model (estimate) | met |
+| jitter_stretch | ≤ 1.2 ps | 0.31 | 0.40 | 0.23 | CI, `model`, model (estimate) | stretch, met |
+| bandwidth_low | ≥ 2.8 MHz | 3.02 | 3.00 | 2.99 | CI, `model`, model | met |
+| bandwidth_high | ≤ 5.2 MHz | 4.39 | 4.61 | 4.53 | CI, `model`, model | met |
+| phase_margin | ≥ 55° | 61.6 | 60.4 | 61.2 | CI, `model`, model | met |
 | drift_hold | 1 | 1 | 1 | 1 | CI, `model`, model | met |
-| lock_typical | 1 | 1 | | | CI, `loop`, settling run and transistor run | met |
-| lock | 1 | 1 | 1 | 1 | CI, `loop`, settling run and transistor run | met |
+| lock_typical | 1 | 1 | | | CI, `loop`, settling run (behavioural oscillator) and transistor run | met |
+| lock | 1 | 1 | 0 | 1 | CI, `loop`, settling run (behavioural oscillator) and transistor run | unmet at slow, pending |
 | power | ≤ 36 mW | 16.1 | | | CI, `loop`, transistor run | met |
-| model_agreement | ≤ 20 % | 5.4 | 6.1 | 12.1 | CI, `loop`, model against the settling run (behavioural oscillator) | met |
+| model_agreement | ≤ 20 % | 5.1 | 9.5 | 6.5 | CI, `loop`, model against the settling run (behavioural oscillator) | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow | not built, pending |
 | startup_cold | ≥ 2.5 | | 2.63 (at -40 °C) | | CI, `vcostart`, schematic | met |
-| cp_cm_error | ≤ 20 mV | 4.0 | 2.0 | 6.8 | CI, `cp`, schematic | met |
-| cp_current_shift | ≤ 2 % | 0.86 | 0.90 | 1.28 | CI, `cp`, schematic | met |
-| drift_trip_high | 0.32 to 0.38 V | 0.353 | 0.335 | 0.370 | CI, `cmp`, schematic | met |
-| drift_trip_low | -0.38 to -0.32 V | -0.352 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
+| cp_cm_error | ≤ 20 mV | 4.1 | 2.0 | 6.6 | CI, `cp`, schematic | met |
+| cp_current_shift | ≤ 2 % | 0.90 | 0.83 | 1.16 | CI, `cp`, schematic | met |
+| drift_trip_high | 0.32 to 0.38 V | 0.352 | 0.335 | 0.370 | CI, `cmp`, schematic | met |
+| drift_trip_low | -0.38 to -0.32 V | -0.353 | -0.335 | -0.370 | CI, `cmp`, schematic | met |
 | filter_zero | 0.39 to 0.74 MHz | 0.538 | 0.439 | 0.670 | CI, `filter`, schematic | met |
 | div_ratio | 7.99 to 8.01 | 7.9995 | 7.9995 | 7.9996 | CI, `div`, schematic | met |
 | div_fmax | ≥ 6.8 GHz | 8.8 | 7.0 | 10.6 | CI, `div`, schematic | met |
@@ -108,7 +110,14 @@ yet built.
 | div_skew | -0.5 to 0.5 ps | -0.02 | 0.21 | -0.09 | CI, `clk`, schematic | met |
 | logic_clock | 99.9 to 100.1 MHz | 99.99 | 99.99 | 100.00 | CI, `clk`, schematic | met |
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
-| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 4.0 | 2.0 | 6.8 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
+| pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 4.1 | 2.0 | 6.6 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
+
+The lock row misses at slow because the tank, re-centred for the varactor
+wells, leaves the chosen band 26 MHz above 6.4 GHz there, and the settling
+run's hump from that residual reaches -324 ps against a 250 ps bound (loop
+section 3.0). The mode gain now compares the pumps' per-line residue at the
+ends of the VD range with in-phase lines made mostly of the averager's leak
+(spur mode gain note).
 
 The plots in `doc/img/` are made by `doc/plots/plots.py` (`make plots`).
 `tuning.png` comes from the `vco` bench at tt of the clean-clone run of
