@@ -299,8 +299,10 @@ the figures above were compared with the limits by reading them.
 
 The open rows, cells and faults are listed with their reasons in
 ``signoff/pending``, which CI prints. In short: the mode gain of the
-differential mode, the OpenROAD flow of the logic, and the drawn charge
-pump with its fault and its extracted row.
+differential mode, the lock row at slow, where the band residual of the
+re-centred tank gives a settling hump over the bound (loop section 3.0),
+the OpenROAD flow of the logic, and the drawn charge pump with its fault
+and its extracted row.
 
 The band search counts code 0 only after the varactor bias filter has
 settled. The filter's difference stays within 1 mV of its level from
