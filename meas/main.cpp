@@ -5,10 +5,13 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <limits>
 #include <map>
+#include <optional>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -25,7 +28,9 @@ const char *usage =
     "  meas spur   FILE SIGNAL --kvco HZ_PER_V --fref HZ --from T0 --cycles N\n"
     "              (--z1 OHM --z2 OHM | --voltage)\n"
     "  meas worst  max|min NAME=VALUE ...\n"
-    "  meas lock   FILE --ref SIGNAL --fb SIGNAL --level V --from T --cycles N\n";
+    "  meas lock   FILE --ref SIGNAL --fb SIGNAL --level V --from T --cycles N\n"
+    "  meas judge  RECORDS --bound S --spread S [--tail N] [--period S] [--from T]\n"
+    "              [--c1-change V --c1-bound V]\n";
 
 // ----------------------------------------------------------------------------
 // Arguments
@@ -97,6 +102,58 @@ void print(const std::string &name, double value) {
 void print(double value) { std::printf("%.10g\n", value); }
 
 constexpr double forever = std::numeric_limits<double>::infinity();
+
+// ----------------------------------------------------------------------------
+// Lock records
+// ----------------------------------------------------------------------------
+struct LockFile {
+  std::vector<Record> records;
+  std::optional<double> edge_difference;
+};
+
+// Output of meas lock: "time error" lines, then "name = value" lines
+LockFile read_lock_file(const std::string &path) {
+  std::ifstream file(path);
+  if (!file)
+    throw Error(path + ": cannot open");
+
+  LockFile result;
+  std::string line;
+  std::size_t number = 0;
+  while (std::getline(file, line)) {
+    ++number;
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+      words.push_back(word);
+    if (words.empty())
+      continue;
+    std::string where = path + ":" + std::to_string(number);
+
+    if (words.size() == 2) {
+      Record record{parse_number(words[0], where), parse_number(words[1], where)};
+      if (!result.records.empty() && record.time < result.records.back().time)
+        throw Error(where + ": time goes backwards");
+      result.records.push_back(record);
+    } else if (words.size() == 3 && words[1] == "=") {
+      double value = parse_number(words[2], where);
+      if (words[0] != "edge_difference")
+        continue;
+      if (result.edge_difference)
+        throw Error(where + ": second edge_difference line");
+      if (value != std::floor(value))
+        throw Error(where + ": edge_difference is not a whole number");
+      result.edge_difference = value;
+    } else {
+      throw Error(where + ": neither a 'time error' record nor a 'name = value' line");
+    }
+  }
+  if (file.bad())
+    throw Error(path + ": read error");
+  if (!result.edge_difference)
+    throw Error(path + ": no edge_difference line");
+  return result;
+}
 
 // ----------------------------------------------------------------------------
 // Subcommands
@@ -235,6 +292,46 @@ void lock(int argc, char **argv) {
   print("correction_sign", check.correction_sign);
 }
 
+void judge(int argc, char **argv) {
+  Arguments args(argc, argv,
+                 {"bound", "spread", "tail", "period", "from", "c1-change", "c1-bound"}, {});
+  args.expect(1);
+
+  LockRule rule;
+  rule.bound = args.number("bound");
+  rule.spread = args.number("spread");
+  if (args.has("tail"))
+    rule.tail = args.count("tail");
+  rule.period = args.number("period", rule.period);
+  if (args.has("c1-change")) {
+    rule.c1_change = args.number("c1-change");
+    rule.c1_bound = args.number("c1-bound");
+  }
+
+  auto file = read_lock_file(args.positional[0]);
+  double from = args.number("from", -forever);
+  std::vector<Record> records;
+  for (const auto &record : file.records)
+    if (record.time >= from)
+      records.push_back(record);
+
+  auto verdict = judge_lock(records, *file.edge_difference, rule);
+  print("slip_count", verdict.slip_count);
+  print("slipped", verdict.slipped);
+  print("first_error_ps", verdict.first_error * 1e12);
+  print("peak_error_ps", verdict.peak_error * 1e12);
+  print("peak_time_ns", verdict.peak_time * 1e9);
+  print("tail_first_ps", verdict.tail_first * 1e12);
+  print("tail_last_ps", verdict.tail_last * 1e12);
+  print("tail_spread_ps", verdict.tail_spread * 1e12);
+  print("tail_worst_ps", verdict.tail_worst * 1e12);
+  print("tail_falls", verdict.tail_falls);
+  print("tail_settled", verdict.tail_settled);
+  if (!verdict.settled_judged)
+    std::printf("note: no --c1-change given, so the tail can pass only by falling\n");
+  print("locked", verdict.locked);
+}
+
 } // namespace
 
 // ----------------------------------------------------------------------------
@@ -242,8 +339,8 @@ void lock(int argc, char **argv) {
 // ----------------------------------------------------------------------------
 int main(int argc, char **argv) {
   const std::map<std::string, std::function<void(int, char **)>> commands = {
-      {"edges", edges}, {"freq", freq}, {"dft", dft},     {"charge", charge},
-      {"spur", spur},   {"worst", worst}, {"lock", lock}};
+      {"edges", edges}, {"freq", freq},   {"dft", dft},   {"charge", charge},
+      {"spur", spur},   {"worst", worst}, {"lock", lock}, {"judge", judge}};
 
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

@@ -218,4 +218,81 @@ LockCheck lock_check(const Trace &ref, const Trace &fb, double level, double fro
   return check;
 }
 
+// ----------------------------------------------------------------------------
+// Lock rule
+// ----------------------------------------------------------------------------
+
+// The hump search starts where |e| first stops falling, so a hump of the
+// closure's own sign is seen as well as an overshoot through zero.
+LockVerdict judge_lock(const std::vector<Record> &records, double edge_difference,
+                       const LockRule &rule) {
+  if (!rule.bound || !(*rule.bound > 0))
+    throw Error("the lock rule needs a positive bound");
+  if (!rule.spread || !(*rule.spread >= 0))
+    throw Error("the lock rule needs a spread bound of zero or more");
+  if (rule.tail < 2)
+    throw Error("the tail must hold at least two records");
+  if (!(rule.period > 0))
+    throw Error("the reference period must be positive");
+  if (rule.c1_change && !std::isfinite(*rule.c1_change))
+    throw Error("the C1 change is not a finite number");
+  if (rule.c1_change && (!rule.c1_bound || !(*rule.c1_bound >= 0)))
+    throw Error("a C1 change needs a C1 bound of zero or more");
+
+  const std::size_t n = records.size();
+  const std::size_t tail = rule.tail;
+  if (n < tail + 2)
+    throw Error("the lock rule needs at least " + std::to_string(tail + 2) + " records, got " +
+                std::to_string(n));
+
+  auto e = [&](std::size_t k) { return records[k].error; };
+  auto size = [&](std::size_t k) { return std::abs(records[k].error); };
+  LockVerdict verdict{};
+
+  // slips
+  for (std::size_t k = 1; k < n; ++k)
+    if (std::abs(e(k) - e(k - 1)) > rule.period / 2)
+      ++verdict.slip_count;
+  verdict.slipped = edge_difference != 0 || verdict.slip_count > 0;
+
+  // hump
+  std::size_t turn = 0;
+  while (turn + 1 < n && size(turn + 1) < size(turn))
+    ++turn;
+  std::size_t peak = turn;
+  for (std::size_t k = turn + 1; k < n; ++k)
+    if (size(k) > size(peak))
+      peak = k;
+  verdict.first_error = e(0);
+  verdict.peak_error = e(peak);
+  verdict.peak_time = records[peak].time - records[0].time;
+  verdict.hump_inside = size(peak) < *rule.bound;
+
+  // tail
+  const std::size_t start = n - tail;
+  std::size_t worst = start;
+  double high = e(start);
+  double low = e(start);
+  for (std::size_t k = start; k < n; ++k) {
+    high = std::max(high, e(k));
+    low = std::min(low, e(k));
+    if (size(k) > size(worst))
+      worst = k;
+  }
+  verdict.tail_first = e(start);
+  verdict.tail_last = e(n - 1);
+  verdict.tail_spread = high - low;
+  verdict.tail_worst = e(worst);
+  verdict.tail_inside = size(worst) < *rule.bound;
+
+  verdict.tail_falls = size(n - 1) < size(start) && size(worst) - size(start) <= *rule.spread;
+  verdict.settled_judged = rule.c1_change.has_value();
+  verdict.tail_settled = verdict.settled_judged && verdict.tail_spread <= *rule.spread &&
+                         std::abs(*rule.c1_change) <= *rule.c1_bound;
+
+  verdict.locked = !verdict.slipped && verdict.hump_inside && verdict.tail_inside &&
+                   (verdict.tail_falls || verdict.tail_settled);
+  return verdict;
+}
+
 } // namespace meas

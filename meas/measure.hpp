@@ -1,11 +1,12 @@
 // ----------------------------------------------------------------------------
-// measure.hpp      Edge, frequency, Fourier, charge and spur measures
+// measure.hpp      Edge, frequency, Fourier, charge, spur and lock measures
 // ----------------------------------------------------------------------------
 #pragma once
 
 #include "wave.hpp"
 
 #include <complex>
+#include <optional>
 #include <vector>
 
 namespace meas {
@@ -29,6 +30,40 @@ struct LockCheck {
   int correction_sign;
 };
 
+// Phase error at one reference edge, both in seconds
+struct Record {
+  double time;
+  double error;
+};
+
+// Limits of the lock rule (s, V)
+struct LockRule {
+  std::optional<double> bound;
+  std::optional<double> spread;
+  int tail = 20;
+  double period = 5e-9;
+  std::optional<double> c1_change;
+  std::optional<double> c1_bound;
+};
+
+struct LockVerdict {
+  int slip_count;
+  bool slipped;
+  double first_error;
+  double peak_error;
+  double peak_time;
+  double tail_first;
+  double tail_last;
+  double tail_spread;
+  double tail_worst;
+  bool hump_inside;
+  bool tail_inside;
+  bool tail_falls;
+  bool settled_judged;
+  bool tail_settled;
+  bool locked;
+};
+
 // ----------------------------------------------------------------------------
 // Edges and frequency
 // ----------------------------------------------------------------------------
@@ -50,5 +85,7 @@ std::vector<double> period_charges(const Trace &trace, double period, double fro
 // ----------------------------------------------------------------------------
 double spur_dbc(double kvco, double amplitude, double frequency);
 LockCheck lock_check(const Trace &ref, const Trace &fb, double level, double from, int cycles);
+LockVerdict judge_lock(const std::vector<Record> &records, double edge_difference,
+                       const LockRule &rule);
 
 } // namespace meas

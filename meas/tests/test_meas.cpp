@@ -358,6 +358,300 @@ void test_lock() {
 }
 
 // ----------------------------------------------------------------------------
+// Lock rule
+// ----------------------------------------------------------------------------
+constexpr double judge_period = 5e-9;
+constexpr double judge_closure = 1.2e-6;
+const std::string judge_limits = " --bound 250e-12 --spread 2e-12 --c1-bound 0.5e-3";
+const std::string c1_small = " --c1-change 0.01e-3";
+
+using Errors = std::function<double(int)>;
+
+// Errors in picoseconds at reference edge n = 0 .. count-1
+std::vector<double> errors_ps(int count, Errors error) {
+  std::vector<double> list;
+  for (int n = 0; n < count; ++n)
+    list.push_back(error(n));
+  return list;
+}
+
+// Records as meas lock writes them, one a reference period from closure
+std::string records_file(const std::string &name, const std::vector<double> &errors,
+                         int edge_difference = 0) {
+  std::string path = work + "/" + name;
+  std::ofstream file(path);
+  char line[64];
+  for (std::size_t n = 0; n < errors.size(); ++n) {
+    std::snprintf(line, sizeof line, "%.10g %.10g\n", judge_closure + n * judge_period,
+                  errors[n] * 1e-12);
+    file << line;
+  }
+  file << "ref_edges = " << errors.size() << "\n";
+  file << "fb_edges = " << errors.size() + edge_difference << "\n";
+  file << "edge_difference = " << edge_difference << "\n";
+  return path;
+}
+
+Result judge(const std::string &path, const std::string &options) {
+  return run("judge " + path + judge_limits + options);
+}
+
+bool has_note(const Result &result) { return result.out.find("note:") != std::string::npos; }
+
+// Damped ring from +600 ps at closure, 120 records over 600 ns
+double ring(int n) {
+  double t = n * 5.0;
+  return 600 * std::exp(-t / 60) * std::cos(2 * pi * t / 200);
+}
+
+// Ring with its first three records moved by shift
+Errors shifted_ring(double shift) {
+  return [=](int n) { return ring(n) + (n < 3 ? shift : 0); };
+}
+
+// Fall from +800 ps, then a tail of 20 records from -first to -last with a
+// bump of height between
+Errors flat_extremum(double first, double last, double height) {
+  return [=](int n) {
+    if (n < 40)
+      return -first + (800 + first) * std::exp(-n / 5.0);
+    double x = (n - 40) / 19.0;
+    return -(first + (last - first) * x + height * std::sin(pi * x));
+  };
+}
+
+// Rises from closure to its peak at 140 ns, keeps its sign, then decays
+Errors same_sign_hump(double scale) {
+  return [=](int n) {
+    double t = n * 5.0;
+    if (t <= 140)
+      return scale * (300 + 120 * std::sin(pi * t / 280));
+    return scale * 420 * std::exp(-(t - 140) / 50);
+  };
+}
+
+// Falls through zero into a lobe of height a, then one of height b
+Errors two_lobes(double a, double b) {
+  return [=](int n) {
+    if (n < 10)
+      return 800 * (1 - n / 10.0);
+    if (n < 30)
+      return a * std::sin(pi * (n - 10) / 20);
+    if (n < 50)
+      return b * std::sin(pi * (n - 30) / 20);
+    return 2 * std::exp(-(n - 50) / 10.0);
+  };
+}
+
+void test_judge_tail() {
+  auto ring_path = records_file("judge_ring.txt", errors_ps(120, ring));
+  auto falling = judge(ring_path, "");
+  CHECK(figure(falling, "locked") == 1 && figure(falling, "tail_falls") == 1 &&
+            figure(falling, "slipped") == 0 && near(figure(falling, "first_error_ps"), 600, 1e-6),
+        "judge: damped ring passes by falling");
+  CHECK(figure(falling, "tail_settled") == 0 && has_note(falling),
+        "judge: no C1 change, settling not judged and said so");
+
+  auto falling_c1 = judge(ring_path, c1_small);
+  CHECK(figure(falling_c1, "locked") == 1 && !has_note(falling_c1),
+        "judge: damped ring with a C1 change");
+
+  // settled plateau
+  auto plateau = [](int n) {
+    if (n < 40)
+      return 4.61 + 195.39 * std::exp(-n / 4.0);
+    return 4.61 + 0.02 * (n - 40) / 19.0;
+  };
+  auto plateau_path = records_file("judge_plateau.txt", errors_ps(60, plateau));
+
+  auto settled = judge(plateau_path, c1_small);
+  CHECK(figure(settled, "locked") == 1 && figure(settled, "tail_settled") == 1 &&
+            figure(settled, "tail_falls") == 0 &&
+            near(figure(settled, "tail_spread_ps"), 0.02, 1e-6),
+        "judge: plateau at 4.62 ps passes by settling");
+  CHECK(near(figure(settled, "peak_error_ps"), 4.63, 0.01),
+        "judge: plateau peak is its own level");
+
+  auto no_c1 = judge(plateau_path, "");
+  CHECK(figure(no_c1, "locked") == 0 && figure(no_c1, "tail_settled") == 0 && has_note(no_c1),
+        "judge: plateau fails without a C1 change");
+
+  auto moving_c1 = judge(plateau_path, " --c1-change -1e-3");
+  CHECK(figure(moving_c1, "locked") == 0 && figure(moving_c1, "tail_settled") == 0,
+        "judge: plateau fails on a 1 mV C1 change");
+
+  // flat extremum, and both orders of unequal ends
+  struct Bump {
+    const char *name;
+    double first;
+    double last;
+    double height;
+  };
+  for (Bump bump : {Bump{"symmetric", 100, 100, 8}, Bump{"ends rising", 100, 104, 6},
+                    Bump{"ends falling", 104, 100, 6}}) {
+    std::string label = std::string("judge: flat extremum in the tail fails, ") + bump.name;
+    auto errors = errors_ps(60, flat_extremum(bump.first, bump.last, bump.height));
+    auto result = judge(records_file("judge_bump.txt", errors), c1_small);
+    CHECK(figure(result, "locked") == 0 && figure(result, "tail_falls") == 0 &&
+              figure(result, "tail_settled") == 0 &&
+              near(figure(result, "tail_first_ps"), -bump.first, 1e-6) &&
+              near(figure(result, "tail_worst_ps"), -108, 0.5) &&
+              near(figure(result, "peak_error_ps"), -108, 0.5),
+          label.c_str());
+  }
+
+  // slow rise
+  auto rise = [](int n) {
+    if (n < 40)
+      return 20 + 280 * std::exp(-n / 5.0);
+    return 20 + 20 * (n - 40) / 19.0;
+  };
+  auto rising = judge(records_file("judge_rise.txt", errors_ps(60, rise)), c1_small);
+  CHECK(figure(rising, "locked") == 0 && figure(rising, "tail_falls") == 0 &&
+            figure(rising, "tail_settled") == 0 && near(figure(rising, "tail_last_ps"), 40, 1e-6),
+        "judge: slow rise from 20 to 40 ps fails");
+
+  // equal ends through zero
+  auto through_zero = [](int n) {
+    if (n < 40)
+      return 10 + 190 * std::exp(-n / 5.0);
+    return 10 * std::cos(pi * (n - 40) / 19.0);
+  };
+  auto crossing = judge(records_file("judge_crossing.txt", errors_ps(60, through_zero)), c1_small);
+  CHECK(near(figure(crossing, "tail_last_ps"), -10, 1e-9) && figure(crossing, "tail_falls") == 0 &&
+            figure(crossing, "locked") == 0,
+        "judge: tail from +10 ps to -10 ps does not fall");
+
+  // still falling, but outside the bound where the tail starts
+  auto slow_fall = [](int n) { return 2000 * std::exp(-n / 10.0); };
+  auto outside = judge(records_file("judge_outside.txt", errors_ps(25, slow_fall)), "");
+  CHECK(figure(outside, "tail_falls") == 1 && figure(outside, "tail_worst_ps") > 250 &&
+            figure(outside, "locked") == 0,
+        "judge: tail falling from outside the bound fails");
+}
+
+void test_judge_slip() {
+  auto lost_edge = judge(records_file("judge_lost.txt", errors_ps(120, ring), -1), c1_small);
+  CHECK(figure(lost_edge, "slipped") == 1 && figure(lost_edge, "slip_count") == 0 &&
+            figure(lost_edge, "locked") == 0,
+        "judge: edge difference of -1 fails");
+
+  const double ring_peak = figure(judge(records_file("judge_ring.txt", errors_ps(120, ring)), ""),
+                                  "peak_error_ps");
+  auto jump = judge(records_file("judge_jump.txt", errors_ps(120, shifted_ring(5000))), c1_small);
+  CHECK(figure(jump, "slipped") == 1 && figure(jump, "slip_count") == 1 &&
+            figure(jump, "locked") == 0 && figure(jump, "peak_error_ps") == ring_peak,
+        "judge: jump of one period between records fails");
+
+  auto over_half = records_file("judge_over.txt", errors_ps(120, shifted_ring(2600)));
+  auto under_half = judge(records_file("judge_under.txt", errors_ps(120, shifted_ring(2400))), "");
+  CHECK(figure(judge(over_half, ""), "slip_count") == 1 &&
+            figure(under_half, "slip_count") == 0 && figure(under_half, "locked") == 1,
+        "judge: jumps just over and under half a period");
+  CHECK(figure(judge(over_half, " --period 10e-9"), "slip_count") == 0,
+        "judge: half period follows --period");
+}
+
+void test_judge_hump() {
+  // undershoot of the damped ring, at the extremum of exp(-t/60) cos(w t)
+  const double omega = 2 * pi / 200;
+  const double ring_time = (pi - std::atan(1 / (omega * 60))) / omega;
+  const double ring_peak = 600 * std::exp(-ring_time / 60) * std::cos(omega * ring_time);
+  auto falling = judge(records_file("judge_ring.txt", errors_ps(120, ring)), "");
+  CHECK(near(figure(falling, "peak_error_ps"), ring_peak, 2) &&
+            near(figure(falling, "peak_time_ns"), ring_time, 2.5),
+        "judge: damped ring undershoot near -130 ps at 85 ns");
+
+  auto hump = judge(records_file("judge_hump.txt", errors_ps(120, same_sign_hump(1))), c1_small);
+  CHECK(near(figure(hump, "peak_error_ps"), 420, 2) &&
+            near(figure(hump, "peak_time_ns"), 140, 0.01) && figure(hump, "locked") == 0 &&
+            figure(hump, "tail_falls") == 1,
+        "judge: +300 ps rising to +420 ps at 140 ns fails");
+
+  auto hump_path = records_file("judge_hump_small.txt", errors_ps(120, same_sign_hump(0.65)));
+  auto small_hump = judge(hump_path, c1_small);
+  CHECK(near(figure(small_hump, "first_error_ps"), 195, 1e-6) &&
+            near(figure(small_hump, "peak_error_ps"), 273, 2) && figure(small_hump, "locked") == 0,
+        "judge: closure inside the bound, hump of its sign outside");
+
+  // after 200 ns the error only falls, so the peak is the last record
+  auto late = judge(hump_path, c1_small + " --from 1.3975e-6");
+  CHECK(near(figure(late, "peak_time_ns"), 395, 0.01) &&
+            near(figure(late, "peak_error_ps"), 0.65 * 420 * std::exp(-455 / 50.0), 1e-4) &&
+            figure(late, "locked") == 1,
+        "judge: records before --from ignored, never stops falling");
+
+  auto repeated = [](int n) { return n < 3 ? 300 - 100 * n : 100 * std::exp(-(n - 3) / 5.0); };
+  auto pause = judge(records_file("judge_pause.txt", errors_ps(30, repeated)), "");
+  CHECK(near(figure(pause, "peak_error_ps"), 100, 1e-6) &&
+            near(figure(pause, "peak_time_ns"), 10, 0.01),
+        "judge: fall stops at an equal error");
+
+  // larger lobe in either order
+  auto later = judge(records_file("judge_lobes.txt", errors_ps(80, two_lobes(-180, 200))), "");
+  auto earlier = judge(records_file("judge_lobes.txt", errors_ps(80, two_lobes(-200, 180))), "");
+  auto equal = judge(records_file("judge_lobes.txt", errors_ps(80, two_lobes(-200, 200))), "");
+  CHECK(near(figure(later, "peak_error_ps"), 200, 1e-6) &&
+            near(figure(later, "peak_time_ns"), 200, 0.01) && figure(later, "locked") == 1,
+        "judge: peak +200 ps after a -180 ps lobe");
+  CHECK(near(figure(earlier, "peak_error_ps"), -200, 1e-6) &&
+            near(figure(earlier, "peak_time_ns"), 100, 0.01) && figure(earlier, "locked") == 1,
+        "judge: peak -200 ps before a +180 ps lobe");
+  CHECK(near(figure(equal, "peak_error_ps"), -200, 1e-6), "judge: first of two equal lobes");
+}
+
+void test_judge_records() {
+  const std::string lock_options = " --ref 'v(ref)' --fb 'v(fb_clk)' --level 0.6 --from 4e-9"
+                                   " --cycles 20";
+  auto settle = [](int n) { return 40e-12 * std::exp(-n / 6.0); };
+  auto measured = run("lock " + lock_file("judge_lock.txt", settle, 5e-9) + lock_options);
+  std::string measured_path = work + "/judge_lock_records.txt";
+  std::ofstream(measured_path) << measured.out;
+  auto chained = judge(measured_path, " --tail 10");
+  CHECK(chained.status == 0 && figure(chained, "locked") == 1 &&
+            figure(chained, "first_error_ps") > 20,
+        "judge: records from meas lock");
+
+  // 40 ring records with one extra line after record 30
+  auto ring_errors = errors_ps(120, ring);
+  auto spoil = [&](const std::string &name, const std::string &extra, bool marked = true) {
+    std::string path = work + "/" + name;
+    std::ofstream file(path);
+    for (int n = 0; n < 40; ++n) {
+      file << judge_closure + n * judge_period << " " << ring_errors[n] * 1e-12 << "\n";
+      if (n == 30)
+        file << extra << "\n";
+    }
+    file << "ref_edges = 40\nfb_edges = 40\n";
+    if (marked)
+      file << "edge_difference = 0\n";
+    return path;
+  };
+  CHECK(judge(spoil("judge_blank.txt", ""), "").status == 0, "judge: blank line is skipped");
+  CHECK(fails(judge(spoil("judge_garbled.txt", "1.3555e-06 1.2e-13x"), "")),
+        "judge fails: garbled record");
+  CHECK(fails(judge(spoil("judge_stray.txt", "warning: lost feedback"), "")),
+        "judge fails: stray line");
+  CHECK(fails(judge(spoil("judge_figure.txt", "fb_edges = none"), "")),
+        "judge fails: figure that is not a number");
+  CHECK(fails(judge(spoil("judge_unmarked.txt", "", false), "")),
+        "judge fails: no edge_difference line");
+
+  std::vector<double> shortest(ring_errors.begin(), ring_errors.begin() + 22);
+  std::vector<double> too_short(ring_errors.begin(), ring_errors.begin() + 21);
+  CHECK(judge(records_file("judge_22.txt", shortest), "").status == 0,
+        "judge: tail plus two records is enough");
+  CHECK(fails(judge(records_file("judge_21.txt", too_short), "")), "judge fails: too few records");
+
+  auto path = records_file("judge_ring.txt", ring_errors);
+  CHECK(fails(run("judge " + path + " --spread 2e-12")), "judge fails: no --bound");
+  CHECK(fails(run("judge " + path + " --bound 250e-12")), "judge fails: no --spread");
+  CHECK(fails(run("judge " + path + " --bound 250e-12 --spread 2e-12 --c1-change 1e-5")),
+        "judge fails: --c1-change without --c1-bound");
+  CHECK(fails(run("judge " + work + "/absent.txt" + judge_limits)), "judge fails: missing file");
+}
+
+// ----------------------------------------------------------------------------
 // Bad input
 // ----------------------------------------------------------------------------
 void test_failures() {
@@ -415,6 +709,10 @@ int main(int argc, char **argv) {
   test_charge();
   test_worst();
   test_lock();
+  test_judge_tail();
+  test_judge_slip();
+  test_judge_hump();
+  test_judge_records();
   test_failures();
 
   std::printf("%d passed, %d failed\n", passed, failed);
