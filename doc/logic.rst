@@ -37,7 +37,9 @@ The modules are listed below.
    * - ``ctrl_sequencer``
      - State machine, waits and every loop control output
    * - ``ctrl_band_search``
-     - Window count, nearest code, count range
+     - Window count, nearest code, count range, residual of the chosen code
+   * - ``ctrl_preset_code``
+     - VD preset code from the residual and PRESET_GAIN
    * - ``ctrl_lock_detect``
      - Running count difference and lock windows
    * - ``ctrl_drift_monitor``
@@ -111,7 +113,11 @@ clock.
    * - ``preset``
      - out
      - 1
-     - Holds VCP and VCN at VDD/2
+     - Holds VCP and VCN at the levels set by ``vd_code``
+   * - ``vd_code``
+     - out
+     - 4
+     - Preset level k, two's complement, -7 to +7 (section 4.1)
    * - ``div_rst_n``
      - out
      - 1
@@ -140,7 +146,7 @@ clock.
 3. Registers
 ============
 
-The registers are listed below. Addresses 9 to 15 read 0.
+The registers are listed below. Addresses 11 to 15 read 0.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +204,17 @@ The registers are listed below. Addresses 9 to 15 read 0.
      - 0x48
      - First wait after enable in units of 64 ``clk`` periods (46.08 µs at
        reset)
+   * - 9
+     - PRESET_GAIN
+     - rw
+     - 0x15
+     - Preset gain G in levels per 64 counts of residual
+   * - 10
+     - RESIDUAL
+     - ro
+     -
+     - Residual r of the chosen code (its count less 2048), signed, limited
+       to ±127
 
 The state codes read from STATE are listed below.
 
@@ -218,7 +235,7 @@ The state codes read from STATE are listed below.
      - Preset, pumps off, PFDs reset
    * - 4, 5
      - Decide, final wait
-     - Preset, pumps off, PFDs reset
+     - Preset (to level k from the final wait), pumps off, PFDs reset
    * - 6
      - Acquire
      - Loop closed in in-phase mode
@@ -252,8 +269,9 @@ which is 2048 reference periods. The target is 2048, and one count is
 3.1 MHz at the oscillator. The code with the least \|count − 2048\| is kept,
 and a tie keeps the lower code. When 2048 lies outside the range of the eight
 counts, ``cal_fail`` is set and the sequencer stops with the lines preset.
-Otherwise the chosen code is set, the settling wait is repeated and
-``cal_done`` is set. ``cal_done`` is not set after a failed search.
+Otherwise the chosen code is set, the settling wait is repeated with VD
+preset from the code's residual (section 4.1) and ``cal_done`` is set.
+``cal_done`` is not set after a failed search.
 
 The first wait has its own register because the varactor bias filter in
 ``lc_vco`` settles far more slowly than a change of code. Its difference
@@ -287,6 +305,43 @@ from the logic bench and from the waveform of the bias settling run named
 in the oscillator section. The longer first wait costs 36 µs of lock time
 once, where a larger SETTLE would cost it before every code. The
 specification has no lock-time row.
+
+4.1 VD preset
+-------------
+
+Every count of the search is made with the lines preset to VD = 0. When
+the search decides, the residual of the chosen code is loaded into
+RESIDUAL (``band_search.best_residual``), and the preset level becomes
+
+.. math::
+
+   k = -\operatorname{round}\left(\frac{r \, G}{64}\right),
+   \qquad -7 \le k \le 7
+
+with r from RESIDUAL, G from PRESET_GAIN and halves rounded away from zero.
+A count above 2048 means the oscillator is above 6.4 GHz, so k is negative
+and VD is preset low. ``vd_code`` takes k one ``clk`` period into the final
+wait, and the preset holds VCP at VDD/2 + k·VDD/96 and VCN at
+VDD/2 - k·VDD/96 until closure, a VD of k·VDD/48 (25 mV at 1.2 V). The
+final wait of SETTLE × 64 periods lets the lines settle to that level.
+With Kvco near 380 MHz/V the loop closes within about half a level of its
+lock point. Without the preset it would close with the band's residual,
+up to half a band step plus one count (46 to 58 MHz at the oscillator over
+the corners).
+
+G = 21 at reset, because one level of 25 mV at a typical Kvco of
+380 MHz/V is 9.5 MHz, or 3.04 counts of 3.125 MHz. G = 0 gives k = 0 at
+every residual. The product is taken on the limited residual, so no value
+of r or G can overflow it.
+
+RESIDUAL is cleared by reset, while the sequencer is idle, at the start of
+every search, and at a drift band step, since the new band's residual is
+unknown. A reclose after a loss of lock keeps it. The lines are not preset
+at a reclose (state 9) in either case, so the level takes effect only at the
+closure that follows a search or a manual start. A failed search leaves
+RESIDUAL at 0. A manual start runs no search, so k is 0 there, also after an
+earlier automatic start, because the sequencer passes through its idle state
+before every start.
 
 5. Closure and lock detection
 =============================
@@ -360,8 +415,14 @@ The checks and their commands are listed below.
    * - Reset test
      - ``make rtl-reset``
      - Icarus, 24000 ``clk`` periods after reset with ``fb_clk`` at
-       200 MHz, every output read 100 ps after each ``clk`` edge, and
-       every closure preceded by one ``clk`` period of divider reset
+       200 MHz, every output read 100 ps after each ``clk`` edge, every
+       closure preceded by one ``clk`` period of divider reset, and
+       ``vd_code`` 0 in reset
+   * - Preset code
+     - ``make rtl-preset``, part of ``make rtl-check``
+     - Icarus, the residual placed in ``band_search.best_residual`` with the
+       sequencer idle, k against values worked out by hand for r from -128
+       to +127 and G of 0, 10, 21, 32 and 255, and both registers read back
    * - Cosimulation
      - ``logic`` bench
      - The loop decks' controller fixture driving ``pfd_mux`` on
@@ -373,10 +434,13 @@ The checks and their commands are listed below.
        before the bias settling time in
        ``tests/cases/bias_settle_slow_cold.txt``
 
-Synthesis gives 1068 cells (188 flip-flops), 17785 µm² at the typical
-Liberty, with Yosys 0.69 and no latch.
+Synthesis gives 1460 cells (209 flip-flops), 22794 µm² at the typical
+Liberty, with Yosys 0.69 and no latch. The VD preset accounts for 392
+cells, 21 of them flip-flops, and 5009 µm², most of it in the 8 × 8
+multiplier of ``ctrl_preset_code``.
 The reset test counts 0 unknown outputs, and the sequencer reaches the
-locked state in it after one aligned closure. The logic bench
+locked state in it after one aligned closure. The preset code test passes
+its 22 cases. The logic bench
 needs the model's parameter file of the typical corner, so its checks are
 not given here.
 

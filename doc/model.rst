@@ -34,8 +34,15 @@ takes (``ref``, ``div``). PFD 2 takes the same pair in in-phase mode and
 VCP on ``up`` and sinks ``icp_dn1`` on ``dn``. Pump 2 has up and down
 swapped, so PFD 2's ``up`` turns on the sink of pump 2 (``icp_dn2``) on VCN
 and its ``dn`` turns on the source (``icp_up2``). ``cp_en`` low turns every
-pump off, ``pfd_rst`` holds both PFDs cleared, and ``preset`` holds every
-filter node at VDD/2.
+pump off, and ``pfd_rst`` holds both PFDs cleared.
+
+``preset`` holds every filter node of VCP at VDD/2 + k·s/2 and every node of
+VCN at VDD/2 - k·s/2, so VD = k·s, with k from the controller's
+``vd_code`` and s from the key ``preset_step_v``. A parameter file without
+that key takes s = VDD/48 from its own ``vdd``, the drawn step of the
+preset ladder. The nodes take a new level at once, which stands for the
+settling that the controller allows for in its final wait after it sets
+the code.
 
 1.1 Filter
 ----------
@@ -151,6 +158,8 @@ command exit with status 2.
      - Section 4 figures as ``name = value``
    * - ``pll_model step PARAMS --code K --vd0 V --phase0 S --close T --switch T --stop T --out FILE``
      - ``time phase_error_s vd_v`` a reference period
+   * - ``pll_model refstep PARAMS --code K --step S --hold T --after T [--vd V] [--mode differential|inphase] --out FILE``
+     - The same records from the step on, and ``refstep_*`` figures
    * - ``pll_model agree MODEL_FILE TRANSISTOR_FILE --step S``
      - ``agreement_pct``, ``agreement_rms_pct``, ``agreement_fall_pct``
    * - ``pll_model noise PARAMS --out FILE``
@@ -166,6 +175,54 @@ in-phase mode. ``cp_en`` is low from one reference period before
 ``--switch`` to one after, and ``inphase`` falls at ``--switch``. The
 phase error is the ``div`` edge less the ``ref`` edge at PFD 1, positive
 when the divider is late, with VD at the reference edge.
+
+``refstep`` also runs without the controller, but starts from the settled
+loop. The lines are locked on code K in differential mode (in-phase with
+``--mode inphase``), the pumps are enabled, and every filter node sits at
+the lock VD, where code K gives 6.4 GHz at the corner temperature. With
+``--vd`` the loop starts at that VD instead, and every code is moved by
+``refstep_vco_shift_mhz`` so that code K gives 6.4 GHz there. The divider is
+aligned to the static error of the pumps. At that error the charge raising
+VD (``icp_up1`` and ``icp_dn2``) cancels the charge lowering it (``icp_dn1``
+and ``icp_up2``) over the reset pulse, and the common-mode feedback starts
+at the sink current that this leaves on each line. The PFDs are released
+before the first compared pair at 5 ns. Every reference edge from the first
+rising edge at least HOLD after that pair is delayed by S, so PFD 1 sees the
+step half a period before PFD 2. A positive S is a later reference, which
+makes the first error after the step the static error less S. The file
+holds the pairs of PFD 1 from the first delayed edge on, and the run goes
+on one period past AFTER so that ``agree`` can interpolate at the end of
+its window.
+
+A code outside 0 to 7, a code that does not reach 6.4 GHz inside the
+oscillator table (without ``--vd``), a HOLD or AFTER that is not positive,
+an AFTER under 150 ns, a step of zero or of half a period or more, and a
+missing option make ``refstep`` exit with a non-zero status. Its figures
+are listed below. Times are taken from the first delayed reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``refstep_vd_v``
+     - Lock VD of the run
+   * - ``refstep_vco_shift_mhz``
+     - Shift of every code for a given VD, 0 without ``--vd``
+   * - ``refstep_error_before_ps``
+     - Last error before the step
+   * - ``refstep_first_error_ps``, ``refstep_last_error_ps``
+     - First and last error in the file
+   * - ``refstep_records``
+     - Records in the file
+   * - ``refstep_zero_cross_ns``
+     - First sign change of the recorded error, static error included
+   * - ``refstep_fall_37_ns``
+     - First time \|error\| falls to 37 % of \|S\|, as in ``agree``
+
+When the error keeps its sign over the run, a line saying so takes the
+place of ``refstep_zero_cross_ns``. When it never falls to 37 % of \|S\|, a
+line says so and the command exits with status 1.
 
 ``agree`` takes the first record of each file as the step instant. It
 interpolates the model's error at the times of the transistor records in
@@ -242,11 +299,46 @@ starts from reset. The checks are listed below.
      - The band steps one code toward the needed frequency and the loop relocks
    * - ``cal_fail_above``, ``cal_fail_below``
      - 6.4 GHz 10 MHz beyond code 0 (code 7) ends in ``cal_fail`` without lock
+   * - ``preset_above``, ``preset_below``
+     - The chosen code placed 45 MHz above (below) 6.4 GHz gives k = -round(r·21/64)
+       of 4 or 5 levels down (up), VD = 0 during the counts, VD = k·s before closure,
+       and a smaller hump than the same case with PRESET_GAIN = 0
 
 A working loop takes up a 10 MHz step without a cycle slip (the phase
 error peaks far below a reference period), so the slip case holds the pumps
 off until lock is dropped, as a stuck pump would. ``cal_fail_flagged`` is 1
 when both calibration failure cases pass.
+
+In the preset cases the divider restart would leave the closure error
+anywhere within 1.25 ns, which hides the residual's effect. The first
+divider edge is therefore placed on the first compared reference edge, and
+the hump is the peak \|error\| over the 3 µs after closure. The results with
+the typical corner's parameter file, where code 4 is chosen and its Kvco is
+380 MHz/V at VD = 0, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - r (counts)
+     - k
+     - Preset VD (V)
+     - Hump (ps)
+     - Hump with k = 0 (ps)
+   * - ``preset_above``
+     - +15
+     - -5
+     - -0.125
+     - 32.8
+     - 393.2
+   * - ``preset_below``
+     - -14
+     - +5
+     - +0.125
+     - 9.7
+     - 420.0
+
+With k = 0 the hump is 8.7 to 9.3 ps per MHz of residual.
 
 6. Tests
 ========
@@ -277,8 +369,19 @@ when both calibration failure cases pass.
        a period over the capacitance across the lines, in both modes, within 1 %
    * - Lock and pump sign
      - A 1 ns step settles within 30 ps in 1.5 µs, and a swapped pump sign fails to lock
+   * - Linear step answer
+     - For G = ωc/s the cosine transform of the causal error gives -S·exp(-ωc·t) within 0.1 %
+   * - Reference step
+     - 500 ps at code 3, pumps mismatched as at the typical corner. The start lies within
+       1 ps of its mean and of the static error, and the first error is the static error
+       less S. The RMS difference from S times the inverse transform of -1/(s(1+G)) over
+       150 ns is under 3 % of S (5 % in in-phase mode), and a doubled or halved G and the
+       opposite step all miss 3 %. Steps of 50 ps and 500 ps scale within 2 %
    * - Comparator ramp
      - A trip point moving across a held VD trips at the first strobe after the computed 5 µs
+   * - VD preset
+     - ``preset_step_v`` is VDD/48 when absent and refused when negative, and
+       k = -5 holds VD at five steps and leaves it there on release with the pumps off
    * - Temperature ramp
      - Calibrated cold with the residual below 6.4 GHz, the ramp holds at -50 ppm/°C
        and raises the drift flag at -150 ppm/°C, and the residual is 50.6 MHz
@@ -287,7 +390,13 @@ when both calibration failure cases pass.
    * - Worst-case picking
      - Unequal values in both orders, and each part of the agreement in turn
    * - Parameter file and command line
-     - Missing key, garbled number, no -40 or 105 °C table, short row, garbled record
+     - Missing key, garbled number, no -40 or 105 °C table, short row, garbled record,
+       and every ``refstep`` error above
+
+The tolerance of the reference step allows for the sampled PFDs, which the
+linear loop treats as a delay (section 2). That difference alone is about
+2 % in differential mode and 3.5 % in in-phase mode, and it is the same for
+50 ps as for 500 ps, so it does not come from the curvature of f(VD).
 
 7. Approximations
 =================

@@ -14,6 +14,7 @@ struct ControlLines {
   bool inphase = true;
   bool cp_en = false;
   bool preset = true;
+  int vd_code = 0; // preset level k, -8 to 7
   bool div_rst_n = false;
   bool strobe = false;
   bool pfd_rst = true;

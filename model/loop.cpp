@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 namespace model {
 
@@ -27,13 +28,15 @@ Loop::Loop(const Params &p, Controller *controller)
   if (controller_)
     lines_ = controller_->lines();
   held_ = lines_.preset;
+  if (held_)
+    load_vd(preset_vd());
   half_periods_ = -1;
 }
 
 // ----------------------------------------------------------------------------
 // Observation
 // ----------------------------------------------------------------------------
-double Loop::vd() const { return held_ ? 0.0 : filter_.vd(state_); }
+double Loop::vd() const { return held_ ? preset_vd() : filter_.vd(state_); }
 
 double Loop::frequency() const {
   return oscillator.frequency(lines_.band, vd(), temperature(time_));
@@ -51,15 +54,20 @@ void Loop::schedule(double time, std::function<void(Loop &)> action) {
 
 void Loop::drive_lines(const ControlLines &lines) { apply_lines(lines); }
 
-void Loop::set_vd(double vd) {
+void Loop::set_vd(double vd, double common, double sink) {
+  held_ = false;
+  load_vd(vd, common, sink);
+  update_currents();
+}
+
+void Loop::load_vd(double vd, double common, double sink) {
   std::vector<double> x(filter_.size(), 0.0);
   for (int k = 0; k < 4; ++k) {
-    x[k] = 0.5 * vd;
-    x[k + 4] = -0.5 * vd;
+    x[k] = common + 0.5 * vd;
+    x[k + 4] = common - 0.5 * vd;
   }
-  held_ = false;
+  x[node::sink] = sink;
   state_ = filter_.to_modal(x);
-  update_currents();
 }
 
 void Loop::align_divider(double time) {
@@ -75,6 +83,24 @@ void Loop::align_divider(double time) {
   }
   while (phase_ < next_toggle_ - params_.divide)
     next_toggle_ -= params_.divide;
+}
+
+void Loop::delay_reference(double from, double delay) {
+  if (delayed_from_ != std::numeric_limits<long>::max())
+    throw std::runtime_error("loop: the reference is delayed once only");
+  if (!(delay > -0.5 * period_) || !std::isfinite(delay))
+    throw std::runtime_error("loop: a reference advance must stay under half a period");
+  long first = static_cast<long>(std::ceil(from / (0.5 * period_) - 1e-9));
+  first = std::max(first, half_periods_ + 1);
+  if (first * 0.5 * period_ + std::min(delay, 0.0) < time_)
+    throw std::runtime_error("loop: the delayed reference edge would lie in the past");
+  delayed_from_ = first;
+  reference_delay_ = delay;
+}
+
+double Loop::reference_time(long half_period) const {
+  double nominal = half_period * 0.5 * period_;
+  return half_period >= delayed_from_ ? nominal + reference_delay_ : nominal;
 }
 
 // ----------------------------------------------------------------------------
@@ -95,8 +121,8 @@ double Loop::phase_gain(double h, std::vector<Complex> *z_out, double *vd_end) c
   int code = lines_.band;
   if (held_) {
     if (vd_end)
-      *vd_end = 0.0;
-    return oscillator.frequency(code, 0.0, temp) * h;
+      *vd_end = preset_vd();
+    return oscillator.frequency(code, preset_vd(), temp) * h;
   }
 
   double vd_start = filter_.vd(state_);
@@ -152,9 +178,11 @@ void Loop::apply_lines(const ControlLines &next) {
   ControlLines previous = lines_;
   lines_ = next;
 
-  if (next.preset && !previous.preset) {
+  // The preset is taken as settled at once on every filter node, because
+  // the controller waits a settling time after each new code.
+  if (next.preset && (!previous.preset || next.vd_code != previous.vd_code)) {
     held_ = true;
-    std::fill(state_.begin(), state_.end(), Complex(0.0));
+    load_vd(preset_vd());
   } else if (!next.preset && previous.preset) {
     held_ = false;
   }
@@ -291,7 +319,7 @@ void Loop::divider_edge() {
 // ----------------------------------------------------------------------------
 void Loop::run_until(double stop) {
   while (time_ < stop) {
-    double next_half = (half_periods_ + 1) * 0.5 * period_;
+    double next_half = reference_time(half_periods_ + 1);
     double next = std::min(stop, next_half);
     if (!changes_.empty())
       next = std::min(next, changes_.front().time);

@@ -36,11 +36,16 @@ public:
   void drive_lines(const ControlLines &lines);
   const ControlLines &lines() const { return lines_; }
 
-  // Differential voltage on every node of both lines, common mode at VDD/2
-  void set_vd(double vd);
+  // Differential voltage on every node of both lines, with the common mode
+  // from VDD/2 and the sink current of the common-mode feedback
+  void set_vd(double vd, double common = 0.0, double sink = 0.0);
 
   // Places the next divider rising edge at time, at the present frequency
   void align_divider(double time);
+
+  // Delays every reference edge due at or after from. Only one delay can be
+  // set, and it must stay under half a reference period when negative.
+  void delay_reference(double from, double delay);
 
   std::function<double(double)> temperature;
   std::function<void(const PairRecord &)> on_pair;
@@ -83,6 +88,8 @@ private:
   void advance(double h);
   void update_currents();
   void apply_lines(const ControlLines &next);
+  void load_vd(double vd, double common = 0.0, double sink = 0.0);
+  double preset_vd() const { return lines_.vd_code * params_.preset_step_v; }
   void evaluate_controller(bool clk);
 
   void reference_edge(bool rising);
@@ -90,6 +97,7 @@ private:
   void pfd_edge(int index, bool reference_side);
   void pfd_reset(int index);
   void start_divider(double first_toggle);
+  double reference_time(long half_period) const;
 
   const Params &params_;
   Controller *controller_;
@@ -108,6 +116,8 @@ private:
   // reference and logic clock
   long half_periods_ = 0;
   bool clk_ = false;
+  long delayed_from_ = std::numeric_limits<long>::max();
+  double reference_delay_ = 0.0;
 
   // divider, one toggle every divide/2 cycles
   bool divider_running_ = false;

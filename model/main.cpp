@@ -27,6 +27,8 @@ const char *usage =
     "usage: pll_model figures PARAMS\n"
     "       pll_model step PARAMS --code K --vd0 V --phase0 S --close T --switch T --stop T "
     "--out FILE\n"
+    "       pll_model refstep PARAMS --code K --step S --hold T --after T [--vd V] "
+    "[--mode differential|inphase] --out FILE\n"
     "       pll_model agree MODEL_FILE TRANSISTOR_FILE --step S\n"
     "       pll_model noise PARAMS --out FILE\n";
 
@@ -173,6 +175,56 @@ int command_step(const Options &options) {
   return 0;
 }
 
+int command_refstep(const Options &options) {
+  if (options.positional.size() != 1)
+    throw UsageError("refstep takes one parameter file");
+  Params p = read_params(options.positional[0], ParamScope::step);
+  RefStepOptions refstep;
+  double code = options.number("code");
+  if (code != std::floor(code))
+    throw UsageError("--code must be a whole number");
+  refstep.code = static_cast<int>(code);
+  refstep.step = options.number("step");
+  refstep.hold = options.number("hold");
+  refstep.after = options.number("after");
+  if (options.named.count("vd"))
+    refstep.vd = options.number("vd");
+  if (options.named.count("mode")) {
+    std::string mode = options.text("mode");
+    if (mode == "differential")
+      refstep.mode = Mode::differential;
+    else if (mode == "inphase")
+      refstep.mode = Mode::inphase;
+    else
+      throw UsageError("--mode must be differential or inphase");
+  }
+  std::string out = options.text("out");
+
+  RefStep run = run_refstep(p, refstep);
+  write_records(out, run.after);
+  print("refstep_vd_v", run.vd);
+  print("refstep_vco_shift_mhz", run.shift_hz * 1e-6);
+  print("refstep_error_before_ps", run.before.back().error * 1e12);
+  print("refstep_first_error_ps", run.after.front().error * 1e12);
+  print("refstep_last_error_ps", run.after.back().error * 1e12);
+  print("refstep_records", run.after.size());
+
+  double crossing = sign_change_time(run.after);
+  if (std::isnan(crossing))
+    std::printf("refstep_zero_cross_ns is absent, the error keeps its sign over the run\n");
+  else
+    print("refstep_zero_cross_ns", crossing * 1e9);
+
+  // Without the 37 % point the run cannot serve agree either.
+  double fall = fall_time(run.after, 0.37 * std::fabs(refstep.step));
+  if (std::isnan(fall)) {
+    std::printf("refstep_fall_37_ns is absent, the error stays above 37 %% of the step\n");
+    return 1;
+  }
+  print("refstep_fall_37_ns", fall * 1e9);
+  return 0;
+}
+
 int command_agree(const Options &options) {
   if (options.positional.size() != 2)
     throw UsageError("agree takes two record files");
@@ -221,6 +273,9 @@ int main(int argc, char **argv) {
     if (command == "step")
       return command_step(parse_options(
           argc, argv, 2, {"code", "vd0", "phase0", "close", "switch", "stop", "out"}));
+    if (command == "refstep")
+      return command_refstep(parse_options(
+          argc, argv, 2, {"code", "step", "hold", "after", "vd", "mode", "out"}));
     if (command == "agree")
       return command_agree(parse_options(argc, argv, 2, {"step"}));
     if (command == "noise")

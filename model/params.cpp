@@ -179,6 +179,11 @@ Params parse_params(const std::string &text, const std::string &origin, ParamSco
   p.pfd_reset_s = read.scalar("pfd_reset_s");
   p.pfd_delay_s = read.scalar("pfd_delay_s");
 
+  // A file without the key takes the drawn ladder step of VDD/48, because
+  // the fitted step comes from the loop bench and older files lack it.
+  p.preset_step_v = table.count("preset_step_v") ? read.scalar("preset_step_v") : p.vdd / 48.0;
+  require_positive(origin, "preset_step_v", p.preset_step_v);
+
   // Filter and common-mode loop
   p.filter_rz = read.scalar("filter_rz");
   p.filter_c1 = read.scalar("filter_c1");

@@ -36,6 +36,7 @@ struct Params {
   std::vector<double> cmp_hi, cmp_lo;
 
   double pfd_reset_s = 0, pfd_delay_s = 0;
+  double preset_step_v = 0;
 
   double filter_rz = 0, filter_c1 = 0, filter_ccm = 0;
   double filter_r3 = 0, filter_c3 = 0, filter_r4 = 0, filter_c4 = 0;

@@ -163,7 +163,15 @@ double error_at(const std::vector<PairRecord> &records, double relative) {
   return before->error + weight * (after->error - before->error);
 }
 
-// Time after the first record at which |error| first falls to the level
+double fall_time_or_throw(const std::vector<PairRecord> &records, double level) {
+  double t = fall_time(records, level);
+  if (std::isnan(t))
+    throw std::runtime_error("agree: the error never falls to 37 % of the step");
+  return t;
+}
+
+} // namespace
+
 double fall_time(const std::vector<PairRecord> &records, double level) {
   for (std::size_t i = 1; i < records.size(); ++i) {
     double a = std::fabs(records[i - 1].error), b = std::fabs(records[i].error);
@@ -174,23 +182,34 @@ double fall_time(const std::vector<PairRecord> &records, double level) {
       return t - records.front().time;
     }
   }
-  throw std::runtime_error("agree: the error never falls to 37 % of the step");
+  return std::numeric_limits<double>::quiet_NaN();
 }
 
-} // namespace
+double sign_change_time(const std::vector<PairRecord> &records) {
+  if (records.empty() || records.front().error == 0.0)
+    return std::numeric_limits<double>::quiet_NaN();
+  double sign = records.front().error > 0.0 ? 1.0 : -1.0;
+  for (std::size_t i = 1; i < records.size(); ++i) {
+    double a = sign * records[i - 1].error, b = sign * records[i].error;
+    if (b <= 0.0) {
+      double weight = a / (a - b);
+      double t = records[i - 1].time + weight * (records[i].time - records[i - 1].time);
+      return t - records.front().time;
+    }
+  }
+  return std::numeric_limits<double>::quiet_NaN();
+}
 
 Agreement agree(const std::vector<PairRecord> &model_run, const std::vector<PairRecord> &reference,
                 double step) {
   if (!(std::fabs(step) > 0.0))
     throw std::runtime_error("agree: step must not be zero");
-  const double window = 150e-9;
-
   // RMS difference at the reference's own edges
   double sum = 0.0;
   int count = 0;
   for (const auto &record : reference) {
     double relative = record.time - reference.front().time;
-    if (relative > window)
+    if (relative > agreement_window)
       break;
     double difference = error_at(model_run, relative) - record.error;
     sum += difference * difference;
@@ -202,12 +221,101 @@ Agreement agree(const std::vector<PairRecord> &model_run, const std::vector<Pair
   Agreement result;
   result.rms_pct = 100.0 * std::sqrt(sum / count) / std::fabs(step);
   double level = 0.37 * std::fabs(step);
-  double t_model = fall_time(model_run, level);
-  double t_reference = fall_time(reference, level);
+  double t_model = fall_time_or_throw(model_run, level);
+  double t_reference = fall_time_or_throw(reference, level);
   if (!(t_reference > 0.0))
     throw std::runtime_error("agree: reference error starts below 37 % of the step");
   result.fall_time_pct = 100.0 * std::fabs(t_model - t_reference) / t_reference;
   result.agreement_pct = std::max(result.rms_pct, result.fall_time_pct);
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// Reference step
+// ----------------------------------------------------------------------------
+RefStep run_refstep(const Params &p, const RefStepOptions &options) {
+  if (options.code < 0 || options.code >= band_codes)
+    throw std::runtime_error("refstep: band code out of range");
+  if (!(options.hold > 0.0) || !std::isfinite(options.hold))
+    throw std::runtime_error("refstep: hold must be positive");
+  if (!(options.after > 0.0) || !std::isfinite(options.after))
+    throw std::runtime_error("refstep: after must be positive");
+  if (options.after < agreement_window)
+    throw std::runtime_error("refstep: after must cover the 150 ns agreement window");
+  double period = 1.0 / p.fref;
+  if (!(std::fabs(options.step) > 0.0) || !(std::fabs(options.step) < 0.5 * period))
+    throw std::runtime_error("refstep: the step must be non-zero and under half a period");
+
+  Loop loop(p, nullptr);
+  RefStep result;
+  double target = target_frequency(p);
+  int code = options.code;
+
+  // Lock VD, or the oscillator moved to lock at the given VD
+  if (options.vd) {
+    result.vd = *options.vd;
+    result.shift_hz = target - loop.oscillator.frequency(code, result.vd, p.temp);
+    loop.oscillator.shift_hz = result.shift_hz;
+  } else {
+    result.vd = lock_vd(loop.oscillator, code, p.temp, target);
+    bool reached = std::fabs(loop.oscillator.frequency(code, result.vd, p.temp) - target) < 1.0;
+    if (!reached || result.vd < p.vco_vd.front() || result.vd > p.vco_vd.back())
+      throw std::runtime_error("refstep: code " + std::to_string(code) +
+                               " does not reach 6.4 GHz inside the oscillator table, give --vd");
+  }
+
+  // Static error and common-mode point of the pumps
+  // Both PFDs see the same error e. The side raising VD (up1, dn2) is on for
+  // e + reset and the side lowering it (dn1, up2) for the reset alone, or the
+  // other way round for an early divider, and the two charges must cancel.
+  PumpSet pump = pumps_at(p, p.temp);
+  double raising = pump.up1 + pump.dn2, lowering = pump.dn1 + pump.up2;
+  double reset = p.pfd_reset_s;
+  double error = reset * (lowering - raising) / std::min(raising, lowering);
+  double up_time = reset + std::max(error, 0.0), dn_time = reset + std::max(-error, 0.0);
+  double charge_p = pump.up1 * up_time - pump.dn1 * dn_time;
+  double charge_n = pump.up2 * dn_time - pump.dn2 * up_time;
+  double sink = 0.5 * (charge_p + charge_n) * p.fref;
+  result.static_error = error;
+
+  // Settled lines, PFDs released between the first two reference edges
+  ControlLines lines;
+  lines.band = code;
+  lines.inphase = options.mode == Mode::inphase;
+  lines.cp_en = true;
+  lines.preset = false;
+  lines.div_rst_n = true;
+  lines.pfd_rst = true;
+  loop.drive_lines(lines);
+  loop.set_vd(result.vd, sink / p.cmfb_gain, sink);
+  double release = 0.75 * period;
+  loop.align_divider(period + error);
+  loop.schedule(release, [](Loop &l) {
+    ControlLines next = l.lines();
+    next.pfd_rst = false;
+    l.drive_lines(next);
+  });
+
+  // The delay starts on a rising edge, so PFD 1 sees the step first.
+  result.step_edge = period * std::ceil((period + options.hold) / period - 1e-9);
+  loop.delay_reference(result.step_edge, options.step);
+
+  // The loop records the pairs of PFD 1 alone (ref and div).
+  std::vector<PairRecord> records;
+  loop.on_pair = [&records, release](const PairRecord &record) {
+    if (record.time > release)
+      records.push_back(record);
+  };
+
+  // One period past the window end, so that agree can interpolate there
+  double first_delayed = result.step_edge + options.step;
+  loop.run_until(first_delayed + options.after + 1.5 * period);
+
+  for (const auto &record : records)
+    (record.time > result.step_edge - 0.5 * period ? result.after : result.before)
+        .push_back(record);
+  if (result.before.empty() || result.after.empty())
+    throw std::runtime_error("refstep: no compared pair on one side of the step");
   return result;
 }
 
@@ -551,6 +659,95 @@ bool check_cal_fail(const Params &p, bool above, std::vector<Check> &checks) {
   return flagged;
 }
 
+// ----------------------------------------------------------------------------
+// VD preset from the band residual
+// ----------------------------------------------------------------------------
+constexpr int gain_address = 9;
+constexpr int residual_address = 10;
+constexpr int gain_reset = 21;
+constexpr int search_wait_state = 2;
+constexpr double hump_window = 3e-6;
+
+struct PresetRun {
+  bool locked = false;
+  int band = -1;
+  int residual = 0;
+  int vd_code = 0;
+  double search_vd = 0.0;
+  double preset_vd = std::numeric_limits<double>::quiet_NaN();
+  double hump = 0.0;
+};
+
+// Chosen code placed offset from 6.4 GHz, and PRESET_GAIN written 0 for a
+// preset at VD = 0
+PresetRun run_preset(const Params &p, double offset, bool zero_gain) {
+  Session s(p);
+  Loop &loop = s.bench.loop();
+  s.place(loop.oscillator.nearest_code(s.target, s.temperature), offset);
+  if (zero_gain)
+    loop.schedule(loop.time() + 200e-9,
+                  [](Loop &l) { l.controller()->request_write(gain_address, 0); });
+
+  // The divider restart leaves the closure error anywhere within 1.25 ns,
+  // so the first divider edge is put on the first compared reference edge
+  // and the peak error is the residual's own. It is placed from 1 ns after
+  // closure because align_divider takes an edge less than a period away.
+  PresetRun run;
+  double closed_at = -1.0;
+  s.bench.hook = [&](Loop &l) {
+    const ControlLines &lines = l.lines();
+    if (closed_at >= 0.0)
+      return;
+    if (!lines.cal_done) {
+      int state = l.controller()->read(state_address);
+      if (state == search_wait_state || state == search_count_state)
+        run.search_vd = std::max(run.search_vd, std::fabs(l.vd()));
+    } else if (lines.preset) {
+      run.preset_vd = l.vd();
+      run.vd_code = lines.vd_code;
+      run.residual = static_cast<signed char>(l.controller()->read(residual_address));
+    } else if (!lines.pfd_rst) {
+      closed_at = l.time();
+      double first_edge = closed_at + l.reference_period();
+      l.schedule(closed_at + 1e-9, [first_edge](Loop &m) { m.align_divider(first_edge); });
+    }
+  };
+  loop.on_pair = [&](const PairRecord &record) {
+    if (closed_at >= 0.0 && record.time > closed_at && record.time < closed_at + hump_window)
+      run.hump = std::max(run.hump, std::fabs(record.error));
+  };
+
+  run.locked = s.calibrate() && s.lock();
+  run.band = s.bench.lines().band;
+  return run;
+}
+
+void check_preset(const Params &p, bool above, std::vector<Check> &checks) {
+  double offset = (above ? 1.0 : -1.0) * 45e6;
+  PresetRun preset = run_preset(p, offset, false);
+  PresetRun zero = run_preset(p, offset, true);
+
+  // k = -round(r G / 64), half away from zero, within -7 to 7
+  long expected = std::clamp(-std::lround(preset.residual * gain_reset / 64.0), -7L, 7L);
+  int size = std::abs(preset.vd_code);
+  bool right_sign = above ? preset.vd_code < 0 : preset.vd_code > 0;
+  bool code_right = preset.vd_code == expected && right_sign && size >= 4 && size <= 5;
+  bool preset_right = std::fabs(preset.preset_vd - preset.vd_code * p.preset_step_v) < 1e-9 &&
+                      preset.search_vd < 1e-9 && zero.vd_code == 0 &&
+                      std::fabs(zero.preset_vd) < 1e-9;
+
+  char text[200];
+  std::snprintf(text, sizeof text,
+                "band %d residual %+d k %+d, VD %+.3f V before closure, hump %.1f ps against "
+                "%.1f ps with k = 0",
+                preset.band, preset.residual, preset.vd_code, preset.preset_vd, preset.hump * 1e12,
+                zero.hump * 1e12);
+  checks.push_back({above ? "preset_above" : "preset_below",
+                    preset.locked && zero.locked && preset.band == zero.band && code_right &&
+                        preset_right && preset.hump < zero.hump,
+                    text});
+}
+
 } // namespace
 
 std::vector<Check> run_logic_checks(const Params &p, double bias_settle) {
@@ -565,6 +762,8 @@ std::vector<Check> run_logic_checks(const Params &p, double bias_settle) {
   check_drift(p, false, checks);
   check_cal_fail(p, true, checks);
   check_cal_fail(p, false, checks);
+  check_preset(p, true, checks);
+  check_preset(p, false, checks);
   return checks;
 }
 

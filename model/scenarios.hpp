@@ -3,11 +3,13 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include "analysis.hpp"
 #include "controller.hpp"
 #include "loop.hpp"
 #include "params.hpp"
 
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -29,6 +31,9 @@ std::vector<PairRecord> run_step(const Params &p, const StepOptions &options);
 void write_records(const std::string &path, const std::vector<PairRecord> &records);
 std::vector<PairRecord> read_records(const std::string &path);
 
+// Window of the RMS part
+constexpr double agreement_window = 150e-9;
+
 // Larger of the RMS difference over the first 150 ns and the difference in
 // the time to fall to 37 %, both in percent
 struct Agreement {
@@ -38,6 +43,34 @@ struct Agreement {
 };
 Agreement agree(const std::vector<PairRecord> &model_run, const std::vector<PairRecord> &reference,
                 double step);
+
+// Times after the first record at which the error first changes sign, and
+// at which |error| first falls to level. NaN when the run never gets there.
+double sign_change_time(const std::vector<PairRecord> &records);
+double fall_time(const std::vector<PairRecord> &records, double level);
+
+// ----------------------------------------------------------------------------
+// Reference step from the settled loop
+// ----------------------------------------------------------------------------
+struct RefStepOptions {
+  int code = 3;
+  double step = 500e-12;
+  double hold = 50e-9;
+  double after = 150e-9;
+  std::optional<double> vd;
+  Mode mode = Mode::differential;
+};
+
+struct RefStep {
+  double vd = 0;
+  double shift_hz = 0;
+  double static_error = 0;
+  double step_edge = 0;
+  std::vector<PairRecord> before;
+  std::vector<PairRecord> after;
+};
+
+RefStep run_refstep(const Params &p, const RefStepOptions &options);
 
 // ----------------------------------------------------------------------------
 // Loop around the controller

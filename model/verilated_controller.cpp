@@ -59,6 +59,7 @@ public:
     out.inphase = top_->inphase;
     out.cp_en = top_->cp_en;
     out.preset = top_->preset;
+    out.vd_code = (top_->vd_code & 8) ? top_->vd_code - 16 : top_->vd_code;
     out.div_rst_n = top_->div_rst_n;
     out.strobe = top_->strobe;
     out.pfd_rst = top_->pfd_rst;

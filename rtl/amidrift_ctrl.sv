@@ -22,6 +22,7 @@ module amidrift_ctrl #(
   output logic       inphase,
   output logic       cp_en,
   output logic       preset,
+  output logic [3:0] vd_code,
   output logic       div_rst_n,
   output logic       strobe,
   output logic       pfd_rst,
@@ -48,14 +49,17 @@ module amidrift_ctrl #(
   logic [7:0]  settle;
   logic [7:0]  lockwin;
   logic [7:0]  startup;
+  logic [7:0]  preset_gain;
   logic [3:0]  state;
   logic [11:0] count;
 
   logic        search_start;
   logic        counting;
   logic        count_last;
+  logic        search_done;
   logic [2:0]  best_code;
   logic        reachable;
+  logic [7:0]  best_residual;
   logic        loop_run;
   logic        lock_hold;
   logic        qualified;
@@ -114,10 +118,12 @@ module amidrift_ctrl #(
     .settle      (settle),
     .lockwin     (lockwin),
     .startup     (startup),
+    .preset_gain (preset_gain),
     .band        (band),
     .status      ({cp_en, inphase, cal_fail, cal_done, drift_lo, drift_hi, lol, lock}),
     .state       (state),
-    .count       (count)
+    .count       (count),
+    .residual    (best_residual)
   );
 
   // --------------------------------------------------------------------------
@@ -140,6 +146,7 @@ module amidrift_ctrl #(
     .search_start (search_start),
     .counting     (counting),
     .count_last   (count_last),
+    .search_done  (search_done),
     .qualified    (qualified),
     .slip         (slip),
     .loop_run     (loop_run),
@@ -164,16 +171,30 @@ module amidrift_ctrl #(
   );
 
   ctrl_band_search band_search (
-    .clk       (clk),
-    .rst_n     (rst_clk_n),
-    .start     (search_start),
-    .counting  (counting),
-    .last      (count_last),
-    .code      (band),
-    .delta     (delta),
-    .count     (count),
-    .best_code (best_code),
-    .reachable (reachable)
+    .clk           (clk),
+    .rst_n         (rst_clk_n),
+    .start         (search_start),
+    .counting      (counting),
+    .last          (count_last),
+    .decide        (search_done),
+    .forget        (drift_clear || (state == 4'd0)),
+    .code          (band),
+    .delta         (delta),
+    .count         (count),
+    .best_code     (best_code),
+    .reachable     (reachable),
+    .best_residual (best_residual)
+  );
+
+  // --------------------------------------------------------------------------
+  // VD preset
+  // --------------------------------------------------------------------------
+  ctrl_preset_code preset_code (
+    .clk      (clk),
+    .rst_n    (rst_clk_n),
+    .residual (best_residual),
+    .gain     (preset_gain),
+    .vd_code  (vd_code)
   );
 
   ctrl_lock_detect lock_detect (

@@ -1,21 +1,25 @@
 // ----------------------------------------------------------------------------
-// ctrl_band_search.sv      Band search count and nearest-code choice
+// ctrl_band_search.sv      Band search count, nearest code and its residual
 // ----------------------------------------------------------------------------
 
 module ctrl_band_search (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        start,
-  input  logic        counting,
-  input  logic        last,
-  input  logic [2:0]  code,
-  input  logic [3:0]  delta,
-  output logic [11:0] count,
-  output logic [2:0]  best_code,
-  output logic        reachable
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic              counting,
+  input  logic              last,
+  input  logic              decide,
+  input  logic              forget,
+  input  logic [2:0]        code,
+  input  logic [3:0]        delta,
+  output logic [11:0]       count,
+  output logic [2:0]        best_code,
+  output logic              reachable,
+  output logic signed [7:0] best_residual
 );
 
-  localparam logic [11:0] TARGET = 12'd2048;
+  localparam logic [11:0] TARGET       = 12'd2048;
+  localparam logic [11:0] RESIDUAL_MAX = 12'd127;
 
   logic [11:0] window;
   logic [12:0] sum;
@@ -25,6 +29,8 @@ module ctrl_band_search (
   logic [11:0] count_min;
   logic [11:0] count_max;
   logic        first;
+  logic        best_above;
+  logic [6:0]  best_magnitude;
 
   // window count, saturating
   assign sum   = {1'b0, window} + {9'd0, delta};
@@ -38,12 +44,14 @@ module ctrl_band_search (
       count      <= 12'd0;
       best_code  <= 3'd0;
       best_error <= 12'hfff;
+      best_above <= 1'b0;
       count_min  <= 12'hfff;
       count_max  <= 12'd0;
     end else if (start) begin
       window     <= 12'd0;
       best_code  <= 3'd0;
       best_error <= 12'hfff;
+      best_above <= 1'b0;
       count_min  <= 12'hfff;
       count_max  <= 12'd0;
     end else if (counting && last) begin
@@ -54,6 +62,7 @@ module ctrl_band_search (
       if (first || error < best_error) begin
         best_code  <= code;
         best_error <= error;
+        best_above <= (total > TARGET);
       end
       if (first || total < count_min)
         count_min <= total;
@@ -65,5 +74,24 @@ module ctrl_band_search (
   end
 
   assign reachable = (count_min <= TARGET) && (TARGET <= count_max);
+
+  // --------------------------------------------------------------------------
+  // Residual of the chosen code
+  // --------------------------------------------------------------------------
+  // Loaded only when the search decides, because it sets the preset and every
+  // count of the search must be made with the lines at VD = 0. The loop
+  // bench's resumed controller writes best_residual directly, so it stays a
+  // plain register under this name.
+  assign best_magnitude = (best_error > RESIDUAL_MAX) ? 7'd127 : best_error[6:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      best_residual <= 8'sd0;
+    else if (start || forget)
+      best_residual <= 8'sd0;
+    else if (decide && reachable)
+      best_residual <= best_above ? $signed({1'b0, best_magnitude})
+                                  : -$signed({1'b0, best_magnitude});
+  end
 
 endmodule

@@ -19,12 +19,14 @@ module ctrl_regs (
   output logic [7:0]  settle,
   output logic [7:0]  lockwin,
   output logic [7:0]  startup,
+  output logic [7:0]  preset_gain,
 
   // read-only views
   input  logic [2:0]  band,
   input  logic [7:0]  status,
   input  logic [3:0]  state,
-  input  logic [11:0] count
+  input  logic [11:0] count,
+  input  logic [7:0]  residual
 );
 
   // --------------------------------------------------------------------------
@@ -39,6 +41,8 @@ module ctrl_regs (
   localparam logic [3:0] ADDR_SETTLE   = 4'd6;
   localparam logic [3:0] ADDR_LOCKWIN  = 4'd7;
   localparam logic [3:0] ADDR_STARTUP  = 4'd8;
+  localparam logic [3:0] ADDR_GAIN     = 4'd9;
+  localparam logic [3:0] ADDR_RESIDUAL = 4'd10;
 
   // --------------------------------------------------------------------------
   // Writable registers
@@ -53,6 +57,7 @@ module ctrl_regs (
       settle      <= 8'h10;
       lockwin     <= 8'h10;
       startup     <= 8'h48;
+      preset_gain <= 8'h15;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CTRL: begin
@@ -65,6 +70,7 @@ module ctrl_regs (
         ADDR_SETTLE:  settle      <= reg_wdata;
         ADDR_LOCKWIN: lockwin     <= reg_wdata;
         ADDR_STARTUP: startup     <= reg_wdata;
+        ADDR_GAIN:    preset_gain <= reg_wdata;
         default: ;
       endcase
     end
@@ -90,6 +96,8 @@ module ctrl_regs (
       ADDR_SETTLE:   reg_rdata = settle;
       ADDR_LOCKWIN:  reg_rdata = lockwin;
       ADDR_STARTUP:  reg_rdata = startup;
+      ADDR_GAIN:     reg_rdata = preset_gain;
+      ADDR_RESIDUAL: reg_rdata = residual;
       default:       reg_rdata = 8'd0;
     endcase
   end

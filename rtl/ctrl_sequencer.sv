@@ -23,6 +23,7 @@ module ctrl_sequencer #(
   output logic       search_start,
   output logic       counting,
   output logic       count_last,
+  output logic       search_done,
 
   // lock detection
   input  logic       qualified,
@@ -105,6 +106,7 @@ module ctrl_sequencer #(
   assign search_start = (state == SETTLE) && init_done && !manual && enable;
   assign counting     = (state == SEARCH_COUNT);
   assign count_last   = (timer == WINDOW_END);
+  assign search_done  = (state == DECIDE);
   assign loop_run     = (state == ACQUIRE) || (state == SWITCH) || (state == LOCKED);
   assign lock_hold    = (state == SWITCH) || (state == LOCKED);
   assign drift_active = loop_run;

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# rtl.mk      Lint, synthesis, reset test and cosimulation of the logic
+# rtl.mk      Lint, synthesis, tests and cosimulation of the logic
 # ----------------------------------------------------------------------------
 
 RTL_TOP     = amidrift_ctrl
@@ -8,9 +8,9 @@ RTL_BUILD   = $(BUILD)/rtl
 RTL_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 COSIM_BUILD = $(BUILD)/cosim
 
-.PHONY: rtl-check rtl-lint rtl-synth rtl-reset cosim
+.PHONY: rtl-check rtl-lint rtl-synth rtl-reset rtl-preset cosim
 
-rtl-check: rtl-lint rtl-synth
+rtl-check: rtl-lint rtl-synth rtl-preset
 
 # ----------------------------------------------------------------------------
 # Lint
@@ -54,6 +54,16 @@ rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 $(RTL_BUILD)/reset_tb.vvp: rtl/tests/reset_tb.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $< $(RTL_SOURCES)
+
+# ----------------------------------------------------------------------------
+# VD preset code in Icarus
+# ----------------------------------------------------------------------------
+rtl-preset: $(RTL_BUILD)/preset_tb.vvp
+	vvp -n $<
+
+$(RTL_BUILD)/preset_tb.vvp: rtl/tests/preset_tb.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s preset_tb -o $@ $< $(RTL_SOURCES)
 
 # ----------------------------------------------------------------------------
 # Controller for ngspice d_cosim (bench/decks/ctrl.sp)

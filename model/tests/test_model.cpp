@@ -387,6 +387,34 @@ void test_comparator_ramp(Params p) {
   CHECK(!loop.comparator_low(), "low comparator stays quiet");
 }
 
+void test_preset(const std::string &text) {
+  // Ladder step VDD/48 without the key, the key's value with it
+  Params p = parse_params(text, "plain");
+  Params fitted = parse_params(text + "preset_step_v = 0.0231\n", "fitted");
+  CHECK(near(p.preset_step_v, 0.025, 1e-12) && near(fitted.preset_step_v, 0.0231, 1e-12),
+        "preset step defaults to VDD/48");
+  CHECK(rejects(text + "preset_step_v = -0.025\n", "preset_step_v"), "negative preset step fails");
+
+  // k = -5 held, then released with the pumps off: VD stays at -5 steps
+  Loop loop(fitted, nullptr);
+  ControlLines lines;
+  lines.band = 3;
+  lines.vd_code = -5;
+  loop.drive_lines(lines);
+  double held = loop.vd();
+  double f_held = loop.frequency();
+  loop.run_until(50e-9);
+  lines.preset = false;
+  lines.div_rst_n = true;
+  loop.drive_lines(lines);
+  loop.run_until(200e-9);
+  double expected = -5 * 0.0231;
+  CHECK(std::fabs(held - expected) < 1e-12 &&
+            near(f_held, loop.oscillator.frequency(3, expected, fitted.temp), 1e-12),
+        "preset holds VD at k steps");
+  CHECK(std::fabs(loop.vd() - expected) < 1e-9, "filter leaves the preset at its level");
+}
+
 void test_ramp() {
   // Calibrated cold with the residual below 6.4 GHz, VD starts near +0.14 V
   // and climbs with temperature. At -150 ppm/C it must pass 0.35 V.
@@ -404,6 +432,166 @@ void test_ramp() {
   run_ramp(parse_params(parameter_text(78.5e-6, -150e-6), "steep"), steep);
   CHECK(steep.calibrated && !steep.held && steep.failure.find("drift") != std::string::npos,
         "ramp at -150 ppm/C raises the drift flag");
+}
+
+// ----------------------------------------------------------------------------
+// Reference step against the linear loop
+// ----------------------------------------------------------------------------
+// Error after a reference step S from E(jw) = -S / (jw (1 + G)). For a causal
+// e(t), e(t) = 4 int Re E(j 2 pi f) cos(2 pi f t) df at t > 0, taken by
+// Simpson's rule. Re E falls as 1/f^3, so 2 GHz is far enough.
+std::vector<double> linear_step_error(const Response &open_loop, double step,
+                                      const std::vector<double> &times) {
+  const double spacing = 50e3;
+  const int points = 40000;
+  std::vector<double> weight(points + 1);
+  for (int i = 0; i <= points; ++i) {
+    double f = i == 0 ? 1e-6 * spacing : i * spacing;
+    Complex closed = 1.0 / (1.0 + open_loop(f));
+    double simpson = (i == 0 || i == points) ? 1.0 : (i % 2 ? 4.0 : 2.0);
+    weight[i] = -simpson * step * closed.imag() / (2.0 * pi * f);
+  }
+
+  // G vanishes at high frequency, so e(0+) is the whole step.
+  std::vector<double> error;
+  for (double t : times) {
+    if (t <= 0.0) {
+      error.push_back(-step);
+      continue;
+    }
+    double sum = 0.0;
+    for (int i = 0; i <= points; ++i)
+      sum += weight[i] * std::cos(2.0 * pi * i * spacing * t);
+    error.push_back(4.0 * spacing / 3.0 * sum);
+  }
+  return error;
+}
+
+std::vector<double> times_after_step(const RefStep &run) {
+  std::vector<double> times;
+  for (const auto &record : run.after)
+    times.push_back(record.time - run.after.front().time);
+  return times;
+}
+
+double settled_error(const RefStep &run) {
+  double sum = 0.0;
+  for (const auto &record : run.before)
+    sum += record.error;
+  return sum / run.before.size();
+}
+
+// RMS of the move from the settled error less the answer, over the agreement
+// window, in percent of the step
+double refstep_rms_pct(const RefStep &run, const std::vector<double> &answer, double step) {
+  double settled = settled_error(run), sum = 0.0;
+  int count = 0;
+  for (std::size_t k = 0; k < run.after.size() && k < answer.size(); ++k) {
+    if (run.after[k].time - run.after.front().time > agreement_window + 1e-12)
+      break;
+    double difference = run.after[k].error - settled - answer[k];
+    sum += difference * difference;
+    ++count;
+  }
+  return count < 5 ? INFINITY : 100.0 * std::sqrt(sum / count) / std::fabs(step);
+}
+
+void check_labelled(bool condition, const char *format, double value) {
+  char label[160];
+  std::snprintf(label, sizeof label, format, value);
+  CHECK(condition, label);
+}
+
+void test_linear_answer() {
+  // First-order loop G = wc / s: e(t) = -S exp(-wc t)
+  const double wc = 2.0 * pi * 5e6, step = 100e-12;
+  Response first_order = [wc](double f) { return wc / Complex(0.0, 2.0 * pi * f); };
+  std::vector<double> times;
+  for (int k = 0; k <= 30; ++k)
+    times.push_back(k * 5e-9);
+  std::vector<double> answer = linear_step_error(first_order, step, times);
+  double worst = 0.0;
+  for (std::size_t k = 0; k < times.size(); ++k)
+    worst = std::max(worst, std::fabs(answer[k] + step * std::exp(-wc * times[k])));
+  check_labelled(worst < 1e-3 * step, "linear step answer of a first-order loop (%.2g of S)",
+                 worst / step);
+}
+
+void test_refstep(const std::string &text) {
+  // Pumps mismatched as at the typical corner, so the static error is not zero
+  Params p = parse_params(text, "mismatched");
+  for (auto &pump : p.pumps)
+    pump = {73.2e-6, 75.8e-6, 75.4e-6, 73.7e-6};
+  const double step = 500e-12, small = 50e-12;
+
+  // The sampled PFDs alone leave about 2 % (3.5 % in-phase) against the
+  // continuous loop, while a gain off by 2 leaves over 15 %.
+  const double tolerance = 3.0, inphase_tolerance = 5.0;
+
+  RefStepOptions options;
+  options.code = 3;
+  options.step = step;
+  options.hold = 50e-9;
+  options.after = 150e-9;
+  RefStep run = run_refstep(p, options);
+
+  // Settled start
+  double settled = settled_error(run);
+  double spread = 0.0;
+  for (const auto &record : run.before)
+    spread = std::max(spread, std::fabs(record.error - settled));
+  CHECK(run.before.size() >= 10, "refstep holds ten pairs before the step");
+  check_labelled(spread < 1e-12, "refstep start settled within 1 ps of its mean (%.3f ps)",
+                 spread * 1e12);
+  check_labelled(std::fabs(settled - run.static_error) < 1e-12 && run.static_error > 1e-12,
+                 "refstep starts at the static error of the pumps (%.2f ps)", settled * 1e12);
+  CHECK(std::fabs(run.after.front().error - (settled - step)) < 1e-12,
+        "a later reference makes the first error the static error less the step");
+
+  // Known answer and the perturbed ones
+  LoopGain gain(p);
+  Response g = gain.open_loop({options.code, p.temp, run.vd, Mode::differential});
+  Response doubled = [g](double f) { return 2.0 * g(f); };
+  Response halved = [g](double f) { return 0.5 * g(f); };
+  std::vector<double> times = times_after_step(run);
+  double fit = refstep_rms_pct(run, linear_step_error(g, step, times), step);
+  double fit_doubled = refstep_rms_pct(run, linear_step_error(doubled, step, times), step);
+  double fit_halved = refstep_rms_pct(run, linear_step_error(halved, step, times), step);
+  double fit_opposite = refstep_rms_pct(run, linear_step_error(g, -step, times), step);
+  check_labelled(fit < tolerance, "refstep within 3 %% of the linear loop (%.2f %%)", fit);
+  check_labelled(fit_doubled > tolerance, "refstep misses the doubled loop gain (%.1f %%)",
+                 fit_doubled);
+  check_labelled(fit_halved > tolerance, "refstep misses the halved loop gain (%.1f %%)",
+                 fit_halved);
+  check_labelled(fit_opposite > tolerance, "refstep misses the opposite step (%.1f %%)",
+                 fit_opposite);
+
+  // 50 ps against 500 ps
+  options.step = small;
+  RefStep run_small = run_refstep(p, options);
+  double small_settled = settled_error(run_small), sum = 0.0;
+  int count = 0;
+  for (std::size_t k = 0; k < run.after.size() && k < run_small.after.size(); ++k) {
+    if (times[k] > agreement_window + 1e-12)
+      break;
+    double difference = (run.after[k].error - settled) / step -
+                        (run_small.after[k].error - small_settled) / small;
+    sum += difference * difference;
+    ++count;
+  }
+  double linearity = count >= 5 ? 100.0 * std::sqrt(sum / count) : INFINITY;
+  check_labelled(linearity < 2.0, "refstep of 50 ps and 500 ps scale within 2 %% (%.2f %%)",
+                 linearity);
+
+  // In-phase mode samples once a period, so its margin is wider.
+  options.step = step;
+  options.mode = Mode::inphase;
+  RefStep inphase = run_refstep(p, options);
+  Response g_inphase = gain.open_loop({options.code, p.temp, inphase.vd, Mode::inphase});
+  double fit_inphase = refstep_rms_pct(
+      inphase, linear_step_error(g_inphase, step, times_after_step(inphase)), step);
+  check_labelled(fit_inphase < inphase_tolerance,
+                 "in-phase refstep within 5 %% of the linear loop (%.2f %%)", fit_inphase);
 }
 
 // ----------------------------------------------------------------------------
@@ -590,6 +778,68 @@ void test_command_line(const std::string &text) {
         "agree fails on a garbled record");
 }
 
+std::string figure_text() {
+  std::ifstream out(work + "/out.txt");
+  return std::string((std::istreambuf_iterator<char>(out)), std::istreambuf_iterator<char>());
+}
+
+double figure(const std::string &all, const std::string &name) {
+  auto at = all.find(name + " = ");
+  return at == std::string::npos ? NAN : std::atof(all.c_str() + at + name.size() + 3);
+}
+
+void test_refstep_command(const std::string &text) {
+  std::string good = work + "/refstep.params", records_file = work + "/refstep.txt";
+  std::ofstream(good) << text;
+  std::string common = "refstep " + good + " --code 3 --hold 5e-8 ";
+
+  int status = run_tool(common + "--step 5e-10 --after 1.5e-7 --out " + records_file);
+  std::string all = figure_text();
+  auto records = status == 0 ? read_records(records_file) : std::vector<PairRecord>();
+  CHECK(status == 0 && records.size() >= 31 &&
+            std::fabs(figure(all, "refstep_first_error_ps") + 500.0) < 1.0 &&
+            figure(all, "refstep_records") == records.size() &&
+            std::fabs(records.front().error * 1e12 - figure(all, "refstep_first_error_ps")) < 1e-3,
+        "refstep writes the records from the step on");
+  CHECK(figure(all, "refstep_fall_37_ns") > 0.0 &&
+            figure(all, "refstep_zero_cross_ns") > figure(all, "refstep_fall_37_ns") &&
+            std::fabs(figure(all, "refstep_error_before_ps")) < 1.0 &&
+            std::fabs(figure(all, "refstep_vd_v")) < 1e-3,
+        "refstep prints its figures");
+  CHECK(status == 0 && run_tool("agree " + records_file + " " + records_file + " --step 5e-10") == 0,
+        "agree takes a refstep run over the whole window");
+
+  status = run_tool(common + "--step 5e-10 --after 1.5e-7 --vd 0.1 --mode inphase --out " +
+                    records_file);
+  all = figure_text();
+  CHECK(status == 0 && figure(all, "refstep_vd_v") == 0.1 &&
+            std::fabs(figure(all, "refstep_vco_shift_mhz") + 36.0) < 0.01,
+        "refstep locks at the given VD by moving the oscillator");
+
+  CHECK(run_tool("refstep " + good + " --code 8 --hold 5e-8 --step 5e-10 --after 1.5e-7 --out " +
+                 records_file) != 0,
+        "refstep fails on a code out of range");
+  CHECK(run_tool("refstep " + good + " --code 0 --hold 5e-8 --step 5e-10 --after 1.5e-7 --out " +
+                 records_file) != 0,
+        "refstep fails on a code that cannot reach 6.4 GHz");
+  CHECK(run_tool(common + "--step 5e-10 --after 1.5e-7 --hold 0 --out " + records_file) != 0,
+        "refstep fails on a zero hold");
+  CHECK(run_tool(common + "--step 5e-10 --after -1e-7 --out " + records_file) != 0,
+        "refstep fails on a negative after");
+  CHECK(run_tool(common + "--step 5e-10 --after 1e-7 --out " + records_file) != 0,
+        "refstep fails on an after under 150 ns");
+  CHECK(run_tool(common + "--step 0 --after 1.5e-7 --out " + records_file) != 0,
+        "refstep fails on a zero step");
+  CHECK(run_tool(common + "--step 2.5e-9 --after 1.5e-7 --out " + records_file) != 0,
+        "refstep fails on a step of half a period");
+  CHECK(run_tool(common + "--after 1.5e-7 --out " + records_file) != 0,
+        "refstep fails without a step");
+  CHECK(run_tool(common + "--step 5e-10 --after 1.5e-7") != 0, "refstep fails without an output");
+  CHECK(run_tool(common + "--step 5e-10 --after 1.5e-7 --mode sideways --out " + records_file) !=
+            0,
+        "refstep fails on an unknown mode");
+}
+
 } // namespace
 
 int main(int argc, char **argv) {
@@ -612,12 +862,16 @@ int main(int argc, char **argv) {
   test_pump_charge();
   test_lock_and_sign(p, swapped);
   test_comparator_ramp(p);
+  test_preset(text);
   test_ramp();
+  test_linear_answer();
+  test_refstep(text);
   test_noise(p);
   test_worst_picking();
   test_parameter_errors(text);
   test_step_scope(text, p);
   test_command_line(text);
+  test_refstep_command(text);
 
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;

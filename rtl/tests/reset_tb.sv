@@ -21,6 +21,7 @@ module reset_tb;
   wire        inphase;
   wire        cp_en;
   wire        preset;
+  wire  [3:0] vd_code;
   wire        div_rst_n;
   wire        strobe;
   wire        pfd_rst;
@@ -67,6 +68,7 @@ module reset_tb;
       check("inphase",   {7'd0, inphase});
       check("cp_en",     {7'd0, cp_en});
       check("preset",    {7'd0, preset});
+      check("vd_code",   {4'd0, vd_code});
       check("div_rst_n", {7'd0, div_rst_n});
       check("strobe",    {7'd0, strobe});
       check("pfd_rst",   {7'd0, pfd_rst});
@@ -100,9 +102,12 @@ module reset_tb;
   end
 
   // reset off the clk edges, then the run
+  logic [3:0] vd_code_reset;
+
   initial begin
     #21700 rst_n = 1'b0;
-    #50300 rst_n = 1'b1;
+    #50300 vd_code_reset = vd_code;
+    rst_n    = 1'b1;
     released = 1'b1;
     repeat (CYCLES) @(posedge clk);
     $display("reset_checks = %0d", checks);
@@ -111,8 +116,11 @@ module reset_tb;
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_closures = %0d", closures);
     $display("reset_closures_misaligned = %0d", misaligned);
+    $display("reset_vd_code = %0d", vd_code_reset);
     if (unknowns != 0)
       $fatal(1, "unknown outputs after reset");
+    if (vd_code_reset !== 4'd0)
+      $fatal(1, "vd_code is not 0 in reset");
     if (closures == 0 || misaligned != 0)
       $fatal(1, "closure without the divider held the period before");
     $finish;
