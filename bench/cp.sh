@@ -30,7 +30,7 @@ $fixture
 Vdd    vdd   0 {vdd}
 Vddcp  vddcp 0 {vdd}
 Vpre   preset 0 0
-xcp    vddcp 0 up1 dn1 up2 dn2 vcp vcn vcm ib_cp en preset cp_dual
+xcp    vddcp 0 up1 dn1 up2 dn2 vcp vcn vcm ib_cp en preset vcm vcm cp_dual
 Cwvcp  vcp   0 20f
 Cwvcn  vcn   0 20f
 EOD

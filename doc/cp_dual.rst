@@ -21,8 +21,10 @@ The common mode is sensed by two rhigh resistors of 11 MΩ at tt from the
 lines to an averaging node, each bypassed by 50 fF. An NMOS pair compares that node with
 ``vcm`` and returns the signed difference of its halves into the sink
 reference, which trims both sink currents by up to ±100 %. ``preset`` closes
-transmission gates from both lines to ``vcm``, and ``en`` low turns every
-switch to its dump node.
+transmission gates from ``vcp`` to ``prep`` and from ``vcn`` to ``pren``,
+the levels that ``vd_preset`` sets from the controller's code, and ``en``
+low turns every switch to its dump node. The common-mode feedback compares
+with ``vcm`` in preset as well.
 
 The ports are listed below.
 
@@ -52,7 +54,11 @@ The ports are listed below.
      - Pumps active while high
    * - ``preset``
      - in
-     - Holds both lines at ``vcm`` while high
+     - Holds ``vcp`` at ``prep`` and ``vcn`` at ``pren`` while high
+   * - ``prep``, ``pren``
+     - in
+     - Preset levels from ``vd_preset``, tied to ``vcm`` in the pump
+       testbenches
 
 2. Switch timing
 ================
@@ -112,6 +118,12 @@ the corners with this averager.
      - 1.16 %
      - 1.5 %
      - 489 µW
+
+The ``cp`` testbench ties ``prep`` and ``pren`` to ``vcm``. At tt it prints
+the same 63 figures with the preset ports as without them (4.08 mV of
+common-mode error, 0.90 % current shift and 0.89 % mismatch). These differ
+slightly from the table, whose runs had the bias block without its
+operating-point hint.
 
 The rows ``cp_cm_error`` and ``cp_current_shift`` of the project allow 20 mV
 of common-mode error and a 2 % current shift. The pump current follows the

@@ -2,7 +2,7 @@
 * cp_dual.sp      Dual cascode charge pump with common-mode feedback
 * ----------------------------------------------------------------------------
 
-.subckt cp_dual vdd vss up1 dn1 up2 dn2 vcp vcn vcm ibias en preset
+.subckt cp_dual vdd vss up1 dn1 up2 dn2 vcp vcn vcm ibias en preset prep pren
 
 * ----------------------------------------------------------------------------
 * Bias references
@@ -150,11 +150,11 @@ XMoo2  dump2 om2   vdd  vdd sg13_lv_pmos w=6u l=0.5u  ng=3
 XCd2   dump2 vss   cap_cmim w=14u l=14u
 
 * ----------------------------------------------------------------------------
-* Preset to vcm
+* Preset to the vd_preset levels
 * ----------------------------------------------------------------------------
-XMq1   vcp   preset vcm vss sg13_lv_nmos w=2u l=0.13u ng=1    ; with Rz, 0.45 us on C1
-XMq2   vcp   pre_b  vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; twice the NMOS for equal charge
-XMq3   vcn   preset vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMq4   vcn   pre_b  vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMq1   vcp   preset prep vss sg13_lv_nmos w=2u l=0.13u ng=1   ; C1 within 1 mV 3.7 us after a step to k = 7, tt
+XMq2   vcp   pre_b  prep vdd sg13_lv_pmos w=4u l=0.13u ng=1   ; twice the NMOS for equal charge
+XMq3   vcn   preset pren vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMq4   vcn   pre_b  pren vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends cp_dual

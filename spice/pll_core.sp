@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 .subckt pll_loop vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst
 + strobe cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1
-+ ib_buf2 div_rst_n div_start_n
++ ib_buf2 div_rst_n div_start_n vdc0 vdc1 vdc2 vdc3
 
 * bias
 xbias vdd vss en ib_cp ib_div1 ib_div2 ib_buf1 ib_buf2 vcm vbp vbn thp thn bias
@@ -41,11 +41,14 @@ Cwup2   up2    vss 10f
 Cwdn2   dn2    vss 10f
 
 * pumps, filter and drift comparators
-xcp    vdd vss up1 dn1 up2 dn2 vcp vcn vcm ib_cp cp_en preset cp_dual
+xpre   vdd vss vdc0 vdc1 vdc2 vdc3 prep pren vd_preset
+xcp    vdd vss up1 dn1 up2 dn2 vcp vcn vcm ib_cp cp_en preset prep pren cp_dual
 xlf    vcp vcn vcpo vcno vss loop_filter
 xcmphi vdd vss vcp vcn thp thn strobe cmp_hi drift_comp
 xcmplo vdd vss vcp vcn thn thp strobe cmp_lo drift_comp
 
+Cwprep  prep   vss 10f    ; 50 um, preset levels to the pump
+Cwpren  pren   vss 10f
 Cwvcp   vcp    vss 20f    ; 100 um, pump to filter
 Cwvcn   vcn    vss 20f
 Cwvcpo  vcpo   vss 40f    ; 200 um, filter to varactors
@@ -101,11 +104,12 @@ Cwd2n   d2n    vss 6f
 * Whole core
 * ----------------------------------------------------------------------------
 .subckt pll_core vdd vss refin clkout clk100 fb_clk b0 b1 b2 inphase en cp_en
-+ preset pfd_rst div_rst_n strobe cmp_hi cmp_lo vcp vcn vcpo vcno
++ preset pfd_rst div_rst_n strobe cmp_hi cmp_lo vcp vcn vcpo vcno vdc0 vdc1
++ vdc2 vdc3
 
 xloop  vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst strobe
 + cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1 ib_buf2
-+ div_rst_n div_start_n pll_loop
++ div_rst_n div_start_n vdc0 vdc1 vdc2 vdc3 pll_loop
 xclock vdd vss vcpo vcno vbp vbn b0 b1 b2 ib_div1 ib_div2 ib_buf1 ib_buf2
 + div_start_n clkout div divb fb_clk pll_clock
 

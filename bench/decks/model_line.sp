@@ -14,7 +14,7 @@ vstr   strobe  0 0
 
 xloop vdd 0 refin clk100 div divb inphase en cp_en preset pfd_rst strobe
 + cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1 ib_buf2
-+ vdd div_start_n pll_loop
++ vdd div_start_n 0 0 0 0 pll_loop
 
 * logic pins and the clock half's mirror inputs
 Cclk  clk100 0 25f

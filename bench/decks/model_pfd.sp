@@ -42,7 +42,7 @@ Cwup1 up1 0 10f
 Cwdn1 dn1 0 10f
 Cwup2 up2 0 10f
 Cwdn2 dn2 0 10f
-xcp   vdd 0 up1 dn1 up2 dn2 vcp vcn vcm ibias en preset cp_dual
+xcp   vdd 0 up1 dn1 up2 dn2 vcp vcn vcm ibias en preset vcm vcm cp_dual
 
 .options method=trap reltol=1e-4
 .tran 2p {tstop} 0 5p

@@ -18,7 +18,7 @@ XMl4  ib4 ib4 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 Cwvcm vcm 0 20f
 
 * pumps, switch inputs through 50 Ohm and their route
-xcp   vddcp 0 up1 dn1 up2 dn2 vcp vcn vcm ibias en preset cp_dual
+xcp   vddcp 0 up1 dn1 up2 dn2 vcp vcn vcm ibias en preset vcm vcm cp_dual
 Rup1  up1s up1 50
 Rdn1  dn1s dn1 50
 Rup2  up2s up2 50

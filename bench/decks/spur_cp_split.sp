@@ -5,8 +5,8 @@
 * xcq drives vcn from up2 and dn2, and each idle half sits on a dummy line
 * that follows the held line it stands for. Used for the spur budget only.
 
-xcp     vdd 0 up1 dn1 0 0 vcp vcnx vcm ib_cp en cp_pre cp_dual
-xcq     vdd 0 0 0 up2 dn2 vcpx vcn vcmq ib_cq en cp_pre cp_dual
+xcp     vdd 0 up1 dn1 0 0 vcp vcnx vcm ib_cp en cp_pre vcm vcm cp_dual
+xcq     vdd 0 0 0 up2 dn2 vcpx vcn vcmq ib_cq en cp_pre vcmq vcmq cp_dual
 Vpre    cp_pre  0 0
 
 * dummy lines at the held voltages

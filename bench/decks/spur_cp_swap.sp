@@ -5,5 +5,5 @@
 * likewise for pump 2. The route loads on the detector outputs stay as they
 * are in spur_pump.sp.
 
-xcp     vdd 0 dn1 up1 dn2 up2 vcp vcn vcm ib_cp en cp_pre cp_dual
+xcp     vdd 0 dn1 up1 dn2 up2 vcp vcn vcm ib_cp en cp_pre vcm vcm cp_dual
 Vpre    cp_pre  0 0

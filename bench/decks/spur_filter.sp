@@ -23,7 +23,7 @@ Vdd     vdd     0 {vdd}
 Voff    off     0 0
 Vpre    cp_pre  0 0
 .include pump_bias.sp
-xcp     vdd 0 off off off off pvcp pvcn vcm ib_cp en cp_pre cp_dual
+xcp     vdd 0 off off off off pvcp pvcn vcm ib_cp en cp_pre vcm vcm cp_dual
 Rpp     pvcp    vcp 1m
 Rpn     pvcn    vcn 1m
 Vhp     hp      0 {vdd/2}
