@@ -33,6 +33,7 @@ compile ctrl_cosim "$ROOT/bench/cosim/ctrl_cosim.sv"
   echo "* controller cosimulation"
   header
   echo ".param b0v=$(( CODE & 1 ))*$VDD b1v=$(( CODE >> 1 & 1 ))*$VDD b2v=$(( CODE >> 2 & 1 ))*$VDD"
+  echo ".param vdm0=0 vdm1=0 vdm2=0 vdm3=0"
   echo ".include $ROOT/bench/decks/ctrl.sp"
   echo ".include $ROOT/bench/decks/logic_cosim.sp"
   echo ".end"

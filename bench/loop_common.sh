@@ -11,7 +11,7 @@ LEVEL=$(python3 -c "print($VDD / 2)")
 TREF=5e-9
 SEGMENT=4e-9
 SETTLE=1.5e-9
-HOLD=18.75e-9
+HOLD=38.75e-9
 
 # Controller in the settling run: resumed in SETTLE so that it closes on
 # rising clk100 edge SETTLE_EDGE, expected at CLOSE, and declares lock 32
@@ -30,23 +30,15 @@ FIT_VD=0.2
 PHASE0=150e-12
 LOCK_LIMIT=250e-12
 
+# A tail is settled when its error spreads by at most SETTLED_SPREAD and C1
+# moves by at most SETTLED_C1. At the highest Kvco, 440 MHz/V, 0.2 mV on C1
+# moves the error by about 1.4 ps over the tail's 100 ns.
+SETTLED_SPREAD=2e-12
+SETTLED_C1=0.2e-3
+
 calc() { python3 -c "from math import *; print($1)"; }
 figure() { sed -n "s/^$1 = //p" "$2"; }
 need() { [ -n "$1" ] || { echo "error: $2 was not measured" >&2; exit 1; }; }
-
-# hump RECORDS CLOSE: closure error, peak and the peak's time after CLOSE,
-# from records of time and error. The peak is the largest error after the
-# error first changes sign, which is the doublet's hump, and the closure
-# error where it never does.
-hump() {
-  awk -v closed="$2" '
-    NF >= 2 && $1 ~ /^[0-9]/ {
-      if (n++ == 0) { first = $2; peak = $2; at = $1 }
-      if (!crossed && $2 * first < 0) { crossed = 1; peak = 0 }
-      if (crossed && ($2 < 0 ? -$2 : $2) > (peak < 0 ? -peak : peak)) { peak = $2; at = $1 }
-    }
-    END { if (n > 0) print first, peak, at - closed }' "$1"
-}
 
 # wrapper NAME BODY LINES...: deck with the corner, the cells and the top level
 wrapper() {
@@ -63,11 +55,27 @@ wrapper() {
   } > "$name.sp"
 }
 
-# controller NAME CODE EDGE: resumed controller build for one run folder
+# vd_mask RESIDUAL: the preset code k that the controller gives for a
+# residual count at the reset gain of 21, as four bits. The decks' operating
+# point holds it (bench/decks/ctrl.sp), and the lines' VD before closure
+# shows whether the controller drove the same code.
+vd_mask() {
+  python3 -c "r = $1; m = (abs(r) * 21 + 32) // 64; k = -m if r > 0 else m; print(max(-7, min(7, k)) & 15)"
+}
+
+# mask_params MASK: the deck's operating-point levels of the code bits
+mask_params() {
+  echo ".param vdm0=$(( $1 & 1 )) vdm1=$(( $1 >> 1 & 1 )) vdm2=$(( $1 >> 2 & 1 )) vdm3=$(( $1 >> 3 & 1 ))"
+}
+
+# controller FOLDER CODE EDGE [LOCKED [RESIDUAL]]: resumed controller build
+# for one run folder, closing on clk100 edge EDGE, in lock when LOCKED is 1,
+# with the band search's residual count RESIDUAL
 controller() {
-  local folder=$1 code=$2 edge=$3
+  local folder=$1 code=$2 edge=$3 locked=${4:-0} residual=${5:-0}
   iverilog -g2012 -Wall -Wno-timescale -s ctrl_resume \
-    -P ctrl_resume.BAND="$code" -P ctrl_resume.CLOSE_EDGE="$edge" \
+    -P ctrl_resume.BAND="$code" -P ctrl_resume.CLOSE_EDGE="$edge" -P ctrl_resume.LOCKED="$locked" \
+    -P ctrl_resume.RESIDUAL="$residual" -P ctrl_resume.VD_MASK="$(vd_mask "$residual")" \
     -o "$folder/ctrl_cosim.vvp" "$ROOT/bench/cosim/ctrl_resume.sv" "$ROOT"/rtl/*.sv \
     > "$folder/ctrl_resume.build.log" 2>&1 ||
     { tail -n 20 "$folder/ctrl_resume.build.log" >&2; echo "error: the controller does not compile" >&2; exit 1; }
@@ -194,10 +202,6 @@ tail_figures() {
   all_difference=$(figure edge_difference ${prefix}_all.txt)
   need "$all_difference" "settling edge difference"
 
-  # closure error, peak and its time after closure
-  read -r closure_error peak_error peak_time <<< "$(hump ${prefix}_all.txt "$t_close")"
-  need "$peak_time" "closure and peak errors"
-
   # error at the mode change, and the worst after the pumps return
   read -r switch_error diff_worst <<< "$(awk -v change="$switch_at" -v on="${t_on:-$stop}" '
     NF == 2 && $1 ~ /^[0-9]/ {
@@ -207,13 +211,23 @@ tail_figures() {
     END { if (before != "") print before, worst + 0 }' ${prefix}_all.txt)"
   need "$diff_worst" "mode-change error"
 
-  # the tail: the last TAIL_CYCLES periods
-  from=$(calc "$stop - ($TAIL_CYCLES + 1.5) * $TREF")
-  "$MEAS" lock "$data" --ref "$ref" --fb "$fb" --level "$LEVEL" \
-    --from "$from" --cycles "$TAIL_CYCLES" > ${prefix}_lock.txt
-  error_first=$(figure phase_error_first ${prefix}_lock.txt)
-  error_last=$(figure phase_error_last ${prefix}_lock.txt)
-  need "$error_last" "settling phase error"
+  # The lock rule over every compared edge from closure: no slip, the hump
+  # inside the bound, and a tail inside it that falls or is settled. C1's
+  # change is taken between the periods before the tail's first and last
+  # edges.
+  read -r tail_start tail_end <<< "$(awk 'NF == 2 && $1 ~ /^[0-9]/ { t[++n] = $1 }
+    END { if (n > '"$TAIL_CYCLES"') print t[n - '"$TAIL_CYCLES"' + 1], t[n] }' ${prefix}_all.txt)"
+  need "$tail_end" "tail of the $prefix run"
+  stem=${ref%"r1)"}
+  c1="${stem}xlf.zp)-${stem}xlf.zn)"
+  c1_first=$(mean_of "$data" "$c1" "$(calc "$tail_start - $TREF")" 1)
+  c1_last=$(mean_of "$data" "$c1" "$(calc "$tail_end - $TREF")" 1)
+  "$MEAS" judge ${prefix}_all.txt --bound "$LOCK_LIMIT" --tail "$TAIL_CYCLES" --period "$TREF" \
+    --spread "$SETTLED_SPREAD" --c1-change "$(calc "$c1_last - $c1_first")" --c1-bound "$SETTLED_C1" \
+    > ${prefix}_judge.txt || { echo "error: meas judge failed on the $prefix run" >&2; exit 1; }
+  judged=$(figure locked ${prefix}_judge.txt)
+  need "$judged" "lock rule of the $prefix run"
+  from=$(calc "$tail_start - $TREF / 2")
 
   half=$(( TAIL_CYCLES / 2 ))
   vcp_end=$(mean_of "$data" "v(vcpo)" "$from" "$TAIL_CYCLES")
@@ -222,13 +236,11 @@ tail_figures() {
   vd_late=$(mean_of "$data" "v(vcpo)-v(vcno)" "$(calc "$from + $half * $TREF")" "$half")
 
   echo "${prefix}_edge_difference = $all_difference"
-  echo "${prefix}_closure_error_ps = $(calc "$closure_error * 1e12")"
-  echo "${prefix}_peak_error_ps = $(calc "$peak_error * 1e12")"
-  echo "${prefix}_peak_time_ns = $(calc "$peak_time * 1e9")"
+  sed -n -e 's/^first_error_ps = /'"$prefix"'_closure_error_ps = /p' \
+    -e 's/^\(peak_error_ps\|peak_time_ns\|tail_[a-z_]*\) = /'"$prefix"'_\1 = /p' ${prefix}_judge.txt
   echo "${prefix}_switch_error_ps = $(calc "$switch_error * 1e12")"
-  echo "${prefix}_phase_error_first_ps = $(calc "$error_first * 1e12")"
-  echo "${prefix}_phase_error_last_ps = $(calc "$error_last * 1e12")"
   echo "${prefix}_phase_error_worst_ps = $(calc "$diff_worst * 1e12")"
+  echo "${prefix}_c1_change_mv = $(calc "($c1_last - $c1_first) * 1e3")"
   echo "${prefix}_vd_v = $(calc "$vcp_end - $vcn_end")"
   echo "${prefix}_vd_move_mv = $(calc "($vd_late - $vd_early) * 1e3")"
   echo "${prefix}_vcm_v = $(calc "($vcp_end + $vcn_end) / 2")"
@@ -236,15 +248,13 @@ tail_figures() {
   echo "${prefix}_cm_read_ns = $(calc "($from - $t_close) * 1e9")"
 
   # Lock: the controller closed, declared lock and kept it, and changed mode
-  # between pump hold-off and release, on the chosen band. No slip from
-  # closure to the end, the hump inside 5% of a reference period and before
-  # the tail, the error still falling over the tail and inside the same limit
-  # there, and every differential edge inside it.
+  # between pump hold-off and release, on the chosen band, every
+  # differential edge inside the bound, and the lock rule met.
   order=0
   if [ "$events_seen" = 1 ]; then
     order=$(calc "int($t_close < $t_lock and $t_off < $t_switch < $t_on < $from)")
   fi
-  TAIL_LOCKED=$(calc "int($order == 1 and $band_driven == $CODE and $all_difference == 0 and abs($peak_error) < $LOCK_LIMIT and $t_close + $peak_time < $from and abs($error_last) < abs($error_first) and abs($error_last) < $LOCK_LIMIT and $diff_worst < $LOCK_LIMIT)")
+  TAIL_LOCKED=$(calc "int($order == 1 and $band_driven == $CODE and $judged == 1 and $diff_worst < $LOCK_LIMIT)")
   echo "${prefix}_locked = $TAIL_LOCKED"
 }
 
@@ -277,10 +287,6 @@ agreement_figures() {
     { cat ${run}_agree.txt >&2; echo "error: pll_model agree failed" >&2; exit 1; }
   agreement=$(figure agreement_pct ${run}_agree.txt)
   need "$agreement" "model agreement"
-  read -r _ model_peak model_peak_time <<< "$(hump ${run}_model.dat "$t_close")"
-  need "$model_peak_time" "model peak"
-  echo "${prefix}model_peak_error_ps = $(calc "$model_peak * 1e12")"
-  echo "${prefix}model_peak_time_ns = $(calc "$model_peak_time * 1e9")"
   echo "${prefix}agreement_step_ps = $(calc "$step * 1e12")"
   echo "${prefix}agreement_rms_pct = $(figure agreement_rms_pct ${run}_agree.txt)"
   echo "${prefix}agreement_fall_pct = $(figure agreement_fall_pct ${run}_agree.txt)"

@@ -51,7 +51,7 @@ table_fit
 # points, each from its own start, in the last HELD_WINDOW of HELD_TIME.
 full_deck() {   # name tstop
   wrapper "$1" loop_full.sp ".param b0v=$B0 b1v=$B1 b2v=$B2 tstop=$2" \
-    ".include $ROOT/bench/decks/ctrl.sp"
+    "$(mask_params 0)" ".include $ROOT/bench/decks/ctrl.sp"
 }
 controller . "$CODE" "$SETTLE_EDGE"
 full_deck full 0.1e-9
@@ -70,8 +70,8 @@ held_run() {   # index vd
     cd "$folder" || exit 1
     wrapper held loop_tran.sp \
       ".param b0v=$B0 b1v=$B1 b2v=$B2 vcp0=$(calc "$VCM0 + $2 / 2") vcn0=$(calc "$VCM0 - $2 / 2")" \
-      ".param npulse=$(calc "int($HELD_TIME / $TREF) + 1") topen=1 tshift=1 tstop=$HELD_TIME" \
-      ".include $ROOT/bench/decks/ctrl.sp" \
+      ".param npulse=$(calc "int($HELD_TIME / $TREF) + 1") topen=1 tshift=1 nshift=1 tstep=1 tstop=$HELD_TIME" \
+      "$(mask_params 0)" ".include $ROOT/bench/decks/ctrl.sp" \
       ".control" "set xtrtol=7" "run" "set wr_singlescale" "set wr_vecnames" \
       "wrdata held.dat v(xcore.xclock.tp) v(xcore.xclock.tn)" ".endc"
     spice held.sp

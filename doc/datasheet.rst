@@ -44,7 +44,11 @@ The pumps feed a floating differential filter of rppd and cap_cmim with two
 extra poles toward the oscillator. The common-mode feedback senses both
 lines through two 10 MΩ rhigh resistors (16 nA across the lines at
 VD = ±0.35 V) and trims both sink currents, holding the lines at VDD/2; it
-recovers from a 50 mV common step to within 5 mV in 4.5 to 5.4 µs. Two clocked comparators watch VD against ±0.35 V for the
+recovers from a 50 mV common step to within 5 mV in 4.5 to 5.4 µs. Until
+closure the pump's preset switches tie the lines to the levels of
+``vd_preset``, VDD/2 ± k·VDD/96, where the controller sets k from the band
+search's residual count, so the loop closes within about 10 MHz of
+6.4 GHz instead of up to half a band step away. Two clocked comparators watch VD against ±0.35 V for the
 drift monitor. One rppd divider and one rppd-defined current feed every
 block, so the pump current times the filter's resistor holds over process
 and temperature.
@@ -69,8 +73,12 @@ The blocks are listed below with their own datasheet sections.
    * - ``cp_dual``, ``loop_filter``, ``drift_comp``
      - Pumps, filter and drift comparators
      - Dual charge pump, Loop filter, Drift comparator
+   * - ``vd_preset``
+     - Preset levels of the lines from the band search's residual count
+     - VD preset levels
    * - closed loop
-     - Loop values, settling run and transistor run
+     - Loop values, settling runs and the reference step on the whole
+       transistor deck
      - Loop and closed loop
    * - reference spur
      - Spur measurement, budget by mechanism, duty sensitivity

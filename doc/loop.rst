@@ -51,42 +51,58 @@ that reason.
 2. Closed-loop runs
 ===================
 
-A closed loop of about 550 PSP devices takes 11 to 14 CPU seconds a
+A closed loop of about 550 PSP devices takes 5 to 8 CPU seconds a
 nanosecond in ngspice, because the 6.4 GHz tank needs about 50 steps a
-cycle, and a settling run from preset would take hours a corner. Two runs
-stand in for it in sign-off, as the specification allows, and both are made
-by ``bench/loop.sh`` at each corner. ``make loop-full`` runs the whole
-transistor settling run at the typical corner, outside CI, under the same
-controller (section 2.4).
+cycle, and a settling run from preset would take over an hour a corner.
+``bench/loop.sh`` therefore makes two kinds of run at each corner. Three
+settling runs with a behavioural oscillator check the controller's sequence
+(aligned closure, lock, mode change) and the tail, at the band's own
+residual and at the worst residual either side. The whole transistor deck,
+started in its settled lock and stepped by 500 ps at the reference, is the
+run that the model is judged against. The rows ``lock`` and
+``lock_typical`` read all four runs, and ``model_agreement`` reads the
+step. ``make loop-full`` runs the whole transistor settling run at the
+typical corner, outside CI (section 2.5).
 
-2.1 Settling run
-----------------
+2.1 Settling runs
+-----------------
 
-The settling run holds every block of the loop half on transistors
+A settling run holds every block of the loop half on transistors
 (``bias``, ``ref_buf``, ``pfd_mux``, both ``pfd``, ``cp_dual``,
-``loop_filter``, both ``drift_comp``) with a behavioural oscillator and
-divider chain (``bench/models/vco_div_behav.sp``) in place of the clock half.
-The model's f0, Kvco and curvature come from the oscillator table of the
-block fits at the corner's temperature (section 2.3), at the code nearest
-6.4 GHz at VD = 0. Kvco is the slope and the curvature the second
+``vd_preset``, ``loop_filter``, both ``drift_comp``) with a behavioural
+oscillator and divider chain (``bench/models/vco_div_behav.sp``) in place
+of the clock half. Its Kvco and curvature come from the oscillator table
+of the block fits at the corner's temperature (section 2.4), at the code
+nearest 6.4 GHz at VD = 0. Kvco is the slope and the curvature the second
 difference over the points at ±0.175 V.
+
+The three runs differ in f0 alone. The first (prefix ``settle_``) takes the
+fitted f0 of the chosen code, so it closes with the band's own residual.
+The other two (``settle_up_`` and ``settle_down_``) take 6.4 GHz plus and
+minus the worst residual that a band search can leave, half the wider of
+the chosen code's two band steps plus one count of 6.4 GHz / 2048
+(3.125 MHz), printed as ``residual_worst_mhz``.
 
 The controller drives every control line of the loop half. It runs as the
 ``d_cosim`` instance of ``bench/decks/ctrl.sp`` (Icarus, one input and one
 output vector, bridge delays set), whose outputs reach ``pfd_rst``,
-``preset``, ``cp_en``, ``inphase``, ``div_rst_n`` and ``strobe`` through
-1 kΩ and 200 µm of route.
+``preset``, ``cp_en``, ``inphase``, ``div_rst_n``, ``strobe`` and the
+preset code ``vdc0`` to ``vdc3`` through 1 kΩ and 200 µm of route.
 
 The instance is built from ``bench/cosim/ctrl_resume.sv``, which holds the
 product's controller with its own settling unit of 64 ``clk`` periods and
 starts it from the state that it has just before closure (DR-24). At the
 start of the run the wrapper resets the controller and then sets, by
 hierarchical assignment, what a manual start leaves in place: the chosen
-code, SETTLE = STARTUP = 2, LOCKWIN = 1 (the shortest lock window) and CTRL = 0x09
-(enable and manual), both reset synchronisers released, the divider reset
-released and the sequencer in SETTLE with its timer a given number of
-``clk`` edges short of the end. The sequencer then leaves SETTLE by itself.
-Nothing in the logic's own sources is changed for this.
+code, SETTLE = STARTUP = 2, LOCKWIN = 1 (the shortest lock window) and
+CTRL = 0x09 (enable and manual), both reset synchronisers released, the
+divider reset released and the sequencer in SETTLE with its timer a given
+number of ``clk`` edges short of the end. It also sets the band search's
+residual register to the count that a search would have left for the run's
+f0, the nearest integer to (f0 - 6.4 GHz) / 3.125 MHz, printed as
+``<run>_residual_count``, so the controller presets VD from it (logic
+section 4.1). The sequencer then leaves SETTLE by itself. Nothing in the
+logic's own sources is changed for this.
 
 ``clk100`` rises just after the reference edges at multiples of 10 ns. The
 sequencer holds the divider in reset from the third rising edge and, at the
@@ -104,58 +120,38 @@ shortest and the longest delay of the sweep, printed as
 the larger closure error, with feedback late. Lock is declared 340 to
 350 ns after closure, once the count difference has stayed within ±1 over
 four windows of 8 ``clk`` periods. The short first count after the
-divider's reset clears the difference once, which adds a window. The sequencer then holds the pumps off for
-one ``clk`` period and changes to differential mode in its middle. The run
-lasts 600 ns from the expected closure, so that the hump of the pole-zero
-doublet's tail has passed. The bench prints the time of each of these events
-from the deck's own waveforms, as listed below.
+divider's reset clears the difference once, which adds a window. The
+sequencer then holds the pumps off for one ``clk`` period and changes to
+differential mode in its middle. Each run lasts 600 ns from the expected
+closure, so that the hump of the pole-zero doublet's tail has passed. The
+bench prints the time of each of these events from the deck's own
+waveforms, as listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Event
-   * - ``settle_close_ns``
+   * - ``<run>_close_ns``
      - ``pfd_rst`` falls
-   * - ``settle_lock_ns``
+   * - ``<run>_lock_ns``
      - The controller's ``lock`` rises
-   * - ``settle_off_ns``
+   * - ``<run>_off_ns``
      - ``cp_en`` falls after closure
-   * - ``settle_switch_ns``
+   * - ``<run>_switch_ns``
      - ``inphase`` falls
-   * - ``settle_on_ns``
+   * - ``<run>_on_ns``
      - ``cp_en`` rises after the switch
 
-The error at every compared edge from closure to the end gives the figures
-of the tail, listed below. The peak is the largest error after the error
-first changes sign, which is the doublet's hump, or the closure error where
-it never does.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - ``settle_closure_error_ps``
-     - Error at the first compared edge
-   * - ``settle_peak_error_ps``, ``settle_peak_time_ns``
-     - The peak and its time after closure
-   * - ``settle_switch_error_ps``
-     - Error at the last compared edge before the mode change
-   * - ``settle_phase_error_first_ps``, ``settle_phase_error_last_ps``
-     - Error at the start and the end of the last 20 periods
-   * - ``settle_phase_error_worst_ps``
-     - Largest error after the pumps are on again in differential mode
-   * - ``settle_vd_move_mv``
-     - Mean VD of the last 10 periods less that of the 10 before
-
-Lock is taken as every event seen in that order, ``lock`` never dropped, the
-chosen code on the band outputs at the end, no cycle slip from closure to
-the end, the peak inside 250 ps (5% of a reference period) and before the
-last 20 periods, the error over those periods still falling and inside
-250 ps at their end, and every differential error inside the same 250 ps.
-The last 20 periods must start after the pumps are on again. The doublet
-leaves a slow tail, so the error is not yet zero at the end of the run.
+A run is locked when every event is seen in that order, ``lock`` never
+drops, the chosen code is on the band outputs at the end, every error after
+the pumps are on again in differential mode lies inside 250 ps, and the
+lock rule of section 2.2 passes on every compared edge from closure to the
+end. The figures of the rule are printed with the run's prefix
+(``<run>_closure_error_ps``, ``<run>_peak_error_ps``,
+``<run>_peak_time_ns``, ``<run>_tail_first_ps``, ``<run>_tail_last_ps``,
+``<run>_tail_spread_ps``, ``<run>_tail_falls``, ``<run>_tail_settled``),
+with the change of C1 over the tail as ``<run>_c1_change_mv``.
 
 An XSPICE device lowers ngspice's ``trtol`` to 1 for the whole circuit,
 which costs about 40% more time steps, so every deck with the controller
@@ -167,131 +163,141 @@ and band bits 0 and 1) therefore leave the wrapper inverted and pass an
 inverting bridge, so that the operating point holds the reset levels and
 the preset defines the lines.
 
-2.2 Transistor run
-------------------
+2.2 Lock rule
+-------------
 
-The transistor run holds the whole core on transistors for ten reference
-periods, closed in lock by the controller. It is made of two ngspice runs of
-the same deck (``bench/decks/loop_tran.sp``), each from rest with the tank
-kicked by 0.1 V. The controller is the resumed build of section 2.1. From
-its first output at about 0.35 ns it drives the band code and holds
-``preset``, ``pfd_rst`` and in-phase mode, as in SETTLE. This run starts in
-lock, so a bench source releases the divider at 0.3 ns, and the
-controller's divider reset before closure is kept off the core.
+``meas judge`` (measurement code, section 3.6, lock verdict) reads the errors at every
+compared edge and the edge count difference, with the bounds that the bench
+states in ``bench/loop_common.sh``.
 
-Bench sources hold the line pins and the pump outputs at VCM ± VD/2 through
-switches. The oscillator's start pulls charge through the varactor bias
-resistors, which would otherwise stay on C1, and the preset ties both pump
-outputs to ``vcm`` until closure. VCM is the preset level, the mean of
-``vcpo`` and ``vcno`` in the operating point of the settling deck, so the
-preset and the hold agree on the common mode. This level is known before
-either run starts, so the settling run and the transistor run can run side
-by side. Every capacitor of the filter is held at the same VD, so the run
-starts from a settled state with no charge on the pole-zero doublet, and
-only its phase is moved off lock.
+1. No slip: equal edge counts, and no two successive errors more than half
+   a period apart.
+2. The peak, the largest error after the error first stops falling in
+   magnitude, lies inside 250 ps (5% of a reference period). A hump of the
+   closure's own sign is seen, because the error then stops falling at the
+   first edge.
+3. Over the last 20 periods every error lies inside 250 ps, and the error
+   either falls, with its magnitude at the end below that at the start and
+   never more than the spread bound above it, or is settled.
+4. Settled means a spread of at most 2 ps and a change of C1's voltage of
+   at most 0.2 mV over those periods. At the highest Kvco, 440 MHz/V,
+   0.2 mV on C1 moves the error by about 1.4 ps over 100 ns.
 
-1. The probe holds VD where the fitted oscillator gives 6.4 GHz and stops at
-   18.75 ns. Its last divider period gives the core's own frequency, which
-   differs from the fit mostly because the core has not settled from its
-   kicked start by then, and the edges give the divider's phase, the
-   reference delay to the first phase detector and the reference edges on
-   which ``clk100`` rises. Its controller never reaches its closing edge.
-2. The second run holds VD moved by the fitted slope to the measured error.
-   The divider then runs at 6.4 GHz / 32 from the start, so its edges are
-   predicted by scaling the probe's. The reference edges after 18.75 ns are
-   moved so that feedback is 150 ps late at the first compared edge. The
-   reference edge before it must raise ``clk100``, which rises on every
-   other edge, and the controller is built to close on that ``clk100``
-   edge. The sequencer then releases ``pfd_rst`` and ``preset`` and turns
-   the pumps on in in-phase mode, about 0.45 ns after that reference edge
-   and so after the feedback edge that follows it by 150 ps, which the
-   detectors must not see. The hold opens a quarter period before the first
-   compared edge, after closure, so the free lines never see the preset.
-   The bench fails when closure does not fall between that feedback edge
-   and the opening of the hold, and prints its time as ``tran_close_ns``.
+A flat extremum centred in the window fails both ways, because the error
+rises above its start by more than the spread bound. The known traces of the
+tests are listed in the measurement code's documentation.
 
-The figures are the edge counts of reference and feedback over ten periods,
-the phase error (the mean of the first and of the last two periods), and
-the change of the voltage across C1 from the last held period to the last
-period of the window. C1 holds only pump charge, while VD at the varactors
-also carries the bias resistors' settling current, about 3 mV at first.
-Supply power is taken over the same window.
+2.3 Reference step on the whole transistor deck
+-----------------------------------------------
 
-The correction must be larger than what the run can produce without the
-loop. The last held divider period differs from a reference period by δ, so
-a remaining frequency offset moves the error between the first and last two
-periods by 8δ. C1 drifts after the switches open. Only the quarter period
-between the opening and the first compared edge is free of both the hold
-and the pumps, so the change of C1 over the eighth of a period after the
-opening, against the eighth before it, is scaled to the ten periods as the
-bound of that drift. The thresholds are listed below.
+The step run holds the whole core on transistors (``bench/decks/loop_tran.sp``)
+with the spine and logic loads of the product, and starts in its settled
+lock. It is made of two ngspice runs of the same deck, each from rest with
+the tank kicked by 0.1 V. A bench source releases the divider at 0.3 ns,
+and the controller's divider reset is kept off the core.
+
+Bench sources hold the line pins and the pump outputs at VCM ± VD/2
+through switches until a quarter period before the first compared edge. The
+oscillator's start pulls charge through the varactor bias resistors, which
+would otherwise stay on C1. VCM is the preset level, the mean of ``vcpo``
+and ``vcno`` in the operating point of the settling deck. Every capacitor
+of the filter is held at the same VD, so the run starts with no charge on
+the pole-zero doublet.
+
+1. The probe holds VD where the fitted oscillator gives 6.4 GHz for 38.75 ns.
+   The held core's frequency settles from its kicked start with a time
+   constant of about 7 ns, so its last three divider periods are
+   extrapolated geometrically to the settled frequency, and VD is moved by
+   the fitted slope to 6.4 GHz (``tran_vd_hold_v``). The probe's edges give
+   the divider's phase, the reference delay to the first phase detector and
+   the reference edges on which ``clk100`` rises.
+2. The step run holds that VD. Its divider edges are predicted by scaling
+   the probe's, and the reference edges after 38.75 ns are moved so that the
+   feedback is aligned at the first compared edge. The controller is built
+   with ``LOCKED`` set. One nanosecond after the ``clk100`` edge before
+   closure it is placed in LOCKED in differential mode, with the lock
+   detector's windows full, so the mux select moves on the falling edge
+   and the next edge releases ``pfd_rst`` and ``preset``, turns the pumps
+   on and raises ``lock``. The lock detector reads the feedback count two
+   ``clk`` periods late, so the 38.75 ns hold also makes every count that it
+   reads at closure come from a running divider. The loop then runs closed
+   for 50 ns, the reference is delayed by 500 ps (a tenth of a period), and
+   the run goes on for 160 ns.
+
+The bench fails when closure does not fall between the feedback edge before
+the first compared edge and the opening of the hold, after the mode change,
+or when the first error after the step is not within 10% of -500 ps. The
+figures are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
-     - Threshold
-   * - Edge counts
-     - equal
-   * - First error
-     - at least 3 × \|8δ\| and at least 10 ps
-   * - Fall of the error toward zero
-     - more than 3 × \|8δ\|
-   * - C1 change
-     - the sign of the first error, at least 3 × the C1 drift and 0.1 mV
-   * - Last error
-     - inside 250 ps
+   * - Figure
+     - Meaning
+   * - ``step_close_ns``, ``step_mode_ns``
+     - Closure and the mux's change to differential mode
+   * - ``step_settled_error_ps``, ``step_settled_spread_ps``
+     - Mean and spread of the error over the eight periods before the step
+   * - ``step_first_error_ps``, ``step_last_error_ps``
+     - Error at the first edge after the step and at the end, less the
+       settled error
+   * - ``step_edge_difference``, ``step_lock_held``
+     - Edge count difference from the first compared edge to the end, and
+       the controller's ``lock`` never dropped
+   * - ``step_vd_v``, ``step_c1_v``
+     - VD and C1's voltage in lock before the step
+   * - ``power_mw``
+     - Supply power of the core over the eight periods before the step
+   * - ``step_locked``
+     - No slip through the step, ``lock`` held, and the settled error and
+       the error at the end inside 250 ps
 
-A factor of three keeps a noise figure of the same size as the signal from
-passing, and 10 ps keeps the start clear of the phase detectors' reset
-overlap. The row ``lock`` takes ``locked`` = 1 when both runs pass.
+The row ``lock`` takes ``locked`` = 1 when the three settling runs and the
+step run are all locked.
 
-The run used to start in differential mode with ``pfd_rst`` released from a
-source. It now closes in in-phase mode, as the product does. In in-phase
-mode both detectors compare the same edges, and in differential mode the
-second compares the complements half a period later. Each pump acts once a
-compared edge in either mode, so the charge a period is the same and the
-thresholds keep their meaning.
-
-2.3 Model agreement
+2.4 Model agreement
 -------------------
 
 The bench runs the model bench's block fits (``bench/fit.sh``) at the
 corner's own temperature into ``params.txt``. These are the oscillator
 table of eight codes and five VD points, which comes first, and the pumps
 with their common-mode step, the comparators, the phase detectors and the
-filter, which follow the settling run beside the transistor run.
-``pll_model step`` reads no noise keys and accepts a table at the corner's
-temperature alone, so the noise, timing and ISF fits and the tables at
--40 and 105 °C are not run. The model bench still runs all of them. Every
-fit loads the tank with the core's own first stages (``clock_front`` of
-``spice/pll_core.sp``) through ``bench/decks/osc_core_fixture.sp``, as the
-loop oscillator fit load note describes. The bench prints the probe's
-frequency less the fitted oscillator's at the same VD as
-``tran_probe_offset_mhz``.
+filter, which run beside the step run. The loop model reads no noise keys
+and accepts a table at the corner's temperature alone, so the noise, timing
+and ISF fits and the tables at -40 and 105 °C are not run. The model bench
+still runs all of them. Every fit loads the tank with the core's own first
+stages (``clock_front`` of ``spice/pll_core.sp``) through
+``bench/decks/osc_core_fixture.sp``, as the loop oscillator fit load note
+describes.
 
-``pll_model step`` then runs with the settling run's code, VD before
-closure, first measured error and the measured closure and switch times.
-``pll_model agree`` compares the model's error with the settling run's
-error at each reference edge of in-phase mode over the first 150 ns and
-prints ``agreement_pct``. The oscillator of both is the same table, so the
-comparison is between the model's loop and the loop half on transistors.
-The model's own hump, found over its whole run by the rule of section 2.1,
-is printed as ``model_peak_error_ps`` and ``model_peak_time_ns`` beside the
-settling run's.
+``pll_model refstep`` runs the same 500 ps step from the model's own
+settled lock on the same code in differential mode, held 50 ns before the
+step (model section 3, commands). Both error records are taken as the change from
+their own settled error, and ``pll_model agree`` compares them at each
+reference edge over the first 150 ns after the step. ``agreement_pct`` is
+the larger of the RMS difference in percent of the step and the difference
+of the times to fall to 37%, and the model's zero crossing and fall time
+are printed beside it (``model_step_zero_cross_ns``,
+``model_step_fall_37_ns``).
 
-2.4 Whole transistor run
-------------------------
+The first settling run's closure is also run in the model by
+``pll_model step`` from its code, VD before closure, first error and
+closure and switch times, and compared over in-phase mode in the same way
+(``settle_agreement_pct``). The oscillator of both is the same table, so
+that figure compares the model's loop with the loop half on transistors.
+
+2.5 Whole transistor settling run
+---------------------------------
 
 ``make loop-full`` runs ``bench/loop_full.sh`` through ``signoff`` at tt.
 It is not part of CI, because its run takes over an hour of CPU on one
 ngspice thread. The deck ``bench/decks/loop_full.sp`` holds the whole core
-on transistors with the spine and logic loads of the transistor run, and
-the bench runs in three stages.
+on transistors with the spine and logic loads of the step run, and the
+bench runs in three stages.
 
-1. The oscillator table of section 2.3, three runs at a time, gives the
+1. The oscillator table of section 2.4, three runs at a time, gives the
    code, f0, Kvco and curvature as in section 2.1.
-2. Three held runs of the whole deck, built as the probe of section 2.2,
+2. Three held runs of the whole deck, built as the probe of section 2.3,
    hold VD at -0.175, 0 and +0.175 V with the common level of the deck's
    operating point under the preset, and read the tank's frequency from 35
    to 40 ns. They give the core's own f0, Kvco and curvature, which the
@@ -301,16 +307,14 @@ the bench runs in three stages.
    one ``clk`` period and closes the loop in in-phase mode at about
    30.7 ns as it releases it, so the transistor divider sets its own
    closure error. The run lasts 600 ns from the expected closure, as the
-   settling run, and the other block fits run beside it.
+   settling runs, and the other block fits run beside it.
 
-The whole run is judged by the same shell functions as the settling run
+The whole run is judged by the same shell functions as the settling runs
 (``tail_figures`` and ``agreement_figures`` in ``bench/loop_common.sh``),
-so its figures carry the prefix ``full_`` in place of ``settle_`` and have
-the same meaning and lock rule (section 2.1). The model starts from the
-whole run's closure state, which is the first compared error, VD over the
-period before closure and the closure and mode-change times, and is compared
-by ``pll_model agree`` exactly as the CI row. The figures that only this
-run prints are listed below.
+so its figures carry the prefix ``full_`` and have the same meaning and lock
+rule. The model starts from the whole run's closure state and is compared
+by ``pll_model agree`` over in-phase mode. The figures that only this run
+prints are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -321,11 +325,9 @@ run prints are listed below.
      - The core's oscillator from the held runs
    * - ``full_f0_offset_mhz``, ``full_kvco_offset_pct``
      - The core's f0 and Kvco less the fit's
-   * - ``full_model_peak_error_ps``, ``full_model_peak_time_ns``
-     - The model's hump from the whole run's closure state
    * - ``full_agreement_pct``, ``full_agreement_rms_pct``,
        ``full_agreement_fall_pct``
-     - Agreement of the model with the whole run
+     - Agreement of the model with the whole run's closure
    * - ``full_vd_close_mv``
      - Mean VD over the period before closure, the model's start
    * - ``full_vd_<t>ns_mv``, ``full_error_<t>ns_ps``

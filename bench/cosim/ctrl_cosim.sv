@@ -21,7 +21,11 @@ module ctrl_cosim (
   output logic div_rst_n,
   output logic strobe,
   output logic pfd_rst_n,
-  output logic lock
+  output logic lock,
+  output logic vd0,
+  output logic vd1,
+  output logic vd2,
+  output logic vd3
 );
 
   // Every port is one bit, because the d_cosim bridge maps the vectors of
@@ -102,6 +106,7 @@ module ctrl_cosim (
     .inphase   (inphase),
     .cp_en     (cp_en),
     .preset    (preset),
+    .vd_code   ({vd3, vd2, vd1, vd0}),
     .div_rst_n (div_rst_n),
     .strobe    (strobe),
     .pfd_rst   (pfd_rst),

@@ -39,6 +39,10 @@ cwpre  preset    0 40f
 cwdrst div_rst_n 0 40f
 cwstb  strobe    0 40f
 cwprst pfd_rst   0 40f
+cwvdc0 vdc0      0 40f
+cwvdc1 vdc1      0 40f
+cwvdc2 vdc2      0 40f
+cwvdc3 vdc3      0 40f
 
 * mux, loaded as by the phase detectors
 xmux vdd 0 ref refb div divb inphase r1 d1 r2 d2 pfd_mux

@@ -29,10 +29,15 @@ cwpre  preset    0 40f
 cwdrst div_rst_n 0 40f
 cwstb  strobe    0 40f
 cwprst pfd_rst   0 40f
+cwvdc0 vdc0      0 40f
+cwvdc1 vdc1      0 40f
+cwvdc2 vdc2      0 40f
+cwvdc3 vdc3      0 40f
 
 * core
 xcore vdd vss refin clkout clk100 fb_clk b0 b1 b2 inphase en cp_en preset
-+ pfd_rst div_rst_n strobe cmp_hi cmp_lo vcp vcn vcpo vcno pll_core
++ pfd_rst div_rst_n strobe cmp_hi cmp_lo vcp vcn vcpo vcno vdc0 vdc1 vdc2
++ vdc3 pll_core
 
 * spine: 500 um of route and four clock buffers, on their own supply
 vload vddl 0 {vdd}
@@ -62,5 +67,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata full.dat v(xcore.xloop.r1) v(xcore.xloop.d1) v(vcpo) v(vcno) v(vcp)
 + v(vcn) i(vdd) v(cmp_hi) v(cmp_lo) v(pfd_rst) v(inphase) v(cp_en)
-+ v(ctrl_lock) v(b0) v(b1) v(b2)
++ v(ctrl_lock) v(b0) v(b1) v(b2) v(xcore.xloop.xlf.zp) v(xcore.xloop.xlf.zn)
 .endc

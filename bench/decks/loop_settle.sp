@@ -29,11 +29,15 @@ cwpre  preset    0 40f
 cwdrst div_rst_n 0 40f
 cwstb  strobe    0 40f
 cwprst pfd_rst   0 40f
+cwvdc0 vdc0      0 40f
+cwvdc1 vdc1      0 40f
+cwvdc2 vdc2      0 40f
+cwvdc3 vdc3      0 40f
 
 * loop half on transistors
 xloop vdd vss refin clk100 div divb inphase en cp_en preset pfd_rst strobe
 + cmp_hi cmp_lo vcp vcn vcpo vcno vbp vbn ib_div1 ib_div2 ib_buf1 ib_buf2
-+ div_rst_n div_start_n pll_loop
++ div_rst_n div_start_n vdc0 vdc1 vdc2 vdc3 pll_loop
 
 * behavioural oscillator and divider chain, with the chain's bias loads
 xosc vdd vss vcpo vcno div_start_n div divb fb_clk vco_div_behav f0={f0}
@@ -57,5 +61,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(xloop.r1) v(xloop.d1) v(vcpo) v(vcno) v(vcp) v(vcn)
 + i(vdd) v(cmp_hi) v(cmp_lo) v(pfd_rst) v(inphase) v(cp_en) v(ctrl_lock)
-+ v(b0) v(b1) v(b2) v(div_start_n)
++ v(b0) v(b1) v(b2) v(div_start_n) v(xloop.xlf.zp) v(xloop.xlf.zn)
 .endc

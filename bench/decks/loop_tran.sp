@@ -2,8 +2,8 @@
 * loop_tran.sp      Whole transistor loop, held and released in lock
 * ----------------------------------------------------------------------------
 * The wrapper deck sets the band code (b0v, b1v, b2v), the held lines (vcp0,
-* vcn0), npulse, tshift, topen and tstop, and includes ctrl.sp before this
-* body.
+* vcn0), npulse, tshift, nshift, tstep, topen and tstop, and includes ctrl.sp
+* before this body.
 
 * supply
 vdd vdd 0 {vdd}
@@ -12,9 +12,11 @@ vss vss 0 0
 * reference, 50 ohm source with 30 ps edges at 50.0% duty
 * The first source stops after npulse periods and the second takes over at
 * tshift. The held part is then the same in both passes, and only the phase
-* after the hold moves.
-vrefa refsrc refmid pulse(0 {vdd} 0 30p 30p {2.5n-30p} 5n {npulse})
-vrefb refmid 0      pulse(0 {vdd} {tshift} 30p 30p {2.5n-30p} 5n)
+* after the hold moves. The second stops after nshift periods and the third
+* takes over at tstep, which steps the reference's phase.
+vrefa refsrc  refmid  pulse(0 {vdd} 0 30p 30p {2.5n-30p} 5n {npulse})
+vrefb refmid  refstep pulse(0 {vdd} {tshift} 30p 30p {2.5n-30p} 5n {nshift})
+vrefc refstep 0       pulse(0 {vdd} {tstep} 30p 30p {2.5n-30p} 5n)
 rrefin refsrc refin 50
 
 * enable at the IP's edge, controller reset pin unused by the resumed build
@@ -33,6 +35,10 @@ cwpre  preset    0 40f
 cwdrst div_rst_n 0 40f
 cwstb  strobe    0 40f
 cwprst pfd_rst   0 40f
+cwvdc0 vdc0      0 40f
+cwvdc1 vdc1      0 40f
+cwvdc2 vdc2      0 40f
+cwvdc3 vdc3      0 40f
 
 * divider reset
 * This run starts in lock, so the divider is released once at the start and
@@ -43,7 +49,8 @@ cwdrc  div_rst_core 0 40f
 
 * core
 xcore vdd vss refin clkout clk100 fb_clk b0 b1 b2 inphase en cp_en preset
-+ pfd_rst div_rst_core strobe cmp_hi cmp_lo vcp vcn vcpo vcno pll_core
++ pfd_rst div_rst_core strobe cmp_hi cmp_lo vcp vcn vcpo vcno vdc0 vdc1 vdc2
++ vdc3 pll_core
 
 * spine: 500 um of route and four clock buffers, on their own supply so that
 * the core's power is measured alone
