@@ -3,6 +3,7 @@
 # vcocm.sh      Common-mode rejection of the varactors
 # ----------------------------------------------------------------------------
 source bench/lib.sh
+low_priority
 
 DECKS=$ROOT/bench/decks
 scale=${VCOCM_SETTLE_SCALE:-1}
