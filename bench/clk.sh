@@ -3,7 +3,6 @@
 # clk.sh      Reference, divider, mux and PFD timing bench
 # ----------------------------------------------------------------------------
 source bench/lib.sh
-low_priority
 
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

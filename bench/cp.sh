@@ -3,7 +3,6 @@
 # cp.sh      Dual pump currents, common-mode error and pulse moments
 # ----------------------------------------------------------------------------
 source bench/lib.sh
-low_priority
 
 # The drawn pump's own configuration lists cp_dual alone, so its bench
 # "pump" brings the bias and phase detector schematics as its fixture.

@@ -3,7 +3,6 @@
 # div.sh      High-speed divider chain testbench
 # ----------------------------------------------------------------------------
 source bench/lib.sh
-low_priority
 
 VDD=$SIGNOFF_VDD
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -45,12 +45,6 @@ spice() {
   fi
 }
 
-# Benches off CI's longest path lower their own priority, so that the loop
-# bench's whole transistor deck keeps a core. Children inherit it.
-low_priority() {   # [pid]
-  renice -n 10 -p "${1:-$$}" > /dev/null
-}
-
 # Wait for background runs, and fail on the first that failed
 wait_runs() {   # message pid...
   local message=$1 pid

@@ -146,18 +146,16 @@ VCM0=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
   END { if (column["v(vcpo)"] && column["v(vcno)"]) print ($column["v(vcpo)"] + $column["v(vcno)"]) / 2 }' settle/settle.dat)
 need "$VCM0" "preset level"
 
-# The settling runs and the other block fits run in the background, at a
-# lower priority than the whole deck's runs, which are the bench's longer
-# path. On any exit they are stopped with their children.
+# The settling runs and the other block fits run in the background. On any
+# exit they are stopped with their children.
 background=()
 for index in 0 1 2; do
   run=${SETTLE_RUNS[index]}
   settle_deck "$index" "$stop_settle"
-  (low_priority "$BASHPID"; cd "$run" && timed_spice settle.sp "cpu_${run}_s") > "$run.txt" 2>&1 &
+  (cd "$run" && timed_spice settle.sp "cpu_${run}_s") > "$run.txt" 2>&1 &
   background+=($!)
 done
 (
-  low_priority "$BASHPID"
   cpu_pid=$BASHPID
   start=$(cpu_ticks)
   other_fits > fits_other.txt || { echo "error: block fits for the model failed" >&2; exit 1; }

@@ -3,7 +3,6 @@
 # model.sh      Block fits at the corner, then the loop model
 # ----------------------------------------------------------------------------
 source bench/lib.sh
-low_priority
 source "$ROOT/bench/fit.sh"
 
 params_head

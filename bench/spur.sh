@@ -5,7 +5,6 @@
 # With the argument "case" the divider is replaced by clock sources and the
 # known-answer skew of tests/cases/spur_skew.sh is run instead.
 source bench/lib.sh
-low_priority
 
 DECKS=$ROOT/bench/decks
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -3,7 +3,6 @@
 # vco.sh      Oscillator bands, overlap, Kvco and core power
 # ----------------------------------------------------------------------------
 source bench/lib.sh
-low_priority
 
 # Every code is visited in one transient. VD is held while the code walks
 # up or down one step at a time, and it changes only at the two turns.

@@ -3,7 +3,6 @@
 # vcocm.sh      Common-mode rejection of the varactors
 # ----------------------------------------------------------------------------
 source bench/lib.sh
-low_priority
 
 DECKS=$ROOT/bench/decks
 scale=${VCOCM_SETTLE_SCALE:-1}
