@@ -102,7 +102,7 @@ under ``signoff``, or from the phase-domain model on parameters fitted from
 those netlists. The table of every row with its figure at each corner and
 the run that made it is kept in the project's README, and each block's
 section gives its own figures. The main figures at the typical corner, from
-the clean-clone ``.ci/run`` of commit 2d4675e, are listed below.
+the clean-clone ``.ci/run`` of commit d98e80e, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -136,48 +136,59 @@ the clean-clone ``.ci/run`` of commit 2d4675e, are listed below.
      - ``spur``, schematic
    * - Supply power in lock
      - 16.1 mW
-     - ``loop``, transistor run
-   * - Closure error, peak of the settling tail
-     - +841 ps, -217 ps at 275 ns after closure (model -215 ps)
+     - ``loop``, whole transistor deck in lock, differential mode
+   * - Closure error, peak of the settling tail, VD preset code -1
+     - +856 ps, -141 ps at 280 ns after the first compared edge
      - ``loop``, settling run (behavioural oscillator and divider)
+   * - Peak at the worst band residual, either side
+     - -81 ps and -152 ps (±51.8 MHz, codes -6 and 6)
+     - ``loop``, settling runs (behavioural oscillator and divider)
+   * - Model agreement on a 500 ps reference step
+     - 7.5%
+     - ``loop``, whole transistor deck against ``pll_model refstep``
 
-The model's agreement on a phase step is judged against two runs at tt,
-listed below; both were made on the design before the varactor wells and
-the 10 MΩ averager, and neither was repeated on the present design. The CI row ``model_agreement`` compares the model with the
-``loop`` bench's settling run, which has a behavioural oscillator and
-behavioural dividers fitted at the corner and the loop half on transistors.
-The whole transistor run of ``make loop-full`` is the whole core as
-schematic, closed by the same controller, and is not part of CI. In both
-the model starts from the run's own closure state and is compared by
-``pll_model agree`` (loop section 3.1).
+The model's agreement is judged against the whole core on transistors.
+The ``loop`` bench starts the whole transistor deck in its settled lock in
+differential mode, holds it 50 ns, delays the reference by 500 ps and runs
+160 ns more, and ``pll_model refstep`` runs the same step from the model's
+own settled lock. The figures at each corner are listed below (clean-clone ``.ci/run`` of commit d98e80e,
+loop section 3.2).
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Closure error, peak
-     - Model peak
-     - Agreement (RMS, fall time)
-     - Lock by the tail rule
-     - Run, CPU
-   * - Settling run (CI row), behavioural oscillator and dividers
-     - +837.5 ps, -119.0 ps at 364.5 ns
-     - -116.0 ps at 249.3 ns
-     - 5.3% (5.3%, 3.8%)
-     - 1
-     - ``build/run-full/loop_tt2``, 1247 s for the bench
-   * - Whole transistor run, schematic
-     - +38.5 ps, no sign change
-     - -18.9 ps at 174.3 ns
-     - 52.4% (47.5%, 52.4%), over the specification's 20%
-     - 0, error settled at +4.6 ps
-     - ``build/run-full/full_tt1``, 4457 s
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Settled error before the step, spread
+     - +5.5 ps, 5.3 ps
+     - +5.7 ps, 6.7 ps
+     - +1.3 ps, 0.5 ps
+   * - First and last error after the step
+     - -496.6 ps, +39.8 ps
+     - -495.4 ps, +54.1 ps
+     - -500.4 ps, +15.2 ps
+   * - Slip, ``lock`` held through the step
+     - none, yes
+     - none, yes
+     - none, yes
+   * - Model zero crossing, 37% fall time
+     - 119.2 ns, 62.9 ns
+     - 115.5 ns, 62.6 ns
+     - 120.4 ns, 62.8 ns
+   * - ``model_agreement`` (RMS, fall time), at most 20%
+     - 7.5% (3.2%, 7.5%)
+     - 1.9% (0.9%, 1.9%)
+     - 16.3% (7.9%, 16.3%)
+   * - CPU of the step run
+     - 1916 s
+     - 1846 s
+     - 2003 s
 
-The whole run closes 38.5 ps from lock and settles without a hump. Its
-agreement misses 20% because the model starts with the 8.25 mV that the
-oscillator's start leaves at its pins on every filter node, while C1 holds
-about 1.1 mV, and its lock figure is 0 only because the settled error no
-longer falls over the last 20 periods.
+The settling runs at the band search's own residual and at the worst
+residual either side, with the VD preset from the residual count, all lock
+with their peaks listed in loop section 3.2.
 
 A reference duty error is a common skew, which the differential mode
 doubles at the reference frequency. Runs at 49%, 49.8%, 50.2% and 51% duty
@@ -190,13 +201,14 @@ than 1% to keep any advantage.
 
 Every command bench prints its own CPU seconds (``cpu_s``, the run and its
 finished child processes). The table below lists them from the clean-clone
-``.ci/run`` of commit 2d4675e on an 8-core machine. Every ngspice run is
+``.ci/run`` of commit d98e80e on an 8-core machine. Every ngspice run is
 single-threaded. Four benches run some of their decks side by side: the
 ``loop`` bench runs the five control points of its oscillator table at
-once and then its settling run beside its transistor runs, the ``cp``
-bench runs its three common-mode searches at once, and the ``spur`` bench
-runs its common-mode step deck beside its first pass and its line
-transfer beside its swapped deck.
+once, and then its three settling runs and the other block fits beside the
+probe and the step run of the whole transistor deck, the ``cp`` bench runs
+its three common-mode searches at once, and the ``spur`` bench runs its
+common-mode step deck beside its first pass and its line transfer beside
+its swapped deck.
 
 .. list-table::
    :header-rows: 1
@@ -206,58 +218,74 @@ transfer beside its swapped deck.
      - CPU a run (s)
    * - ``loop``
      - 3 corners
-     - 1138 to 1194
+     - 4412 to 4703, of which the step run 1846 to 2003, the probe 294 to
+       324 and each settling run 622 to 668
    * - ``model``
      - 3 corners
-     - 508 to 673
+     - 622 to 860
    * - ``spur``
      - 8 samples at 3 corners
-     - 124 to 151
+     - 132 to 168
    * - ``vcocm``
      - 3 corners and 8 samples at tt
-     - 56 to 71
+     - 62 to 79
    * - ``vco``
      - 3 corners
-     - 118 to 148
+     - 128 to 165
    * - ``clk``
      - 3 corners
-     - 89 to 101
+     - 152 to 161
    * - ``div``
      - 3 corners
-     - 89 to 92
+     - 100 to 108
    * - ``cp``
      - 3 corners, 3 more under a fault and 3 for the drawn pump's
        configuration
-     - 352 to 376, 474 to 518 under the fault, 333 to 343
+     - 388 to 432
    * - ``cmp``
      - 3 corners
-     - 26 to 28
+     - 28 to 34
    * - ``filter``
      - 3 corners, and 3 more for a fault
-     - 13 to 18
+     - 27 to 30, 22 to 32 under the fault
    * - ``behav``
      - once
-     - 62
+     - 109
    * - ``vcostart``
      - once, at slow and -40 °C
-     - 39
+     - 43
    * - ``logic``
      - once, and once more for a fault
-     - 8 to 9
+     - 9 to 10
    * - spur known-answer case
      - once, beside sign-off
-     - 604
+     - 715
+   * - ``preset``
+     - not in CI, since no row reads it
+     - 34 to 45 (VD preset levels section)
    * - ``bias_settle``
      - not in CI, since no row reads it; the logic bench reads its
        committed case
      - 11 to 13 (runs under ``build/run-wells``)
 
-The ``cp`` bench now also runs a 45 µs common-step deck for the feedback's
-recovery time. Sign-off holds at most eight runs at once and queues them in
-the order of the limits file's rows. The rows took 1598 s, the three
-faults 398 s after them, and the drawn pump's configuration 132 s after
-that. The whole ``.ci/run`` took 2167 s (36.1 minutes) and 14415 CPU
-seconds of user time, under the 60 minutes that the plan allows.
+Sign-off holds at most eight runs at once and starts them in the order of
+the limits file's rows, so the ``loop`` bench starts about 12 minutes in.
+The rows took 4272 s, the three faults 507 s after them, and the drawn
+pump's configuration about 3 minutes after that. The whole ``.ci/run``
+took 5045 s (84 minutes) and 26333 CPU seconds of user time, over the
+60 minutes that the plan allows and over 75 minutes. From its 43rd minute
+the machine was shared with a second run, so the wall time is an upper
+bound, but the user time alone is 55 minutes of eight cores. The longest
+path is the ``loop`` bench's whole transistor deck, about 2300 CPU seconds
+of probe and step run in series, and the nine settling runs cost 640 s
+each, against 360 s before ``vd_preset`` added its 136 transistors and
+96 resistors to the loop half.
+
+A second clean-clone run, with every bench off that path and the
+``loop`` bench's background runs at a lower priority (commit 482ef70),
+failed: the ``model`` bench at tt, starved by the whole deck's runs and a
+first run that still shared the machine, passed its 45-minute limit. The
+priorities were withdrawn, so the design is that of commit d98e80e.
 
 4. Crossing runs
 ================
@@ -307,10 +335,8 @@ the figures above were compared with the limits by reading them.
 
 The open rows, cells and faults are listed with their reasons in
 ``signoff/pending``, which CI prints. In short: the mode gain of the
-differential mode, the lock row at slow, where the band residual of the
-re-centred tank gives a settling hump over the bound (loop section 3.0),
-the OpenROAD flow of the logic, and the drawn charge pump with its fault
-and its extracted row.
+differential mode, the OpenROAD flow of the logic, and the drawn charge
+pump with its fault and its extracted row.
 
 The band search counts code 0 only after the varactor bias filter has
 settled. The filter's difference stays within 1 mV of its level from

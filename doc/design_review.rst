@@ -382,9 +382,7 @@ The landed netlists of ``lc_vco``, ``bias``, ``cp_dual``, ``ref_buf``,
 benches, the model's step and agreement code and the open items were read,
 one whole CI run was made on a clean clone, and the whole transistor loop was
 run at tt with a 500 ps reference step. The table gives the seven cases
-found. DR-34, DR-35, DR-39 and DR-40 are closed by the runs named beside
-them. DR-36 to DR-38 are open and name the later part of the design that
-will cover them.
+found. Each is closed by the runs named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -431,8 +429,12 @@ will cover them.
      - Judge ``model_agreement`` on the whole transistor deck at each
        corner, started settled and stepped by 500 ps, with the same step
        in the model.
-     - Later part, the model against the whole transistor loop on a
-       reference step
+     - Closed. The ``loop`` bench at 3 corners runs the whole transistor
+       deck resumed locked in differential mode, held 50 ns and stepped by
+       500 ps, and ``pll_model refstep`` runs the same step; the row reads
+       7.5, 1.9 and 16.3% at tt, slow and fast (clean-clone CI run of commit d98e80e, loop section 3.2). A test of
+       ``refstep`` against the linear loop's own step response is in
+       ``make test-model``
    * - DR-37
      - The lock rule needs the error still falling over the last 20
        periods, so a loop settled flat at +4.6 ps fails, while a spread
@@ -441,7 +443,11 @@ will cover them.
      - Over the last 20 periods the error lies inside the bound and
        either falls or is settled, with spread and the change of C1 both
        inside stated bounds, written in C++ with known-trace tests.
-     - Later part, with the reference-step deck
+     - Closed. ``meas judge`` holds the rule, with the bounds stated in
+       the bench (2 ps, 0.2 mV), and ``make test-meas`` runs its known
+       traces: a flat extremum centred in the window, the +4.6 ps plateau,
+       a falling tail, a slow rise and a slip; the rows ``lock`` and
+       ``lock_typical`` read it on four runs a corner (clean-clone CI run of commit d98e80e)
    * - DR-38
      - The preset holds VD = 0 at closure, so the loop starts with the
        band's residual frequency (up to about 50 MHz), and the error can
@@ -451,10 +457,12 @@ will cover them.
      - Take the peak after the error first stops falling, run settling
        runs at plus and minus half a band step plus a count, and preset
        VD from the residual count where the hump exceeds the bound.
-     - Later part, with the reference-step deck. The tank re-centred for
-       the wells (DR-34) leaves residuals of +12 MHz at tt and +26 MHz at
-       slow, and the slow settling run's hump of -324 ps now misses the
-       bound (row ``lock`` open, run ``build/run-wells/loop_slow``)
+     - Closed. Without a preset the worst-residual runs peaked at -532 and
+       +853 ps at tt and -569 and +1139 ps at slow (loop band residual
+       note). VD is now preset from the residual count (``vd_preset``,
+       controller register RESIDUAL and PRESET_GAIN, ``make rtl-preset``
+       and the logic bench's preset checks), and the settling runs at the
+       worst residual either side peak at -81 and -152 ps at tt, -91 and -159 ps at slow and -123 and -86 ps at fast, all locked (clean-clone CI run of commit d98e80e)
    * - DR-39
      - The varactor bias filter settles within 1 mV about 34 µs after
        enable, and the sequencer's first wait is 10.24 µs, so band code 0

@@ -338,6 +338,10 @@ prints are listed below.
 3. Results
 ==========
 
+The present design's figures, with the VD preset and the reference step on
+the whole transistor deck, are in section 3.2. Sections 3.0 and 3.1 and the
+table below record earlier designs and the runs that led to them.
+
 The figures below come from the clean-clone ``.ci/run`` of commit 4662ed0,
 one run of the bench at each corner on the schematic. Phase errors are
 feedback less reference at the first phase detector's inputs, positive when
@@ -629,38 +633,162 @@ The bench's figure stays the one above, taken from VD at the pins, the same
 rule as the CI row.
 
 
+3.2 VD preset and the reference step
+------------------------------------
+
+The figures below come from the clean-clone ``.ci/run`` of commit d98e80e
+(run *CI-d98e80e*), one run of the bench at each corner on the schematic,
+with the VD preset built and the step run of section 2.3. Phase errors are
+feedback less reference at the first phase detector's inputs, positive when
+feedback is late.
+
+The three settling runs a corner are listed below. The worst residual is
+half the wider band step of the chosen code plus one count, and the preset
+code is the controller's own, which the bench checks against VD over the
+period before closure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code, worst residual
+     - 4, 51.8 MHz
+     - 5, 58.2 MHz
+     - 2, 46.2 MHz
+   * - Own residual: count, preset code, VD before closure
+     - 4, -1, -25.0 mV
+     - 8, -3, -71.1 mV
+     - -5, 2, 52.5 mV
+   * - Own residual: closure error, peak and its time
+     - +856 ps, -141 ps at 280 ns
+     - +1163 ps, -97 ps at 355 ns
+     - +594 ps, -122 ps at 290 ns
+   * - Worst residual above: count, code, VD before closure
+     - 17, -6, -149.7 mV
+     - 19, -6, -142.2 mV
+     - 15, -5, -131.0 mV
+   * - Worst residual above: closure error, peak
+     - +872 ps, -81 ps at 365 ns
+     - +1180 ps, -91 ps at 355 ns
+     - +632 ps, -123 ps at 280 ns
+   * - Worst residual below: count, code, VD before closure
+     - -17, 6, 149.9 mV
+     - -19, 6, 142.3 mV
+     - -15, 5, 131.1 mV
+   * - Worst residual below: closure error, peak
+     - +825 ps, -152 ps at 290 ns
+     - +1122 ps, -159 ps at 365 ns
+     - +579 ps, -86 ps at 365 ns
+   * - Lock of the three runs
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - Model from the own-residual closure, agreement
+     - 5.1%
+     - 6.2%
+     - 3.2%
+
+Every tail passes by falling, its last error 34 to 81 ps, and none is yet
+settled by the 2 ps spread bound, since the doublet's tail is still
+moving at the end of the 600 ns. Without the preset the same runs at the
+worst residual peaked at -532 and +853 ps at tt and -569 and +1139 ps at
+slow (loop band residual note), and the own-residual run at slow peaked at
+-324 ps in the clean-clone CI run of commit 2d4675e. With the preset the
+largest peak is -159 ps.
+
+The step run on the whole transistor deck is listed below, with the model's
+step from its own settled lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Probe, settled frequency less 6.4 GHz at the fitted VD
+     - 1.54 MHz
+     - 0.59 MHz
+     - 1.48 MHz
+   * - VD held, VD in lock before the step
+     - -37.0 mV, -38.6 mV
+     - -61.0 mV, -63.0 mV
+     - 42.4 mV, 43.1 mV
+   * - Closure, mode change
+     - 40.87 ns, 35.74 ns
+     - 41.37 ns, 35.87 ns
+     - 40.03 ns, 35.65 ns
+   * - Settled error before the step, spread
+     - +5.5 ps, 5.3 ps
+     - +5.7 ps, 6.7 ps
+     - +1.3 ps, 0.5 ps
+   * - First and last error after the step, less the settled error
+     - -496.6 ps, +39.8 ps
+     - -495.4 ps, +54.1 ps
+     - -500.4 ps, +15.2 ps
+   * - Edge difference, ``lock`` held, ``step_locked``
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+   * - Model: zero crossing and 37% fall time after the step
+     - 119.2 ns, 62.9 ns
+     - 115.5 ns, 62.6 ns
+     - 120.4 ns, 62.8 ns
+   * - Agreement (RMS, fall time)
+     - 7.5% (3.2%, 7.5%)
+     - 1.9% (0.9%, 1.9%)
+     - 16.3% (7.9%, 16.3%)
+   * - Supply power in lock
+     - 16.1 mW
+     - 12.4 mW
+     - 20.6 mW
+
+The model agrees within 20% at every corner, and the fall time sets the
+figure. At fast the transistor loop falls to 37% about 16% later than the
+model. The settled error before the step still spreads by 5 to 7 ps at tt
+and slow, because the first compared edge is predicted by scaling the
+probe's edges and leaves about 15 ps to settle in the 50 ns hold. Both
+records are taken as the change from their own settled error, so the
+spread enters the comparison at about 1% of the step.
+
 4. Run time
 ===========
 
 The bench runs in two stages. The oscillator table comes first, because the
-band and the fitted oscillator feed both loop runs, and its five control
-points run as five processes at once. Then two processes run
-side by side: the probe and the transistor run, which form the longer path,
-and the settling run followed by the other block fits. The bench waits for
-both and fails when either fails. It prints the CPU time of each part and
-of the whole bench, and its wall time (``wall_s``).
+band and the fitted oscillator feed every loop run, and its five control
+points run as five processes at once. Then the three settling runs and the
+other block fits run as four background processes, while the probe and the
+step run of the whole deck run one after the other, which is the longer
+path. The bench waits for all of them and fails when any fails. It prints
+the CPU time of each part and of the whole bench, and its wall time
+(``wall_s``).
 
-In the clean-clone CI run of commit 4662ed0 the parts took the CPU times
-below, at tt, slow and fast. The divider release deck runs beside the
-oscillator table.
+In the clean-clone CI run of commit d98e80e the parts took the CPU times
+below, at tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - CPU at tt, slow, fast
-   * - Divider release deck, 16 dividers for 6 ns
-     - 75 s, 73 s, 74 s
    * - Oscillator table and other block fits
-     - 230 s, 221 s, 245 s
-   * - Settling run, 630.5 ns
-     - 430 s, 415 s, 420 s
-   * - Probe
-     - 134 s, 124 s, 135 s
-   * - Transistor run
-     - 498 s, 484 s, 502 s
+     - 265 s, 275 s, 299 s
+   * - Each of the three settling runs, 630.5 ns
+     - 643 to 655 s, 622 to 639 s, 642 to 668 s
+   * - Probe, 38.75 ns
+     - 309 s, 294 s, 324 s
+   * - Step run, about 262 ns
+     - 1916 s, 1846 s, 2003 s
    * - Whole bench, CPU and wall
-     - 1398 s and 1267 s, 1349 s and 1229 s, 1407 s and 1243 s
+     - 4535 s and 3473 s, 4412 s and 3396 s, 4703 s and 3574 s
+
+The whole deck takes 7.3 to 7.6 CPU seconds a nanosecond, against about
+5.6 before ``vd_preset`` joined the loop half. The bench's wall time is that
+of its whole deck in series plus the oscillator table, under the load of
+the rest of CI.
 
 The rest of this section describes earlier runs. The settling run closed
 at 30.7 ns in place of 120.7 ns, because its controller starts from the

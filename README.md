@@ -62,11 +62,13 @@ feeds every block from one rppd-defined reference.
 ## Results
 
 The table lists every row of the configuration with its figure at each
-corner, from one clean-clone `.ci/run` of commit 2d4675e on an 8-core
-machine (run *CI*), which took 2167 s (36.1 minutes) and ended in
-`SIGNOFF OPEN` for both configurations. The design has every varactor body
-in its own isolated well, the pump's averager at 10 MΩ a half and the first
-wait after enable in its own register. Every figure is from the schematic
+corner, from one clean-clone `.ci/run` of commit d98e80e on an 8-core
+machine (run *CI*), which ended in `SIGNOFF OPEN` for both configurations.
+It took 5045 s (84 minutes) on 8 cores, over the 60 minutes that the plan
+allows, because the whole transistor deck of the `loop` bench is its longest
+path (datasheet, bench run time). The design has every varactor body in its own isolated well, the
+pump's averager at 10 MΩ a half, the first wait after enable in its own
+register and VD preset at closure from the band search's residual count. Every figure is from the schematic
 (hand-written transistor netlists with estimated wire loads), and the
 *model* rows are the phase-domain model run on parameters fitted from the
 schematic at that corner. No figure comes from an extracted layout yet.
@@ -90,10 +92,10 @@ yet built.
 | bandwidth_high | ≤ 5.2 MHz | 4.39 | 4.61 | 4.53 | CI, `model`, model | met |
 | phase_margin | ≥ 55° | 61.6 | 60.4 | 61.2 | CI, `model`, model | met |
 | drift_hold | 1 | 1 | 1 | 1 | CI, `model`, model | met |
-| lock_typical | 1 | 1 | | | CI, `loop`, settling run (behavioural oscillator) and transistor run | met |
-| lock | 1 | 1 | 0 | 1 | CI, `loop`, settling run (behavioural oscillator) and transistor run | unmet at slow, pending |
-| power | ≤ 36 mW | 16.1 | | | CI, `loop`, transistor run | met |
-| model_agreement | ≤ 20 % | 5.1 | 9.5 | 6.5 | CI, `loop`, model against the settling run (behavioural oscillator) | met |
+| lock_typical | 1 | 1 | | | CI, `loop`, whole transistor deck through a 500 ps reference step, and three settling runs (behavioural oscillator) | met |
+| lock | 1 | 1 | 1 | 1 | CI, `loop`, whole transistor deck through a 500 ps reference step, and three settling runs (behavioural oscillator) | met |
+| power | ≤ 36 mW | 16.1 | | | CI, `loop`, whole transistor deck in lock | met |
+| model_agreement | ≤ 20 % | 7.5 | 1.9 | 16.3 | CI, `loop`, model against the whole transistor deck on a 500 ps reference step | met |
 | logic_bench | 0 failures | 0 | | | CI, `logic`, Verilated logic and model at tt | met |
 | logic_cal_fail | 1 | 1 | | | CI, `logic` | met |
 | logic_reset | 0 unknowns | 0 | | | CI, `logic`, Icarus | met |
@@ -112,10 +114,13 @@ yet built.
 | behav_error | ±1e-5 | 4e-7 | | | CI, `behav` | met |
 | pump_cm_error (drawn pump's configuration) | ≤ 20 mV | 4.1 | 2.0 | 6.6 | CI, the drawn pump's configuration, its pump bench on the schematic | met on the schematic, pending until drawn |
 
-The lock row misses at slow because the tank, re-centred for the varactor
-wells, leaves the chosen band 26 MHz above 6.4 GHz there, and the settling
-run's hump from that residual reaches -324 ps against a 250 ps bound (loop
-section 3.0). The mode gain now compares the pumps' per-line residue at the
+The rows `model_agreement`, `lock` and `lock_typical` read the whole
+transistor deck, every block on transistors, started in its settled lock in
+differential mode and stepped by 500 ps at the reference, with the model
+given the same step. The lock rows also read three settling runs a corner
+with a behavioural oscillator, at the band's own residual and at the worst
+residual either side, which close with VD preset from the band search's
+residual count (loop section 3.2). The mode gain now compares the pumps' per-line residue at the
 ends of the VD range with in-phase lines made mostly of the averager's leak
 (spur mode gain note).
 
