@@ -301,13 +301,7 @@ need "$supply" "supply charge"
 echo "power_mw = $(calc "-$supply / $TREF * $VDD * 1e3")"
 
 # records from the step on, as the change from the settled error, with VD
-awk -v t="$step_edge" -v e0="$settled_error" '
-  NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/ && $1 >= t - 0.1e-9) { tt[++n] = $1; ee[n] = $2 - e0 } next }
-  FNR == 1 { next }
-  { while (k < n && tt[k + 1] <= $1) { k++; vd = $4 - $5
-      if (FNR > 2) vd = pvd + (vd - pvd) * (tt[k] - pt) / ($1 - pt)
-      printf "%.10g %.10g %.10g\n", tt[k], ee[k], vd }
-    pt = $1; pvd = $4 - $5 }' step_all.txt step.dat > step_records.dat
+records_with_vd step_all.txt step.dat "$(calc "$step_edge - 0.1e-9")" "$settled_error" > step_records.dat
 step_first=$(head -n 1 step_records.dat | awk '{ print $2 }')
 step_last=$(tail -n 1 step_records.dat | awk '{ print $2 }')
 need "$step_last" "records after the step"

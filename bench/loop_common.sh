@@ -258,6 +258,20 @@ tail_figures() {
   echo "${prefix}_locked = $TAIL_LOCKED"
 }
 
+# records_with_vd LOCK DATA [FROM [OFFSET]]: the records of a meas lock output
+# from FROM on, less OFFSET, each with VD interpolated from the run's data
+# (vcpo and vcno in its third and fourth columns), as pll_model agree reads
+# them
+records_with_vd() {
+  awk -v from="${3:-0}" -v e0="${4:-0}" '
+    NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/ && $1 >= from) { t[++n] = $1; e[n] = $2 - e0 } next }
+    FNR == 1 { next }
+    { while (k < n && t[k + 1] <= $1) { k++; vd = $4 - $5
+        if (FNR > 2) vd = pvd + (vd - pvd) * (t[k] - pt) / ($1 - pt)
+        printf "%.10g %.10g %.10g\n", t[k], e[k], vd }
+      pt = $1; pvd = $4 - $5 }' "$1" "$2"
+}
+
 # ----------------------------------------------------------------------------
 # Model agreement on a run's phase step
 # ----------------------------------------------------------------------------
@@ -270,12 +284,7 @@ agreement_figures() {
   step_cycles=$(calc "int(($switch_at - $t_close) / $TREF) - 2")
   "$MEAS" lock "$data" --ref "$ref" --fb "$fb" --level "$LEVEL" \
     --from "$t_close" --cycles "$step_cycles" > ${run}_step.txt
-  awk 'NR == FNR { if (NF == 2 && $1 ~ /^[0-9]/) { t[++n] = $1; e[n] = $2 } next }
-       FNR == 1 { next }
-       { while (k < n && t[k + 1] <= $1) { k++; vd = $4 - $5
-           if (FNR > 2) vd = pvd + (vd - pvd) * (t[k] - pt) / ($1 - pt)
-           printf "%.10g %.10g %.10g\n", t[k], e[k], vd }
-         pt = $1; pvd = $4 - $5 }' ${run}_step.txt "$data" > ${run}_step.dat
+  records_with_vd ${run}_step.txt "$data" > ${run}_step.dat
   [ "$(wc -l < ${run}_step.dat)" -eq "$step_cycles" ] || { echo "error: $run records incomplete" >&2; exit 1; }
   step=$(head -n 1 ${run}_step.dat | awk '{ print $2 }')
   vd0=$(mean_of "$data" "v(vcpo)-v(vcno)" "$(calc "$t_close - $TREF")" 1)
